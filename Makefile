@@ -1,0 +1,36 @@
+# olguard flows. `make main` generates, verifies and simulates; `make test` runs every check.
+# Both set themselves up (cargo build, Python venv) on a fresh machine.
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export PYTHON_EXE ?= /opt/eda/bin/python3
+# Never -march=native (gcc 12.2 miscompiles under it on some hosts).
+export CFLAGS := -O2
+VENV := venv
+PY := $(VENV)/bin/python
+BIN := target/release/olguard
+
+.PHONY: setup main test test-rust test-py clean
+
+setup: $(BIN) $(VENV)/.done
+
+$(BIN): Cargo.toml $(shell find src -name '*.rs')
+	cargo build --release
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+main: setup
+	cd py && ../$(PY) flow.py
+
+test-rust:
+	cargo test --release
+
+test-py: setup
+	$(VENV)/bin/pytest
+
+test: setup test-rust test-py
+
+clean:
+	rm -rf build target $(VENV)

@@ -1,0 +1,59 @@
+"""Drives ngspice (through spicelib) on the benches in sim/ and reads their RESULT lines.
+
+A bench prints every figure it measures as `RESULT name=value` from its .control block; run()
+returns them as floats. Pitfalls handled here (see the project notes): the kit's .spiceinit
+must sit beside the deck, PDK must be ihp-sg13g2 (the machine default differs), and spicelib's
+LTspice compatibility mode must be off or `.lib file section` breaks.
+"""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+OLGUARD = ROOT / "target/release/olguard"
+BUILD = ROOT / "build"
+
+os.environ["PDK"] = "ihp-sg13g2"
+os.environ.setdefault("PDK_ROOT", str(PDK_ROOT))
+NGspiceSimulator.set_compatibility_mode(None)
+
+
+def gen(name, out_dir, preset=None, params=None, unchecked=False):
+    """Runs `olguard gen`; returns (cell, area_um2)."""
+    cmd = [str(OLGUARD), "gen", name, "--out", str(out_dir)]
+    cmd += ["--preset", preset] if preset else ["--params", str(params)]
+    if unchecked:
+        cmd.append("--unchecked")
+    out = subprocess.run(cmd, capture_output=True, text=True, check=True).stdout.split()
+    return out[0], float(out[1])
+
+
+def render(bench, run_dir, **subst):
+    """Copies a bench from sim/ into run_dir with @KEY@ placeholders filled in."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    text = (ROOT / "sim" / bench).read_text()
+    for k, v in subst.items():
+        text = text.replace(f"@{k}@", str(v))
+    deck = run_dir / Path(bench).name
+    deck.write_text(text)
+    shutil.copy(SPICEINIT, run_dir / ".spiceinit")
+    return deck
+
+
+def run(deck, timeout=600):
+    """Runs one deck in batch mode in its own folder; returns {name: value} from RESULT lines."""
+    deck = Path(deck)
+    rc = NGspiceSimulator.run(deck.name, cwd=deck.parent, timeout=timeout, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    log = deck.with_suffix(".log")
+    text = log.read_text(errors="replace") if log.exists() else ""
+    results = {m.group(1): float(m.group(2)) for m in re.finditer(r"RESULT\s+(\w+)=\s*([-+0-9.eE]+)", text)}
+    if rc != 0 or not results:
+        raise RuntimeError(f"ngspice failed on {deck} (rc={rc}); log tail:\n{text[-2000:]}")
+    return results

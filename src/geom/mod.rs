@@ -1,0 +1,168 @@
+//! Geometry on the SG13G2 grid: integer rectangles in nm, and a flat cell of shapes, pins and
+//! net labels.
+
+use crate::tech::{Layer, Metal, Nm, GRID};
+
+/// An axis-aligned rectangle, corners in nm, `x0 < x1`, `y0 < y1`.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub struct Rect {
+    pub x0: Nm,
+    pub y0: Nm,
+    pub x1: Nm,
+    pub y1: Nm,
+}
+
+impl Rect {
+    pub fn new(x0: Nm, y0: Nm, x1: Nm, y1: Nm) -> Rect {
+        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
+    }
+    pub fn width(&self) -> Nm {
+        self.x1 - self.x0
+    }
+    pub fn height(&self) -> Nm {
+        self.y1 - self.y0
+    }
+    /// Grows (or shrinks, for negative `d`) the rectangle by `d` on every side.
+    pub fn grow(&self, d: Nm) -> Rect {
+        Rect::new(self.x0 - d, self.y0 - d, self.x1 + d, self.y1 + d)
+    }
+    pub fn grow_xy(&self, dx: Nm, dy: Nm) -> Rect {
+        Rect::new(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+    }
+    pub fn shift(&self, dx: Nm, dy: Nm) -> Rect {
+        Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+    }
+    pub fn union(&self, o: &Rect) -> Rect {
+        Rect::new(self.x0.min(o.x0), self.y0.min(o.y0), self.x1.max(o.x1), self.y1.max(o.y1))
+    }
+    pub fn center(&self) -> (Nm, Nm) {
+        (snap_down((self.x0 + self.x1) / 2), snap_down((self.y0 + self.y1) / 2))
+    }
+    pub fn area_nm2(&self) -> i128 {
+        self.width() as i128 * self.height() as i128
+    }
+    pub fn contains(&self, o: &Rect) -> bool {
+        o.x0 >= self.x0 && o.x1 <= self.x1 && o.y0 >= self.y0 && o.y1 <= self.y1
+    }
+    pub fn on_grid(&self) -> bool {
+        [self.x0, self.y0, self.x1, self.y1].iter().all(|v| v % GRID == 0)
+    }
+    /// The four sides of a closed ring whose outer edge is `self` and whose width is `w`:
+    /// bottom and top span the full width, left and right fill between them.
+    pub fn ring(&self, w: Nm) -> [Rect; 4] {
+        [
+            Rect::new(self.x0, self.y0, self.x1, self.y0 + w),
+            Rect::new(self.x0, self.y1 - w, self.x1, self.y1),
+            Rect::new(self.x0, self.y0 + w, self.x0 + w, self.y1 - w),
+            Rect::new(self.x1 - w, self.y0 + w, self.x1, self.y1 - w),
+        ]
+    }
+}
+
+/// Rounds down to the manufacturing grid.
+pub fn snap_down(v: Nm) -> Nm {
+    v.div_euclid(GRID) * GRID
+}
+
+/// Rounds up to the manufacturing grid.
+pub fn snap_up(v: Nm) -> Nm {
+    -snap_down(-v)
+}
+
+/// A net label: a text on the metal's text purpose (x/25, what LVS reads) and a pin shape (x/2).
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Pin {
+    pub net: String,
+    pub metal: Metal,
+    pub rect: Rect,
+}
+
+/// A flat cell: shapes by layer, pins, and free texts.
+#[derive(Clone, Debug, Default)]
+pub struct Layout {
+    pub name: String,
+    pub shapes: Vec<(Layer, Rect)>,
+    pub pins: Vec<Pin>,
+    pub texts: Vec<(Layer, Nm, Nm, String)>,
+}
+
+impl Layout {
+    pub fn new(name: &str) -> Layout {
+        Layout { name: name.to_string(), ..Default::default() }
+    }
+    pub fn rect(&mut self, layer: Layer, r: Rect) {
+        self.shapes.push((layer, r));
+    }
+    pub fn rects(&mut self, layer: Layer, rs: impl IntoIterator<Item = Rect>) {
+        for r in rs {
+            self.rect(layer, r);
+        }
+    }
+    /// Marks `rect` (which must lie on drawn `metal`) as the port of `net`.
+    pub fn pin(&mut self, net: &str, metal: Metal, rect: Rect) {
+        self.pins.push(Pin { net: net.to_string(), metal, rect });
+    }
+    /// Adds every shape, pin and text of `other`, moved by (dx, dy).
+    pub fn place(&mut self, other: &Layout, dx: Nm, dy: Nm) {
+        for (l, r) in &other.shapes {
+            self.shapes.push((*l, r.shift(dx, dy)));
+        }
+        for p in &other.pins {
+            self.pins.push(Pin { net: p.net.clone(), metal: p.metal, rect: p.rect.shift(dx, dy) });
+        }
+        for (l, x, y, s) in &other.texts {
+            self.texts.push((*l, x + dx, y + dy, s.clone()));
+        }
+    }
+    pub fn shapes_on(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
+        self.shapes.iter().filter(move |(l, _)| *l == layer).map(|(_, r)| r)
+    }
+    /// Outer boundary of everything drawn (guard rings included).
+    pub fn bbox(&self) -> Option<Rect> {
+        self.shapes.iter().map(|(_, r)| *r).reduce(|a, b| a.union(&b))
+    }
+    /// The cell's area in µm²: its outer boundary.
+    pub fn area_um2(&self) -> f64 {
+        self.bbox().map(|b| b.area_nm2() as f64 * 1e-6).unwrap_or(0.0)
+    }
+    /// Moves everything so that the bounding box starts at the origin.
+    pub fn normalized(mut self) -> Layout {
+        if let Some(b) = self.bbox() {
+            let (dx, dy) = (-b.x0, -b.y0);
+            let mut out = Layout::new(&self.name);
+            out.place(&self, dx, dy);
+            self.shapes = out.shapes;
+            self.pins = out.pins;
+            self.texts = out.texts;
+        }
+        self
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn ring_sides_tile_the_ring_without_overlap() {
+        let outer = Rect::new(0, 0, 1000, 800);
+        let sides = outer.ring(100);
+        let area: i128 = sides.iter().map(|r| r.area_nm2()).sum();
+        assert_eq!(area, outer.area_nm2() - outer.grow(-100).area_nm2());
+    }
+
+    #[test]
+    fn snapping_rounds_towards_the_grid() {
+        assert_eq!(snap_down(12), 10);
+        assert_eq!(snap_up(12), 15);
+        assert_eq!(snap_down(-3), -5);
+    }
+
+    #[test]
+    fn area_is_the_outer_boundary() {
+        let mut l = Layout::new("t");
+        l.rect(crate::tech::ACTIV, Rect::new(0, 0, 1000, 1000));
+        l.rect(crate::tech::METAL1, Rect::new(2000, 2000, 3000, 3000));
+        assert!((l.area_um2() - 9.0).abs() < 1e-12);
+    }
+}

@@ -1,0 +1,8 @@
+//! olguard: typed layout primitives for IHP SG13G2 that write GDS, CDL/SPICE netlists and LEF,
+//! each reporting its area.
+
+pub mod geom;
+pub mod io;
+pub mod netlist;
+pub mod prim;
+pub mod tech;

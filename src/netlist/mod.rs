@@ -1,0 +1,127 @@
+//! Subcircuits with sized devices, written in two views:
+//! CDL for the kit's KLayout LVS (M/R/Q/D primitive lines, which its reader requires) and
+//! SPICE for ngspice (X calls into the kit's model subcircuits).
+
+use crate::tech::{fmt_um, Nm};
+use std::fmt::Write;
+
+/// The kit's two-terminal junction diodes (`diodes.lib`).
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum DiodeModel {
+    /// N+ Activ in p-substrate: anode = pwell, cathode = N+.
+    Dantenna,
+    /// P+ Activ in NWell: anode = P+, cathode = NWell.
+    Dpantenna,
+}
+
+impl DiodeModel {
+    pub fn name(self) -> &'static str {
+        match self {
+            DiodeModel::Dantenna => "dantenna",
+            DiodeModel::Dpantenna => "dpantenna",
+        }
+    }
+}
+
+/// One device line. Lengths in nm.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Device {
+    /// `m` identical junctions of drawn Activ `w` x `l`.
+    Diode { name: String, anode: String, cathode: String, model: DiodeModel, w: Nm, l: Nm, m: u32 },
+}
+
+impl Device {
+    fn cdl(&self) -> String {
+        match self {
+            Device::Diode { name, anode, cathode, model, w, l, m } => {
+                let (a, p) = diode_area_perimeter(*w, *l);
+                format!("D{name} {anode} {cathode} {} A={a}p P={p}u m={m}", model.name())
+            }
+        }
+    }
+    fn spice(&self) -> String {
+        match self {
+            Device::Diode { name, anode, cathode, model, w, l, m } => format!(
+                "XD{name} {anode} {cathode} {} w={}u l={}u m={m}",
+                model.name(),
+                fmt_um(*w),
+                fmt_um(*l)
+            ),
+        }
+    }
+}
+
+/// Area (µm², as text) and perimeter (µm, as text) of one w x l junction.
+pub fn diode_area_perimeter(w: Nm, l: Nm) -> (String, String) {
+    let area_um2 = (w as f64 * l as f64) * 1e-6;
+    let a = format!("{:.6}", area_um2);
+    let a = a.trim_end_matches('0').trim_end_matches('.').to_string();
+    (a, fmt_um(2 * (w + l)))
+}
+
+/// A subcircuit: its name equals the GDS top cell, its ports are the labelled nets.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Subckt {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub devices: Vec<Device>,
+}
+
+impl Subckt {
+    pub fn new(name: &str, ports: &[&str]) -> Subckt {
+        Subckt { name: name.to_string(), ports: ports.iter().map(|s| s.to_string()).collect(), devices: vec![] }
+    }
+
+    /// The LVS view.
+    pub fn cdl(&self) -> String {
+        self.write(Device::cdl, "* CDL (LVS view) written by olguard")
+    }
+
+    /// The simulation view; the bench loads the kit's libraries.
+    pub fn spice(&self) -> String {
+        self.write(Device::spice, "* SPICE (ngspice view) written by olguard; needs the kit's model libraries")
+    }
+
+    fn write(&self, line: fn(&Device) -> String, header: &str) -> String {
+        let mut s = String::new();
+        writeln!(s, "{header}").unwrap();
+        writeln!(s, ".SUBCKT {} {}", self.name, self.ports.join(" ")).unwrap();
+        for d in &self.devices {
+            writeln!(s, "{}", line(d)).unwrap();
+        }
+        writeln!(s, ".ENDS {}", self.name).unwrap();
+        s
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn one_diode() -> Subckt {
+        let mut s = Subckt::new("d", &["A", "K"]);
+        s.devices.push(Device::Diode {
+            name: "0".into(),
+            anode: "A".into(),
+            cathode: "K".into(),
+            model: DiodeModel::Dantenna,
+            w: 360,
+            l: 2000,
+            m: 2,
+        });
+        s
+    }
+
+    #[test]
+    fn cdl_uses_primitive_d_line_with_area_and_perimeter() {
+        let cdl = one_diode().cdl();
+        assert!(cdl.contains(".SUBCKT d A K"), "{cdl}");
+        assert!(cdl.contains("D0 A K dantenna A=0.72p P=4.72u m=2"), "{cdl}");
+    }
+
+    #[test]
+    fn spice_calls_the_kit_subcircuit() {
+        let sp = one_diode().spice();
+        assert!(sp.contains("XD0 A K dantenna w=0.36u l=2u m=2"), "{sp}");
+    }
+}

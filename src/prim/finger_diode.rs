@@ -1,0 +1,280 @@
+//! Interdigitated finger diodes, as the complementary-SCR protection paper's Fig. 3 draws them:
+//! junction fingers alternate with tie fingers (teeth of the surrounding guard ring), so every
+//! finger has a tap on both sides and the ring closes around all of them.
+//!
+//! - `NPlusInPSub`: N+ fingers (cathode K) in pwell, p+ teeth and a p+ substrate ring (anode A);
+//!   kit device `dantenna`.
+//! - `PPlusInNWell`: P+ fingers (anode A) in NWell, n+ teeth and an n+ NWell ring (cathode K);
+//!   kit device `dpantenna`.
+//!
+//! Each finger has a contact column (or array) along its whole length, Metal1 over it, and a
+//! Metal2 strip with Via1 along it; a Metal2 bar across the finger tops joins the fingers.
+
+use super::draw::{contacts, vias1, ABUT_END_MARGIN, CONTACT_STRIP_W};
+use super::guard_ring::{GuardRing, RingKind};
+use super::{count_field, name_um, require, require_min, um_field, ParamError, Preset, Primitive};
+use crate::geom::{snap_up, Layout, Rect};
+use crate::netlist::{Device, DiodeModel, Subckt};
+use crate::tech::*;
+use serde_json::Value;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum DiodePolarity {
+    NPlusInPSub,
+    PPlusInNWell,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct FingerDiode {
+    pub polarity: DiodePolarity,
+    /// Number of junction fingers.
+    pub fingers: u32,
+    /// Junction finger width (across the finger), nm.
+    pub w: Nm,
+    /// Junction finger length, nm.
+    pub l: Nm,
+    /// Width of the tie teeth and of the ring, nm.
+    pub tap_w: Nm,
+    /// Space from each junction finger to the tie Activ around it, nm (at least `min_gap`).
+    pub gap: Nm,
+    /// A second, outer ring of the opposite tie type (n+ NWell ring `VDD` around the n+ diode,
+    /// p+ substrate ring `VSS` around the p+ diode): the collector ring that breaks the
+    /// parasitic pnpn path between neighbouring diodes.
+    pub outer_ring: bool,
+}
+
+/// Height of the Metal2 bar that joins the fingers: one Via1 with its endcaps.
+const BAR_H: Nm = V1_a + 2 * V1_c1;
+
+impl FingerDiode {
+    pub fn preset(polarity: DiodePolarity, p: Preset) -> FingerDiode {
+        match p {
+            // Smallest legal junction: one contact strip wide, long enough for the M2 area rule.
+            Preset::Min => FingerDiode::new(polarity, 1, CONTACT_STRIP_W, min_length(CONTACT_STRIP_W), CONTACT_STRIP_W),
+            // Largest drawn: 16 fingers of 4 x 40 µm (2560 µm² of junction).
+            // with the outer ring, as the pad cell draws them.
+            Preset::Max => FingerDiode { outer_ring: true, ..FingerDiode::new(polarity, 16, 4_000, 40_000, 600) },
+        }
+    }
+
+    /// A diode at the smallest finger-to-tie gap its rules allow.
+    pub fn new(polarity: DiodePolarity, fingers: u32, w: Nm, l: Nm, tap_w: Nm) -> FingerDiode {
+        let mut d = FingerDiode { polarity, fingers, w, l, tap_w, gap: 0, outer_ring: false };
+        d.gap = d.min_gap().0;
+        d
+    }
+
+    pub fn from_json(polarity: DiodePolarity, v: &Value) -> Result<FingerDiode, ParamError> {
+        let tap_w = if v.get("tap_w").is_some() { um_field(v, "tap_w")? } else { CONTACT_STRIP_W };
+        let mut d = FingerDiode::new(polarity, count_field(v, "fingers")?, um_field(v, "w")?, um_field(v, "l")?, tap_w);
+        if v.get("gap").is_some() {
+            d.gap = um_field(v, "gap")?;
+        }
+        d.outer_ring = v.get("outer_ring").and_then(Value::as_bool).unwrap_or(false);
+        Ok(d)
+    }
+
+    fn ring_kind(&self) -> RingKind {
+        match self.polarity {
+            DiodePolarity::NPlusInPSub => RingKind::Substrate,
+            DiodePolarity::PPlusInNWell => RingKind::Well,
+        }
+    }
+
+    /// (junction net, tie net): the finger net and the ring/teeth net.
+    fn nets(&self) -> (&'static str, &'static str) {
+        match self.polarity {
+            DiodePolarity::NPlusInPSub => ("K", "A"),
+            DiodePolarity::PPlusInNWell => ("A", "K"),
+        }
+    }
+
+    /// Smallest space from a junction finger to the tie Activ around it, and the rule that sets
+    /// it: the largest of the rules that meet in that gap.
+    pub fn min_gap(&self) -> (Nm, &'static str) {
+        let m1 = m1_space(self.w.max(self.tap_w));
+        let mut c = vec![(Act_b, "Act.b"), (m1, "M1.b/M1.e/M1.f"), (DIODE_MARKER_MARGIN + GRID, "Recog.diode margin")];
+        match self.polarity {
+            DiodePolarity::NPlusInPSub => c.push((pSD_c1 + pSD_d, "pSD.c1 + pSD.d")),
+            DiodePolarity::PPlusInNWell => {
+                c.push((pSD_c + pSD_d1, "pSD.c + pSD.d1"));
+                // pSD of two fingers across a tooth must keep pSD.b.
+                c.push((snap_up((pSD_b + 2 * pSD_c - self.tap_w + 1) / 2), "pSD.b"));
+            }
+        }
+        c.into_iter().max_by_key(|x| x.0).unwrap()
+    }
+
+    /// Finger Activ rectangles, first finger at the origin.
+    pub fn finger_rects(&self) -> Vec<Rect> {
+        let pitch = self.w + 2 * self.gap + self.tap_w;
+        (0..self.fingers as i64).map(|i| Rect::new(i * pitch, 0, i * pitch + self.w, self.l)).collect()
+    }
+
+    fn ring(&self) -> GuardRing {
+        GuardRing { kind: self.ring_kind(), inner_w: 0, inner_h: 0, ring_w: self.tap_w, net: self.nets().1.to_string() }
+    }
+
+    fn outer(&self) -> GuardRing {
+        let (kind, net) = match self.polarity {
+            DiodePolarity::NPlusInPSub => (RingKind::Well, "VDD"),
+            DiodePolarity::PPlusInNWell => (RingKind::Substrate, "VSS"),
+        };
+        GuardRing { kind, inner_w: 0, inner_h: 0, ring_w: self.tap_w, net: net.into() }
+    }
+
+    fn ports(&self) -> Vec<&'static str> {
+        let mut p = vec!["A", "K"];
+        if self.outer_ring {
+            p.push(match self.polarity {
+                DiodePolarity::NPlusInPSub => "VDD",
+                DiodePolarity::PPlusInNWell => "VSS",
+            });
+        }
+        p
+    }
+}
+
+/// Shortest finger of width `w` that meets Activ area (Act.d) and Metal2 area (M2.d).
+fn min_length(w: Nm) -> Nm {
+    let need = Act_d.max(Mn_d).max(M1_d);
+    let l = (need + w - 1) / w;
+    ((l + GRID - 1) / GRID * GRID).max(CONTACT_STRIP_W)
+}
+
+impl Primitive for FingerDiode {
+    fn cell_name(&self) -> String {
+        let tag = match self.polarity {
+            DiodePolarity::NPlusInPSub => "ndiode",
+            DiodePolarity::PPlusInNWell => "pdiode",
+        };
+        let outer = if self.outer_ring { "_or" } else { "" };
+        format!("{tag}_f{}_w{}_l{}_t{}_g{}{outer}", self.fingers, name_um(self.w), name_um(self.l), name_um(self.tap_w), name_um(self.gap))
+    }
+
+    fn check(&self) -> Result<(), ParamError> {
+        require(self.fingers >= 1, "fingers", "count", "a diode needs at least one finger")?;
+        require_min(self.w, CONTACT_STRIP_W, "w", "Cnt.a + 2 Cnt.c (one contact across the finger)")?;
+        require_min(self.l, CONTACT_STRIP_W, "l", "Cnt.a + 2 Cnt.c")?;
+        require_min(self.l, min_length(self.w), "l", "Act.d / M2.d (finger area)")?;
+        require_min(self.tap_w, CONTACT_STRIP_W, "tap_w", "Cnt.a + 2 Cnt.c (one contact across the tie)")?;
+        let (min_gap, rule) = self.min_gap();
+        require_min(self.gap, min_gap, "gap", rule)?;
+        // Every point of a finger must lie within LU.a/LU.b of a tie; ties flank both sides.
+        let lu = match self.polarity {
+            DiodePolarity::NPlusInPSub => ("LU.b", LU_b),
+            DiodePolarity::PPlusInNWell => ("LU.a", LU_a),
+        };
+        require(self.w / 2 + self.gap <= lu.1, "w", lu.0, "finger centre too far from its ties")
+    }
+
+    fn layout(&self) -> Layout {
+        let (jnet, _) = self.nets();
+        let g = self.gap;
+        let fingers = self.finger_rects();
+        let inner = fingers.iter().copied().reduce(|a, b| a.union(&b)).unwrap().grow(g);
+        let mut l = self.ring().draw(inner);
+        l.name = self.cell_name();
+        if self.polarity == DiodePolarity::PPlusInNWell {
+            l.rect(NWELL, inner.grow(self.tap_w + NW_e));
+        }
+        for f in &fingers {
+            l.rect(ACTIV, *f);
+            l.rect(METAL1, *f);
+            l.rects(CONT, contacts(*f, 0));
+            l.rect(RECOG_DIODE, f.grow(DIODE_MARKER_MARGIN));
+            l.rect(METAL2, *f);
+            l.rects(VIA1, vias1(*f));
+            if self.polarity == DiodePolarity::PPlusInNWell {
+                l.rect(PSD, f.grow(pSD_c));
+            }
+        }
+        // Tie teeth between neighbouring fingers, abutting the ring at both ends.
+        for f in fingers.iter().take(fingers.len() - 1) {
+            let tooth = Rect::new(f.x1 + g, inner.y0, f.x1 + g + self.tap_w, inner.y1);
+            l.rect(ACTIV, tooth);
+            l.rect(METAL1, tooth);
+            l.rects(CONT, contacts(tooth, ABUT_END_MARGIN));
+            if self.polarity == DiodePolarity::NPlusInPSub {
+                l.rect(PSD, tooth.grow_xy(pSD_c1, 0));
+            }
+        }
+        let (first, last) = (fingers[0], fingers[fingers.len() - 1]);
+        let bar = Rect::new(first.x0, first.y1 - BAR_H, last.x1, first.y1);
+        l.rect(METAL2, bar);
+        l.pin(jnet, Metal::M2, bar);
+        if self.outer_ring {
+            l = self.outer().around(&l, self.tap_w);
+        }
+        l
+    }
+
+    fn schematic(&self) -> Subckt {
+        let (model, anode, cathode) = match self.polarity {
+            DiodePolarity::NPlusInPSub => (DiodeModel::Dantenna, "A", "K"),
+            DiodePolarity::PPlusInNWell => (DiodeModel::Dpantenna, "A", "K"),
+        };
+        let mut s = Subckt::new(&self.cell_name(), &self.ports());
+        s.devices.push(Device::Diode {
+            name: "0".into(),
+            anode: anode.into(),
+            cathode: cathode.into(),
+            model,
+            w: self.w,
+            l: self.l,
+            m: self.fingers,
+        });
+        s
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn all() -> Vec<FingerDiode> {
+        let mut v = vec![];
+        for pol in [DiodePolarity::NPlusInPSub, DiodePolarity::PPlusInNWell] {
+            for p in [Preset::Min, Preset::Max] {
+                v.push(FingerDiode::preset(pol, p));
+            }
+        }
+        v
+    }
+
+    #[test]
+    fn presets_are_legal_and_on_grid() {
+        for d in all() {
+            d.check().unwrap();
+            let l = d.layout();
+            assert!(l.shapes.iter().all(|(_, r)| r.on_grid()), "{}", d.cell_name());
+        }
+    }
+
+    #[test]
+    fn every_finger_has_contacts_along_its_length() {
+        for d in all() {
+            let l = d.layout();
+            for f in d.finger_rects() {
+                let n = l.shapes_on(CONT).filter(|c| f.contains(c)).count() as i64;
+                let expected_rows = (f.height() - 2 * Cnt_c + Cnt_b1) / (Cnt_a + Cnt_b1);
+                assert!(n >= expected_rows, "{}: {n} contacts", d.cell_name());
+            }
+        }
+    }
+
+    #[test]
+    fn schematic_carries_finger_size_and_count() {
+        let d = FingerDiode::new(DiodePolarity::NPlusInPSub, 3, 500, 4000, 300);
+        let cdl = d.schematic().cdl();
+        assert!(cdl.contains("dantenna A=2p P=9u m=3"), "{cdl}");
+    }
+
+    #[test]
+    fn too_short_a_finger_names_the_rule() {
+        let d = FingerDiode::new(DiodePolarity::NPlusInPSub, 1, 300, 350, 300);
+        let e = d.check().unwrap_err();
+        assert_eq!(e.param, "l");
+        assert!(e.rule.contains("Act.d"));
+    }
+}

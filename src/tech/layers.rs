@@ -1,0 +1,61 @@
+//! SG13G2 GDS layer/datatype pairs, from the kit's `sg13g2.lyp`.
+
+/// A GDS layer and datatype.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct Layer {
+    pub layer: i16,
+    pub datatype: i16,
+}
+
+const fn l(layer: i16, datatype: i16) -> Layer {
+    Layer { layer, datatype }
+}
+
+pub const ACTIV: Layer = l(1, 0);
+pub const GATPOLY: Layer = l(5, 0);
+pub const CONT: Layer = l(6, 0);
+pub const PSD: Layer = l(14, 0);
+pub const NWELL: Layer = l(31, 0);
+pub const NWELL_TEXT: Layer = l(31, 25);
+pub const THICKGATEOX: Layer = l(44, 0);
+pub const SALBLOCK: Layer = l(28, 0);
+pub const METAL1: Layer = l(8, 0);
+pub const METAL1_PIN: Layer = l(8, 2);
+/// Only the x/25 text purpose names nets for the kit's LVS.
+pub const METAL1_TEXT: Layer = l(8, 25);
+pub const VIA1: Layer = l(19, 0);
+pub const METAL2: Layer = l(10, 0);
+pub const METAL2_PIN: Layer = l(10, 2);
+pub const METAL2_TEXT: Layer = l(10, 25);
+pub const POLYRES: Layer = l(128, 0);
+pub const EXTBLOCK: Layer = l(111, 0);
+pub const RECOG_DIODE: Layer = l(99, 31);
+pub const TEXT: Layer = l(63, 0);
+
+/// The metal stack the generators route on, with its pin and text purposes.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Metal {
+    M1,
+    M2,
+}
+
+impl Metal {
+    pub fn drawing(self) -> Layer {
+        match self {
+            Metal::M1 => METAL1,
+            Metal::M2 => METAL2,
+        }
+    }
+    pub fn pin(self) -> Layer {
+        match self {
+            Metal::M1 => METAL1_PIN,
+            Metal::M2 => METAL2_PIN,
+        }
+    }
+    pub fn text(self) -> Layer {
+        match self {
+            Metal::M1 => METAL1_TEXT,
+            Metal::M2 => METAL2_TEXT,
+        }
+    }
+}

@@ -1,0 +1,213 @@
+//! SG13G2 design rules used by the generators, named after the kit's rules.
+//!
+//! Values are read from `sg13g2_tech_default.json` (main deck) and `sg13g2_maximal.drc`
+//! (extra rules, hard-coded there); the unit test `rules_agree_with_kit` reads both files.
+#![allow(non_upper_case_globals)]
+
+use super::Nm;
+
+/// Whether a rule is a length (nm) or an area (nm²).
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Kind {
+    Len,
+    Area,
+}
+
+macro_rules! rules {
+    ( $( $(#[$doc:meta])* $name:ident : $kind:ident = $val:expr ; )* ) => {
+        $( $(#[$doc])* pub const $name: Nm = $val; )*
+        /// Every rule constant: (kit key, kind, value in nm or nm²).
+        pub const RULES: &[(&str, Kind, Nm)] = &[ $( (stringify!($name), Kind::$kind, $val) ),* ];
+    };
+}
+
+rules! {
+    /// Activ width
+    Act_a: Len = 150;
+    /// Activ space
+    Act_b: Len = 210;
+    /// Activ area (nm²)
+    Act_d: Area = 122_000;
+    /// Activ enclosed area (nm²)
+    Act_e: Area = 150_000;
+    /// Cont size (exact)
+    Cnt_a: Len = 160;
+    /// Cont space
+    Cnt_b: Len = 180;
+    /// Cont space in arrays larger than 4x4
+    Cnt_b1: Len = 200;
+    /// Activ enclosure of Cont
+    Cnt_c: Len = 70;
+    /// pSD space to Cont on N+Activ
+    Cnt_g1: Len = 90;
+    /// pSD overlap of Cont on P+Activ
+    Cnt_g2: Len = 90;
+    /// Metal1 width
+    M1_a: Len = 160;
+    /// Metal1 space
+    M1_b: Len = 180;
+    /// Metal1 enclosure of Cont
+    M1_c: Len = 0;
+    /// Metal1 endcap enclosure of Cont (maximal deck)
+    M1_c1: Len = 50;
+    /// Metal1 area (nm²)
+    M1_d: Area = 90_000;
+    /// Metal1 space, wide lines (> M1_e_w) with parallel run > 1 µm
+    M1_e: Len = 220;
+    /// Twice the width above which M1_e applies (the deck halves it)
+    M1_e_w: Len = 300;
+    /// Metal1 space, lines wider than M1_f_w/2 with parallel run > 10 µm
+    M1_f: Len = 600;
+    /// Twice the width above which M1_f applies (the deck halves it)
+    M1_f_w: Len = 10_000;
+    /// Via1 size (exact)
+    V1_a: Len = 190;
+    /// Via1 space
+    V1_b: Len = 220;
+    /// Via1 space in arrays larger than 3x3
+    V1_b1: Len = 290;
+    /// Metal1 enclosure of Via1
+    V1_c: Len = 10;
+    /// Metal1 endcap enclosure of Via1
+    V1_c1: Len = 50;
+    /// Metal2..5 endcap enclosure of the via below (M2.c1)
+    Vn_c1: Len = 50;
+    /// Metal2..5 width
+    Mn_a: Len = 200;
+    /// Metal2..5 space
+    Mn_b: Len = 210;
+    /// Metal2..5 enclosure of Via
+    Mn_c: Len = 5;
+    /// Metal2..5 area (nm²)
+    Mn_d: Area = 144_000;
+    /// Metal2..5 space, wide lines (> Mn_e_w)
+    Mn_e: Len = 240;
+    /// Twice the width above which Mn_e applies (the deck halves it)
+    Mn_e_w: Len = 390;
+    /// Metal2..5 space, lines wider than Mn_f_w/2
+    Mn_f: Len = 600;
+    /// Twice the width above which Mn_f applies
+    Mn_f_w: Len = 10_000;
+    /// NWell width
+    NW_a: Len = 620;
+    /// NWell space
+    NW_b: Len = 620;
+    /// NWell enclosure of P+Activ (outside ThickGateOx)
+    NW_c: Len = 310;
+    /// NWell space to external N+Activ (outside ThickGateOx)
+    NW_d: Len = 310;
+    /// NWell enclosure of NWell tie in N+Activ
+    NW_e: Len = 240;
+    /// NWell space to substrate tie in P+Activ
+    NW_f: Len = 240;
+    /// pSD width
+    pSD_a: Len = 310;
+    /// pSD space
+    pSD_b: Len = 310;
+    /// pSD enclosure of P+Activ in NWell
+    pSD_c: Len = 180;
+    /// pSD enclosure of P+Activ in PWell
+    pSD_c1: Len = 30;
+    /// pSD space to unrelated N+Activ in PWell
+    pSD_d: Len = 180;
+    /// pSD space to N+Activ in NWell
+    pSD_d1: Len = 30;
+    /// pSD area (nm²)
+    pSD_k: Area = 250_000;
+    /// pSD enclosed area (nm²)
+    pSD_l: Area = 250_000;
+    /// Max. distance from P+Activ in NWell to an NWell tie
+    LU_a: Len = 20_000;
+    /// Max. distance from N+Activ in PWell to a substrate tie
+    LU_b: Len = 20_000;
+}
+
+/// Metal1 space a line of width `w` needs from its neighbours (M1.b, M1.e, M1.f; the
+/// parallel-run conditions are taken as met, which is safe).
+pub fn m1_space(w: Nm) -> Nm {
+    if w > M1_f_w / 2 {
+        M1_f
+    } else if w > M1_e_w / 2 {
+        M1_e
+    } else {
+        M1_b
+    }
+}
+
+/// Metal2..5 space a line of width `w` needs (Mn.b, Mn.e, Mn.f).
+pub fn mn_space(w: Nm) -> Nm {
+    if w > Mn_f_w / 2 {
+        Mn_f
+    } else if w > Mn_e_w / 2 {
+        Mn_e
+    } else {
+        Mn_b
+    }
+}
+
+/// Project constant, not a kit rule: how far the Recog.diode marker reaches past a diode
+/// finger's Activ. The kit measures A and P on the Activ under the marker, so the margin only has
+/// to stay clear of neighbouring tap Activ (it is checked against the finger-to-tap gap).
+pub const DIODE_MARKER_MARGIN: Nm = 50;
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::PathBuf;
+
+    fn drc_dir() -> PathBuf {
+        let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
+        PathBuf::from(root).join("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks")
+    }
+
+    fn to_db(kind: Kind, um: f64) -> Nm {
+        match kind {
+            Kind::Len => (um * 1e3).round() as Nm,
+            Kind::Area => (um * 1e6).round() as Nm,
+        }
+    }
+
+    /// `output("NW.c", "... = 0.31")` lines of the maximal deck: (rule key, value).
+    fn maximal_values() -> Vec<(String, f64)> {
+        let text = std::fs::read_to_string(drc_dir().join("sg13g2_maximal.drc")).expect("maximal deck");
+        let mut out = vec![];
+        for line in text.lines() {
+            let Some(i) = line.find(".output(\"") else { continue };
+            let rest = &line[i + 9..];
+            let Some(j) = rest.find('"') else { continue };
+            let name = rest[..j].replace('.', "_");
+            let desc = rest[j + 1..].trim_end_matches([')', '"', ' ']);
+            if let Some(v) = desc.rsplit("= ").next().and_then(|v| v.trim().trim_end_matches('"').parse::<f64>().ok()) {
+                out.push((name, v));
+            }
+        }
+        out
+    }
+
+    #[test]
+    fn rules_agree_with_kit() {
+        let text = std::fs::read_to_string(drc_dir().join("sg13g2_tech_default.json")).expect("kit rule file");
+        let json: serde_json::Value = serde_json::from_str(&text).unwrap();
+        let kit = &json["drc_rules"];
+        let maximal = maximal_values();
+        let mut checked_max = 0;
+        for (name, kind, value) in RULES {
+            let v = kit[*name].as_f64().unwrap_or_else(|| panic!("{name} is not in the kit's rule file"));
+            assert_eq!(to_db(*kind, v), *value, "{name}: kit {v} µm, olguard {value}");
+            for (mname, mv) in maximal.iter().filter(|(m, _)| m == name) {
+                assert_eq!(to_db(*kind, *mv), *value, "{mname} in sg13g2_maximal.drc is {mv}");
+                checked_max += 1;
+            }
+        }
+        assert_eq!(to_db(Kind::Len, kit["grid"].as_f64().unwrap()), crate::tech::GRID);
+        // The maximal deck hard-codes these; make sure the parser found them.
+        assert!(checked_max >= 10, "only {checked_max} maximal-deck values checked");
+    }
+
+    #[test]
+    fn a_wrong_constant_would_be_caught() {
+        // The comparison itself: a value one grid step off does not round to the kit's value.
+        assert_ne!(to_db(Kind::Len, 0.31), NW_c + crate::tech::GRID);
+        assert_eq!(to_db(Kind::Area, 0.122), Act_d);
+    }
+}

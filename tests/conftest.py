@@ -1,0 +1,63 @@
+"""Shared fixtures: the olguard binary, generated primitives, and one DRC run over all of them."""
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "py"))
+import olguard_sim  # noqa: E402
+
+PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+OUT = ROOT / "build" / "test"
+
+
+def kit_python(script, *args):
+    """Runs a verify/ driver under the kit's Python (it has the klayout module)."""
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return subprocess.run([PYTHON_EXE, str(ROOT / "verify" / script), *map(str, args)], capture_output=True, text=True, env=env)
+
+
+def primitive_names():
+    return subprocess.run([str(olguard_sim.OLGUARD), "list"], capture_output=True, text=True, check=True).stdout.split()
+
+
+@pytest.fixture(scope="session")
+def olguard():
+    if not olguard_sim.OLGUARD.exists():
+        subprocess.run(["cargo", "build", "--release", "--quiet"], cwd=ROOT, check=True)
+    return olguard_sim.OLGUARD
+
+
+@pytest.fixture(scope="session")
+def presets(olguard):
+    """{(name, preset): (cell, area, gds path)} for every primitive at min and max."""
+    out = {}
+    d = OUT / "prims"
+    for name in primitive_names():
+        for p in ("min", "max"):
+            cell, area = olguard_sim.gen(name, d, preset=p)
+            out[(name, p)] = (cell, area, d / f"{cell}.gds")
+    return out
+
+
+@pytest.fixture(scope="session")
+def drc_faults(olguard):
+    """Planted DRC faults: {case: gds path}, written with --unchecked."""
+    d = OUT / "faults"
+    cell, _ = olguard_sim.gen("ndiode", d, params=ROOT / "tests/cases/fault_ndiode_gap.json", unchecked=True)
+    return {"ndiode_gap_cut": d / f"{cell}.gds"}
+
+
+@pytest.fixture(scope="session")
+def drc_report(presets, drc_faults):
+    """One full-deck DRC run over every preset and every planted fault: {cell: {rule: count}}."""
+    gds = [v[2] for v in presets.values()] + list(drc_faults.values())
+    js = OUT / "drc.json"
+    r = kit_python("drc.py", OUT / "drc_run", *gds, "--json", js)
+    print(r.stdout)
+    assert js.exists(), r.stdout + r.stderr
+    return json.loads(js.read_text())

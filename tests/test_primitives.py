@@ -1,0 +1,136 @@
+"""Release-1 primitives: CLI contract, DRC on the full deck, LVS with sizes, closed rings,
+and planted faults that prove each check can fail."""
+import json
+import re
+import subprocess
+import time
+
+import pytest
+from conftest import OUT, ROOT, kit_python, primitive_names
+
+PRESETS = [(n, p) for n in primitive_names() for p in ("min", "max")]
+
+
+def test_list_names_every_primitive(olguard):
+    names = subprocess.run([olguard, "list"], capture_output=True, text=True, check=True).stdout.split()
+    assert {"ndiode", "pdiode", "pring", "nring"} <= set(names)
+
+
+@pytest.mark.parametrize("name,preset", PRESETS)
+def test_gen_writes_three_views_fast(olguard, tmp_path, name, preset):
+    t0 = time.perf_counter()
+    out = subprocess.run([olguard, "gen", name, "--preset", preset, "--out", tmp_path], capture_output=True, text=True, check=True)
+    wall = time.perf_counter() - t0
+    cell, area = out.stdout.split()
+    print(f"{cell}: area {float(area):.3f} um2, gen {wall * 1000:.1f} ms (limit 1000 ms)")
+    assert wall < 1.0
+    assert float(area) > 0
+    for ext in ("gds", "cdl", "spice", "lef"):
+        assert (tmp_path / f"{cell}.{ext}").stat().st_size > 0
+    cdl = (tmp_path / f"{cell}.cdl").read_text()
+    assert f".SUBCKT {cell} " in cdl
+    assert f".SUBCKT {cell} " in (tmp_path / f"{cell}.spice").read_text()
+
+
+ILLEGAL = [
+    ("ndiode", {"fingers": 0, "w": 1.0, "l": 5.0}, "fingers", "count"),
+    ("ndiode", {"fingers": 2, "w": 0.2, "l": 5.0}, "w", "Cnt"),
+    ("pdiode", {"fingers": 2, "w": 1.0, "l": 5.003}, "l", "grid"),
+    ("ndiode", {"fingers": 2, "w": 0.5, "l": 2.0, "gap": 0.15}, "gap", "M1"),
+    ("pring", {"inner_w": 0.3, "inner_h": 5.0, "ring_w": 0.3}, "inner_w", "pSD"),
+    ("nring", {"inner_w": 5.0, "inner_h": 5.0, "ring_w": 0.2}, "ring_w", "Cnt"),
+    ("nosuch", {}, "NAME", "olguard list"),
+]
+
+
+@pytest.mark.parametrize("name,params,param,rule", ILLEGAL)
+def test_illegal_parameters_are_refused_and_nothing_written(olguard, tmp_path, name, params, param, rule):
+    pf = tmp_path / "p.json"
+    pf.write_text(json.dumps(params))
+    out_dir = tmp_path / "out"
+    r = subprocess.run([olguard, "gen", name, "--params", pf, "--out", out_dir], capture_output=True, text=True)
+    print(r.stderr.strip())
+    assert r.returncode != 0
+    assert f"`{param}`" in r.stderr and rule in r.stderr
+    assert not out_dir.exists()
+
+
+@pytest.mark.parametrize("name,preset", PRESETS)
+def test_preset_is_drc_clean_on_full_deck(drc_report, presets, name, preset):
+    cell = presets[(name, preset)][0]
+    print(f"{cell}: {drc_report[cell] or 'CLEAN'} (limit: 0 violations)")
+    assert drc_report[cell] == {}
+
+
+def test_planted_spacing_cut_fails_drc(drc_report, drc_faults):
+    cell = drc_faults["ndiode_gap_cut"].stem
+    rules = drc_report[cell]
+    print(f"{cell}: {rules} (expected: Act.b and pSD.d among them)")
+    assert "Act.b" in rules and "pSD.d" in rules
+    assert "OLGUARD_DRC_TILE" not in drc_report, "a violation between tile cells"
+
+
+LVS_CELLS = [(n, p) for (n, p) in PRESETS if "diode" in n]
+
+
+@pytest.fixture(scope="session")
+def lvs_report(presets):
+    gds = [presets[k][2] for k in LVS_CELLS]
+    js = OUT / "lvs.json"
+    r = kit_python("lvs.py", OUT / "lvs_run", *gds, "--json", js)
+    print(r.stdout)
+    return json.loads(js.read_text())
+
+
+@pytest.mark.parametrize("name,preset", LVS_CELLS)
+def test_preset_matches_its_netlist_with_sizes(lvs_report, presets, name, preset):
+    cell = presets[(name, preset)][0]
+    cdl = (presets[(name, preset)][2]).with_suffix(".cdl").read_text()
+    device = [l for l in cdl.splitlines() if l.startswith("D")]
+    print(f"{cell}: LVS {lvs_report[cell]} against {device}")
+    assert lvs_report[cell] == "PASS"
+    # The ring nets are ports of the matched circuit: the inner tie ring's and the outer ring's.
+    ports = cdl.splitlines()[1].split()[2:]
+    assert "A" in ports and "K" in ports
+    if preset == "max":
+        assert ("VDD" if name == "ndiode" else "VSS") in ports
+
+
+def test_diode_size_change_fails_lvs(presets, tmp_path):
+    cell, _, gds = presets[("ndiode", "max")]
+    cdl = gds.with_suffix(".cdl").read_text()
+    bad = re.sub(r"A=([0-9.]+)p", lambda m: f"A={float(m.group(1)) * 1.05:g}p", cdl)
+    assert bad != cdl
+    (tmp_path / f"{cell}.gds").write_bytes(gds.read_bytes())
+    (tmp_path / f"{cell}.cdl").write_text(bad)
+    r = kit_python("lvs.py", tmp_path / "run", tmp_path / f"{cell}.gds")
+    print(r.stdout.splitlines()[0], "(expected FAIL: junction area +5 %, the deck's tolerance is 1 %)")
+    assert r.returncode == 1 and "FAIL" in r.stdout
+
+
+RINGS = {"pring": 1, "nring": 1, "ndiode": 1, "pdiode": 1}
+
+
+@pytest.mark.parametrize("name,preset", PRESETS)
+def test_rings_are_closed(presets, name, preset):
+    cell, _, gds = presets[(name, preset)]
+    expected = RINGS[name] + (1 if preset == "max" and "diode" in name else 0)
+    out = kit_python("rings.py", gds).stdout.strip()
+    print(f"{out} (expected {expected} closed rings)")
+    assert f"activ_rings={expected} metal1_rings={expected}" in out
+
+
+def test_cut_ring_is_caught(presets, tmp_path):
+    gds = presets[("pring", "max")][2]
+    cut = tmp_path / "open.gds"
+    assert kit_python("rings.py", "--cut-open", gds, cut).returncode == 0
+    out = kit_python("rings.py", cut).stdout
+    print(out.strip(), "(expected 0 closed rings)")
+    assert "activ_rings=0" in out
+
+
+def test_area_table(presets):
+    print("\nprimitive | preset | cell | area um2")
+    for (name, p), (cell, area, _) in sorted(presets.items()):
+        print(f"{name} | {p} | {cell} | {area:.3f}")
+        assert area > 0

@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""LVS driver around the kit's run_lvs.py.
+
+    $PYTHON_EXE verify/lvs.py RUN_DIR CELL.gds [CELL.gds ...] [--json OUT.json]
+
+Each CELL.gds is compared with CELL.cdl beside it (top subcircuit = top cell). run_lvs.py exits
+0 even when the netlists differ, so the verdict is read from its summary ('Status | PASS') and
+the extracted netlist is printed beside a failure. Exits 1 unless every cell matches.
+"""
+import json
+import os
+import re
+import subprocess
+import sys
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+RUN_LVS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
+
+
+def lvs_one(gds, run_dir):
+    stem = os.path.splitext(os.path.basename(gds))[0]
+    cdl = os.path.splitext(gds)[0] + ".cdl"
+    rd = os.path.join(run_dir, stem)
+    cmd = [sys.executable, RUN_LVS, f"--layout={gds}", f"--netlist={cdl}", f"--run_dir={rd}"]
+    out = subprocess.run(cmd, capture_output=True, text=True)
+    log = out.stdout + out.stderr
+    status = re.search(r"\|\s*Status\s*\|\s*(PASS|FAIL)", log)
+    verdict = status.group(1) if status else "ERROR"
+    detail = ""
+    if verdict != "PASS":
+        ext = os.path.join(rd, f"{stem}_extracted.cir")
+        detail = open(ext).read() if os.path.exists(ext) else log[-2000:]
+    return stem, verdict, detail
+
+
+def main(argv):
+    json_out = None
+    if "--json" in argv:
+        json_out = argv[argv.index("--json") + 1]
+        argv = [a for a in argv if a not in ("--json", json_out)]
+    run_dir, gds_files = argv[0], argv[1:]
+    result = {}
+    for gds in gds_files:
+        stem, verdict, detail = lvs_one(gds, run_dir)
+        result[stem] = verdict
+        print(f"{stem}: {verdict}")
+        if detail:
+            print("  extracted:\n    " + detail.strip().replace("\n", "\n    "))
+    if json_out:
+        with open(json_out, "w") as f:
+            json.dump(result, f, indent=1)
+    return 0 if all(v == "PASS" for v in result.values()) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,66 @@
+# olguard
+
+olguard is a Rust crate (library + binary `olguard`) that writes GDS, LEF and two netlist views
+(CDL for LVS, SPICE for ngspice) for IHP SG13G2 from typed layout primitives. Every primitive is
+one struct whose layout, schematic and area come from the same fields; every rule number comes
+from `src/tech`, which a test holds against the kit's own rule files. The kit's KLayout decks do
+DRC (full deck: main + maximal) and LVS; ngspice with the kit's models runs the benches.
+
+The blocks it is built for (see the brief): a 3.3 V analog input-pad protection cell and the
+ΔVBE/R current reference with mirror trees behind it.
+
+## Two commands
+
+On a fresh machine (Rust, Python 3, KLayout, ngspice and the kit under `$PDK_ROOT` as on the
+project's `chip` machines), each command sets itself up first (`cargo build --release`, a Python
+venv with `requirements.txt`):
+
+```
+make main    # generate every primitive (min and max), DRC + LVS + closed-ring check, benches, area table
+make test    # cargo test, then pytest (CLI contract, DRC/LVS of every preset, planted faults, benches)
+```
+
+`.ci/run` calls `make test`. The Makefile sets `PDK=ihp-sg13g2` (the machine default differs),
+`PDK_ROOT=/opt/pdk` and `PYTHON_EXE=/opt/eda/bin/python3` (the kit's Python with `klayout`, which
+runs the DRC/LVS drivers) unless they are set.
+
+Wall time of `make test` on an 8-core machine: about 70 s after the build (one DRC tile run of
+every preset and fault, about 35 s; LVS about 5 s per cell).
+
+Packages: gds21 and lef21 3.0.0-pre.2 (crates.io), serde/serde_json; numpy, spicelib and pytest
+from PyPI. All are served; none stands in for another.
+
+## CLI
+
+```
+olguard list                                        # one primitive name a line
+olguard gen NAME --preset min|max --out DIR         # DIR/CELL.gds .cdl .spice .lef; prints "CELL AREA_um2"
+olguard gen NAME --params FILE.json --out DIR       # any legal parameter set (lengths in µm)
+```
+Illegal parameters (below a rule, off the 5 nm grid, zero fingers, unknown name) are refused with
+the parameter and the rule, exit 1, and nothing is written. `--unchecked` writes anyway; it exists
+only to plant faults for the DRC tests.
+
+Primitives (release 1 so far):
+
+| name | struct | parameters |
+|---|---|---|
+| ndiode | `FingerDiode` (n+ in p-substrate, `dantenna`) | fingers, w, l, tap_w, gap, outer_ring |
+| pdiode | `FingerDiode` (p+ in NWell, `dpantenna`) | same |
+| pring | `GuardRing` (p+ substrate tie) | inner_w, inner_h, ring_w, net |
+| nring | `GuardRing` (n+ NWell tie) | same |
+
+## Layout of the repository
+
+```
+src/tech      layers and rules (constants named after the kit's rules: Cnt_a is Cnt.a)
+src/geom      rectangles, a flat Layout of shapes/pins/labels, area
+src/netlist   subcircuits with sized devices; CDL and SPICE writers
+src/io        GDS (gds21), LEF (lef21)
+src/prim      one file per primitive
+spec/         the specification table (brief figure, limit, reason for a revision)
+sim/          ngspice benches, one folder per block
+verify/       DRC, LVS and closed-ring drivers around the kit's decks
+py/, tests/   the Python driver and the pytest checks (tests/cases: our inputs)
+```
+Generated GDS, waveforms and run databases go to `build/` and are never committed.
