@@ -2,6 +2,7 @@
 //! each reporting its area.
 
 pub mod geom;
+pub mod hand;
 pub mod io;
 pub mod netlist;
 pub mod prim;

@@ -1,6 +1,7 @@
 //! olguard CLI.
 //!
 //!   olguard list
+//!   olguard hand        (the hand-analysis figures as JSON)
 //!   olguard gen NAME (--preset min|max | --params FILE.json) --out DIR [--unchecked]
 //!
 //! `gen` writes DIR/CELL.gds, DIR/CELL.cdl (LVS view), DIR/CELL.spice (simulation view) and
@@ -13,7 +14,7 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 fn usage() -> String {
-    "usage: olguard list | olguard gen NAME (--preset min|max | --params FILE.json) --out DIR [--unchecked]".into()
+    "usage: olguard list | olguard hand | olguard gen NAME (--preset min|max | --params FILE.json) --out DIR [--unchecked]".into()
 }
 
 struct GenArgs {
@@ -91,6 +92,10 @@ fn main() -> ExitCode {
             Ok(())
         }
         Some("gen") => parse_gen(&args[1..]).and_then(gen),
+        Some("hand") => {
+            println!("{}", serde_json::to_string_pretty(&olguard::hand::report()).unwrap());
+            Ok(())
+        }
         _ => Err(usage()),
     };
     match result {

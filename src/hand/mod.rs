@@ -1,0 +1,107 @@
+//! Hand analysis in code. Every function is unit-tested here and compared with an ngspice run
+//! of the same circuit in tests/test_hand.py (`olguard hand` prints these figures as JSON).
+//! SI units throughout (A, V, Ω, F, m, K) unless a name says otherwise.
+
+pub mod esd;
+pub mod reference;
+pub mod taps;
+
+/// Boltzmann constant over elementary charge, V/K.
+pub const K_OVER_Q: f64 = 8.617_333e-5;
+
+/// Thermal voltage at `t_c` °C.
+pub fn vt(t_c: f64) -> f64 {
+    K_OVER_Q * (t_c + 273.15)
+}
+
+/// Bisection for f(x) = 0 on [lo, hi] (f monotone, a sign change inside).
+pub fn solve(mut lo: f64, mut hi: f64, f: impl Fn(f64) -> f64) -> f64 {
+    let flo = f(lo);
+    for _ in 0..200 {
+        let mid = 0.5 * (lo + hi);
+        if (f(mid) > 0.0) == (flo > 0.0) {
+            lo = mid;
+        } else {
+            hi = mid;
+        }
+    }
+    0.5 * (lo + hi)
+}
+
+use serde_json::{json, Value};
+
+/// The design choices the hand analysis starts from (one place; the benches read them back).
+pub mod choice {
+    /// HBM target, V.
+    pub const HBM_V: f64 = 2000.0;
+    /// Primary diode finger (junction) width and length, µm.
+    pub const PRIMARY_W_UM: f64 = 2.0;
+    pub const PRIMARY_L_UM: f64 = 20.0;
+    /// Secondary series rppd, Ω, and secondary diode junction area, µm².
+    pub const R_SECONDARY: f64 = 1000.0;
+    pub const SECONDARY_AREA_UM2: f64 = 10.0;
+    /// Rail-clamp gate length, m (Gat.a3, the HV minimum).
+    pub const CLAMP_L: f64 = 0.45e-6;
+    /// Gate limit (process spec §2.4) and the margin the sizing keeps under it, V.
+    pub const GATE_MAX: f64 = 3.3;
+    pub const GATE_MARGIN: f64 = 0.3;
+    /// Reference: emitter ratio, unit current, rppd width (µm, precision ≥ 2 µm).
+    pub const N: f64 = 8.0;
+    pub const I_UNIT: f64 = 10e-6;
+    pub const RPPD_W_UM: f64 = 2.0;
+    /// Mirror: HV PMOS, overdrive (V) and the 3σ design target (below the 2 % limit).
+    pub const MIRROR_VOV: f64 = 0.3;
+    pub const MIRROR_3SIGMA_TARGET: f64 = 0.015;
+    pub const PMOS_AVT: f64 = 4.5e-3;
+    pub const PMOS_ABETA: f64 = 0.004;
+    /// Cascode headroom kept above VBE on the npn collectors, V.
+    pub const CASCODE_VDS_MARGIN: f64 = 0.3;
+}
+
+/// Every hand-analysis figure, as printed by `olguard hand`.
+pub fn report() -> Value {
+    use choice::*;
+    let hbm = esd::Hbm::js001(HBM_V);
+    let pad = esd::size_pad(hbm, PRIMARY_W_UM, PRIMARY_L_UM, CLAMP_L, R_SECONDARY, SECONDARY_AREA_UM2, GATE_MAX, GATE_MARGIN);
+    let r = reference::size_reference(N, I_UNIT);
+    let tc = reference::box_tempco(|t| r.current(t), -40.0, 125.0);
+    let tc_ptat = reference::box_tempco(|t| r.ptat_only_current(t), -40.0, 125.0);
+    let gm_id = 2.0 / MIRROR_VOV;
+    let wl = reference::mirror_area(PMOS_AVT, PMOS_ABETA, gm_id, MIRROR_3SIGMA_TARGET);
+    let w_l = reference::w_over_l(I_UNIT, reference::hv_pmos_kp(), MIRROR_VOV);
+    let mirror_l = (wl / w_l).sqrt();
+    let mirror_w = w_l * mirror_l;
+    // Quiescent: two core branches of one unit each, a self-bias/start-up leg and the cascode
+    // bias leg of half a unit each.
+    let iq = 2.0 * I_UNIT + 0.5 * I_UNIT + 0.5 * I_UNIT;
+    json!({
+        "esd": {
+            "hbm_v": HBM_V, "hbm_r": hbm.r, "hbm_c": hbm.c, "hbm_l": hbm.l,
+            "i_peak": pad.i_peak, "t_peak": hbm.peak_time(),
+            "primary_fingers": pad.diode_fingers, "primary_w_um": PRIMARY_W_UM, "primary_l_um": PRIMARY_L_UM,
+            "primary_area_um2": pad.diode_area_um2,
+            "primary_rs": esd::DIODEVDD.series_resistance(pad.diode_area_um2),
+            "vf_primary": pad.vf_primary,
+            "r_secondary": pad.r_secondary, "i_secondary": pad.i_secondary, "vf_secondary": pad.vf_secondary,
+            "secondary_area_um2": SECONDARY_AREA_UM2,
+            "v_rail": pad.v_rail, "clamp_w": pad.clamp_w, "clamp_l": CLAMP_L,
+            "clamp_current_per_m": esd::hv_nmos_sat_current_per_m(pad.v_rail, CLAMP_L),
+            "v_gate": pad.v_gate, "gate_max": GATE_MAX,
+        },
+        "reference": {
+            "n": N, "i_unit": I_UNIT, "i_ptat": r.i_ptat, "i_ctat": r.i_ctat,
+            "delta_vbe": reference::delta_vbe(N, 27.0), "vbe0": r.vbe0, "npn_is": reference::npn_is(),
+            "r1": r.r1, "r2": r.r2,
+            "r1_l_um": reference::rppd_length(r.r1, RPPD_W_UM), "r2_l_um": reference::rppd_length(r.r2, RPPD_W_UM),
+            "rppd_w_um": RPPD_W_UM,
+            "tempco_ppm": tc, "tempco_ptat_only_ppm": tc_ptat,
+            "mirror_gm_id": gm_id, "mirror_wl_um2": wl, "mirror_w_um": mirror_w, "mirror_l_um": mirror_l,
+            "mirror_3sigma": 3.0 * reference::mirror_sigma(PMOS_AVT, PMOS_ABETA, gm_id, wl),
+            "npn_vce": r.vbe0, "cascode_margin": CASCODE_VDS_MARGIN,
+            "quiescent": iq,
+        },
+        "taps": {
+            "sub_rho_ohm_m": taps::SUB_RHO_OHM_M, "contact_ohm": taps::CONTACT_OHM, "nwell_rsh_assumed": taps::NWELL_RSH_ASSUMED,
+        }
+    })
+}
