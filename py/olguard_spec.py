@@ -16,6 +16,9 @@ def table():
 
 def margin(row, measured):
     """Signed distance to the limit, positive when inside it (same unit as the limit)."""
+    if row["op"] == "±":
+        centre, pct = row["limit"].rstrip("%").split("±")
+        return float(centre) * float(pct) / 100 - abs(measured - float(centre))
     limit = float(row["limit"])
     if row["op"] == "<":
         return limit - measured

@@ -70,3 +70,14 @@ def test_mirror_mismatch(hand):
     r = sim("hand/mirror_mc.sp", "mirror", I=ref["i_unit"], W=w, LM=lm, NMC=60, SEED=42)
     compare("mirror 3-sigma current mismatch", ref["mirror_3sigma"], 3 * r["sigma"], 0.35,
             "Pelgrom law at the designed gm/Id; 60 samples give about ±9 % on sigma")
+
+
+def test_junction_leakage_and_capacitance(hand):
+    """The smoke bench's n+ diode: the breakdown-tail leakage (per finger instance) and the
+    zero-bias capacitance, hand against ngspice."""
+    from conftest import ROOT
+    cell, _ = olguard_sim.gen("ndiode", OUT / "smoke", params=ROOT / "tests/cases/pad_ndiode_smoke.json")
+    r = olguard_sim.run(olguard_sim.render("diode/leak_cap.sp", OUT / "hand" / "junction", CELL=cell, DUT=OUT / "smoke" / f"{cell}.spice", EXTRA=""))
+    e = hand["esd"]
+    compare("n+ diode leakage at 3.3 V, 125 C (A)", e["smoke_leak_125c"], r["leak_a"], 0.05, "breakdown tail only; area terms are 1e-4 of it")
+    compare("n+ diode capacitance at 0 V (F)", e["smoke_cap_0v"], r["cap_f"], 0.03, "cj0 area + perimeter")

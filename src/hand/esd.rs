@@ -209,3 +209,36 @@ mod tests {
         assert!((p.v_gate - 3.0).abs() < 1e-9);
     }
 }
+
+/// Reverse-junction cards of the kit's `dantenna` / `dpantenna` (diodes.lib): the area part
+/// (per µm²) and the perimeter part (per µm of perimeter, DEV_P = 2(w + l)); only the terms that matter at a
+/// reverse-biased pad are kept: the soft breakdown tail, which ngspice does not scale by area,
+/// so it counts once per junction instance (per finger, m), and the zero-bias capacitance.
+#[derive(Clone, Copy, Debug)]
+pub struct JunctionCard {
+    pub ibv: f64,
+    pub bv: f64,
+    pub nbv: f64,
+    pub tcv: f64,
+    pub cj_area: f64,
+    pub cj_perim: f64,
+}
+
+/// darea/dperim (n+ in p-substrate).
+pub const DANTENNA: JunctionCard = JunctionCard { ibv: 3.458e-7, bv: 11.64, nbv: 48.9, tcv: 1e-3, cj_area: 9.371e-16, cj_perim: 1.821e-17 };
+/// dparea/dpperim (p+ in NWell).
+pub const DPANTENNA: JunctionCard = JunctionCard { ibv: 1e-6, bv: 12.14, nbv: 11.85, tcv: 1e-3, cj_area: 8.252e-16, cj_perim: 3.657e-17 };
+
+impl JunctionCard {
+    /// Reverse current of `m` junction instances at reverse voltage `v`, `t_c` °C (the
+    /// breakdown tail ibv exp(-(bv(T) - v)/(nbv VT)), bv(T) = bv - tcv (T - 27)).
+    pub fn reverse_current(&self, m: u32, v: f64, t_c: f64) -> f64 {
+        let bv = self.bv - self.tcv * (t_c - 27.0);
+        m as f64 * self.ibv * (-(bv - v) / (self.nbv * vt(t_c))).exp()
+    }
+
+    /// Zero-bias junction capacitance of `m` fingers of `w_um` x `l_um`.
+    pub fn capacitance(&self, m: u32, w_um: f64, l_um: f64) -> f64 {
+        m as f64 * (self.cj_area * w_um * l_um + self.cj_perim * 2.0 * (w_um + l_um))
+    }
+}

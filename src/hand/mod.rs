@@ -74,6 +74,14 @@ pub fn report() -> Value {
     // Quiescent: two core branches of one unit each, a self-bias/start-up leg and the cascode
     // bias leg of half a unit each.
     let iq = 2.0 * I_UNIT + 0.5 * I_UNIT + 0.5 * I_UNIT;
+    // Mirror devices: 2 core + 8 branches, each with a cascode of the same size.
+    let mirror_devices = 20.0;
+    let gate_area = mirror_devices * wl;
+    let t_start = reference::startup_time(gate_area, 1.5, I_UNIT);
+    // Area: resistors (R1 once, R2 twice) + mirror gates + 9 npn of ~30 µm² each (ring included),
+    // times 2.5 for spacing, dummies, rings and wiring.
+    let res_area = RPPD_W_UM * (reference::rppd_length(r.r1, RPPD_W_UM) + 2.0 * reference::rppd_length(r.r2, RPPD_W_UM));
+    let area_um2 = 2.5 * (res_area + gate_area + 9.0 * 30.0);
     json!({
         "esd": {
             "hbm_v": HBM_V, "hbm_r": hbm.r, "hbm_c": hbm.c, "hbm_l": hbm.l,
@@ -87,6 +95,16 @@ pub fn report() -> Value {
             "v_rail": pad.v_rail, "clamp_w": pad.clamp_w, "clamp_l": CLAMP_L,
             "clamp_current_per_m": esd::hv_nmos_sat_current_per_m(pad.v_rail, CLAMP_L),
             "v_gate": pad.v_gate, "gate_max": GATE_MAX,
+            // The smoke bench's DUT (tests/cases/pad_ndiode_smoke.json): 4 n+ fingers of 2 x 10 µm.
+            "smoke_leak_125c": esd::DANTENNA.reverse_current(4, 3.3, 125.0),
+            "smoke_cap_0v": esd::DANTENNA.capacitance(4, 2.0, 10.0),
+            // The pad as sized: primary n+ and p+ diodes, one secondary diode of each kind.
+            "pad_leak_125c": esd::DANTENNA.reverse_current(pad.diode_fingers + 1, 3.3, 125.0)
+                + esd::DPANTENNA.reverse_current(pad.diode_fingers + 1, 3.3, 125.0),
+            "pad_cap_0v": esd::DANTENNA.capacitance(pad.diode_fingers, PRIMARY_W_UM, PRIMARY_L_UM)
+                + esd::DPANTENNA.capacitance(pad.diode_fingers, PRIMARY_W_UM, PRIMARY_L_UM)
+                + esd::DANTENNA.capacitance(1, 1.0, SECONDARY_AREA_UM2)
+                + esd::DPANTENNA.capacitance(1, 1.0, SECONDARY_AREA_UM2),
         },
         "reference": {
             "n": N, "i_unit": I_UNIT, "i_ptat": r.i_ptat, "i_ctat": r.i_ctat,
@@ -99,6 +117,10 @@ pub fn report() -> Value {
             "mirror_3sigma": 3.0 * reference::mirror_sigma(PMOS_AVT, PMOS_ABETA, gm_id, wl),
             "npn_vce": r.vbe0, "cascode_margin": CASCODE_VDS_MARGIN,
             "quiescent": iq,
+            "startup_time": t_start, "mirror_gate_area_um2": gate_area,
+            "line_sensitivity": reference::cascoded_line_sensitivity(mirror_l, MIRROR_VOV),
+            "line_sensitivity_uncascoded": reference::simple_line_sensitivity(mirror_l),
+            "area_um2": area_um2, "resistor_area_um2": res_area,
         },
         "taps": {
             "sub_rho_ohm_m": taps::SUB_RHO_OHM_M, "contact_ohm": taps::CONTACT_OHM, "nwell_rsh_assumed": taps::NWELL_RSH_ASSUMED,
