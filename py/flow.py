@@ -30,7 +30,7 @@ def main():
     print("== DRC (full deck, one tile run)")
     ok &= kit("drc.py", OUT / "drc", *gds)
     print("== LVS (devices with sizes)")
-    ok &= kit("lvs.py", OUT / "lvs", *[g for g in gds if "diode" in g.name])
+    ok &= kit("lvs.py", OUT / "lvs", *[g for g in gds if not g.name.startswith(("pring", "nring"))])
     print("== closed rings")
     ok &= kit("rings.py", *gds)
     print("== benches")

@@ -70,7 +70,17 @@ def test_planted_spacing_cut_fails_drc(drc_report, drc_faults):
     assert "OLGUARD_DRC_TILE" not in drc_report, "a violation between tile cells"
 
 
-LVS_CELLS = [(n, p) for (n, p) in PRESETS if "diode" in n]
+# A tie ring alone has no device, and the extractor writes no circuit for it: the rings' nets
+# are LVS-checked as ports of every primitive that draws one (diodes, strings, arrays).
+LVS_CELLS = [(n, p) for (n, p) in PRESETS if n not in ("pring", "nring")]
+
+
+RING_NETS = {
+    ("ndiode", "min"): ["A"], ("ndiode", "max"): ["A", "VDD"],
+    ("pdiode", "min"): ["K"], ("pdiode", "max"): ["K", "VSS"],
+    ("rppd", "min"): ["VSS"], ("rppd", "max"): ["VSS"],
+    ("npn", "min"): ["VSS"], ("npn", "max"): ["VSS"],
+}
 
 
 @pytest.fixture(scope="session")
@@ -86,14 +96,14 @@ def lvs_report(presets):
 def test_preset_matches_its_netlist_with_sizes(lvs_report, presets, name, preset):
     cell = presets[(name, preset)][0]
     cdl = (presets[(name, preset)][2]).with_suffix(".cdl").read_text()
-    device = [l for l in cdl.splitlines() if l.startswith("D")]
-    print(f"{cell}: LVS {lvs_report[cell]} against {device}")
+    devices = [l for l in cdl.splitlines() if l[:1] in "DRQM"]
+    print(f"{cell}: LVS {lvs_report[cell]} against {len(devices)} device lines, first: {devices[0]}")
     assert lvs_report[cell] == "PASS"
-    # The ring nets are ports of the matched circuit: the inner tie ring's and the outer ring's.
+    assert devices, "a primitive without devices proves nothing in LVS"
+    # The ring nets are ports of the matched circuit.
     ports = cdl.splitlines()[1].split()[2:]
-    assert "A" in ports and "K" in ports
-    if preset == "max":
-        assert ("VDD" if name == "ndiode" else "VSS") in ports
+    for ring_net in RING_NETS[(name, preset)]:
+        assert ring_net in ports, ring_net
 
 
 def test_diode_size_change_fails_lvs(presets, tmp_path):
@@ -108,7 +118,7 @@ def test_diode_size_change_fails_lvs(presets, tmp_path):
     assert r.returncode == 1 and "FAIL" in r.stdout
 
 
-RINGS = {"pring": 1, "nring": 1, "ndiode": 1, "pdiode": 1}
+RINGS = {"pring": 1, "nring": 1, "ndiode": 1, "pdiode": 1, "rppd": 1, "npn": 1}
 
 
 @pytest.mark.parametrize("name,preset", PRESETS)

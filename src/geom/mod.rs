@@ -77,13 +77,24 @@ pub struct Pin {
     pub rect: Rect,
 }
 
-/// A flat cell: shapes by layer, pins, and free texts.
+/// A placement of another cell (kept as its own GDS structure).
+#[derive(Clone, Debug)]
+pub struct Instance {
+    pub cell: std::sync::Arc<Layout>,
+    pub dx: Nm,
+    pub dy: Nm,
+}
+
+/// A cell: rectangles and polygons by layer, pins, free texts, and instances of sub-cells.
 #[derive(Clone, Debug, Default)]
 pub struct Layout {
     pub name: String,
     pub shapes: Vec<(Layer, Rect)>,
+    /// Polygons (closed implicitly), for the few shapes that are not rectangles.
+    pub polys: Vec<(Layer, Vec<(Nm, Nm)>)>,
     pub pins: Vec<Pin>,
     pub texts: Vec<(Layer, Nm, Nm, String)>,
+    pub instances: Vec<Instance>,
 }
 
 impl Layout {
@@ -97,6 +108,16 @@ impl Layout {
         for r in rs {
             self.rect(layer, r);
         }
+    }
+    pub fn poly(&mut self, layer: Layer, pts: &[(Nm, Nm)]) {
+        self.polys.push((layer, pts.to_vec()));
+    }
+    pub fn text(&mut self, layer: Layer, x: Nm, y: Nm, s: &str) {
+        self.texts.push((layer, x, y, s.to_string()));
+    }
+    /// Places `cell` as an instance (a GDS reference) at (dx, dy).
+    pub fn instance(&mut self, cell: &std::sync::Arc<Layout>, dx: Nm, dy: Nm) {
+        self.instances.push(Instance { cell: cell.clone(), dx, dy });
     }
     /// Marks `rect` (which must lie on drawn `metal`) as the port of `net`.
     pub fn pin(&mut self, net: &str, metal: Metal, rect: Rect) {
@@ -113,29 +134,30 @@ impl Layout {
         for (l, x, y, s) in &other.texts {
             self.texts.push((*l, x + dx, y + dy, s.clone()));
         }
+        for (l, pts) in &other.polys {
+            self.polys.push((*l, pts.iter().map(|(x, y)| (x + dx, y + dy)).collect()));
+        }
+        for i in &other.instances {
+            self.instances.push(Instance { cell: i.cell.clone(), dx: i.dx + dx, dy: i.dy + dy });
+        }
     }
     pub fn shapes_on(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
         self.shapes.iter().filter(move |(l, _)| *l == layer).map(|(_, r)| r)
     }
-    /// Outer boundary of everything drawn (guard rings included).
+    /// Outer boundary of everything drawn (guard rings and sub-cells included).
     pub fn bbox(&self) -> Option<Rect> {
-        self.shapes.iter().map(|(_, r)| *r).reduce(|a, b| a.union(&b))
+        let rects = self.shapes.iter().map(|(_, r)| *r);
+        let polys = self.polys.iter().map(|(_, pts)| {
+            let xs = pts.iter().map(|p| p.0);
+            let ys = pts.iter().map(|p| p.1);
+            Rect::new(xs.clone().min().unwrap(), ys.clone().min().unwrap(), xs.max().unwrap(), ys.max().unwrap())
+        });
+        let subs = self.instances.iter().filter_map(|i| i.cell.bbox().map(|b| b.shift(i.dx, i.dy)));
+        rects.chain(polys).chain(subs).reduce(|a, b| a.union(&b))
     }
     /// The cell's area in µm²: its outer boundary.
     pub fn area_um2(&self) -> f64 {
         self.bbox().map(|b| b.area_nm2() as f64 * 1e-6).unwrap_or(0.0)
-    }
-    /// Moves everything so that the bounding box starts at the origin.
-    pub fn normalized(mut self) -> Layout {
-        if let Some(b) = self.bbox() {
-            let (dx, dy) = (-b.x0, -b.y0);
-            let mut out = Layout::new(&self.name);
-            out.place(&self, dx, dy);
-            self.shapes = out.shapes;
-            self.pins = out.pins;
-            self.texts = out.texts;
-        }
-        self
     }
 }
 

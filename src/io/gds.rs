@@ -2,7 +2,7 @@
 //! same parameters always give byte-identical files.
 
 use crate::geom::{Layout, Rect};
-use gds21::{GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use gds21::{GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
 use std::path::Path;
 
 fn pt(x: i64, y: i64) -> GdsPoint {
@@ -35,14 +35,38 @@ pub fn to_struct(layout: &Layout) -> GdsStruct {
     for (l, x, y, st) in &layout.texts {
         s.elems.push(text(l.layer, l.datatype, *x, *y, st));
     }
+    for (l, pts) in &layout.polys {
+        let mut xy: Vec<GdsPoint> = pts.iter().map(|(x, y)| pt(*x, *y)).collect();
+        xy.push(xy[0].clone());
+        s.elems.push(GdsElement::GdsBoundary(GdsBoundary { layer: l.layer, datatype: l.datatype, xy, ..Default::default() }));
+    }
+    for i in &layout.instances {
+        s.elems.push(GdsElement::GdsStructRef(GdsStructRef { name: i.cell.name.clone(), xy: pt(i.dx, i.dy), ..Default::default() }));
+    }
     s
 }
 
-/// A library holding the given layouts, with reproducible dates.
+/// Every cell under `layout` (itself last), each once, by name.
+fn collect<'a>(layout: &'a Layout, out: &mut Vec<&'a Layout>) {
+    for i in &layout.instances {
+        if !out.iter().any(|c| c.name == i.cell.name) {
+            collect(&i.cell, out);
+        }
+    }
+    if !out.iter().any(|c| c.name == layout.name) {
+        out.push(layout);
+    }
+}
+
+/// A library holding the given layouts and their sub-cells, with reproducible dates.
 pub fn library(name: &str, layouts: &[&Layout]) -> GdsLibrary {
     let mut lib = GdsLibrary::new(name);
     lib.units = GdsUnits::new(1e-3, 1e-9);
-    lib.structs = layouts.iter().map(|l| to_struct(l)).collect();
+    let mut cells = vec![];
+    for l in layouts {
+        collect(l, &mut cells);
+    }
+    lib.structs = cells.iter().map(|l| to_struct(l)).collect();
     lib.set_all_dates(GdsDateTime { year: 126, month: 1, day: 1, hour: 0, minute: 0, second: 0 });
     lib
 }

@@ -17,6 +17,7 @@ fn metal_name(m: Metal) -> &'static str {
     match m {
         Metal::M1 => "Metal1",
         Metal::M2 => "Metal2",
+        Metal::M3 => "Metal3",
     }
 }
 
@@ -39,7 +40,7 @@ pub fn to_macro(layout: &Layout) -> LefMacro {
         }
         m.pins.push(pin);
     }
-    for metal in [Metal::M1, Metal::M2] {
+    for metal in [Metal::M1, Metal::M2, Metal::M3] {
         let geoms: Vec<_> = layout.shapes_on(metal.drawing()).map(|r| shape(r, bb.x0, bb.y0)).collect();
         if !geoms.is_empty() {
             m.obs.push(LefLayerGeometries { layer_name: metal_name(metal).into(), geometries: geoms, ..Default::default() });

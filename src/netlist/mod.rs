@@ -23,11 +23,33 @@ impl DiodeModel {
     }
 }
 
+/// The kit's HV MOS models.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum MosModel {
+    HvNmos,
+    HvPmos,
+}
+
+impl MosModel {
+    pub fn name(self) -> &'static str {
+        match self {
+            MosModel::HvNmos => "sg13_hv_nmos",
+            MosModel::HvPmos => "sg13_hv_pmos",
+        }
+    }
+}
+
 /// One device line. Lengths in nm.
 #[derive(Clone, Debug, PartialEq)]
 pub enum Device {
     /// `m` identical junctions of drawn Activ `w` x `l`.
     Diode { name: String, anode: String, cathode: String, model: DiodeModel, w: Nm, l: Nm, m: u32 },
+    /// rppd segment (no bends) of body width `w` and length `l`; third node the bulk.
+    Rppd { name: String, a: String, b: String, bulk: String, w: Nm, l: Nm },
+    /// `m` npn13G2 devices in parallel, each with `nx` emitters of 0.07 x 0.9 µm.
+    Npn { name: String, c: String, b: String, e: String, sub: String, nx: u32, m: u32 },
+    /// MOS of total width `w` (all fingers), gate length `l`, `ng` fingers.
+    Mos { name: String, d: String, g: String, s: String, b: String, model: MosModel, w: Nm, l: Nm, ng: u32 },
 }
 
 impl Device {
@@ -36,6 +58,11 @@ impl Device {
             Device::Diode { name, anode, cathode, model, w, l, m } => {
                 let (a, p) = diode_area_perimeter(*w, *l);
                 format!("D{name} {anode} {cathode} {} A={a}p P={p}u m={m}", model.name())
+            }
+            Device::Rppd { name, a, b, bulk, w, l } => format!("R{name} {a} {b} {bulk} rppd w={}u l={}u b=0 m=1", fmt_um(*w), fmt_um(*l)),
+            Device::Npn { name, c, b, e, sub, nx, m } => format!("Q{name} {c} {b} {e} {sub} npn13G2 Nx={nx} le=0.9u we=0.07u m={m}"),
+            Device::Mos { name, d, g, s, b, model, w, l, ng } => {
+                format!("M{name} {d} {g} {s} {b} {} W={}u L={}u ng={ng} m=1", model.name(), fmt_um(*w), fmt_um(*l))
             }
         }
     }
@@ -47,6 +74,12 @@ impl Device {
                 fmt_um(*w),
                 fmt_um(*l)
             ),
+            Device::Rppd { name, a, b, bulk, w, l } => format!("XR{name} {a} {b} {bulk} rppd w={}u l={}u b=0 m=1", fmt_um(*w), fmt_um(*l)),
+            // The kit's npn13G2 model scales with Nx only (le/we are not read); m multiplies.
+            Device::Npn { name, c, b, e, sub, nx, m } => format!("XQ{name} {c} {b} {e} {sub} npn13G2 Nx={nx} m={m}"),
+            Device::Mos { name, d, g, s, b, model, w, l, ng } => {
+                format!("XM{name} {d} {g} {s} {b} {} w={}u l={}u ng={ng} m=1", model.name(), fmt_um(*w), fmt_um(*l))
+            }
         }
     }
 }

@@ -112,7 +112,7 @@ impl FingerDiode {
     }
 
     fn ring(&self) -> GuardRing {
-        GuardRing { kind: self.ring_kind(), inner_w: 0, inner_h: 0, ring_w: self.tap_w, net: self.nets().1.to_string() }
+        GuardRing::tie(self.ring_kind(), self.tap_w, self.nets().1)
     }
 
     fn outer(&self) -> GuardRing {
@@ -120,7 +120,7 @@ impl FingerDiode {
             DiodePolarity::NPlusInPSub => (RingKind::Well, "VDD"),
             DiodePolarity::PPlusInNWell => (RingKind::Substrate, "VSS"),
         };
-        GuardRing { kind, inner_w: 0, inner_h: 0, ring_w: self.tap_w, net: net.into() }
+        GuardRing::tie(kind, self.tap_w, net)
     }
 
     fn ports(&self) -> Vec<&'static str> {

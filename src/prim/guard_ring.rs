@@ -28,6 +28,8 @@ pub struct GuardRing {
     pub ring_w: Nm,
     /// The net the ring ties (its label).
     pub net: String,
+    /// pSD enclosure of a substrate ring's Activ (pSD.c1; npnG2.c around an npn13G2).
+    pub psd_enc: Nm,
 }
 
 impl RingKind {
@@ -52,8 +54,9 @@ impl RingKind {
     pub fn clearance(self, content_m1_w: Nm) -> Nm {
         let m1 = m1_space(content_m1_w);
         match self {
-            // N+ content next to the ring's pSD (pSD.d), NWell content next to a p+ tie (NW.f).
-            RingKind::Substrate => Act_b.max(pSD_c1 + pSD_d).max(NW_f).max(m1),
+            // N+ content next to the ring's pSD (pSD.d), NWell content next to a p+ tie (NW.f),
+            // content's own pSD or EXTBlock next to the ring's pSD (pSD.b, EXTB.c).
+            RingKind::Substrate => Act_b.max(pSD_c1 + pSD_d).max(NW_f).max(m1).max(pSD_c1 + pSD_b.max(EXTB_c)),
             // P+ content's pSD next to the n+ tie (pSD.c + pSD.d1); pwell content's N+ Activ
             // outside the ring's NWell (NW.e + NW.d).
             RingKind::Well => Act_b.max(pSD_c + pSD_d1).max(m1).max(NW_e + NW_d),
@@ -65,8 +68,8 @@ impl GuardRing {
     pub fn preset(kind: RingKind, p: Preset) -> GuardRing {
         let net = default_net(kind).to_string();
         match p {
-            Preset::Min => GuardRing { kind, inner_w: kind.min_inner(), inner_h: kind.min_inner(), ring_w: CONTACT_STRIP_W, net },
-            Preset::Max => GuardRing { kind, inner_w: 100_000, inner_h: 60_000, ring_w: 2_000, net },
+            Preset::Min => GuardRing { kind, inner_w: kind.min_inner(), inner_h: kind.min_inner(), ring_w: CONTACT_STRIP_W, net, psd_enc: pSD_c1 },
+            Preset::Max => GuardRing { kind, inner_w: 100_000, inner_h: 60_000, ring_w: 2_000, net, psd_enc: pSD_c1 },
         }
     }
 
@@ -77,6 +80,7 @@ impl GuardRing {
             inner_h: um_field(v, "inner_h")?,
             ring_w: um_field(v, "ring_w")?,
             net: str_field(v, "net", default_net(kind)),
+            psd_enc: pSD_c1,
         })
     }
 
@@ -93,18 +97,23 @@ impl GuardRing {
             l.rects(CONT, contacts(*s, margin));
         }
         match self.kind {
-            RingKind::Substrate => l.rects(PSD, outer.grow(pSD_c1).ring(self.ring_w + 2 * pSD_c1)),
+            RingKind::Substrate => l.rects(PSD, outer.grow(self.psd_enc).ring(self.ring_w + 2 * self.psd_enc)),
             RingKind::Well => l.rects(NWELL, outer.grow(NW_e).ring(self.ring_w + 2 * NW_e)),
         }
         l.pin(&self.net, Metal::M1, sides[0]);
         l
     }
 
+    /// A ring of `kind` on `net`, `ring_w` wide, for drawing around other content.
+    pub fn tie(kind: RingKind, ring_w: Nm, net: &str) -> GuardRing {
+        GuardRing { kind, inner_w: 0, inner_h: 0, ring_w, net: net.to_string(), psd_enc: pSD_c1 }
+    }
+
     /// `content` with this kind of ring drawn around it at the clearance its rules need.
     /// The ring's inner size follows the content; `inner_w`/`inner_h` are ignored.
     pub fn around(&self, content: &Layout, content_m1_w: Nm) -> Layout {
         let bb = content.bbox().expect("content to wrap is empty");
-        let inner = bb.grow(self.kind.clearance(content_m1_w));
+        let inner = bb.grow(self.kind.clearance(content_m1_w) + self.psd_enc - pSD_c1);
         let mut l = self.draw(inner);
         l.place(content, 0, 0);
         l.name = content.name.clone();

@@ -4,6 +4,8 @@
 pub mod draw;
 pub mod finger_diode;
 pub mod guard_ring;
+pub mod npn_array;
+pub mod rppd_string;
 
 use crate::geom::Layout;
 use crate::netlist::Subckt;
@@ -13,6 +15,8 @@ use std::fmt;
 
 pub use finger_diode::{DiodePolarity, FingerDiode};
 pub use guard_ring::{GuardRing, RingKind};
+pub use npn_array::NpnArray;
+pub use rppd_string::RppdString;
 
 /// A parameter that breaks a rule: which parameter, which rule, and why.
 #[derive(Debug, Clone, PartialEq)]
@@ -63,7 +67,7 @@ pub enum Preset {
 }
 
 /// Every primitive the CLI knows, one name a line.
-pub const NAMES: &[&str] = &["ndiode", "pdiode", "pring", "nring"];
+pub const NAMES: &[&str] = &["ndiode", "pdiode", "pring", "nring", "rppd", "npn"];
 
 /// A primitive by name, at a preset.
 pub fn preset(name: &str, p: Preset) -> Result<Box<dyn Primitive>, String> {
@@ -72,6 +76,8 @@ pub fn preset(name: &str, p: Preset) -> Result<Box<dyn Primitive>, String> {
         "pdiode" => Box::new(FingerDiode::preset(DiodePolarity::PPlusInNWell, p)),
         "pring" => Box::new(GuardRing::preset(RingKind::Substrate, p)),
         "nring" => Box::new(GuardRing::preset(RingKind::Well, p)),
+        "rppd" => Box::new(RppdString::preset(p)),
+        "npn" => Box::new(NpnArray::preset(p)),
         _ => return Err(format!("unknown primitive `{name}` (olguard list shows the names)")),
     })
 }
@@ -83,6 +89,8 @@ pub fn from_json(name: &str, v: &Value) -> Result<Box<dyn Primitive>, ParamError
         "pdiode" => Box::new(FingerDiode::from_json(DiodePolarity::PPlusInNWell, v)?),
         "pring" => Box::new(GuardRing::from_json(RingKind::Substrate, v)?),
         "nring" => Box::new(GuardRing::from_json(RingKind::Well, v)?),
+        "rppd" => Box::new(RppdString::from_json(v)?),
+        "npn" => Box::new(NpnArray::from_json(v)?),
         _ => return Err(ParamError { param: "NAME".into(), rule: "olguard list".into(), msg: format!("unknown primitive `{name}`") }),
     })
 }

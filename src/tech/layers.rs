@@ -27,6 +27,15 @@ pub const VIA1: Layer = l(19, 0);
 pub const METAL2: Layer = l(10, 0);
 pub const METAL2_PIN: Layer = l(10, 2);
 pub const METAL2_TEXT: Layer = l(10, 25);
+pub const VIA2: Layer = l(29, 0);
+pub const METAL3: Layer = l(30, 0);
+pub const METAL3_PIN: Layer = l(30, 2);
+pub const METAL3_TEXT: Layer = l(30, 25);
+/// HBT layers (npn13G2): emitter window, Activ mask, nSD block, device marker.
+pub const EMWIND: Layer = l(33, 0);
+pub const ACTIV_MASK: Layer = l(1, 20);
+pub const NSD_BLOCK: Layer = l(7, 21);
+pub const TRANS: Layer = l(26, 0);
 pub const POLYRES: Layer = l(128, 0);
 pub const EXTBLOCK: Layer = l(111, 0);
 pub const RECOG_DIODE: Layer = l(99, 31);
@@ -37,6 +46,7 @@ pub const TEXT: Layer = l(63, 0);
 pub enum Metal {
     M1,
     M2,
+    M3,
 }
 
 impl Metal {
@@ -44,18 +54,21 @@ impl Metal {
         match self {
             Metal::M1 => METAL1,
             Metal::M2 => METAL2,
+            Metal::M3 => METAL3,
         }
     }
     pub fn pin(self) -> Layer {
         match self {
             Metal::M1 => METAL1_PIN,
             Metal::M2 => METAL2_PIN,
+            Metal::M3 => METAL3_PIN,
         }
     }
     pub fn text(self) -> Layer {
         match self {
             Metal::M1 => METAL1_TEXT,
             Metal::M2 => METAL2_TEXT,
+            Metal::M3 => METAL3_TEXT,
         }
     }
 }

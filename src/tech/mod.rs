@@ -5,6 +5,7 @@
 //! kit's rule files, so no rule number is typed anywhere else in the crate.
 
 pub mod layers;
+pub mod npn13g2;
 pub mod rules;
 
 pub use layers::*;

@@ -38,6 +38,8 @@ rules! {
     Cnt_b1: Len = 200;
     /// Activ enclosure of Cont
     Cnt_c: Len = 70;
+    /// GatPoly enclosure of Cont
+    Cnt_d: Len = 70;
     /// pSD space to Cont on N+Activ
     Cnt_g1: Len = 90;
     /// pSD overlap of Cont on P+Activ
@@ -116,6 +118,40 @@ rules! {
     pSD_k: Area = 250_000;
     /// pSD enclosed area (nm²)
     pSD_l: Area = 250_000;
+    /// GatPoly space
+    Gat_b: Len = 180;
+    /// rppd: GatPoly width
+    Rppd_a: Len = 500;
+    /// rppd: pSD enclosure of GatPoly
+    Rppd_b: Len = 180;
+    /// rppd: SalBlock space to Cont (min and max)
+    Rppd_c: Len = 200;
+    /// rppd: EXTBlock enclosure of GatPoly
+    Rppd_d: Len = 180;
+    /// rppd: SalBlock length
+    Rppd_e: Len = 500;
+    /// SalBlock width
+    Sal_a: Len = 420;
+    /// SalBlock space
+    Sal_b: Len = 420;
+    /// SalBlock extension over Activ or GatPoly
+    Sal_c: Len = 200;
+    /// SalBlock space to unrelated Activ or GatPoly
+    Sal_d: Len = 200;
+    /// SalBlock space to Cont
+    Sal_e: Len = 200;
+    /// EXTBlock width
+    EXTB_a: Len = 310;
+    /// EXTBlock space
+    EXTB_b: Len = 310;
+    /// EXTBlock space to pSD
+    EXTB_c: Len = 310;
+    /// npn13G2 (maximal deck): pSD enclosure of the substrate-tie ring Activ
+    npnG2_c: Len = 200;
+    /// npn13G2: unrelated Cont to TRANS
+    npnG2_e: Len = 270;
+    /// npn13G2: emitter length (exact)
+    npn13G2_a: Len = 900;
     /// Max. distance from P+Activ in NWell to an NWell tie
     LU_a: Len = 20_000;
     /// Max. distance from N+Activ in PWell to a substrate tie
@@ -192,8 +228,11 @@ mod tests {
         let maximal = maximal_values();
         let mut checked_max = 0;
         for (name, kind, value) in RULES {
-            let v = kit[*name].as_f64().unwrap_or_else(|| panic!("{name} is not in the kit's rule file"));
-            assert_eq!(to_db(*kind, v), *value, "{name}: kit {v} µm, olguard {value}");
+            let in_max = maximal.iter().any(|(m, _)| m == name);
+            match kit[*name].as_f64() {
+                Some(v) => assert_eq!(to_db(*kind, v), *value, "{name}: kit {v} µm, olguard {value}"),
+                None => assert!(in_max, "{name} is in neither of the kit's rule files"),
+            }
             for (mname, mv) in maximal.iter().filter(|(m, _)| m == name) {
                 assert_eq!(to_db(*kind, *mv), *value, "{mname} in sg13g2_maximal.drc is {mv}");
                 checked_max += 1;
