@@ -5,7 +5,9 @@
 
 Each CELL.gds is compared with CELL.cdl beside it (top subcircuit = top cell). run_lvs.py exits
 0 even when the netlists differ, so the verdict is read from its summary ('Status | PASS') and
-the extracted netlist is printed beside a failure. Exits 1 unless every cell matches.
+the extracted netlist is printed beside a failure; a 'PASS' without the comparator's
+"Netlists match" (KLayout failed before comparing) counts as an error. Exits 1 unless every
+cell matches.
 """
 import json
 import os
@@ -26,6 +28,10 @@ def lvs_one(gds, run_dir):
     log = out.stdout + out.stderr
     status = re.search(r"\|\s*Status\s*\|\s*(PASS|FAIL)", log)
     verdict = status.group(1) if status else "ERROR"
+    # run_lvs.py also prints 'Status | PASS' when KLayout itself failed (for example when the
+    # schematic has no circuit of the top cell's name): a pass needs the comparator's own words.
+    if verdict == "PASS" and ("Netlists match" not in log or "KLayout run failed" in log):
+        verdict = "ERROR"
     detail = ""
     if verdict != "PASS":
         ext = os.path.join(rd, f"{stem}_extracted.cir")

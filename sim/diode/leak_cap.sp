@@ -1,5 +1,5 @@
 * Finger-diode smoke bench: reverse leakage at 3.3 V and 125 C, junction capacitance at 0 V, 27 C.
-* @CELL@ and @DUT@ are filled in by py/olguard_sim.py; the DUT is olguard's SPICE view.
+* The placeholders are filled in by py/olguard_sim.py; the DUT is olguard's SPICE view.
 * Ports of the DUT: A K (and an outer-ring port, tied to 0 here).
 .lib cornerDIO.lib dio_tt
 .include @DUT@

@@ -4,6 +4,9 @@
 pub mod draw;
 pub mod finger_diode;
 pub mod guard_ring;
+pub mod mirror;
+pub mod mos_array;
+pub mod mos_row;
 pub mod npn_array;
 pub mod rppd_string;
 
@@ -15,6 +18,8 @@ use std::fmt;
 
 pub use finger_diode::{DiodePolarity, FingerDiode};
 pub use guard_ring::{GuardRing, RingKind};
+pub use mirror::Mirror;
+pub use mos_array::MosArray;
 pub use npn_array::NpnArray;
 pub use rppd_string::RppdString;
 
@@ -67,7 +72,7 @@ pub enum Preset {
 }
 
 /// Every primitive the CLI knows, one name a line.
-pub const NAMES: &[&str] = &["ndiode", "pdiode", "pring", "nring", "rppd", "npn"];
+pub const NAMES: &[&str] = &["ndiode", "pdiode", "pring", "nring", "rppd", "npn", "nmos", "pmos", "nmirror", "pmirror"];
 
 /// A primitive by name, at a preset.
 pub fn preset(name: &str, p: Preset) -> Result<Box<dyn Primitive>, String> {
@@ -78,6 +83,10 @@ pub fn preset(name: &str, p: Preset) -> Result<Box<dyn Primitive>, String> {
         "nring" => Box::new(GuardRing::preset(RingKind::Well, p)),
         "rppd" => Box::new(RppdString::preset(p)),
         "npn" => Box::new(NpnArray::preset(p)),
+        "nmos" => Box::new(MosArray::preset(crate::netlist::MosModel::HvNmos, p)),
+        "pmos" => Box::new(MosArray::preset(crate::netlist::MosModel::HvPmos, p)),
+        "nmirror" => Box::new(Mirror::preset(crate::netlist::MosModel::HvNmos, p)),
+        "pmirror" => Box::new(Mirror::preset(crate::netlist::MosModel::HvPmos, p)),
         _ => return Err(format!("unknown primitive `{name}` (olguard list shows the names)")),
     })
 }
@@ -91,6 +100,10 @@ pub fn from_json(name: &str, v: &Value) -> Result<Box<dyn Primitive>, ParamError
         "nring" => Box::new(GuardRing::from_json(RingKind::Well, v)?),
         "rppd" => Box::new(RppdString::from_json(v)?),
         "npn" => Box::new(NpnArray::from_json(v)?),
+        "nmos" => Box::new(MosArray::from_json(crate::netlist::MosModel::HvNmos, v)?),
+        "pmos" => Box::new(MosArray::from_json(crate::netlist::MosModel::HvPmos, v)?),
+        "nmirror" => Box::new(Mirror::from_json(crate::netlist::MosModel::HvNmos, v)?),
+        "pmirror" => Box::new(Mirror::from_json(crate::netlist::MosModel::HvPmos, v)?),
         _ => return Err(ParamError { param: "NAME".into(), rule: "olguard list".into(), msg: format!("unknown primitive `{name}`") }),
     })
 }

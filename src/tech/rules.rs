@@ -118,8 +118,34 @@ rules! {
     pSD_k: Area = 250_000;
     /// pSD enclosed area (nm²)
     pSD_l: Area = 250_000;
+    /// GatPoly width for the channel length of a 3.3 V NFET
+    Gat_a3: Len = 450;
+    /// GatPoly width for the channel length of a 3.3 V PFET
+    Gat_a4: Len = 400;
     /// GatPoly space
     Gat_b: Len = 180;
+    /// GatPoly extension over Activ (end cap)
+    Gat_c: Len = 180;
+    /// GatPoly space to Activ
+    Gat_d: Len = 70;
+    /// Activ extension over GatPoly (source/drain)
+    Act_c: Len = 230;
+    /// Cont on GatPoly space to Activ
+    Cnt_e: Len = 140;
+    /// Cont on Activ space to GatPoly
+    Cnt_f: Len = 110;
+    /// ThickGateOx extension over Activ
+    TGO_a: Len = 270;
+    /// ThickGateOx space to Activ
+    TGO_b: Len = 270;
+    /// ThickGateOx extension over gate
+    TGO_c: Len = 340;
+    /// pSD enclosure of a PFET gate inside ThickGateOx
+    pSD_i1: Len = 400;
+    /// pSD space to an NFET gate inside ThickGateOx
+    pSD_j1: Len = 400;
+    /// NWell enclosure of P+Activ inside ThickGateOx
+    NW_c1: Len = 620;
     /// rppd: GatPoly width
     Rppd_a: Len = 500;
     /// rppd: pSD enclosure of GatPoly

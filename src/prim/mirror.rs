@@ -1,0 +1,155 @@
+//! Current-mirror arrays: a diode-connected reference and outputs with integer ratios, all on
+//! one gate net, in one interdigitated row. Each device is built of units of two fingers that
+//! share a drain column (S D S); every device gets 2·ratio units, half placed left of the row
+//! centre and their mirror image right of it, so every device's centroid is the row's centre.
+//! Dummy fingers (gate on the source) close both ends.
+
+use super::mos_array::{build, min_l, MIN_WF, TRACK_W};
+use super::mos_row::{Gate, RowSpec};
+use super::{name_um, require, require_min, um_field, ParamError, Preset, Primitive};
+use crate::geom::Layout;
+use crate::netlist::{Device, MosModel, Subckt};
+use crate::tech::*;
+use serde_json::Value;
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Mirror {
+    pub model: MosModel,
+    /// Ratios: the reference first, then every output (units of `4 wf` width each).
+    pub ratios: Vec<u32>,
+    pub wf: Nm,
+    pub l: Nm,
+}
+
+impl Mirror {
+    pub fn preset(model: MosModel, p: Preset) -> Mirror {
+        match p {
+            Preset::Min => Mirror { model, ratios: vec![1, 1], wf: MIN_WF, l: min_l(model).0 },
+            // The reference's tree: one unit reference, eight unit branches; W = 4 x 6 µm, L = 3 µm
+            // (src/hand: W·L ≥ 73 µm² for 3σ under 1.5 %).
+            Preset::Max => Mirror { model, ratios: vec![1; 9], wf: 6_000, l: 3_000 },
+        }
+    }
+
+    pub fn from_json(model: MosModel, v: &Value) -> Result<Mirror, ParamError> {
+        let ratios = v
+            .get("ratios")
+            .and_then(Value::as_array)
+            .map(|a| a.iter().filter_map(Value::as_u64).map(|x| x as u32).collect())
+            .unwrap_or_default();
+        Ok(Mirror { model, ratios, wf: um_field(v, "wf")?, l: um_field(v, "l")? })
+    }
+
+    /// Drain net of device d: the reference's drain is the gate net G (diode connection).
+    pub fn drain(&self, d: usize) -> String {
+        if d == 0 {
+            "G".into()
+        } else {
+            format!("D{d}")
+        }
+    }
+
+    /// Device of every unit along the row, left to right (symmetric about the centre).
+    pub fn units(&self) -> Vec<usize> {
+        let mut half = vec![];
+        let max = *self.ratios.iter().max().unwrap_or(&0);
+        for i in 0..max {
+            for (d, &r) in self.ratios.iter().enumerate() {
+                if r > i {
+                    half.push(d);
+                }
+            }
+        }
+        let mut full = half.clone();
+        full.extend(half.iter().rev());
+        full
+    }
+
+    pub fn row_with(&self, units: &[usize]) -> RowSpec {
+        let mut columns = vec!["S".to_string(), "S".to_string()];
+        let mut gates = vec![Gate::Dummy];
+        for &d in units {
+            columns.push(self.drain(d));
+            columns.push("S".into());
+            gates.push(Gate::Top);
+            gates.push(Gate::Top);
+        }
+        columns.push("S".into());
+        gates.push(Gate::Dummy);
+        RowSpec { model: self.model, wf: self.wf, l: self.l, columns, gates, top_gate: "G".into(), bottom_gate: None, track_w: TRACK_W }
+    }
+
+    fn nets(&self) -> Vec<String> {
+        let mut v = vec!["S".to_string(), "G".to_string()];
+        v.extend((1..self.ratios.len()).map(|d| self.drain(d)));
+        v
+    }
+}
+
+/// Largest distance (nm) between any device's finger centroid and the row's centre.
+pub fn centroid_error(spec: &RowSpec, nets: &[String]) -> f64 {
+    let centre = (spec.activ_w() / 2) as f64;
+    nets.iter().filter_map(|n| spec.centroid_of(n)).map(|c| (c - centre).abs()).fold(0.0, f64::max)
+}
+
+impl Primitive for Mirror {
+    fn cell_name(&self) -> String {
+        let r: Vec<String> = self.ratios.iter().map(|r| r.to_string()).collect();
+        format!("{}mirror_{}_w{}_l{}", if self.model == MosModel::HvNmos { "n" } else { "p" }, r.join("x"), name_um(self.wf), name_um(self.l))
+    }
+
+    fn check(&self) -> Result<(), ParamError> {
+        require(self.ratios.len() >= 2, "ratios", "count", "a reference and at least one output")?;
+        require(self.ratios.iter().all(|&r| (1..=8).contains(&r)), "ratios", "count", "ratios from 1 to 8")?;
+        require(self.ratios.len() <= 17, "ratios", "count", "at most 16 outputs")?;
+        let (lmin, rule) = min_l(self.model);
+        require_min(self.l, lmin, "l", rule)?;
+        require_min(self.wf, MIN_WF, "wf", "Cnt.a + 2 Cnt.c")?;
+        require(self.wf <= super::mos_array::MAX_WF, "wf", "LU.a/LU.b", "finger top too far from the tie")
+    }
+
+    fn layout(&self) -> Layout {
+        let nets = self.nets();
+        let order: Vec<&str> = nets.iter().map(String::as_str).collect();
+        build(&self.cell_name(), &self.row_with(&self.units()), &order, "B")
+    }
+
+    fn schematic(&self) -> Subckt {
+        let mut ports = vec!["G".to_string()];
+        ports.extend((1..self.ratios.len()).map(|d| self.drain(d)));
+        ports.push("S".into());
+        ports.push("B".into());
+        let mut s = Subckt { name: self.cell_name(), ports, devices: vec![] };
+        let m = |name: String, d: String, g: &str, w: Nm, ng: u32| Device::Mos { name, d, g: g.into(), s: "S".into(), b: "B".into(), model: self.model, w, l: self.l, ng };
+        for (d, &r) in self.ratios.iter().enumerate() {
+            // 2r units of 2 fingers each.
+            s.devices.push(m(d.to_string(), self.drain(d), "G", 4 * r as Nm * self.wf, 4 * r));
+        }
+        s.devices.push(m("D".into(), "S".into(), "S", 2 * self.wf, 2));
+        s
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn every_device_centroid_is_the_row_centre() {
+        for ratios in [vec![1, 1], vec![1, 8], vec![1; 9], vec![2, 1, 3, 5]] {
+            let m = Mirror { model: MosModel::HvPmos, ratios, wf: 6_000, l: 3_000 };
+            let spec = m.row_with(&m.units());
+            let err = centroid_error(&spec, &m.nets());
+            assert!(err < GRID as f64, "{:?}: {err} nm", m.ratios);
+        }
+    }
+
+    #[test]
+    fn a_misplaced_unit_is_caught() {
+        let m = Mirror { model: MosModel::HvPmos, ratios: vec![1; 9], wf: 6_000, l: 3_000 };
+        let mut units = m.units();
+        units.swap(0, 1); // planted fault: two units exchanged on one side only
+        let err = centroid_error(&m.row_with(&units), &m.nets());
+        assert!(err >= GRID as f64, "misplacement not detected: {err} nm");
+    }
+}

@@ -1,0 +1,224 @@
+//! The drawing engine shared by the MOS primitives: one row of HV gate fingers in one Activ
+//! strip, source/drain columns with their nets, gates tied to a top or a bottom poly strap (or,
+//! for dummies, to the neighbouring source columns), Metal1 risers from every column and strap
+//! pad up to a Metal2 track per net in a channel above the row, ThickGateOx and the implants.
+//!
+//! Coordinates: x = 0 at the Activ's left edge, y = 0 at its bottom. The row is drawn for
+//! routing upwards; `flip` mirrors it so that two rows can share one channel.
+
+use super::draw::cut_array;
+use super::guard_ring::{GuardRing, RingKind};
+use crate::geom::{Layout, Rect};
+use crate::netlist::MosModel;
+use crate::tech::*;
+
+/// What a gate finger is tied to.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Gate {
+    /// The top poly strap (its net is `RowSpec::top_gate`).
+    Top,
+    /// The bottom poly strap (`RowSpec::bottom_gate`).
+    Bottom,
+    /// A dummy: its gate goes to a poly pad tied to the two columns beside it (both of which
+    /// must carry the same net).
+    Dummy,
+}
+
+#[derive(Clone, Debug)]
+pub struct RowSpec {
+    pub model: MosModel,
+    /// Finger width (Activ height) and gate length, nm.
+    pub wf: Nm,
+    pub l: Nm,
+    /// Nets of the source/drain columns, fingers + 1 of them, left to right.
+    pub columns: Vec<String>,
+    /// Gate of each finger.
+    pub gates: Vec<Gate>,
+    pub top_gate: String,
+    pub bottom_gate: Option<String>,
+    /// Metal2 track width, nm (sized for the current a net carries).
+    pub track_w: Nm,
+}
+
+/// Space between two gates: contact and Cnt.f on both sides.
+pub const SD_W: Nm = Cnt_a + 2 * Cnt_f;
+/// Activ beyond the outer gates: Cnt.c + Cnt.a + Cnt.f (at least Act.c).
+pub const END_EXT: Nm = Cnt_c + Cnt_a + Cnt_f;
+const _: () = assert!(END_EXT >= Act_c);
+/// Metal1 column over the contacts: wide enough for a Via1 with V1.c on its sides.
+pub const COL_W: Nm = 260;
+const _: () = assert!(COL_W >= V1_a + 2 * V1_c);
+/// Poly strap height: one contact with Cnt.d above and below.
+pub const STRAP_H: Nm = Cnt_a + 2 * Cnt_d;
+/// Gate pad beyond the Activ end: Metal1 space from the last column's Metal1 to the pad's.
+pub const PAD_OFFSET: Nm = 500;
+/// Gap from Activ to a poly strap: the other strap's finger endcap (Gat.c) plus Gat.b.
+pub const STRAP_GAP: Nm = Gat_c + Gat_b;
+/// Dummy gate pads sit above the Activ at Cnt.e; the top strap then keeps Gat.b above them.
+pub const DUMMY_PAD_Y: Nm = Cnt_e;
+pub const DUMMY_STRAP_GAP: Nm = Cnt_e + STRAP_H + Gat_b;
+
+/// What the row drew, for routing around it.
+pub struct Row {
+    pub layout: Layout,
+    /// Activ rectangle.
+    pub activ: Rect,
+    /// Lowest y of the channel (Metal2 tracks go above it).
+    pub channel_y: Nm,
+    /// Risers: (net, Metal1 rectangle ending at channel_y), one per column and gate pad.
+    pub risers: Vec<(String, Rect)>,
+}
+
+impl RowSpec {
+    pub fn fingers(&self) -> usize {
+        self.gates.len()
+    }
+    pub fn pitch(&self) -> Nm {
+        self.l + SD_W
+    }
+    pub fn activ_w(&self) -> Nm {
+        2 * END_EXT + self.fingers() as Nm * self.l + (self.fingers() as Nm - 1) * SD_W
+    }
+    pub fn gate_x(&self, k: usize) -> Nm {
+        END_EXT + k as Nm * self.pitch()
+    }
+    pub fn column_x(&self, i: usize) -> Nm {
+        // centre of column i
+        END_EXT - Cnt_f - Cnt_a / 2 + i as Nm * self.pitch()
+    }
+    fn has_dummies(&self) -> bool {
+        self.gates.contains(&Gate::Dummy)
+    }
+    fn top_strap_y0(&self) -> Nm {
+        self.wf + if self.has_dummies() { DUMMY_STRAP_GAP } else { STRAP_GAP }
+    }
+
+    /// Fingers' x-centroid (nm, relative to the Activ's left edge) of the fingers whose drain
+    /// column carries `net`.
+    pub fn centroid_of(&self, net: &str) -> Option<f64> {
+        let xs: Vec<f64> = (0..self.fingers())
+            .filter(|&k| self.gates[k] != Gate::Dummy && (self.columns[k] == net || self.columns[k + 1] == net))
+            .map(|k| (self.gate_x(k) + self.l / 2) as f64)
+            .collect();
+        (!xs.is_empty()).then(|| xs.iter().sum::<f64>() / xs.len() as f64)
+    }
+
+    pub fn draw(&self) -> Row {
+        assert_eq!(self.columns.len(), self.fingers() + 1);
+        let mut l = Layout::new("row");
+        let aw = self.activ_w();
+        let activ = Rect::new(0, 0, aw, self.wf);
+        l.rect(ACTIV, activ);
+        let top_y0 = self.top_strap_y0();
+        let top_y1 = top_y0 + STRAP_H;
+        let (bot_y1, bot_y0) = (-STRAP_GAP, -STRAP_GAP - STRAP_H);
+        let mut risers = vec![];
+        let channel_y = top_y1 + M1_e;
+
+        // Gate fingers.
+        let (mut top_x, mut bot_x) = (vec![], vec![]);
+        for (k, g) in self.gates.iter().enumerate() {
+            let x0 = self.gate_x(k);
+            let (y0, y1) = match g {
+                Gate::Top => (-Gat_c, top_y1),
+                Gate::Bottom => (bot_y0, self.wf + Gat_c),
+                Gate::Dummy => (-Gat_c, self.wf + DUMMY_PAD_Y + STRAP_H),
+            };
+            l.rect(GATPOLY, Rect::new(x0, y0, x0 + self.l, y1));
+            match g {
+                Gate::Top => top_x.push(x0),
+                Gate::Bottom => bot_x.push(x0),
+                Gate::Dummy => {
+                    // Poly pad above the Activ, contact, Metal1 bar to both neighbouring columns.
+                    let pad = Rect::new(x0, self.wf + DUMMY_PAD_Y, x0 + self.l, self.wf + DUMMY_PAD_Y + STRAP_H);
+                    let c = cut_array(pad.grow(-Cnt_d), Cnt_a, Cnt_b);
+                    l.rects(CONT, c.iter().copied());
+                    let (xl, xr) = (self.column_x(k) - COL_W / 2, self.column_x(k + 1) + COL_W / 2);
+                    l.rect(METAL1, Rect::new(xl, pad.y0, xr, pad.y1));
+                }
+            }
+        }
+        // Straps and their pads: top strap's pad right of the Activ, bottom strap's pad left.
+        let pad_w = STRAP_H;
+        if let (Some(&first), Some(&last)) = (top_x.first(), top_x.last()) {
+            let _ = last;
+            let px = aw + PAD_OFFSET;
+            l.rect(GATPOLY, Rect::new(first, top_y0, px + pad_w, top_y1));
+            let pad = Rect::new(px, top_y0, px + pad_w, top_y1);
+            l.rects(CONT, cut_array(pad.grow(-Cnt_d), Cnt_a, Cnt_b));
+            let riser = Rect::new(px + pad_w / 2 - COL_W / 2, top_y0, px + pad_w / 2 + COL_W / 2, channel_y);
+            risers.push((self.top_gate.clone(), riser));
+        }
+        if let (Some(&first), Some(&last)) = (bot_x.first(), bot_x.last()) {
+            let _ = first;
+            let px = -PAD_OFFSET - pad_w;
+            l.rect(GATPOLY, Rect::new(px, bot_y0, last + self.l, bot_y1));
+            let pad = Rect::new(px, bot_y0, px + pad_w, bot_y1);
+            l.rects(CONT, cut_array(pad.grow(-Cnt_d), Cnt_a, Cnt_b));
+            let riser = Rect::new(px + pad_w / 2 - COL_W / 2, bot_y0, px + pad_w / 2 + COL_W / 2, channel_y);
+            risers.push((self.bottom_gate.clone().expect("bottom strap without a net"), riser));
+        }
+        // Source/drain columns: contacts along the finger, Metal1 up to the channel.
+        for (i, net) in self.columns.iter().enumerate() {
+            let xc = self.column_x(i);
+            let cut = Rect::new(xc - Cnt_a / 2, Cnt_c, xc + Cnt_a / 2, self.wf - Cnt_c);
+            let cs = cut_array(cut, Cnt_a, Cnt_b1);
+            let y0 = cs.first().map(|c| c.y0 - M1_c1).unwrap_or(0);
+            l.rects(CONT, cs);
+            risers.push((net.clone(), Rect::new(xc - COL_W / 2, y0, xc + COL_W / 2, channel_y)));
+        }
+        for (_, r) in &risers {
+            l.rect(METAL1, *r);
+        }
+        // ThickGateOx over Activ and poly (TGO.a, TGO.c); implant for the PMOS (pSD.c, pSD.i1).
+        let poly_bb = l.shapes_on(GATPOLY).copied().reduce(|a, b| a.union(&b)).unwrap().union(&activ);
+        l.rect(THICKGATEOX, poly_bb.grow(TGO_c.max(TGO_a)));
+        if self.model == MosModel::HvPmos {
+            l.rect(PSD, activ.grow_xy(pSD_c.max(pSD_i1 - END_EXT), pSD_i1));
+        }
+        Row { layout: l, activ, channel_y, risers }
+    }
+}
+
+/// Metal2 tracks for `nets` from `y0` upwards, with a Via1 where each riser meets its track;
+/// risers are extended to their track. Returns the y above the last track.
+pub fn channel(l: &mut Layout, risers: &[(String, Rect)], nets: &[String], y0: Nm, track_w: Nm, x0: Nm, x1: Nm, down: bool) -> Nm {
+    let space = mn_space(track_w).max(M1_e);
+    let mut y = y0;
+    for net in nets {
+        let track = if down { Rect::new(x0, -(y + track_w), x1, -y) } else { Rect::new(x0, y, x1, y + track_w) };
+        l.rect(METAL2, track);
+        l.pin(net, Metal::M2, track);
+        for (n, r) in risers.iter().filter(|(n, _)| n == net) {
+            let _ = n;
+            let ext = if down { Rect::new(r.x0, track.y0, r.x1, r.y1) } else { Rect::new(r.x0, r.y0, r.x1, track.y1) };
+            l.rect(METAL1, ext);
+            // Via1 with V1.c on the riser's sides and the endcap (V1.c1, M2.c1) along it.
+            let overlap = Rect::new(r.x0, track.y0, r.x1, track.y1).grow_xy(-V1_c, -V1_c1.max(Vn_c1));
+            l.rects(VIA1, cut_array(overlap, V1_a, V1_b1));
+        }
+        y += track_w + space;
+    }
+    y
+}
+
+/// Puts the body tie ring around a drawn MOS block (p+ substrate ring for NMOS; n+ NWell ring
+/// and an NWell under everything for PMOS), outside the ThickGateOx (TGO.b is in the
+/// clearance since the block's box includes its ThickGateOx).
+pub fn with_body_ring(block: &Layout, model: MosModel, body: &str, m1_w: Nm) -> Layout {
+    let kind = match model {
+        MosModel::HvNmos => RingKind::Substrate,
+        MosModel::HvPmos => RingKind::Well,
+    };
+    let ring = GuardRing::tie(kind, super::draw::CONTACT_STRIP_W, body);
+    let clearance = kind.clearance(m1_w).max(TGO_b);
+    let bb = block.bbox().unwrap();
+    let inner = bb.grow(clearance);
+    let mut l = ring.draw(inner);
+    l.place(block, 0, 0);
+    if model == MosModel::HvPmos {
+        l.rect(NWELL, inner.grow(ring.ring_w + NW_e));
+    }
+    l.name = block.name.clone();
+    l
+}

@@ -1,0 +1,69 @@
+"""MOS arrays in ngspice: every mirror output at 10 uA per unit gives its ratio within 1 %
+(typical corner, outputs at the gate voltage), and a mirror with one device mis-sized fails LVS."""
+import re
+
+import pytest
+from conftest import OUT, ROOT, kit_python
+import olguard_sim
+
+I_UNIT = 10e-6
+CASES = [("nmirror", "max", None), ("pmirror", "max", None), ("nmirror", "min", None), ("pmirror", "case", "mirror_1_8.json")]
+
+
+def ports_of(spice_path):
+    line = next(l for l in spice_path.read_text().splitlines() if l.startswith(".SUBCKT"))
+    return line.split()[2:]
+
+
+def ratios_of(cdl_path):
+    """Device widths from the CDL, in order: reference first."""
+    ws = [float(m.group(1)) for m in re.finditer(r"^M\d+ \S+ \S+ \S+ \S+ \S+ W=([0-9.]+)u", cdl_path.read_text(), re.M)]
+    return [w / ws[0] for w in ws]
+
+
+@pytest.mark.parametrize("name,preset,params", CASES)
+def test_mirror_ratio_within_1_percent(olguard, name, preset, params):
+    d = OUT / "mos"
+    if params:
+        cell, _ = olguard_sim.gen(name, d, params=ROOT / "tests/cases" / params)
+    else:
+        cell, _ = olguard_sim.gen(name, d, preset=preset)
+    spice = d / f"{cell}.spice"
+    ports = ports_of(spice)
+    outs = [p for p in ports if re.fullmatch(r"D\d+", p)]
+    ratios = ratios_of(d / f"{cell}.cdl")
+    nmos = name.startswith("n")
+    supply, body = ("0", "0") if nmos else ("vdd", "vdd")
+    iref = I_UNIT * 1  # reference unit = one unit; each ratio scales from it
+    ref = f"Iref vdd G {iref}" if nmos else f"Iref G 0 {iref}"
+    lines, meas = [], []
+    for k, o in enumerate(outs, start=1):
+        lines.append(f"E{k} x{k} 0 G 0 1")
+        lines.append(f"Vm{k} x{k} {o} 0" if nmos else f"Vm{k} {o} x{k} 0")
+        meas.append(f"let i{k} = i(Vm{k})\necho RESULT i{k}=$&i{k}")
+    mapping = {"S": supply, "B": body}
+    port_nets = " ".join(mapping.get(p, p) for p in ports)
+    deck = olguard_sim.render("mos/mirror_ratio.sp", OUT / "sim" / cell, CELL=cell, DUT=spice, PORTS=port_nets,
+                              REF=ref, OUTPUTS="\n".join(lines), MEAS="\n".join(meas))
+    r = olguard_sim.run(deck)
+    worst = 0.0
+    for k, o in enumerate(outs, start=1):
+        expected = ratios[k] * iref
+        err = r[f"i{k}"] / expected - 1
+        worst = max(worst, abs(err))
+        print(f"{cell} {o}: {r[f'i{k}'] * 1e6:.4f} uA, expected {expected * 1e6:.4f} uA (ratio {ratios[k]:g}), error {err * 100:+.3f} % (limit ±1 %)")
+    assert worst < 0.01
+
+
+def test_missized_mirror_device_fails_lvs(olguard, tmp_path):
+    """Planted fault: one output of the 8-branch mirror drawn at the right size, its schematic
+    line 5 % wider: LVS must fail (W is compared exactly)."""
+    cell, _ = olguard_sim.gen("pmirror", tmp_path, preset="max")
+    cdl = tmp_path / f"{cell}.cdl"
+    text = cdl.read_text()
+    bad = re.sub(r"^(M3 .* W=)([0-9.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) * 1.05:g}u", text, count=1, flags=re.M)
+    assert bad != text
+    cdl.write_text(bad)
+    r = kit_python("lvs.py", tmp_path / "run", tmp_path / f"{cell}.gds")
+    print(r.stdout.splitlines()[0], "(expected FAIL: M3 +5 % wide in the schematic)")
+    assert r.returncode == 1
