@@ -7,7 +7,8 @@ from conftest import OUT, ROOT, kit_python
 import olguard_sim
 
 I_UNIT = 10e-6
-CASES = [("nmirror", "max", None), ("pmirror", "max", None), ("nmirror", "min", None), ("pmirror", "case", "mirror_1_8.json")]
+CASES = [("nmirror", "max", None), ("pmirror", "max", None), ("nmirror", "min", None), ("pmirror", "min", None),
+         ("pmirror", "case", "mirror_1_8.json")]
 
 
 def ports_of(spice_path):
@@ -36,6 +37,9 @@ def test_mirror_ratio_within_1_percent(olguard, name, preset, params):
     supply, body = ("0", "0") if nmos else ("vdd", "vdd")
     iref = I_UNIT * 1  # reference unit = one unit; each ratio scales from it
     ref = f"Iref vdd G {iref}" if nmos else f"Iref G 0 {iref}"
+    if "GC" in ports:
+        # Wide-swing cascode bias: 0.4 V beyond the mirror's gate (bench-only behavioural source).
+        ref += f"\nBgc GC 0 V=V(G){'+' if nmos else '-'}0.4"
     lines, meas = [], []
     for k, o in enumerate(outs, start=1):
         lines.append(f"E{k} x{k} 0 G 0 1")
@@ -61,9 +65,30 @@ def test_missized_mirror_device_fails_lvs(olguard, tmp_path):
     cell, _ = olguard_sim.gen("pmirror", tmp_path, preset="max")
     cdl = tmp_path / f"{cell}.cdl"
     text = cdl.read_text()
-    bad = re.sub(r"^(M3 .* W=)([0-9.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) * 1.05:g}u", text, count=1, flags=re.M)
+    bad = re.sub(r"^(MC3 .* W=)([0-9.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) * 1.05:g}u", text, count=1, flags=re.M)
     assert bad != text
     cdl.write_text(bad)
     r = kit_python("lvs.py", tmp_path / "run", tmp_path / f"{cell}.gds")
-    print(r.stdout.splitlines()[0], "(expected FAIL: M3 +5 % wide in the schematic)")
+    print(r.stdout.splitlines()[0], "(expected FAIL: cascode MC3 +5 % wide in the schematic)")
     assert r.returncode == 1
+
+
+@pytest.mark.parametrize("name", ["npair", "ppair"])
+@pytest.mark.parametrize("preset", ["min", "max"])
+def test_pair_matches_1_to_1(olguard, name, preset):
+    """A drives 10 uA per unit as a diode; B shares its gate and drain voltage: I_B / I_A = 1."""
+    d = OUT / "mos"
+    cell, _ = olguard_sim.gen(name, d, preset=preset)
+    spice = d / f"{cell}.spice"
+    units = 2 * int(re.search(r"_r(\d+)_", cell).group(1))  # two units of A per ABBA group
+    i_a = I_UNIT * units
+    nmos = name.startswith("n")
+    supply = "0" if nmos else "vdd"
+    ref = (f"Iref vdd DA {i_a}" if nmos else f"Iref DA 0 {i_a}") + "\nEb x 0 DA 0 1\n" + ("Vm x DB 0" if nmos else "Vm DB x 0")
+    ports = " ".join({"GA": "DA", "GB": "DA", "S": supply, "B": supply}.get(p, p) for p in ports_of(spice))
+    deck = olguard_sim.render("mos/mirror_ratio.sp", OUT / "sim" / cell, CELL=cell, DUT=spice, PORTS=ports, REF=ref,
+                              OUTPUTS="", MEAS="let ib = i(Vm)\necho RESULT ib=$&ib")
+    r = olguard_sim.run(deck)
+    err = r["ib"] / i_a - 1
+    print(f"{cell}: I_A {i_a * 1e6:.2f} uA, I_B {r['ib'] * 1e6:.4f} uA, error {err * 100:+.3f} % (limit ±1 %)")
+    assert abs(err) < 0.01

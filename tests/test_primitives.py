@@ -80,7 +80,7 @@ RING_NETS = {
     ("pdiode", "min"): ["K"], ("pdiode", "max"): ["K", "VSS"],
     ("rppd", "min"): ["VSS"], ("rppd", "max"): ["VSS"],
     ("npn", "min"): ["VSS"], ("npn", "max"): ["VSS"],
-    **{(n, p): ["B"] for n in ("nmos", "pmos", "nmirror", "pmirror") for p in ("min", "max")},
+    **{(n, p): ["B"] for n in ("nmos", "pmos", "nmirror", "pmirror", "npair", "ppair") for p in ("min", "max")},
 }
 
 
@@ -120,7 +120,7 @@ def test_diode_size_change_fails_lvs(presets, tmp_path):
 
 
 RINGS = {"pring": 1, "nring": 1, "ndiode": 1, "pdiode": 1, "rppd": 1, "npn": 1,
-         "nmos": 1, "pmos": 1, "nmirror": 1, "pmirror": 1}
+         "nmos": 1, "pmos": 1, "nmirror": 1, "pmirror": 1, "npair": 1, "ppair": 1}
 
 
 @pytest.mark.parametrize("name,preset", PRESETS)

@@ -3,6 +3,11 @@
 //! share a drain column (S D S); every device gets 2·ratio units, half placed left of the row
 //! centre and their mirror image right of it, so every device's centroid is the row's centre.
 //! Dummy fingers (gate on the source) close both ends.
+//!
+//! With `cascode`, every unit is S [M] X [MC] D [MC] X [M] S: two mirror fingers on the gate
+//! strap G and two cascode fingers on the bottom strap GC, in series through the unit's own X
+//! columns; neighbouring units still share their sources. The reference is wide-swing
+//! connected: its cascode drain is G, and GC is a port for the cascode bias.
 
 use super::mos_array::{build, min_l, MIN_WF, TRACK_W};
 use super::mos_row::{Gate, RowSpec};
@@ -19,15 +24,17 @@ pub struct Mirror {
     pub ratios: Vec<u32>,
     pub wf: Nm,
     pub l: Nm,
+    /// A cascode device in series with every mirror device (same W and L).
+    pub cascode: bool,
 }
 
 impl Mirror {
     pub fn preset(model: MosModel, p: Preset) -> Mirror {
         match p {
-            Preset::Min => Mirror { model, ratios: vec![1, 1], wf: MIN_WF, l: min_l(model).0 },
-            // The reference's tree: one unit reference, eight unit branches; W = 4 x 6 µm, L = 3 µm
-            // (src/hand: W·L ≥ 73 µm² for 3σ under 1.5 %).
-            Preset::Max => Mirror { model, ratios: vec![1; 9], wf: 6_000, l: 3_000 },
+            Preset::Min => Mirror { model, ratios: vec![1, 1], wf: MIN_WF, l: min_l(model).0, cascode: false },
+            // The reference's tree: one unit reference, eight unit branches, cascoded;
+            // W = 4 x 6 µm, L = 3 µm (src/hand: W·L ≥ 73 µm² for 3σ under 1.5 %).
+            Preset::Max => Mirror { model, ratios: vec![1; 9], wf: 6_000, l: 3_000, cascode: true },
         }
     }
 
@@ -37,7 +44,8 @@ impl Mirror {
             .and_then(Value::as_array)
             .map(|a| a.iter().filter_map(Value::as_u64).map(|x| x as u32).collect())
             .unwrap_or_default();
-        Ok(Mirror { model, ratios, wf: um_field(v, "wf")?, l: um_field(v, "l")? })
+        let cascode = v.get("cascode").and_then(Value::as_bool).unwrap_or(false);
+        Ok(Mirror { model, ratios, wf: um_field(v, "wf")?, l: um_field(v, "l")?, cascode })
     }
 
     /// Drain net of device d: the reference's drain is the gate net G (diode connection).
@@ -65,23 +73,38 @@ impl Mirror {
         full
     }
 
+    /// Node between mirror device d and its cascode.
+    fn mid(&self, d: usize) -> String {
+        format!("X{d}")
+    }
+
     pub fn row_with(&self, units: &[usize]) -> RowSpec {
         let mut columns = vec!["S".to_string(), "S".to_string()];
         let mut gates = vec![Gate::Dummy];
         for &d in units {
-            columns.push(self.drain(d));
-            columns.push("S".into());
-            gates.push(Gate::Top);
-            gates.push(Gate::Top);
+            if self.cascode {
+                columns.extend([self.mid(d), self.drain(d), self.mid(d), "S".into()]);
+                gates.extend([Gate::Top, Gate::Bottom, Gate::Bottom, Gate::Top]);
+            } else {
+                columns.extend([self.drain(d), "S".into()]);
+                gates.extend([Gate::Top, Gate::Top]);
+            }
         }
         columns.push("S".into());
         gates.push(Gate::Dummy);
-        RowSpec { model: self.model, wf: self.wf, l: self.l, columns, gates, top_gate: "G".into(), bottom_gate: None, track_w: TRACK_W }
+        let bottom_gate = self.cascode.then(|| "GC".to_string());
+        RowSpec { model: self.model, wf: self.wf, l: self.l, columns, gates, top_gate: "G".into(), bottom_gate, track_w: TRACK_W }
     }
 
     fn nets(&self) -> Vec<String> {
         let mut v = vec!["S".to_string(), "G".to_string()];
+        if self.cascode {
+            v.push("GC".into());
+        }
         v.extend((1..self.ratios.len()).map(|d| self.drain(d)));
+        if self.cascode {
+            v.extend((0..self.ratios.len()).map(|d| self.mid(d)));
+        }
         v
     }
 }
@@ -95,7 +118,8 @@ pub fn centroid_error(spec: &RowSpec, nets: &[String]) -> f64 {
 impl Primitive for Mirror {
     fn cell_name(&self) -> String {
         let r: Vec<String> = self.ratios.iter().map(|r| r.to_string()).collect();
-        format!("{}mirror_{}_w{}_l{}", if self.model == MosModel::HvNmos { "n" } else { "p" }, r.join("x"), name_um(self.wf), name_um(self.l))
+        let casc = if self.cascode { "_c" } else { "" };
+        format!("{}mirror_{}_w{}_l{}{casc}", if self.model == MosModel::HvNmos { "n" } else { "p" }, r.join("x"), name_um(self.wf), name_um(self.l))
     }
 
     fn check(&self) -> Result<(), ParamError> {
@@ -116,16 +140,35 @@ impl Primitive for Mirror {
 
     fn schematic(&self) -> Subckt {
         let mut ports = vec!["G".to_string()];
+        if self.cascode {
+            ports.push("GC".into());
+        }
         ports.extend((1..self.ratios.len()).map(|d| self.drain(d)));
         ports.push("S".into());
         ports.push("B".into());
         let mut s = Subckt { name: self.cell_name(), ports, devices: vec![] };
-        let m = |name: String, d: String, g: &str, w: Nm, ng: u32| Device::Mos { name, d, g: g.into(), s: "S".into(), b: "B".into(), model: self.model, w, l: self.l, ng };
+        let m = |name: String, d: String, g: &str, src: String, w: Nm, ng: u32| Device::Mos {
+            name,
+            d,
+            g: g.into(),
+            s: src,
+            b: "B".into(),
+            model: self.model,
+            w,
+            l: self.l,
+            ng,
+        };
         for (d, &r) in self.ratios.iter().enumerate() {
-            // 2r units of 2 fingers each.
-            s.devices.push(m(d.to_string(), self.drain(d), "G", 4 * r as Nm * self.wf, 4 * r));
+            // 2r units, two mirror fingers each (and two cascode fingers with `cascode`).
+            let (w, ng) = (4 * r as Nm * self.wf, 4 * r);
+            if self.cascode {
+                s.devices.push(m(d.to_string(), self.mid(d), "G", "S".into(), w, ng));
+                s.devices.push(m(format!("C{d}"), self.drain(d), "GC", self.mid(d), w, ng));
+            } else {
+                s.devices.push(m(d.to_string(), self.drain(d), "G", "S".into(), w, ng));
+            }
         }
-        s.devices.push(m("D".into(), "S".into(), "S", 2 * self.wf, 2));
+        s.devices.push(m("D".into(), "S".into(), "S", "S".into(), 2 * self.wf, 2));
         s
     }
 }
@@ -137,16 +180,18 @@ mod tests {
     #[test]
     fn every_device_centroid_is_the_row_centre() {
         for ratios in [vec![1, 1], vec![1, 8], vec![1; 9], vec![2, 1, 3, 5]] {
-            let m = Mirror { model: MosModel::HvPmos, ratios, wf: 6_000, l: 3_000 };
-            let spec = m.row_with(&m.units());
-            let err = centroid_error(&spec, &m.nets());
-            assert!(err < GRID as f64, "{:?}: {err} nm", m.ratios);
+            for cascode in [false, true] {
+                let m = Mirror { model: MosModel::HvPmos, ratios: ratios.clone(), wf: 6_000, l: 3_000, cascode };
+                let spec = m.row_with(&m.units());
+                let err = centroid_error(&spec, &m.nets());
+                assert!(err < GRID as f64, "{:?}: {err} nm", m.ratios);
+            }
         }
     }
 
     #[test]
     fn a_misplaced_unit_is_caught() {
-        let m = Mirror { model: MosModel::HvPmos, ratios: vec![1; 9], wf: 6_000, l: 3_000 };
+        let m = Mirror { model: MosModel::HvPmos, ratios: vec![1; 9], wf: 6_000, l: 3_000, cascode: true };
         let mut units = m.units();
         units.swap(0, 1); // planted fault: two units exchanged on one side only
         let err = centroid_error(&m.row_with(&units), &m.nets());

@@ -1,6 +1,7 @@
 //! Primitives: one file, one struct each. Layout, schematic and area all come from the
 //! struct's fields; `check` refuses illegal fields before anything is drawn.
 
+pub mod cc_pair;
 pub mod draw;
 pub mod finger_diode;
 pub mod guard_ring;
@@ -16,6 +17,7 @@ use crate::tech::{fmt_um, um_to_nm, Nm};
 use serde_json::Value;
 use std::fmt;
 
+pub use cc_pair::CcPair;
 pub use finger_diode::{DiodePolarity, FingerDiode};
 pub use guard_ring::{GuardRing, RingKind};
 pub use mirror::Mirror;
@@ -72,7 +74,7 @@ pub enum Preset {
 }
 
 /// Every primitive the CLI knows, one name a line.
-pub const NAMES: &[&str] = &["ndiode", "pdiode", "pring", "nring", "rppd", "npn", "nmos", "pmos", "nmirror", "pmirror"];
+pub const NAMES: &[&str] = &["ndiode", "pdiode", "pring", "nring", "rppd", "npn", "nmos", "pmos", "nmirror", "pmirror", "npair", "ppair"];
 
 /// A primitive by name, at a preset.
 pub fn preset(name: &str, p: Preset) -> Result<Box<dyn Primitive>, String> {
@@ -87,6 +89,8 @@ pub fn preset(name: &str, p: Preset) -> Result<Box<dyn Primitive>, String> {
         "pmos" => Box::new(MosArray::preset(crate::netlist::MosModel::HvPmos, p)),
         "nmirror" => Box::new(Mirror::preset(crate::netlist::MosModel::HvNmos, p)),
         "pmirror" => Box::new(Mirror::preset(crate::netlist::MosModel::HvPmos, p)),
+        "npair" => Box::new(CcPair::preset(crate::netlist::MosModel::HvNmos, p)),
+        "ppair" => Box::new(CcPair::preset(crate::netlist::MosModel::HvPmos, p)),
         _ => return Err(format!("unknown primitive `{name}` (olguard list shows the names)")),
     })
 }
@@ -104,6 +108,8 @@ pub fn from_json(name: &str, v: &Value) -> Result<Box<dyn Primitive>, ParamError
         "pmos" => Box::new(MosArray::from_json(crate::netlist::MosModel::HvPmos, v)?),
         "nmirror" => Box::new(Mirror::from_json(crate::netlist::MosModel::HvNmos, v)?),
         "pmirror" => Box::new(Mirror::from_json(crate::netlist::MosModel::HvPmos, v)?),
+        "npair" => Box::new(CcPair::from_json(crate::netlist::MosModel::HvNmos, v)?),
+        "ppair" => Box::new(CcPair::from_json(crate::netlist::MosModel::HvPmos, v)?),
         _ => return Err(ParamError { param: "NAME".into(), rule: "olguard list".into(), msg: format!("unknown primitive `{name}`") }),
     })
 }
