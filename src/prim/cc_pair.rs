@@ -2,6 +2,10 @@
 //! drain column, so the row reads S DA S DB S DB S DA S), `reps` times, with a dummy finger at
 //! each end and one body ring. A's gates go to the top strap (GA), B's to the bottom (GB); the
 //! sources are common (S), as in a differential pair or a matched mirror pair.
+//!
+//! With `rows = 2` the pair is cross-coupled over two rows facing each other across the track
+//! channel: (AB)^reps in the first row and (BA)^reps in the second, so both devices share one
+//! centroid in x and in y.
 
 use super::mos_array::{build, min_l, MAX_WF, MIN_WF, TRACK_W};
 use super::mos_row::{Gate, RowSpec};
@@ -18,23 +22,30 @@ pub struct CcPair {
     pub reps: u32,
     pub wf: Nm,
     pub l: Nm,
+    /// 1: ABBA in one row; 2: cross-coupled AB / BA rows.
+    pub rows: u32,
 }
 
 impl CcPair {
     pub fn preset(model: MosModel, p: Preset) -> CcPair {
         match p {
-            Preset::Min => CcPair { model, reps: 1, wf: MIN_WF, l: min_l(model).0 },
-            Preset::Max => CcPair { model, reps: 8, wf: 10_000, l: 2_000 },
+            Preset::Min => CcPair { model, reps: 1, wf: MIN_WF, l: min_l(model).0, rows: 1 },
+            Preset::Max => CcPair { model, reps: 8, wf: 10_000, l: 2_000, rows: 2 },
         }
     }
 
     pub fn from_json(model: MosModel, v: &Value) -> Result<CcPair, ParamError> {
-        Ok(CcPair { model, reps: count_field(v, "reps")?, wf: um_field(v, "wf")?, l: um_field(v, "l")? })
+        let rows = v.get("rows").and_then(Value::as_u64).unwrap_or(1) as u32;
+        Ok(CcPair { model, reps: count_field(v, "reps")?, wf: um_field(v, "wf")?, l: um_field(v, "l")?, rows })
     }
 
-    /// Unit order along the row: ABBA repeated.
-    pub fn units(&self) -> Vec<char> {
-        (0..self.reps).flat_map(|_| ['A', 'B', 'B', 'A']).collect()
+    /// Unit order along each row: ABBA repeated, or AB / BA repeated on two rows.
+    pub fn rows_units(&self) -> Vec<Vec<char>> {
+        if self.rows == 2 {
+            vec![(0..self.reps).flat_map(|_| ['A', 'B']).collect(), (0..self.reps).flat_map(|_| ['B', 'A']).collect()]
+        } else {
+            vec![(0..self.reps).flat_map(|_| ['A', 'B', 'B', 'A']).collect()]
+        }
     }
 
     pub fn row_with(&self, units: &[char]) -> RowSpec {
@@ -48,17 +59,22 @@ impl CcPair {
         }
         columns.push("S".into());
         gates.push(Gate::Dummy);
-        RowSpec { model: self.model, wf: self.wf, l: self.l, columns, gates, top_gate: "GA".into(), bottom_gate: Some("GB".into()), track_w: TRACK_W }
+        RowSpec { model: self.model, wf: self.wf, l: self.l, columns, gates, top_gate: "GA".into(), bottom_gate: Some("GB".into()), track_w: TRACK_W, pad_extra: 0 }
     }
 }
 
 impl Primitive for CcPair {
     fn cell_name(&self) -> String {
-        format!("{}pair_r{}_w{}_l{}", if self.model == MosModel::HvNmos { "n" } else { "p" }, self.reps, name_um(self.wf), name_um(self.l))
+        let x = if self.rows == 2 { "_x2" } else { "" };
+        format!("{}pair_r{}_w{}_l{}{x}", if self.model == MosModel::HvNmos { "n" } else { "p" }, self.reps, name_um(self.wf), name_um(self.l))
     }
 
     fn check(&self) -> Result<(), ParamError> {
         require(self.reps <= 32, "reps", "count", "at most 32 ABBA groups")?;
+        require((1..=2).contains(&self.rows), "rows", "count", "one row (ABBA) or two (cross-coupled)")?;
+        if self.rows == 2 {
+            require_min(self.l, super::mos_array::MIN_L_INTERLEAVED, "l", "M1.e between the interleaved risers of two rows")?;
+        }
         let (lmin, rule) = min_l(self.model);
         require_min(self.l, lmin, "l", rule)?;
         require_min(self.wf, MIN_WF, "wf", "Cnt.a + 2 Cnt.c")?;
@@ -66,7 +82,8 @@ impl Primitive for CcPair {
     }
 
     fn layout(&self) -> Layout {
-        build(&self.cell_name(), &self.row_with(&self.units()), &["S", "GA", "GB", "DA", "DB"], "B")
+        let rows: Vec<RowSpec> = self.rows_units().iter().map(|u| self.row_with(u)).collect();
+        build(&self.cell_name(), &rows, &["S", "GA", "GB", "DA", "DB"], "B")
     }
 
     fn schematic(&self) -> Subckt {
@@ -85,7 +102,8 @@ impl Primitive for CcPair {
         };
         s.devices.push(m("A", "DA", "GA", w, 4 * self.reps));
         s.devices.push(m("B", "DB", "GB", w, 4 * self.reps));
-        s.devices.push(m("D", "S", "S", 2 * self.wf, 2));
+        // Two dummy fingers per row, merged into one device in extraction.
+        s.devices.push(m("D", "S", "S", 2 * self.rows as Nm * self.wf, 2 * self.rows));
         s
     }
 }
@@ -95,13 +113,27 @@ mod tests {
     use super::super::mirror::centroid_error;
     use super::*;
 
+    /// Largest distance between a device's centroid over all rows and the block's centre
+    /// (rows are mirror images in y, so only x can differ).
+    fn error(p: &CcPair, rows: &[Vec<char>]) -> f64 {
+        let specs: Vec<RowSpec> = rows.iter().map(|u| p.row_with(u)).collect();
+        let centre = (specs[0].activ_w() / 2) as f64;
+        ["DA", "DB"]
+            .iter()
+            .map(|n| specs.iter().map(|s| s.centroid_of(n).unwrap()).sum::<f64>() / specs.len() as f64 - centre)
+            .map(f64::abs)
+            .fold(0.0, f64::max)
+    }
+
     #[test]
-    fn abba_centroids_coincide_and_a_swap_is_caught() {
-        let p = CcPair::preset(MosModel::HvNmos, Preset::Max);
+    fn centroids_coincide_and_a_swap_is_caught() {
+        let one = CcPair::preset(MosModel::HvNmos, Preset::Min);
         let nets = vec!["DA".to_string(), "DB".to_string()];
-        assert!(centroid_error(&p.row_with(&p.units()), &nets) < GRID as f64);
-        let mut bad = p.units();
-        bad.swap(0, 1); // planted misplacement: BABA... at one end
-        assert!(centroid_error(&p.row_with(&bad), &nets) >= GRID as f64);
+        assert!(centroid_error(&one.row_with(&one.rows_units()[0]), &nets) < GRID as f64);
+        let two = CcPair::preset(MosModel::HvNmos, Preset::Max);
+        assert!(error(&two, &two.rows_units()) < GRID as f64);
+        let mut bad = two.rows_units();
+        bad[1].swap(0, 1); // planted misplacement: the second row starts AB instead of BA
+        assert!(error(&two, &bad) >= GRID as f64);
     }
 }

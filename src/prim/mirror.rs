@@ -93,7 +93,7 @@ impl Mirror {
         columns.push("S".into());
         gates.push(Gate::Dummy);
         let bottom_gate = self.cascode.then(|| "GC".to_string());
-        RowSpec { model: self.model, wf: self.wf, l: self.l, columns, gates, top_gate: "G".into(), bottom_gate, track_w: TRACK_W }
+        RowSpec { model: self.model, wf: self.wf, l: self.l, columns, gates, top_gate: "G".into(), bottom_gate, track_w: TRACK_W, pad_extra: 0 }
     }
 
     fn nets(&self) -> Vec<String> {
@@ -135,7 +135,7 @@ impl Primitive for Mirror {
     fn layout(&self) -> Layout {
         let nets = self.nets();
         let order: Vec<&str> = nets.iter().map(String::as_str).collect();
-        build(&self.cell_name(), &self.row_with(&self.units()), &order, "B")
+        build(&self.cell_name(), &[self.row_with(&self.units())], &order, "B")
     }
 
     fn schematic(&self) -> Subckt {

@@ -3,7 +3,8 @@
 //! optional dummy fingers (gate tied to source) at both ends, Metal2 tracks for D, G and S sized
 //! by `track_w`, and the body tie ring around it (LU.a/LU.b clean on its own).
 
-use super::mos_row::{channel, with_body_ring, Gate, RowSpec, COL_W};
+use super::mos_row::{channel, channel_height, flip_y, with_body_ring, Gate, RowSpec, COL_W};
+use crate::geom::Rect;
 use super::{count_field, name_um, require, require_min, um_field, ParamError, Preset, Primitive};
 use crate::geom::Layout;
 use crate::netlist::{Device, MosModel, Subckt};
@@ -18,6 +19,8 @@ pub struct MosArray {
     pub l: Nm,
     pub dummies: bool,
     pub track_w: Nm,
+    /// Multiplier rows (1 or 2, facing each other across the track channel), `nf` fingers each.
+    pub rows: u32,
 }
 
 pub fn min_l(model: MosModel) -> (Nm, &'static str) {
@@ -38,9 +41,10 @@ const _: () = assert!(V1_c1 >= Vn_c1);
 impl MosArray {
     pub fn preset(model: MosModel, p: Preset) -> MosArray {
         match p {
-            Preset::Min => MosArray { model, nf: 1, wf: MIN_WF, l: min_l(model).0, dummies: false, track_w: TRACK_W },
-            // A 2 kV rail clamp: 360 fingers of 16 µm = 5760 µm (src/hand: 5.7 mm at L = 0.45 µm).
-            Preset::Max => MosArray { model, nf: 360, wf: 16_000, l: min_l(model).0, dummies: true, track_w: 10_000 },
+            Preset::Min => MosArray { model, nf: 1, wf: MIN_WF, l: min_l(model).0, dummies: false, track_w: TRACK_W, rows: 1 },
+            // A 2 kV rail clamp: 2 rows of 180 fingers of 16 µm = 5760 µm (src/hand: 5.7 mm at
+            // L = 0.45 µm).
+            Preset::Max => MosArray { model, nf: 180, wf: 16_000, l: min_l(model).0, dummies: true, track_w: 10_000, rows: 2 },
         }
     }
 
@@ -52,6 +56,7 @@ impl MosArray {
             l: um_field(v, "l")?,
             dummies: v.get("dummies").and_then(Value::as_bool).unwrap_or(false),
             track_w: if v.get("track_w").is_some() { um_field(v, "track_w")? } else { TRACK_W },
+            rows: v.get("rows").and_then(Value::as_u64).unwrap_or(1) as u32,
         })
     }
 
@@ -64,19 +69,45 @@ impl MosArray {
             gates.insert(0, Gate::Dummy);
             gates.push(Gate::Dummy);
         }
-        RowSpec { model: self.model, wf: self.wf, l: self.l, columns, gates, top_gate: "G".into(), bottom_gate: None, track_w: self.track_w }
+        RowSpec { model: self.model, wf: self.wf, l: self.l, columns, gates, top_gate: "G".into(), bottom_gate: None, track_w: self.track_w, pad_extra: 0 }
     }
 }
 
-/// Draws a row with its channel of tracks (nets in `order`) and its body ring.
-pub fn build(name: &str, spec: &RowSpec, order: &[&str], body: &str) -> Layout {
-    let row = spec.draw();
+/// Offset of a second row whose columns differ: half a pitch, on the grid.
+pub fn row_offset(spec: &RowSpec) -> Nm {
+    crate::geom::snap_up(spec.pitch() / 2)
+}
+
+/// Smallest gate length for two rows with different column nets: their risers, half a pitch
+/// apart, keep M1.e between them.
+pub const MIN_L_INTERLEAVED: Nm = 2 * (COL_W + M1_e) - super::mos_row::SD_W;
+
+/// Draws one row, or two rows facing each other across one channel of Metal2 tracks (nets in
+/// `order`), and the body ring around all of it.
+pub fn build(name: &str, rows: &[RowSpec], order: &[&str], body: &str) -> Layout {
+    let interleaved = rows.len() > 1 && rows[1].columns != rows[0].columns;
+    let dx = if interleaved { row_offset(&rows[0]) } else { 0 };
+    // Interleaved rows: every gate pad moves out by the offset, clear of the other row's columns.
+    let rows: Vec<RowSpec> = rows.iter().map(|r| RowSpec { pad_extra: dx, ..r.clone() }).collect();
+    let spec = &rows[0];
+    let first = spec.draw();
     let mut l = Layout::new(name);
-    l.place(&row.layout, 0, 0);
-    let x0 = row.risers.iter().map(|(_, r)| r.x0).min().unwrap();
-    let x1 = row.risers.iter().map(|(_, r)| r.x1).max().unwrap();
+    l.place(&first.layout, 0, 0);
+    let mut risers = first.risers.clone();
+    let top = first.channel_y + channel_height(order.len(), spec.track_w);
+    if let Some(second) = rows.get(1) {
+        // The second row, mirrored, with its risers ending on the channel's top edge. Where its
+        // columns carry other nets than the first row's, it moves by half a pitch so that the
+        // risers of the two rows interleave instead of overlapping across the channel.
+        let r2 = second.draw();
+        let dy = top + r2.channel_y;
+        l.place(&flip_y(&r2.layout, dy), dx, 0);
+        risers.extend(r2.risers.iter().map(|(n, r)| (n.clone(), Rect::new(r.x0 + dx, dy - r.y1, r.x1 + dx, dy - r.y0))));
+    }
+    let x0 = risers.iter().map(|(_, r)| r.x0).min().unwrap();
+    let x1 = risers.iter().map(|(_, r)| r.x1).max().unwrap();
     let nets: Vec<String> = order.iter().map(|s| s.to_string()).collect();
-    channel(&mut l, &row.risers, &nets, row.channel_y, spec.track_w, x0, x1, false);
+    channel(&mut l, &risers, &nets, first.channel_y, spec.track_w, x0, x1);
     with_body_ring(&l, spec.model, body, spec.track_w.max(COL_W))
 }
 
@@ -89,7 +120,8 @@ fn tag(model: MosModel) -> &'static str {
 
 impl Primitive for MosArray {
     fn cell_name(&self) -> String {
-        format!("{}_nf{}_w{}_l{}{}", tag(self.model), self.nf, name_um(self.wf), name_um(self.l), if self.dummies { "_d" } else { "" })
+        let rows = if self.rows > 1 { format!("_r{}", self.rows) } else { String::new() };
+        format!("{}_nf{}_w{}_l{}{}{rows}", tag(self.model), self.nf, name_um(self.wf), name_um(self.l), if self.dummies { "_d" } else { "" })
     }
 
     fn check(&self) -> Result<(), ParamError> {
@@ -99,11 +131,13 @@ impl Primitive for MosArray {
         // The channel of tracks sits above the row, so the tie below must reach the finger tops.
         require(self.wf <= MAX_WF, "wf", "LU.a/LU.b", "finger top farther than 20 µm from the tie below the row")?;
         require_min(self.track_w, TRACK_W, "track_w", "V1.a + 2 V1.c1")?;
+        require((1..=2).contains(&self.rows), "rows", "count", "one or two rows (they face each other across the channel)")?;
         require(!self.dummies || self.nf % 2 == 0, "nf", "dummies", "dummies need an even finger count (sources at both ends)")
     }
 
     fn layout(&self) -> Layout {
-        build(&self.cell_name(), &self.row(), &["S", "D", "G"], "B")
+        let rows = vec![self.row(); self.rows as usize];
+        build(&self.cell_name(), &rows, &["S", "D", "G"], "B")
     }
 
     fn schematic(&self) -> Subckt {
@@ -119,10 +153,11 @@ impl Primitive for MosArray {
             l: self.l,
             ng,
         };
-        s.devices.push(m("0", "D", "G", self.nf as Nm * self.wf, self.nf));
+        let (nf, rows) = (self.nf * self.rows, self.rows as Nm);
+        s.devices.push(m("0", "D", "G", nf as Nm * self.wf, nf));
         if self.dummies {
-            // Both dummies (gate, drain and source on S) merge into one device in extraction.
-            s.devices.push(m("D", "S", "S", 2 * self.wf, 2));
+            // All dummies (gate, drain and source on S) merge into one device in extraction.
+            s.devices.push(m("D", "S", "S", 2 * rows * self.wf, 2 * self.rows));
         }
         s
     }

@@ -38,6 +38,9 @@ pub struct RowSpec {
     pub bottom_gate: Option<String>,
     /// Metal2 track width, nm (sized for the current a net carries).
     pub track_w: Nm,
+    /// Extra distance of the gate pads from the Activ ends (room for an interleaved row's
+    /// columns), nm; 0 for a single row.
+    pub pad_extra: Nm,
 }
 
 /// Space between two gates: contact and Cnt.f on both sides.
@@ -142,7 +145,7 @@ impl RowSpec {
         let pad_w = STRAP_H;
         if let (Some(&first), Some(&last)) = (top_x.first(), top_x.last()) {
             let _ = last;
-            let px = aw + PAD_OFFSET;
+            let px = aw + PAD_OFFSET + self.pad_extra;
             l.rect(GATPOLY, Rect::new(first, top_y0, px + pad_w, top_y1));
             let pad = Rect::new(px, top_y0, px + pad_w, top_y1);
             l.rects(CONT, cut_array(pad.grow(-Cnt_d), Cnt_a, Cnt_b));
@@ -151,7 +154,7 @@ impl RowSpec {
         }
         if let (Some(&first), Some(&last)) = (bot_x.first(), bot_x.last()) {
             let _ = first;
-            let px = -PAD_OFFSET - pad_w;
+            let px = -PAD_OFFSET - self.pad_extra - pad_w;
             l.rect(GATPOLY, Rect::new(px, bot_y0, last + self.l, bot_y1));
             let pad = Rect::new(px, bot_y0, px + pad_w, bot_y1);
             l.rects(CONT, cut_array(pad.grow(-Cnt_d), Cnt_a, Cnt_b));
@@ -180,18 +183,23 @@ impl RowSpec {
     }
 }
 
+/// Height of a channel of `n` tracks.
+pub fn channel_height(n: usize, track_w: Nm) -> Nm {
+    let space = mn_space(track_w).max(M1_e);
+    n as Nm * (track_w + space) - space
+}
+
 /// Metal2 tracks for `nets` from `y0` upwards, with a Via1 where each riser meets its track;
-/// risers are extended to their track. Returns the y above the last track.
-pub fn channel(l: &mut Layout, risers: &[(String, Rect)], nets: &[String], y0: Nm, track_w: Nm, x0: Nm, x1: Nm, down: bool) -> Nm {
+/// every riser (from below or from above the channel) is extended across to its track.
+pub fn channel(l: &mut Layout, risers: &[(String, Rect)], nets: &[String], y0: Nm, track_w: Nm, x0: Nm, x1: Nm) {
     let space = mn_space(track_w).max(M1_e);
     let mut y = y0;
     for net in nets {
-        let track = if down { Rect::new(x0, -(y + track_w), x1, -y) } else { Rect::new(x0, y, x1, y + track_w) };
+        let track = Rect::new(x0, y, x1, y + track_w);
         l.rect(METAL2, track);
         l.pin(net, Metal::M2, track);
-        for (n, r) in risers.iter().filter(|(n, _)| n == net) {
-            let _ = n;
-            let ext = if down { Rect::new(r.x0, track.y0, r.x1, r.y1) } else { Rect::new(r.x0, r.y0, r.x1, track.y1) };
+        for (_, r) in risers.iter().filter(|(n, _)| n == net) {
+            let ext = Rect::new(r.x0, r.y0.min(track.y0), r.x1, r.y1.max(track.y1));
             l.rect(METAL1, ext);
             // Via1 with V1.c on the riser's sides and the endcap (V1.c1, M2.c1) along it.
             let overlap = Rect::new(r.x0, track.y0, r.x1, track.y1).grow_xy(-V1_c, -V1_c1.max(Vn_c1));
@@ -199,7 +207,15 @@ pub fn channel(l: &mut Layout, risers: &[(String, Rect)], nets: &[String], y0: N
         }
         y += track_w + space;
     }
-    y
+}
+
+/// A layout mirrored about y = 0 and moved up by `dy`.
+pub fn flip_y(src: &Layout, dy: Nm) -> Layout {
+    let f = |r: &Rect| Rect::new(r.x0, dy - r.y1, r.x1, dy - r.y0);
+    let mut l = Layout::new(&src.name);
+    l.shapes = src.shapes.iter().map(|(k, r)| (*k, f(r))).collect();
+    l.pins = src.pins.iter().map(|p| crate::geom::Pin { net: p.net.clone(), metal: p.metal, rect: f(&p.rect) }).collect();
+    l
 }
 
 /// Puts the body tie ring around a drawn MOS block (p+ substrate ring for NMOS; n+ NWell ring
