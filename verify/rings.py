@@ -4,8 +4,8 @@
     $PYTHON_EXE verify/rings.py CELL.gds [CELL.gds ...]
     $PYTHON_EXE verify/rings.py --cut-open IN.gds OUT.gds     (planted fault for the tests)
 
-A tie ring is closed when its merged tie Activ and its merged Metal1 each form a polygon with a
-hole around the enclosed devices. Prints 'CELL: activ_rings=N metal1_rings=M'; the tests compare
+A tie ring is closed when its merged tie Activ forms a polygon with a hole around the enclosed
+devices, and the Metal1 over that Activ is closed as well. Prints 'CELL: activ_rings=N metal1_rings=M'; the tests compare
 N and M with the rings each primitive draws (one per guard ring).
 """
 import sys
@@ -15,9 +15,18 @@ import klayout.db as kdb
 ACTIV, METAL1 = (1, 0), (8, 0)
 
 
-def closed(layout, cell, lp):
-    region = kdb.Region(cell.begin_shapes_rec(layout.layer(*lp))).merged()
-    return sum(1 for p in region.each() if p.holes() > 0)
+def rings(layout, cell):
+    """(closed Activ rings, those whose Metal1 is closed over them too)."""
+    activ = kdb.Region(cell.begin_shapes_rec(layout.layer(*ACTIV))).merged()
+    m1 = kdb.Region(cell.begin_shapes_rec(layout.layer(*METAL1))).merged()
+    n_activ = n_m1 = 0
+    for p in activ.each():
+        if p.holes() == 0:
+            continue
+        n_activ += 1
+        on_ring = (m1 & kdb.Region(p)).merged()
+        n_m1 += any(q.holes() > 0 for q in on_ring.each())
+    return n_activ, n_m1
 
 
 def cut_open(src, dst):
@@ -45,7 +54,8 @@ def main(paths):
         ly = kdb.Layout()
         ly.read(path)
         top = ly.top_cell()
-        print(f"{top.name}: activ_rings={closed(ly, top, ACTIV)} metal1_rings={closed(ly, top, METAL1)}")
+        a, m = rings(ly, top)
+        print(f"{top.name}: activ_rings={a} metal1_rings={m}")
     return 0
 
 
