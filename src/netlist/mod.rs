@@ -53,6 +53,12 @@ pub enum Device {
 }
 
 impl Device {
+    /// A MOS line (total width `w` over `ng` fingers).
+    #[allow(clippy::too_many_arguments)]
+    pub fn mos(name: &str, d: &str, g: &str, s: &str, b: &str, model: MosModel, w: Nm, l: Nm, ng: u32) -> Device {
+        Device::Mos { name: name.into(), d: d.into(), g: g.into(), s: s.into(), b: b.into(), model, w, l, ng }
+    }
+
     fn cdl(&self) -> String {
         match self {
             Device::Diode { name, anode, cathode, model, w, l, m } => {

@@ -89,17 +89,7 @@ impl Primitive for CcPair {
     fn schematic(&self) -> Subckt {
         let mut s = Subckt::new(&self.cell_name(), &["DA", "GA", "DB", "GB", "S", "B"]);
         let w = 4 * self.reps as Nm * self.wf;
-        let m = |name: &str, d: &str, g: &str, w: Nm, ng: u32| Device::Mos {
-            name: name.into(),
-            d: d.into(),
-            g: g.into(),
-            s: "S".into(),
-            b: "B".into(),
-            model: self.model,
-            w,
-            l: self.l,
-            ng,
-        };
+        let m = |name: &str, d: &str, g: &str, w: Nm, ng: u32| Device::mos(name, d, g, "S", "B", self.model, w, self.l, ng);
         s.devices.push(m("A", "DA", "GA", w, 4 * self.reps));
         s.devices.push(m("B", "DB", "GB", w, 4 * self.reps));
         // Two dummy fingers per row, merged into one device in extraction.

@@ -147,17 +147,7 @@ impl Primitive for Mirror {
         ports.push("S".into());
         ports.push("B".into());
         let mut s = Subckt { name: self.cell_name(), ports, devices: vec![] };
-        let m = |name: String, d: String, g: &str, src: String, w: Nm, ng: u32| Device::Mos {
-            name,
-            d,
-            g: g.into(),
-            s: src,
-            b: "B".into(),
-            model: self.model,
-            w,
-            l: self.l,
-            ng,
-        };
+        let m = |name: String, d: String, g: &str, src: String, w: Nm, ng: u32| Device::mos(&name, &d, g, &src, "B", self.model, w, self.l, ng);
         for (d, &r) in self.ratios.iter().enumerate() {
             // 2r units, two mirror fingers each (and two cascode fingers with `cascode`).
             let (w, ng) = (4 * r as Nm * self.wf, 4 * r);

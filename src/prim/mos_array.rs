@@ -142,17 +142,7 @@ impl Primitive for MosArray {
 
     fn schematic(&self) -> Subckt {
         let mut s = Subckt::new(&self.cell_name(), &["D", "G", "S", "B"]);
-        let m = |name: &str, d: &str, g: &str, w: Nm, ng: u32| Device::Mos {
-            name: name.into(),
-            d: d.into(),
-            g: g.into(),
-            s: "S".into(),
-            b: "B".into(),
-            model: self.model,
-            w,
-            l: self.l,
-            ng,
-        };
+        let m = |name: &str, d: &str, g: &str, w: Nm, ng: u32| Device::mos(name, d, g, "S", "B", self.model, w, self.l, ng);
         let (nf, rows) = (self.nf * self.rows, self.rows as Nm);
         s.devices.push(m("0", "D", "G", nf as Nm * self.wf, nf));
         if self.dummies {

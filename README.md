@@ -34,6 +34,7 @@ from PyPI. All are served; none stands in for another.
 
 ```
 olguard list                                        # one primitive name a line
+olguard hand                                        # hand-analysis figures (JSON)
 olguard gen NAME --preset min|max --out DIR         # DIR/CELL.gds .cdl .spice .lef; prints "CELL AREA_um2"
 olguard gen NAME --params FILE.json --out DIR       # any legal parameter set (lengths in µm)
 ```
@@ -41,14 +42,24 @@ Illegal parameters (below a rule, off the 5 nm grid, zero fingers, unknown name)
 the parameter and the rule, exit 1, and nothing is written. `--unchecked` writes anyway; it exists
 only to plant faults for the DRC tests.
 
-Primitives (release 1 so far):
+`olguard hand` prints the hand analysis (src/hand: HBM, ESD diode and clamp sizing, reference
+sizing, junction leakage and capacitance, taps) as JSON; tests/test_hand.py holds each figure
+against an ngspice run of the same circuit, and spec/spec.csv carries the figures beside the
+limits. docs/release-1.md has the areas, the hand figures and the confirmed table.
 
-| name | struct | parameters |
+Primitives (release 1):
+
+| name | struct | parameters (lengths in µm) |
 |---|---|---|
 | ndiode | `FingerDiode` (n+ in p-substrate, `dantenna`) | fingers, w, l, tap_w, gap, outer_ring |
 | pdiode | `FingerDiode` (p+ in NWell, `dpantenna`) | same |
 | pring | `GuardRing` (p+ substrate tie) | inner_w, inner_h, ring_w, net |
 | nring | `GuardRing` (n+ NWell tie) | same |
+| rppd | `RppdString` (series rppd segments, dummies, taps) | segments, w, l, gap, dummies, taps, bulk |
+| npn | `NpnArray` (npn13G2 1:N row, Q1 at the centroid) | n, dummies, sub |
+| nmos, pmos | `MosArray` (HV finger array, 1 or 2 rows) | nf, wf, l, dummies, track_w, rows |
+| nmirror, pmirror | `Mirror` (reference + outputs, centroid-symmetric, optional cascode) | ratios, wf, l, cascode |
+| npair, ppair | `CcPair` (ABBA, or AB/BA on two rows) | reps, wf, l, rows |
 
 ## Layout of the repository
 
