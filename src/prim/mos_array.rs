@@ -21,6 +21,9 @@ pub struct MosArray {
     pub track_w: Nm,
     /// Multiplier rows (1 or 2, facing each other across the track channel), `nf` fingers each.
     pub rows: u32,
+    /// DC current the device carries, µA (0: not given); sizes the tracks and is checked
+    /// against the finger columns' electromigration limits.
+    pub i_dc_ua: f64,
 }
 
 pub fn min_l(model: MosModel) -> (Nm, &'static str) {
@@ -41,10 +44,10 @@ const _: () = assert!(V1_c1 >= Vn_c1);
 impl MosArray {
     pub fn preset(model: MosModel, p: Preset) -> MosArray {
         match p {
-            Preset::Min => MosArray { model, nf: 1, wf: MIN_WF, l: min_l(model).0, dummies: false, track_w: TRACK_W, rows: 1 },
+            Preset::Min => MosArray { model, nf: 1, wf: MIN_WF, l: min_l(model).0, dummies: false, track_w: TRACK_W, rows: 1, i_dc_ua: 0.0 },
             // A 2 kV rail clamp: 2 rows of 180 fingers of 16 µm = 5760 µm (src/hand: 5.7 mm at
             // L = 0.45 µm).
-            Preset::Max => MosArray { model, nf: 180, wf: 16_000, l: min_l(model).0, dummies: true, track_w: 10_000, rows: 2 },
+            Preset::Max => MosArray { model, nf: 180, wf: 16_000, l: min_l(model).0, dummies: true, track_w: 10_000, rows: 2, i_dc_ua: 0.0 },
         }
     }
 
@@ -57,7 +60,30 @@ impl MosArray {
             dummies: v.get("dummies").and_then(Value::as_bool).unwrap_or(false),
             track_w: if v.get("track_w").is_some() { um_field(v, "track_w")? } else { TRACK_W },
             rows: v.get("rows").and_then(Value::as_u64).unwrap_or(1) as u32,
+            i_dc_ua: v.get("i_dc_ua").and_then(Value::as_f64).unwrap_or(0.0),
         })
+        .map(MosArray::sized)
+    }
+
+    /// Widens the Metal2 tracks to carry `i_dc_ua` (JMAXM2), on the grid.
+    pub fn sized(mut self) -> MosArray {
+        let need_um = self.i_dc_ua / em::JMAX_M2_UA_PER_UM;
+        let need = crate::geom::snap_up((need_um * 1000.0).ceil() as Nm);
+        self.track_w = self.track_w.max(need);
+        self
+    }
+
+    /// Current of one source/drain column, µA: each column feeds two fingers' halves, i.e.
+    /// one finger's current.
+    pub fn column_current_ua(&self) -> f64 {
+        self.i_dc_ua / (self.nf * self.rows) as f64
+    }
+
+    /// What one column can carry, µA: its Metal1 (0.26 µm, IMAXM1) or its contacts (JMAXCNT),
+    /// whichever is less.
+    pub fn column_capacity_ua(&self) -> f64 {
+        let contacts = ((self.wf - 2 * Cnt_c + Cnt_b1) / (Cnt_a + Cnt_b1)).max(1) as f64;
+        em::IMAX_M1_NARROW_UA.min(contacts * em::IMAX_CONT_UA)
     }
 
     fn row(&self) -> RowSpec {
@@ -132,6 +158,12 @@ impl Primitive for MosArray {
         require(self.wf <= MAX_WF, "wf", "LU.a/LU.b", "finger top farther than 20 µm from the tie below the row")?;
         require_min(self.track_w, TRACK_W, "track_w", "V1.a + 2 V1.c1")?;
         require((1..=2).contains(&self.rows), "rows", "count", "one or two rows (they face each other across the channel)")?;
+        require(
+            self.column_current_ua() <= self.column_capacity_ua(),
+            "i_dc_ua",
+            "IMAXM1 / JMAXCNT (process spec §2.15)",
+            format!("{:.0} µA per finger column exceeds {:.0} µA; add fingers", self.column_current_ua(), self.column_capacity_ua()),
+        )?;
         require(!self.dummies || self.nf % 2 == 0, "nf", "dummies", "dummies need an even finger count (sources at both ends)")
     }
 
@@ -150,5 +182,21 @@ impl Primitive for MosArray {
             s.devices.push(m("D", "S", "S", 2 * rows * self.wf, 2 * self.rows));
         }
         s
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn tracks_and_columns_follow_the_current() {
+        let v: Value = serde_json::json!({"nf": 8, "wf": 2.0, "l": 0.45, "i_dc_ua": 1000.0});
+        let a = MosArray::from_json(MosModel::HvNmos, &v).unwrap();
+        assert_eq!(a.track_w, 500); // 1 mA at 2 mA/µm
+        a.check().unwrap();
+        let one = MosArray { nf: 1, ..a.clone() };
+        let e = one.check().unwrap_err();
+        assert_eq!(e.param, "i_dc_ua", "{e}");
     }
 }

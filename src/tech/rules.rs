@@ -184,6 +184,18 @@ rules! {
     LU_b: Len = 20_000;
 }
 
+/// Electromigration limits (process spec Rev. 1.2 §2.15, p. 16; 11 years at 105 °C), in µA and
+/// µA per µm of width. Not DRC rules: the generators size metal with them.
+pub mod em {
+    /// Metal1 lines 0.16 to 0.36 µm wide (IMAXM1).
+    pub const IMAX_M1_NARROW_UA: f64 = 360.0;
+    /// Metal2 per µm of width above 0.3 µm (JMAXM2).
+    pub const JMAX_M2_UA_PER_UM: f64 = 2000.0;
+    /// Per contact (JMAXCNT) and per Via1 (JMAXVIA1).
+    pub const IMAX_CONT_UA: f64 = 300.0;
+    pub const IMAX_VIA1_UA: f64 = 400.0;
+}
+
 /// Metal1 space a line of width `w` needs from its neighbours (M1.b, M1.e, M1.f; the
 /// parallel-run conditions are taken as met, which is safe).
 pub fn m1_space(w: Nm) -> Nm {
