@@ -100,30 +100,19 @@ impl Primitive for CcPair {
 
 #[cfg(test)]
 mod tests {
-    use super::super::mirror::centroid_error;
+    use super::super::mos_array::centroid_error;
     use super::*;
-
-    /// Largest distance between a device's centroid over all rows and the block's centre
-    /// (rows are mirror images in y, so only x can differ).
-    fn error(p: &CcPair, rows: &[Vec<char>]) -> f64 {
-        let specs: Vec<RowSpec> = rows.iter().map(|u| p.row_with(u)).collect();
-        let centre = (specs[0].activ_w() / 2) as f64;
-        ["DA", "DB"]
-            .iter()
-            .map(|n| specs.iter().map(|s| s.centroid_of(n).unwrap()).sum::<f64>() / specs.len() as f64 - centre)
-            .map(f64::abs)
-            .fold(0.0, f64::max)
-    }
 
     #[test]
     fn centroids_coincide_and_a_swap_is_caught() {
         let one = CcPair::preset(MosModel::HvNmos, Preset::Min);
         let nets = vec!["DA".to_string(), "DB".to_string()];
-        assert!(centroid_error(&one.row_with(&one.rows_units()[0]), &nets) < GRID as f64);
+        let specs = |p: &CcPair, u: &[Vec<char>]| -> Vec<RowSpec> { u.iter().map(|x| p.row_with(x)).collect() };
+        assert!(centroid_error(&specs(&one, &one.rows_units()), &nets) < GRID as f64);
         let two = CcPair::preset(MosModel::HvNmos, Preset::Max);
-        assert!(error(&two, &two.rows_units()) < GRID as f64);
+        assert!(centroid_error(&specs(&two, &two.rows_units()), &nets) < GRID as f64);
         let mut bad = two.rows_units();
         bad[1].swap(0, 1); // planted misplacement: the second row starts AB instead of BA
-        assert!(error(&two, &bad) >= GRID as f64);
+        assert!(centroid_error(&specs(&two, &bad), &nets) >= GRID as f64);
     }
 }

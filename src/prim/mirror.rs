@@ -9,7 +9,7 @@
 //! columns; neighbouring units still share their sources. The reference is wide-swing
 //! connected: its cascode drain is G, and GC is a port for the cascode bias.
 
-use super::mos_array::{build, min_l, MIN_WF, TRACK_W};
+use super::mos_array::{build, min_l, MIN_WF, MIN_L_INTERLEAVED, TRACK_W};
 use super::mos_row::{Gate, RowSpec};
 use super::{name_um, require, require_min, um_field, ParamError, Preset, Primitive};
 use crate::geom::Layout;
@@ -26,15 +26,18 @@ pub struct Mirror {
     pub l: Nm,
     /// A cascode device in series with every mirror device (same W and L).
     pub cascode: bool,
+    /// 1, or 2 rows facing each other (the second holds the first's units in reverse order,
+    /// so every centroid still lands on the block's centre).
+    pub rows: u32,
 }
 
 impl Mirror {
     pub fn preset(model: MosModel, p: Preset) -> Mirror {
         match p {
-            Preset::Min => Mirror { model, ratios: vec![1, 1], wf: MIN_WF, l: min_l(model).0, cascode: false },
+            Preset::Min => Mirror { model, ratios: vec![1, 1], wf: MIN_WF, l: min_l(model).0, cascode: false, rows: 1 },
             // The reference's tree: one unit reference, eight unit branches, cascoded;
             // W = 4 x 6 µm, L = 3 µm (src/hand: W·L ≥ 73 µm² for 3σ under 1.5 %).
-            Preset::Max => Mirror { model, ratios: vec![1; 9], wf: 6_000, l: 3_000, cascode: true },
+            Preset::Max => Mirror { model, ratios: vec![1; 9], wf: 6_000, l: 3_000, cascode: true, rows: 2 },
         }
     }
 
@@ -45,7 +48,8 @@ impl Mirror {
             .map(|a| a.iter().filter_map(Value::as_u64).map(|x| x as u32).collect())
             .unwrap_or_default();
         let cascode = v.get("cascode").and_then(Value::as_bool).unwrap_or(false);
-        Ok(Mirror { model, ratios, wf: um_field(v, "wf")?, l: um_field(v, "l")?, cascode })
+        let rows = v.get("rows").and_then(Value::as_u64).unwrap_or(1) as u32;
+        Ok(Mirror { model, ratios, wf: um_field(v, "wf")?, l: um_field(v, "l")?, cascode, rows })
     }
 
     /// Drain net of device d: the reference's drain is the gate net G (diode connection).
@@ -57,7 +61,19 @@ impl Mirror {
         }
     }
 
-    /// Device of every unit along the row, left to right (symmetric about the centre).
+    /// Units of each row: one symmetric row, or the half sequence and its reverse.
+    pub fn rows_units(&self) -> Vec<Vec<usize>> {
+        let full = self.units();
+        if self.rows == 2 {
+            let half = full[..full.len() / 2].to_vec();
+            let rev: Vec<usize> = half.iter().rev().copied().collect();
+            vec![half, rev]
+        } else {
+            vec![full]
+        }
+    }
+
+    /// Device of every unit along one row, left to right (symmetric about the centre).
     pub fn units(&self) -> Vec<usize> {
         let mut half = vec![];
         let max = *self.ratios.iter().max().unwrap_or(&0);
@@ -109,16 +125,10 @@ impl Mirror {
     }
 }
 
-/// Largest distance (nm) between any device's finger centroid and the row's centre.
-pub fn centroid_error(spec: &RowSpec, nets: &[String]) -> f64 {
-    let centre = (spec.activ_w() / 2) as f64;
-    nets.iter().filter_map(|n| spec.centroid_of(n)).map(|c| (c - centre).abs()).fold(0.0, f64::max)
-}
-
 impl Primitive for Mirror {
     fn cell_name(&self) -> String {
         let r: Vec<String> = self.ratios.iter().map(|r| r.to_string()).collect();
-        let casc = if self.cascode { "_c" } else { "" };
+        let casc = format!("{}{}", if self.cascode { "_c" } else { "" }, if self.rows == 2 { "_x2" } else { "" });
         format!("{}mirror_{}_w{}_l{}{casc}", if self.model == MosModel::HvNmos { "n" } else { "p" }, r.join("x"), name_um(self.wf), name_um(self.l))
     }
 
@@ -129,13 +139,18 @@ impl Primitive for Mirror {
         let (lmin, rule) = min_l(self.model);
         require_min(self.l, lmin, "l", rule)?;
         require_min(self.wf, MIN_WF, "wf", "Cnt.a + 2 Cnt.c")?;
+        require((1..=2).contains(&self.rows), "rows", "count", "one or two rows")?;
+        if self.rows == 2 {
+            require_min(self.l, MIN_L_INTERLEAVED, "l", "M1.e between the interleaved risers of two rows")?;
+        }
         require(self.wf <= super::mos_array::MAX_WF, "wf", "LU.a/LU.b", "finger top too far from the tie")
     }
 
     fn layout(&self) -> Layout {
         let nets = self.nets();
         let order: Vec<&str> = nets.iter().map(String::as_str).collect();
-        build(&self.cell_name(), &[self.row_with(&self.units())], &order, "B")
+        let rows: Vec<RowSpec> = self.rows_units().iter().map(|u| self.row_with(u)).collect();
+        build(&self.cell_name(), &rows, &order, "B")
     }
 
     fn schematic(&self) -> Subckt {
@@ -158,33 +173,36 @@ impl Primitive for Mirror {
                 s.devices.push(m(d.to_string(), self.drain(d), "G", "S".into(), w, ng));
             }
         }
-        s.devices.push(m("D".into(), "S".into(), "S", "S".into(), 2 * self.wf, 2));
+        // Two dummy fingers per row, merged into one device in extraction.
+        s.devices.push(m("D".into(), "S".into(), "S", "S".into(), 2 * self.rows as Nm * self.wf, 2 * self.rows));
         s
     }
 }
 
 #[cfg(test)]
 mod tests {
+    use super::super::mos_array::centroid_error;
     use super::*;
 
     #[test]
     fn every_device_centroid_is_the_row_centre() {
         for ratios in [vec![1, 1], vec![1, 8], vec![1; 9], vec![2, 1, 3, 5]] {
-            for cascode in [false, true] {
-                let m = Mirror { model: MosModel::HvPmos, ratios: ratios.clone(), wf: 6_000, l: 3_000, cascode };
-                let spec = m.row_with(&m.units());
-                let err = centroid_error(&spec, &m.nets());
-                assert!(err < GRID as f64, "{:?}: {err} nm", m.ratios);
+            for (cascode, rows) in [(false, 1), (true, 1), (false, 2), (true, 2)] {
+                let m = Mirror { model: MosModel::HvPmos, ratios: ratios.clone(), wf: 6_000, l: 3_000, cascode, rows };
+                let specs: Vec<RowSpec> = m.rows_units().iter().map(|u| m.row_with(u)).collect();
+                let err = centroid_error(&specs, &m.nets());
+                assert!(err < GRID as f64, "{:?} rows {rows}: {err} nm", m.ratios);
             }
         }
     }
 
     #[test]
     fn a_misplaced_unit_is_caught() {
-        let m = Mirror { model: MosModel::HvPmos, ratios: vec![1; 9], wf: 6_000, l: 3_000, cascode: true };
-        let mut units = m.units();
-        units.swap(0, 1); // planted fault: two units exchanged on one side only
-        let err = centroid_error(&m.row_with(&units), &m.nets());
+        let m = Mirror::preset(MosModel::HvPmos, Preset::Max);
+        let mut units = m.rows_units();
+        units[0].swap(0, 1); // planted fault: two units exchanged in one row only
+        let specs: Vec<RowSpec> = units.iter().map(|u| m.row_with(u)).collect();
+        let err = centroid_error(&specs, &m.nets());
         assert!(err >= GRID as f64, "misplacement not detected: {err} nm");
     }
 }

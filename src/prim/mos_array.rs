@@ -108,11 +108,31 @@ pub fn row_offset(spec: &RowSpec) -> Nm {
 /// apart, keep M1.e between them.
 pub const MIN_L_INTERLEAVED: Nm = 2 * (COL_W + M1_e) - super::mos_row::SD_W;
 
+/// x offset of each row as `build` places it.
+pub fn row_offsets(rows: &[RowSpec]) -> Vec<Nm> {
+    let interleaved = rows.len() > 1 && rows[1].columns != rows[0].columns;
+    (0..rows.len()).map(|i| if i == 1 && interleaved { row_offset(&rows[0]) } else { 0 }).collect()
+}
+
+/// The geometric check of a matched block: the largest distance (nm) between any device's
+/// finger centroid, over all rows as `build` places them, and the block's centroid (rows face
+/// each other symmetrically, so only x can differ).
+pub fn centroid_error(rows: &[RowSpec], nets: &[String]) -> f64 {
+    let offsets = row_offsets(rows);
+    let centre = rows.iter().zip(&offsets).map(|(r, o)| (r.activ_w() / 2 + o) as f64).sum::<f64>() / rows.len() as f64;
+    nets.iter()
+        .filter_map(|n| {
+            let cs: Vec<f64> = rows.iter().zip(&offsets).filter_map(|(r, o)| r.centroid_of(n).map(|c| c + *o as f64)).collect();
+            (!cs.is_empty()).then(|| cs.iter().sum::<f64>() / cs.len() as f64)
+        })
+        .map(|c| (c - centre).abs())
+        .fold(0.0, f64::max)
+}
+
 /// Draws one row, or two rows facing each other across one channel of Metal2 tracks (nets in
 /// `order`), and the body ring around all of it.
 pub fn build(name: &str, rows: &[RowSpec], order: &[&str], body: &str) -> Layout {
-    let interleaved = rows.len() > 1 && rows[1].columns != rows[0].columns;
-    let dx = if interleaved { row_offset(&rows[0]) } else { 0 };
+    let dx = row_offsets(rows).last().copied().unwrap_or(0);
     // Interleaved rows: every gate pad moves out by the offset, clear of the other row's columns.
     let rows: Vec<RowSpec> = rows.iter().map(|r| RowSpec { pad_extra: dx, ..r.clone() }).collect();
     let spec = &rows[0];

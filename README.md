@@ -24,8 +24,9 @@ make test    # cargo test, then pytest (CLI contract, DRC/LVS of every preset, p
 `PDK_ROOT=/opt/pdk` and `PYTHON_EXE=/opt/eda/bin/python3` (the kit's Python with `klayout`, which
 runs the DRC/LVS drivers) unless they are set.
 
-Wall time of `make test` on an 8-core machine: about 70 s after the build (one DRC tile run of
-every preset and fault, about 35 s; LVS about 5 s per cell).
+Wall time of `make test`: 4 min 36 s from a fresh clone on 2 cores (build 1 min, venv 0.5 min,
+pytest 3 min); about 2 min of pytest on 8 cores. One DRC run covers every preset and planted
+fault together (a tile of all cells); LVS takes about 4 s a cell.
 
 Packages: gds21 and lef21 3.0.0-pre.2 (crates.io), serde/serde_json; numpy, spicelib and pytest
 from PyPI. All are served; none stands in for another.
@@ -57,8 +58,8 @@ Primitives (release 1):
 | nring | `GuardRing` (n+ NWell tie) | same |
 | rppd | `RppdString` (series rppd segments, dummies, taps) | segments, w, l, gap, dummies, taps, bulk |
 | npn | `NpnArray` (npn13G2 1:N row, Q1 at the centroid) | n, dummies, sub |
-| nmos, pmos | `MosArray` (HV finger array, 1 or 2 rows) | nf, wf, l, dummies, track_w, rows |
-| nmirror, pmirror | `Mirror` (reference + outputs, centroid-symmetric, optional cascode) | ratios, wf, l, cascode |
+| nmos, pmos | `MosArray` (HV finger array, 1 or 2 rows, tracks sized from the DC current) | nf, wf, l, dummies, track_w, rows, i_dc_ua |
+| nmirror, pmirror | `Mirror` (reference + outputs, centroid-symmetric, optional cascode, 1 or 2 rows) | ratios, wf, l, cascode, rows |
 | npair, ppair | `CcPair` (ABBA, or AB/BA on two rows) | reps, wf, l, rows |
 
 ## Layout of the repository

@@ -19,8 +19,8 @@ their nets are checked as ports of every primitive that draws a ring), LVS-match
 | npn | npn13G2 1:N row, Q1 at the centroid | 1:2 | 92.5 | 1:8, dummies | 298.1 |
 | nmos | sg13_hv_nmos finger array | 1 x 0.3/0.45 | 17.3 | 2 rows x 180 x 16/0.45 (5760 µm, dummies) | 10578.4 |
 | pmos | sg13_hv_pmos finger array | 1 x 0.3/0.40 | 24.8 | 2 rows x 180 x 16/0.40 | 10046.2 |
-| nmirror | nmos mirror, centroid-symmetric | 1:1, 0.3/0.45 | 53.1 | 1 + 8 x 1, cascoded, 24/3 | 5040.2 |
-| pmirror | pmos mirror | 1:1, 0.3/0.40 | 64.6 | 1 + 8 x 1, cascoded, 24/3 | 5270.9 |
+| nmirror | nmos mirror, centroid-symmetric | 1:1, 0.3/0.45 | 53.1 | 1 + 8 x 1, cascoded, 24/3, 2 rows | 3845.3 |
+| pmirror | pmos mirror | 1:1, 0.3/0.40 | 64.6 | 1 + 8 x 1, cascoded, 24/3, 2 rows | 3984.9 |
 | npair | nmos common-centroid pair | ABBA x 1 | 75.6 | AB/BA x 8 on 2 rows, 10/2 | 2478.1 |
 | ppair | pmos common-centroid pair | ABBA x 1 | 88.3 | AB/BA x 8 on 2 rows | 2576.6 |
 
