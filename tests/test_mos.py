@@ -92,3 +92,30 @@ def test_pair_matches_1_to_1(olguard, name, preset):
     err = r["ib"] / i_a - 1
     print(f"{cell}: I_A {i_a * 1e6:.2f} uA, I_B {r['ib'] * 1e6:.4f} uA, error {err * 100:+.3f} % (limit ±1 %)")
     assert abs(err) < 0.01
+
+
+@pytest.mark.parametrize("name", ["nmos", "pmos"])
+@pytest.mark.parametrize("preset", ["min", "max"])
+def test_array_carries_nf_units(olguard, name, preset):
+    """The array's SPICE view against one finger of the same W and L drawn in the bench, carrying
+    10 uA as a diode: with the array's gate and drain at that diode's voltage it carries
+    nf x rows x 10 uA."""
+    d = OUT / "mos"
+    cell, _ = olguard_sim.gen(name, d, preset=preset)
+    spice = d / f"{cell}.spice"
+    line = next(l for l in spice.read_text().splitlines() if l.startswith("XM0 "))
+    model = line.split()[5]
+    w, l, ng = (re.search(rf"{k}=([0-9.]+)", line).group(1) for k in ("w", "l", "ng"))
+    wf = float(w) / int(ng)
+    nmos = name == "nmos"
+    rail = "0" if nmos else "vdd"
+    ref = (f"Iref vdd G {I_UNIT}" if nmos else f"Iref G 0 {I_UNIT}") + f"\nXU G G {rail} {rail} {model} w={wf:g}u l={l}u ng=1"
+    ref += "\nEd x 0 G 0 1\n" + ("Vm x D 0" if nmos else "Vm D x 0")
+    ports = " ".join({"S": rail, "B": rail}.get(p, p) for p in ports_of(spice))
+    deck = olguard_sim.render("mos/mirror_ratio.sp", OUT / "sim" / f"{cell}_units", CELL=cell, DUT=spice, PORTS=ports, REF=ref,
+                              OUTPUTS="", MEAS="let id = i(Vm)\necho RESULT id=$&id")
+    r = olguard_sim.run(deck)
+    expected = int(ng) * I_UNIT
+    err = r["id"] / expected - 1
+    print(f"{cell}: {r['id'] * 1e6:.3f} uA for {ng} fingers x 10 uA, error {err * 100:+.3f} % (limit ±1 %)")
+    assert abs(err) < 0.01

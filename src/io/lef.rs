@@ -55,3 +55,21 @@ pub fn to_string(layout: &Layout) -> Result<String, String> {
     lib.macros.push(to_macro(layout));
     lib.to_string().map_err(|e| format!("{e:?}"))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::tech::METAL1;
+
+    #[test]
+    fn lef_has_size_pins_and_obstructions() {
+        let mut l = Layout::new("CELL");
+        l.rect(METAL1, Rect::new(0, 0, 2000, 1000));
+        l.pin("A", Metal::M1, Rect::new(0, 0, 500, 1000));
+        let text = to_string(&l).unwrap();
+        assert!(text.contains("MACRO CELL"), "{text}");
+        assert!(text.contains("SIZE 2.000 BY 1.000"), "{text}");
+        assert!(text.contains("PIN A"), "{text}");
+        assert!(text.contains("OBS"), "{text}");
+    }
+}
