@@ -45,9 +45,18 @@ fn parse_gen(args: &[String]) -> Result<GenArgs, String> {
         }
     }
     if preset.is_some() == params.is_some() {
-        return Err(format!("give exactly one of --preset and --params\n{}", usage()));
+        return Err(format!(
+            "give exactly one of --preset and --params\n{}",
+            usage()
+        ));
     }
-    Ok(GenArgs { name, preset, params, out: out.ok_or("--out DIR is required")?, unchecked })
+    Ok(GenArgs {
+        name,
+        preset,
+        params,
+        out: out.ok_or("--out DIR is required")?,
+        unchecked,
+    })
 }
 
 fn build(a: &GenArgs) -> Result<Box<dyn Primitive>, String> {
@@ -55,8 +64,10 @@ fn build(a: &GenArgs) -> Result<Box<dyn Primitive>, String> {
         return prim::preset(&a.name, p);
     }
     let path = a.params.as_ref().unwrap();
-    let text = std::fs::read_to_string(path).map_err(|e| format!("reading {}: {e}", path.display()))?;
-    let v: serde_json::Value = serde_json::from_str(&text).map_err(|e| format!("{}: {e}", path.display()))?;
+    let text =
+        std::fs::read_to_string(path).map_err(|e| format!("reading {}: {e}", path.display()))?;
+    let v: serde_json::Value =
+        serde_json::from_str(&text).map_err(|e| format!("{}: {e}", path.display()))?;
     prim::from_json(&a.name, &v).map_err(|e| e.to_string())
 }
 
@@ -74,7 +85,9 @@ fn gen(a: GenArgs) -> Result<(), String> {
     std::fs::create_dir_all(&a.out).map_err(|e| format!("creating {}: {e}", a.out.display()))?;
     let base = a.out.join(&cell);
     olguard::io::gds::write(&layout, &base.with_extension("gds"))?;
-    let write = |ext: &str, text: String| std::fs::write(base.with_extension(ext), text).map_err(|e| e.to_string());
+    let write = |ext: &str, text: String| {
+        std::fs::write(base.with_extension(ext), text).map_err(|e| e.to_string())
+    };
     write("cdl", sch.cdl())?;
     write("spice", sch.spice())?;
     write("lef", olguard::io::lef::to_string(&layout)?)?;
@@ -93,7 +106,10 @@ fn main() -> ExitCode {
         }
         Some("gen") => parse_gen(&args[1..]).and_then(gen),
         Some("hand") => {
-            println!("{}", serde_json::to_string_pretty(&olguard::hand::report()).unwrap());
+            println!(
+                "{}",
+                serde_json::to_string_pretty(&olguard::hand::report()).unwrap()
+            );
             Ok(())
         }
         _ => Err(usage()),

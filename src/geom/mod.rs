@@ -14,7 +14,12 @@ pub struct Rect {
 
 impl Rect {
     pub fn new(x0: Nm, y0: Nm, x1: Nm, y1: Nm) -> Rect {
-        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
+        Rect {
+            x0: x0.min(x1),
+            y0: y0.min(y1),
+            x1: x0.max(x1),
+            y1: y0.max(y1),
+        }
     }
     pub fn width(&self) -> Nm {
         self.x1 - self.x0
@@ -33,10 +38,18 @@ impl Rect {
         Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
     }
     pub fn union(&self, o: &Rect) -> Rect {
-        Rect::new(self.x0.min(o.x0), self.y0.min(o.y0), self.x1.max(o.x1), self.y1.max(o.y1))
+        Rect::new(
+            self.x0.min(o.x0),
+            self.y0.min(o.y0),
+            self.x1.max(o.x1),
+            self.y1.max(o.y1),
+        )
     }
     pub fn center(&self) -> (Nm, Nm) {
-        (snap_down((self.x0 + self.x1) / 2), snap_down((self.y0 + self.y1) / 2))
+        (
+            snap_down((self.x0 + self.x1) / 2),
+            snap_down((self.y0 + self.y1) / 2),
+        )
     }
     pub fn area_nm2(&self) -> i128 {
         self.width() as i128 * self.height() as i128
@@ -45,7 +58,9 @@ impl Rect {
         o.x0 >= self.x0 && o.x1 <= self.x1 && o.y0 >= self.y0 && o.y1 <= self.y1
     }
     pub fn on_grid(&self) -> bool {
-        [self.x0, self.y0, self.x1, self.y1].iter().all(|v| v % GRID == 0)
+        [self.x0, self.y0, self.x1, self.y1]
+            .iter()
+            .all(|v| v % GRID == 0)
     }
     /// The four sides of a closed ring whose outer edge is `self` and whose width is `w`:
     /// bottom and top span the full width, left and right fill between them.
@@ -99,7 +114,10 @@ pub struct Layout {
 
 impl Layout {
     pub fn new(name: &str) -> Layout {
-        Layout { name: name.to_string(), ..Default::default() }
+        Layout {
+            name: name.to_string(),
+            ..Default::default()
+        }
     }
     pub fn rect(&mut self, layer: Layer, r: Rect) {
         self.shapes.push((layer, r));
@@ -117,11 +135,19 @@ impl Layout {
     }
     /// Places `cell` as an instance (a GDS reference) at (dx, dy).
     pub fn instance(&mut self, cell: &std::sync::Arc<Layout>, dx: Nm, dy: Nm) {
-        self.instances.push(Instance { cell: cell.clone(), dx, dy });
+        self.instances.push(Instance {
+            cell: cell.clone(),
+            dx,
+            dy,
+        });
     }
     /// Marks `rect` (which must lie on drawn `metal`) as the port of `net`.
     pub fn pin(&mut self, net: &str, metal: Metal, rect: Rect) {
-        self.pins.push(Pin { net: net.to_string(), metal, rect });
+        self.pins.push(Pin {
+            net: net.to_string(),
+            metal,
+            rect,
+        });
     }
     /// Adds every shape, pin and text of `other`, moved by (dx, dy).
     pub fn place(&mut self, other: &Layout, dx: Nm, dy: Nm) {
@@ -129,20 +155,32 @@ impl Layout {
             self.shapes.push((*l, r.shift(dx, dy)));
         }
         for p in &other.pins {
-            self.pins.push(Pin { net: p.net.clone(), metal: p.metal, rect: p.rect.shift(dx, dy) });
+            self.pins.push(Pin {
+                net: p.net.clone(),
+                metal: p.metal,
+                rect: p.rect.shift(dx, dy),
+            });
         }
         for (l, x, y, s) in &other.texts {
             self.texts.push((*l, x + dx, y + dy, s.clone()));
         }
         for (l, pts) in &other.polys {
-            self.polys.push((*l, pts.iter().map(|(x, y)| (x + dx, y + dy)).collect()));
+            self.polys
+                .push((*l, pts.iter().map(|(x, y)| (x + dx, y + dy)).collect()));
         }
         for i in &other.instances {
-            self.instances.push(Instance { cell: i.cell.clone(), dx: i.dx + dx, dy: i.dy + dy });
+            self.instances.push(Instance {
+                cell: i.cell.clone(),
+                dx: i.dx + dx,
+                dy: i.dy + dy,
+            });
         }
     }
     pub fn shapes_on(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
-        self.shapes.iter().filter(move |(l, _)| *l == layer).map(|(_, r)| r)
+        self.shapes
+            .iter()
+            .filter(move |(l, _)| *l == layer)
+            .map(|(_, r)| r)
     }
     /// Outer boundary of everything drawn (guard rings and sub-cells included).
     pub fn bbox(&self) -> Option<Rect> {
@@ -150,14 +188,24 @@ impl Layout {
         let polys = self.polys.iter().map(|(_, pts)| {
             let xs = pts.iter().map(|p| p.0);
             let ys = pts.iter().map(|p| p.1);
-            Rect::new(xs.clone().min().unwrap(), ys.clone().min().unwrap(), xs.max().unwrap(), ys.max().unwrap())
+            Rect::new(
+                xs.clone().min().unwrap(),
+                ys.clone().min().unwrap(),
+                xs.max().unwrap(),
+                ys.max().unwrap(),
+            )
         });
-        let subs = self.instances.iter().filter_map(|i| i.cell.bbox().map(|b| b.shift(i.dx, i.dy)));
+        let subs = self
+            .instances
+            .iter()
+            .filter_map(|i| i.cell.bbox().map(|b| b.shift(i.dx, i.dy)));
         rects.chain(polys).chain(subs).reduce(|a, b| a.union(&b))
     }
     /// The cell's area in µm²: its outer boundary.
     pub fn area_um2(&self) -> f64 {
-        self.bbox().map(|b| b.area_nm2() as f64 * 1e-6).unwrap_or(0.0)
+        self.bbox()
+            .map(|b| b.area_nm2() as f64 * 1e-6)
+            .unwrap_or(0.0)
     }
 }
 

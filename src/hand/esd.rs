@@ -29,7 +29,12 @@ pub struct Hbm {
 
 impl Hbm {
     pub fn js001(v: f64) -> Hbm {
-        Hbm { v, c: 100e-12, r: 1.5e3, l: 7.5e-6 }
+        Hbm {
+            v,
+            c: 100e-12,
+            r: 1.5e3,
+            l: 7.5e-6,
+        }
     }
 
     /// The two real roots (1/s, both negative) of the series RLC into a short (overdamped:
@@ -66,9 +71,21 @@ pub struct DiodeCard {
 }
 
 /// sg13g2_esd.lib: `diodevdd_mod` (PAD -> VDD, p+ in NWell).
-pub const DIODEVDD: DiodeCard = DiodeCard { name: "diodevdd_mod", is: 4.911e-19, rs: 289.6, n: 1.04, ikf: 10e-3 };
+pub const DIODEVDD: DiodeCard = DiodeCard {
+    name: "diodevdd_mod",
+    is: 4.911e-19,
+    rs: 289.6,
+    n: 1.04,
+    ikf: 10e-3,
+};
 /// sg13g2_esd.lib: `diodevss_mod` (VSS -> PAD, n+ in p-substrate).
-pub const DIODEVSS: DiodeCard = DiodeCard { name: "diodevss_mod", is: 9.017e-19, rs: 200.0, n: 1.03, ikf: 0.1754e-3 };
+pub const DIODEVSS: DiodeCard = DiodeCard {
+    name: "diodevss_mod",
+    is: 9.017e-19,
+    rs: 200.0,
+    n: 1.03,
+    ikf: 0.1754e-3,
+};
 
 impl DiodeCard {
     /// Series resistance of a junction of `area_um2` µm², Ω.
@@ -141,10 +158,32 @@ pub struct PadSizing {
     pub v_gate: f64,
 }
 
-/// Sizes the pad protection for `hbm` with primary fingers `w_um` x `l_um`, a clamp of length
-/// `clamp_l`, a secondary rppd of `r_secondary` Ω into a secondary diode of `sec_area_um2`.
-/// The clamp is sized so that the gate lands at `v_gate_max - margin`.
-pub fn size_pad(hbm: Hbm, w_um: f64, l_um: f64, clamp_l: f64, r_secondary: f64, sec_area_um2: f64, v_gate_max: f64, margin: f64) -> PadSizing {
+/// The choices a pad sizing starts from: primary finger `w_um` x `l_um`, clamp length
+/// `clamp_l` (m), secondary rppd `r_secondary` (Ω) into a secondary diode of `sec_area_um2`,
+/// and the gate limit with the margin kept under it (V).
+#[derive(Clone, Copy, Debug)]
+pub struct PadPlan {
+    pub w_um: f64,
+    pub l_um: f64,
+    pub clamp_l: f64,
+    pub r_secondary: f64,
+    pub sec_area_um2: f64,
+    pub v_gate_max: f64,
+    pub margin: f64,
+}
+
+/// Sizes the pad protection for `hbm`: the clamp is made wide enough that the gate lands at
+/// `v_gate_max - margin`.
+pub fn size_pad(hbm: Hbm, plan: &PadPlan) -> PadSizing {
+    let PadPlan {
+        w_um,
+        l_um,
+        clamp_l,
+        r_secondary,
+        sec_area_um2,
+        v_gate_max,
+        margin,
+    } = *plan;
     let i_peak = hbm.peak_current();
     let fingers = diode_fingers(hbm.v, w_um, l_um);
     let area = fingers as f64 * w_um * l_um;
@@ -203,9 +242,21 @@ mod tests {
 
     #[test]
     fn clamp_width_is_thousands_of_um_for_2kv() {
-        let p = size_pad(Hbm::js001(2000.0), 1.26, 27.78, 0.45e-6, 1000.0, 10.0, 3.3, 0.3);
+        let p = size_pad(
+            Hbm::js001(2000.0),
+            1.26,
+            27.78,
+            0.45e-6,
+            1000.0,
+            10.0,
+            3.3,
+            0.3,
+        );
         assert!(p.clamp_w > 1e-3 && p.clamp_w < 30e-3, "{:?}", p);
-        assert!(p.vf_primary > 5.0, "the kit's 2 kV junction drops volts at the HBM peak: {p:?}");
+        assert!(
+            p.vf_primary > 5.0,
+            "the kit's 2 kV junction drops volts at the HBM peak: {p:?}"
+        );
         assert!((p.v_gate - 3.0).abs() < 1e-9);
     }
 }
@@ -225,9 +276,23 @@ pub struct JunctionCard {
 }
 
 /// darea/dperim (n+ in p-substrate).
-pub const DANTENNA: JunctionCard = JunctionCard { ibv: 3.458e-7, bv: 11.64, nbv: 48.9, tcv: 1e-3, cj_area: 9.371e-16, cj_perim: 1.821e-17 };
+pub const DANTENNA: JunctionCard = JunctionCard {
+    ibv: 3.458e-7,
+    bv: 11.64,
+    nbv: 48.9,
+    tcv: 1e-3,
+    cj_area: 9.371e-16,
+    cj_perim: 1.821e-17,
+};
 /// dparea/dpperim (p+ in NWell).
-pub const DPANTENNA: JunctionCard = JunctionCard { ibv: 1e-6, bv: 12.14, nbv: 11.85, tcv: 1e-3, cj_area: 8.252e-16, cj_perim: 3.657e-17 };
+pub const DPANTENNA: JunctionCard = JunctionCard {
+    ibv: 1e-6,
+    bv: 12.14,
+    nbv: 11.85,
+    tcv: 1e-3,
+    cj_area: 8.252e-16,
+    cj_perim: 3.657e-17,
+};
 
 impl JunctionCard {
     /// Reverse current of `m` junction instances at reverse voltage `v`, `t_c` °C (the

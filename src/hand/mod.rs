@@ -62,7 +62,16 @@ pub mod choice {
 pub fn report() -> Value {
     use choice::*;
     let hbm = esd::Hbm::js001(HBM_V);
-    let pad = esd::size_pad(hbm, PRIMARY_W_UM, PRIMARY_L_UM, CLAMP_L, R_SECONDARY, SECONDARY_AREA_UM2, GATE_MAX, GATE_MARGIN);
+    let plan = esd::PadPlan {
+        w_um: PRIMARY_W_UM,
+        l_um: PRIMARY_L_UM,
+        clamp_l: CLAMP_L,
+        r_secondary: R_SECONDARY,
+        sec_area_um2: SECONDARY_AREA_UM2,
+        v_gate_max: GATE_MAX,
+        margin: GATE_MARGIN,
+    };
+    let pad = esd::size_pad(hbm, &plan);
     let r = reference::size_reference(N, I_UNIT);
     let tc = reference::box_tempco(|t| r.current(t), -40.0, 125.0);
     let tc_ptat = reference::box_tempco(|t| r.ptat_only_current(t), -40.0, 125.0);
@@ -80,7 +89,8 @@ pub fn report() -> Value {
     let t_start = reference::startup_time(gate_area, 1.5, I_UNIT);
     // Area: resistors (R1 once, R2 twice) + mirror gates + 9 npn of ~30 µm² each (ring included),
     // times 2.5 for spacing, dummies, rings and wiring.
-    let res_area = RPPD_W_UM * (reference::rppd_length(r.r1, RPPD_W_UM) + 2.0 * reference::rppd_length(r.r2, RPPD_W_UM));
+    let res_area = RPPD_W_UM
+        * (reference::rppd_length(r.r1, RPPD_W_UM) + 2.0 * reference::rppd_length(r.r2, RPPD_W_UM));
     let area_um2 = 2.5 * (res_area + gate_area + 9.0 * 30.0);
     json!({
         "esd": {

@@ -95,7 +95,15 @@ pub fn size_reference(n: f64, i_unit: f64) -> Reference {
         i_ptat = i_unit * (-s_ctat) / (s_ptat - s_ctat);
     }
     let i_ctat = i_unit - i_ptat;
-    Reference { n, i_unit, i_ptat, i_ctat, r1: delta_vbe(n, 27.0) / i_ptat, r2: vbe0 / i_ctat, vbe0 }
+    Reference {
+        n,
+        i_unit,
+        i_ptat,
+        i_ctat,
+        r1: delta_vbe(n, 27.0) / i_ptat,
+        r2: vbe0 / i_ctat,
+        vbe0,
+    }
 }
 
 impl Reference {

@@ -38,6 +38,9 @@ mod tests {
         let near = substrate_between_stripes(SUB_RHO_OHM_M, 20e-6, 0.3e-6, 1e-6);
         let far = substrate_between_stripes(SUB_RHO_OHM_M, 20e-6, 0.3e-6, 10e-6);
         assert!(far > near && near > 0.0);
-        assert!(well_between(NWELL_RSH_ASSUMED, 2e-6, 20e-6) < well_between(NWELL_RSH_ASSUMED, 4e-6, 20e-6));
+        assert!(
+            well_between(NWELL_RSH_ASSUMED, 2e-6, 20e-6)
+                < well_between(NWELL_RSH_ASSUMED, 4e-6, 20e-6)
+        );
     }
 }

@@ -2,7 +2,10 @@
 //! same parameters always give byte-identical files.
 
 use crate::geom::{Layout, Rect};
-use gds21::{GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+use gds21::{
+    GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef,
+    GdsTextElem, GdsUnits,
+};
 use std::path::Path;
 
 fn pt(x: i64, y: i64) -> GdsPoint {
@@ -11,12 +14,29 @@ fn pt(x: i64, y: i64) -> GdsPoint {
 
 fn boundary(layer: i16, datatype: i16, r: &Rect) -> GdsElement {
     // gds21 does not close polygons: the first point is repeated.
-    let xy = vec![pt(r.x0, r.y0), pt(r.x1, r.y0), pt(r.x1, r.y1), pt(r.x0, r.y1), pt(r.x0, r.y0)];
-    GdsElement::GdsBoundary(GdsBoundary { layer, datatype, xy, ..Default::default() })
+    let xy = vec![
+        pt(r.x0, r.y0),
+        pt(r.x1, r.y0),
+        pt(r.x1, r.y1),
+        pt(r.x0, r.y1),
+        pt(r.x0, r.y0),
+    ];
+    GdsElement::GdsBoundary(GdsBoundary {
+        layer,
+        datatype,
+        xy,
+        ..Default::default()
+    })
 }
 
 fn text(layer: i16, texttype: i16, x: i64, y: i64, s: &str) -> GdsElement {
-    GdsElement::GdsTextElem(GdsTextElem { string: s.to_string(), layer, texttype, xy: pt(x, y), ..Default::default() })
+    GdsElement::GdsTextElem(GdsTextElem {
+        string: s.to_string(),
+        layer,
+        texttype,
+        xy: pt(x, y),
+        ..Default::default()
+    })
 }
 
 /// The GDS structure of a layout: shapes, pin shapes (x/2) and net texts (x/25).
@@ -38,10 +58,19 @@ pub fn to_struct(layout: &Layout) -> GdsStruct {
     for (l, pts) in &layout.polys {
         let mut xy: Vec<GdsPoint> = pts.iter().map(|(x, y)| pt(*x, *y)).collect();
         xy.push(xy[0].clone());
-        s.elems.push(GdsElement::GdsBoundary(GdsBoundary { layer: l.layer, datatype: l.datatype, xy, ..Default::default() }));
+        s.elems.push(GdsElement::GdsBoundary(GdsBoundary {
+            layer: l.layer,
+            datatype: l.datatype,
+            xy,
+            ..Default::default()
+        }));
     }
     for i in &layout.instances {
-        s.elems.push(GdsElement::GdsStructRef(GdsStructRef { name: i.cell.name.clone(), xy: pt(i.dx, i.dy), ..Default::default() }));
+        s.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: i.cell.name.clone(),
+            xy: pt(i.dx, i.dy),
+            ..Default::default()
+        }));
     }
     s
 }
@@ -67,12 +96,21 @@ pub fn library(name: &str, layouts: &[&Layout]) -> GdsLibrary {
         collect(l, &mut cells);
     }
     lib.structs = cells.iter().map(|l| to_struct(l)).collect();
-    lib.set_all_dates(GdsDateTime { year: 126, month: 1, day: 1, hour: 0, minute: 0, second: 0 });
+    lib.set_all_dates(GdsDateTime {
+        year: 126,
+        month: 1,
+        day: 1,
+        hour: 0,
+        minute: 0,
+        second: 0,
+    });
     lib
 }
 
 pub fn write(layout: &Layout, path: &Path) -> Result<(), String> {
-    library("olguard", &[layout]).save(path).map_err(|e| format!("writing {}: {e:?}", path.display()))
+    library("olguard", &[layout])
+        .save(path)
+        .map_err(|e| format!("writing {}: {e:?}", path.display()))
 }
 
 #[cfg(test)]
@@ -94,7 +132,13 @@ mod tests {
         let texts: Vec<_> = s
             .elems
             .iter()
-            .filter_map(|e| if let GdsElement::GdsTextElem(t) = e { Some((t.layer, t.texttype, t.string.clone())) } else { None })
+            .filter_map(|e| {
+                if let GdsElement::GdsTextElem(t) = e {
+                    Some((t.layer, t.texttype, t.string.clone()))
+                } else {
+                    None
+                }
+            })
             .collect();
         assert_eq!(texts, vec![(8, 25, "A".to_string())]);
     }

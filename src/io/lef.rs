@@ -3,14 +3,20 @@
 
 use crate::geom::{Layout, Rect};
 use crate::tech::Metal;
-use lef21::{LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinUse, LefPoint, LefPort, LefShape};
+use lef21::{
+    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
+    LefPinUse, LefPoint, LefPort, LefShape,
+};
 
 fn dec(nm: i64) -> LefDecimal {
     LefDecimal::new(nm, 3)
 }
 
 fn shape(r: &Rect, dx: i64, dy: i64) -> LefGeometry {
-    LefGeometry::Shape(LefShape::Rect(LefPoint::new(dec(r.x0 - dx), dec(r.y0 - dy)), LefPoint::new(dec(r.x1 - dx), dec(r.y1 - dy))))
+    LefGeometry::Shape(LefShape::Rect(
+        LefPoint::new(dec(r.x0 - dx), dec(r.y0 - dy)),
+        LefPoint::new(dec(r.x1 - dx), dec(r.y1 - dy)),
+    ))
 }
 
 fn metal_name(m: Metal) -> &'static str {
@@ -31,19 +37,34 @@ pub fn to_macro(layout: &Layout) -> LefMacro {
     let mut nets: Vec<&str> = layout.pins.iter().map(|p| p.net.as_str()).collect();
     nets.dedup();
     for net in nets {
-        let mut pin = LefPin { name: net.to_string(), use_: Some(LefPinUse::Analog), ..Default::default() };
+        let mut pin = LefPin {
+            name: net.to_string(),
+            use_: Some(LefPinUse::Analog),
+            ..Default::default()
+        };
         for p in layout.pins.iter().filter(|p| p.net == net) {
             pin.ports.push(LefPort {
-                layers: vec![LefLayerGeometries { layer_name: metal_name(p.metal).into(), geometries: vec![shape(&p.rect, bb.x0, bb.y0)], ..Default::default() }],
+                layers: vec![LefLayerGeometries {
+                    layer_name: metal_name(p.metal).into(),
+                    geometries: vec![shape(&p.rect, bb.x0, bb.y0)],
+                    ..Default::default()
+                }],
                 ..Default::default()
             });
         }
         m.pins.push(pin);
     }
     for metal in [Metal::M1, Metal::M2, Metal::M3] {
-        let geoms: Vec<_> = layout.shapes_on(metal.drawing()).map(|r| shape(r, bb.x0, bb.y0)).collect();
+        let geoms: Vec<_> = layout
+            .shapes_on(metal.drawing())
+            .map(|r| shape(r, bb.x0, bb.y0))
+            .collect();
         if !geoms.is_empty() {
-            m.obs.push(LefLayerGeometries { layer_name: metal_name(metal).into(), geometries: geoms, ..Default::default() });
+            m.obs.push(LefLayerGeometries {
+                layer_name: metal_name(metal).into(),
+                geometries: geoms,
+                ..Default::default()
+            });
         }
     }
     m

@@ -43,48 +43,188 @@ impl MosModel {
 #[derive(Clone, Debug, PartialEq)]
 pub enum Device {
     /// `m` identical junctions of drawn Activ `w` x `l`.
-    Diode { name: String, anode: String, cathode: String, model: DiodeModel, w: Nm, l: Nm, m: u32 },
+    Diode {
+        name: String,
+        anode: String,
+        cathode: String,
+        model: DiodeModel,
+        w: Nm,
+        l: Nm,
+        m: u32,
+    },
     /// rppd segment (no bends) of body width `w` and length `l`; third node the bulk.
-    Rppd { name: String, a: String, b: String, bulk: String, w: Nm, l: Nm },
+    Rppd {
+        name: String,
+        a: String,
+        b: String,
+        bulk: String,
+        w: Nm,
+        l: Nm,
+    },
     /// `m` npn13G2 devices in parallel, each with `nx` emitters of 0.07 x 0.9 µm.
-    Npn { name: String, c: String, b: String, e: String, sub: String, nx: u32, m: u32 },
+    Npn {
+        name: String,
+        c: String,
+        b: String,
+        e: String,
+        sub: String,
+        nx: u32,
+        m: u32,
+    },
     /// MOS of total width `w` (all fingers), gate length `l`, `ng` fingers.
-    Mos { name: String, d: String, g: String, s: String, b: String, model: MosModel, w: Nm, l: Nm, ng: u32 },
+    Mos {
+        name: String,
+        d: String,
+        g: String,
+        s: String,
+        b: String,
+        model: MosModel,
+        w: Nm,
+        l: Nm,
+        ng: u32,
+    },
 }
 
 impl Device {
     /// A MOS line (total width `w` over `ng` fingers).
     #[allow(clippy::too_many_arguments)]
-    pub fn mos(name: &str, d: &str, g: &str, s: &str, b: &str, model: MosModel, w: Nm, l: Nm, ng: u32) -> Device {
-        Device::Mos { name: name.into(), d: d.into(), g: g.into(), s: s.into(), b: b.into(), model, w, l, ng }
+    pub fn mos(
+        name: &str,
+        d: &str,
+        g: &str,
+        s: &str,
+        b: &str,
+        model: MosModel,
+        w: Nm,
+        l: Nm,
+        ng: u32,
+    ) -> Device {
+        Device::Mos {
+            name: name.into(),
+            d: d.into(),
+            g: g.into(),
+            s: s.into(),
+            b: b.into(),
+            model,
+            w,
+            l,
+            ng,
+        }
     }
 
     fn cdl(&self) -> String {
         match self {
-            Device::Diode { name, anode, cathode, model, w, l, m } => {
+            Device::Diode {
+                name,
+                anode,
+                cathode,
+                model,
+                w,
+                l,
+                m,
+            } => {
                 let (a, p) = diode_area_perimeter(*w, *l);
-                format!("D{name} {anode} {cathode} {} A={a}p P={p}u m={m}", model.name())
+                format!(
+                    "D{name} {anode} {cathode} {} A={a}p P={p}u m={m}",
+                    model.name()
+                )
             }
-            Device::Rppd { name, a, b, bulk, w, l } => format!("R{name} {a} {b} {bulk} rppd w={}u l={}u b=0 m=1", fmt_um(*w), fmt_um(*l)),
-            Device::Npn { name, c, b, e, sub, nx, m } => format!("Q{name} {c} {b} {e} {sub} npn13G2 Nx={nx} le=0.9u we=0.07u m={m}"),
-            Device::Mos { name, d, g, s, b, model, w, l, ng } => {
-                format!("M{name} {d} {g} {s} {b} {} W={}u L={}u ng={ng} m=1", model.name(), fmt_um(*w), fmt_um(*l))
+            Device::Rppd {
+                name,
+                a,
+                b,
+                bulk,
+                w,
+                l,
+            } => format!(
+                "R{name} {a} {b} {bulk} rppd w={}u l={}u b=0 m=1",
+                fmt_um(*w),
+                fmt_um(*l)
+            ),
+            Device::Npn {
+                name,
+                c,
+                b,
+                e,
+                sub,
+                nx,
+                m,
+            } => format!("Q{name} {c} {b} {e} {sub} npn13G2 Nx={nx} le=0.9u we=0.07u m={m}"),
+            Device::Mos {
+                name,
+                d,
+                g,
+                s,
+                b,
+                model,
+                w,
+                l,
+                ng,
+            } => {
+                format!(
+                    "M{name} {d} {g} {s} {b} {} W={}u L={}u ng={ng} m=1",
+                    model.name(),
+                    fmt_um(*w),
+                    fmt_um(*l)
+                )
             }
         }
     }
     fn spice(&self) -> String {
         match self {
-            Device::Diode { name, anode, cathode, model, w, l, m } => format!(
+            Device::Diode {
+                name,
+                anode,
+                cathode,
+                model,
+                w,
+                l,
+                m,
+            } => format!(
                 "XD{name} {anode} {cathode} {} w={}u l={}u m={m}",
                 model.name(),
                 fmt_um(*w),
                 fmt_um(*l)
             ),
-            Device::Rppd { name, a, b, bulk, w, l } => format!("XR{name} {a} {b} {bulk} rppd w={}u l={}u b=0 m=1", fmt_um(*w), fmt_um(*l)),
+            Device::Rppd {
+                name,
+                a,
+                b,
+                bulk,
+                w,
+                l,
+            } => format!(
+                "XR{name} {a} {b} {bulk} rppd w={}u l={}u b=0 m=1",
+                fmt_um(*w),
+                fmt_um(*l)
+            ),
             // The kit's npn13G2 model scales with Nx only (le/we are not read); m multiplies.
-            Device::Npn { name, c, b, e, sub, nx, m } => format!("XQ{name} {c} {b} {e} {sub} npn13G2 Nx={nx} m={m}"),
-            Device::Mos { name, d, g, s, b, model, w, l, ng } => {
-                format!("XM{name} {d} {g} {s} {b} {} w={}u l={}u ng={ng} m=1", model.name(), fmt_um(*w), fmt_um(*l))
+            Device::Npn {
+                name,
+                c,
+                b,
+                e,
+                sub,
+                nx,
+                m,
+            } => format!("XQ{name} {c} {b} {e} {sub} npn13G2 Nx={nx} m={m}"),
+            Device::Mos {
+                name,
+                d,
+                g,
+                s,
+                b,
+                model,
+                w,
+                l,
+                ng,
+            } => {
+                format!(
+                    "XM{name} {d} {g} {s} {b} {} w={}u l={}u ng={ng} m=1",
+                    model.name(),
+                    fmt_um(*w),
+                    fmt_um(*l)
+                )
             }
         }
     }
@@ -108,7 +248,11 @@ pub struct Subckt {
 
 impl Subckt {
     pub fn new(name: &str, ports: &[&str]) -> Subckt {
-        Subckt { name: name.to_string(), ports: ports.iter().map(|s| s.to_string()).collect(), devices: vec![] }
+        Subckt {
+            name: name.to_string(),
+            ports: ports.iter().map(|s| s.to_string()).collect(),
+            devices: vec![],
+        }
     }
 
     /// The LVS view.
@@ -118,7 +262,10 @@ impl Subckt {
 
     /// The simulation view; the bench loads the kit's libraries.
     pub fn spice(&self) -> String {
-        self.write(Device::spice, "* SPICE (ngspice view) written by olguard; needs the kit's model libraries")
+        self.write(
+            Device::spice,
+            "* SPICE (ngspice view) written by olguard; needs the kit's model libraries",
+        )
     }
 
     fn write(&self, line: fn(&Device) -> String, header: &str) -> String {

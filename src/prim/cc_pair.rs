@@ -29,20 +29,41 @@ pub struct CcPair {
 impl CcPair {
     pub fn preset(model: MosModel, p: Preset) -> CcPair {
         match p {
-            Preset::Min => CcPair { model, reps: 1, wf: MIN_WF, l: min_l(model).0, rows: 1 },
-            Preset::Max => CcPair { model, reps: 8, wf: 10_000, l: 2_000, rows: 2 },
+            Preset::Min => CcPair {
+                model,
+                reps: 1,
+                wf: MIN_WF,
+                l: min_l(model).0,
+                rows: 1,
+            },
+            Preset::Max => CcPair {
+                model,
+                reps: 8,
+                wf: 10_000,
+                l: 2_000,
+                rows: 2,
+            },
         }
     }
 
     pub fn from_json(model: MosModel, v: &Value) -> Result<CcPair, ParamError> {
         let rows = v.get("rows").and_then(Value::as_u64).unwrap_or(1) as u32;
-        Ok(CcPair { model, reps: count_field(v, "reps")?, wf: um_field(v, "wf")?, l: um_field(v, "l")?, rows })
+        Ok(CcPair {
+            model,
+            reps: count_field(v, "reps")?,
+            wf: um_field(v, "wf")?,
+            l: um_field(v, "l")?,
+            rows,
+        })
     }
 
     /// Unit order along each row: ABBA repeated, or AB / BA repeated on two rows.
     pub fn rows_units(&self) -> Vec<Vec<char>> {
         if self.rows == 2 {
-            vec![(0..self.reps).flat_map(|_| ['A', 'B']).collect(), (0..self.reps).flat_map(|_| ['B', 'A']).collect()]
+            vec![
+                (0..self.reps).flat_map(|_| ['A', 'B']).collect(),
+                (0..self.reps).flat_map(|_| ['B', 'A']).collect(),
+            ]
         } else {
             vec![(0..self.reps).flat_map(|_| ['A', 'B', 'B', 'A']).collect()]
         }
@@ -59,41 +80,89 @@ impl CcPair {
         }
         columns.push("S".into());
         gates.push(Gate::Dummy);
-        RowSpec { model: self.model, wf: self.wf, l: self.l, columns, gates, top_gate: "GA".into(), bottom_gate: Some("GB".into()), track_w: TRACK_W, pad_extra: 0 }
+        RowSpec {
+            model: self.model,
+            wf: self.wf,
+            l: self.l,
+            columns,
+            gates,
+            top_gate: "GA".into(),
+            bottom_gate: Some("GB".into()),
+            track_w: TRACK_W,
+            pad_extra: 0,
+        }
     }
 }
 
 impl Primitive for CcPair {
     fn cell_name(&self) -> String {
         let x = if self.rows == 2 { "_x2" } else { "" };
-        format!("{}pair_r{}_w{}_l{}{x}", if self.model == MosModel::HvNmos { "n" } else { "p" }, self.reps, name_um(self.wf), name_um(self.l))
+        format!(
+            "{}pair_r{}_w{}_l{}{x}",
+            if self.model == MosModel::HvNmos {
+                "n"
+            } else {
+                "p"
+            },
+            self.reps,
+            name_um(self.wf),
+            name_um(self.l)
+        )
     }
 
     fn check(&self) -> Result<(), ParamError> {
         require(self.reps <= 32, "reps", "count", "at most 32 ABBA groups")?;
-        require((1..=2).contains(&self.rows), "rows", "count", "one row (ABBA) or two (cross-coupled)")?;
+        require(
+            (1..=2).contains(&self.rows),
+            "rows",
+            "count",
+            "one row (ABBA) or two (cross-coupled)",
+        )?;
         if self.rows == 2 {
-            require_min(self.l, super::mos_array::MIN_L_INTERLEAVED, "l", "M1.e between the interleaved risers of two rows")?;
+            require_min(
+                self.l,
+                super::mos_array::MIN_L_INTERLEAVED,
+                "l",
+                "M1.e between the interleaved risers of two rows",
+            )?;
         }
         let (lmin, rule) = min_l(self.model);
         require_min(self.l, lmin, "l", rule)?;
         require_min(self.wf, MIN_WF, "wf", "Cnt.a + 2 Cnt.c")?;
-        require(self.wf <= MAX_WF, "wf", "LU.a/LU.b", "finger top too far from the tie")
+        require(
+            self.wf <= MAX_WF,
+            "wf",
+            "LU.a/LU.b",
+            "finger top too far from the tie",
+        )
     }
 
     fn layout(&self) -> Layout {
         let rows: Vec<RowSpec> = self.rows_units().iter().map(|u| self.row_with(u)).collect();
-        build(&self.cell_name(), &rows, &["S", "GA", "GB", "DA", "DB"], "B")
+        build(
+            &self.cell_name(),
+            &rows,
+            &["S", "GA", "GB", "DA", "DB"],
+            "B",
+        )
     }
 
     fn schematic(&self) -> Subckt {
         let mut s = Subckt::new(&self.cell_name(), &["DA", "GA", "DB", "GB", "S", "B"]);
         let w = 4 * self.reps as Nm * self.wf;
-        let m = |name: &str, d: &str, g: &str, w: Nm, ng: u32| Device::mos(name, d, g, "S", "B", self.model, w, self.l, ng);
+        let m = |name: &str, d: &str, g: &str, w: Nm, ng: u32| {
+            Device::mos(name, d, g, "S", "B", self.model, w, self.l, ng)
+        };
         s.devices.push(m("A", "DA", "GA", w, 4 * self.reps));
         s.devices.push(m("B", "DB", "GB", w, 4 * self.reps));
         // Two dummy fingers per row, merged into one device in extraction.
-        s.devices.push(m("D", "S", "S", 2 * self.rows as Nm * self.wf, 2 * self.rows));
+        s.devices.push(m(
+            "D",
+            "S",
+            "S",
+            2 * self.rows as Nm * self.wf,
+            2 * self.rows,
+        ));
         s
     }
 }
@@ -107,7 +176,9 @@ mod tests {
     fn centroids_coincide_and_a_swap_is_caught() {
         let one = CcPair::preset(MosModel::HvNmos, Preset::Min);
         let nets = vec!["DA".to_string(), "DB".to_string()];
-        let specs = |p: &CcPair, u: &[Vec<char>]| -> Vec<RowSpec> { u.iter().map(|x| p.row_with(x)).collect() };
+        let specs = |p: &CcPair, u: &[Vec<char>]| -> Vec<RowSpec> {
+            u.iter().map(|x| p.row_with(x)).collect()
+        };
         assert!(centroid_error(&specs(&one, &one.rows_units()), &nets) < GRID as f64);
         let two = CcPair::preset(MosModel::HvNmos, Preset::Max);
         assert!(centroid_error(&specs(&two, &two.rows_units()), &nets) < GRID as f64);

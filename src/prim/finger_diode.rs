@@ -50,27 +50,57 @@ impl FingerDiode {
     pub fn preset(polarity: DiodePolarity, p: Preset) -> FingerDiode {
         match p {
             // Smallest legal junction: one contact strip wide, long enough for the M2 area rule.
-            Preset::Min => FingerDiode::new(polarity, 1, CONTACT_STRIP_W, min_length(CONTACT_STRIP_W), CONTACT_STRIP_W),
+            Preset::Min => FingerDiode::new(
+                polarity,
+                1,
+                CONTACT_STRIP_W,
+                min_length(CONTACT_STRIP_W),
+                CONTACT_STRIP_W,
+            ),
             // Largest drawn: 16 fingers of 4 x 40 µm (2560 µm² of junction).
             // with the outer ring, as the pad cell draws them.
-            Preset::Max => FingerDiode { outer_ring: true, ..FingerDiode::new(polarity, 16, 4_000, 40_000, 600) },
+            Preset::Max => FingerDiode {
+                outer_ring: true,
+                ..FingerDiode::new(polarity, 16, 4_000, 40_000, 600)
+            },
         }
     }
 
     /// A diode at the smallest finger-to-tie gap its rules allow.
     pub fn new(polarity: DiodePolarity, fingers: u32, w: Nm, l: Nm, tap_w: Nm) -> FingerDiode {
-        let mut d = FingerDiode { polarity, fingers, w, l, tap_w, gap: 0, outer_ring: false };
+        let mut d = FingerDiode {
+            polarity,
+            fingers,
+            w,
+            l,
+            tap_w,
+            gap: 0,
+            outer_ring: false,
+        };
         d.gap = d.min_gap().0;
         d
     }
 
     pub fn from_json(polarity: DiodePolarity, v: &Value) -> Result<FingerDiode, ParamError> {
-        let tap_w = if v.get("tap_w").is_some() { um_field(v, "tap_w")? } else { CONTACT_STRIP_W };
-        let mut d = FingerDiode::new(polarity, count_field(v, "fingers")?, um_field(v, "w")?, um_field(v, "l")?, tap_w);
+        let tap_w = if v.get("tap_w").is_some() {
+            um_field(v, "tap_w")?
+        } else {
+            CONTACT_STRIP_W
+        };
+        let mut d = FingerDiode::new(
+            polarity,
+            count_field(v, "fingers")?,
+            um_field(v, "w")?,
+            um_field(v, "l")?,
+            tap_w,
+        );
         if v.get("gap").is_some() {
             d.gap = um_field(v, "gap")?;
         }
-        d.outer_ring = v.get("outer_ring").and_then(Value::as_bool).unwrap_or(false);
+        d.outer_ring = v
+            .get("outer_ring")
+            .and_then(Value::as_bool)
+            .unwrap_or(false);
         Ok(d)
     }
 
@@ -93,7 +123,11 @@ impl FingerDiode {
     /// it: the largest of the rules that meet in that gap.
     pub fn min_gap(&self) -> (Nm, &'static str) {
         let m1 = m1_space(self.w.max(self.tap_w));
-        let mut c = vec![(Act_b, "Act.b"), (m1, "M1.b/M1.e/M1.f"), (DIODE_MARKER_MARGIN + GRID, "Recog.diode margin")];
+        let mut c = vec![
+            (Act_b, "Act.b"),
+            (m1, "M1.b/M1.e/M1.f"),
+            (DIODE_MARKER_MARGIN + GRID, "Recog.diode margin"),
+        ];
         match self.polarity {
             DiodePolarity::NPlusInPSub => c.push((pSD_c1 + pSD_d, "pSD.c1 + pSD.d")),
             DiodePolarity::PPlusInNWell => {
@@ -108,7 +142,9 @@ impl FingerDiode {
     /// Finger Activ rectangles, first finger at the origin.
     pub fn finger_rects(&self) -> Vec<Rect> {
         let pitch = self.w + 2 * self.gap + self.tap_w;
-        (0..self.fingers as i64).map(|i| Rect::new(i * pitch, 0, i * pitch + self.w, self.l)).collect()
+        (0..self.fingers as i64)
+            .map(|i| Rect::new(i * pitch, 0, i * pitch + self.w, self.l))
+            .collect()
     }
 
     fn ring(&self) -> GuardRing {
@@ -149,15 +185,42 @@ impl Primitive for FingerDiode {
             DiodePolarity::PPlusInNWell => "pdiode",
         };
         let outer = if self.outer_ring { "_or" } else { "" };
-        format!("{tag}_f{}_w{}_l{}_t{}_g{}{outer}", self.fingers, name_um(self.w), name_um(self.l), name_um(self.tap_w), name_um(self.gap))
+        format!(
+            "{tag}_f{}_w{}_l{}_t{}_g{}{outer}",
+            self.fingers,
+            name_um(self.w),
+            name_um(self.l),
+            name_um(self.tap_w),
+            name_um(self.gap)
+        )
     }
 
     fn check(&self) -> Result<(), ParamError> {
-        require(self.fingers >= 1, "fingers", "count", "a diode needs at least one finger")?;
-        require_min(self.w, CONTACT_STRIP_W, "w", "Cnt.a + 2 Cnt.c (one contact across the finger)")?;
+        require(
+            self.fingers >= 1,
+            "fingers",
+            "count",
+            "a diode needs at least one finger",
+        )?;
+        require_min(
+            self.w,
+            CONTACT_STRIP_W,
+            "w",
+            "Cnt.a + 2 Cnt.c (one contact across the finger)",
+        )?;
         require_min(self.l, CONTACT_STRIP_W, "l", "Cnt.a + 2 Cnt.c")?;
-        require_min(self.l, min_length(self.w), "l", "Act.d / M2.d (finger area)")?;
-        require_min(self.tap_w, CONTACT_STRIP_W, "tap_w", "Cnt.a + 2 Cnt.c (one contact across the tie)")?;
+        require_min(
+            self.l,
+            min_length(self.w),
+            "l",
+            "Act.d / M2.d (finger area)",
+        )?;
+        require_min(
+            self.tap_w,
+            CONTACT_STRIP_W,
+            "tap_w",
+            "Cnt.a + 2 Cnt.c (one contact across the tie)",
+        )?;
         let (min_gap, rule) = self.min_gap();
         require_min(self.gap, min_gap, "gap", rule)?;
         // Every point of a finger must lie within LU.a/LU.b of a tie; ties flank both sides.
@@ -165,14 +228,24 @@ impl Primitive for FingerDiode {
             DiodePolarity::NPlusInPSub => ("LU.b", LU_b),
             DiodePolarity::PPlusInNWell => ("LU.a", LU_a),
         };
-        require(self.w / 2 + self.gap <= lu.1, "w", lu.0, "finger centre too far from its ties")
+        require(
+            self.w / 2 + self.gap <= lu.1,
+            "w",
+            lu.0,
+            "finger centre too far from its ties",
+        )
     }
 
     fn layout(&self) -> Layout {
         let (jnet, _) = self.nets();
         let g = self.gap;
         let fingers = self.finger_rects();
-        let inner = fingers.iter().copied().reduce(|a, b| a.union(&b)).unwrap().grow(g);
+        let inner = fingers
+            .iter()
+            .copied()
+            .reduce(|a, b| a.union(&b))
+            .unwrap()
+            .grow(g);
         let mut l = self.ring().draw(inner);
         l.name = self.cell_name();
         if self.polarity == DiodePolarity::PPlusInNWell {
@@ -247,7 +320,11 @@ mod tests {
         for d in all() {
             d.check().unwrap();
             let l = d.layout();
-            assert!(l.shapes.iter().all(|(_, r)| r.on_grid()), "{}", d.cell_name());
+            assert!(
+                l.shapes.iter().all(|(_, r)| r.on_grid()),
+                "{}",
+                d.cell_name()
+            );
         }
     }
 

@@ -44,7 +44,9 @@ impl RingKind {
     /// hole keeps NW.b.
     pub fn min_inner(self) -> Nm {
         match self {
-            RingKind::Substrate => snap_up(pSD_b + 2 * pSD_c1).max(snap_up(isqrt(pSD_l) + 2 * pSD_c1)),
+            RingKind::Substrate => {
+                snap_up(pSD_b + 2 * pSD_c1).max(snap_up(isqrt(pSD_l) + 2 * pSD_c1))
+            }
             RingKind::Well => NW_b + 2 * NW_e,
         }
     }
@@ -56,7 +58,11 @@ impl RingKind {
         match self {
             // N+ content next to the ring's pSD (pSD.d), NWell content next to a p+ tie (NW.f),
             // content's own pSD or EXTBlock next to the ring's pSD (pSD.b, EXTB.c).
-            RingKind::Substrate => Act_b.max(pSD_c1 + pSD_d).max(NW_f).max(m1).max(pSD_c1 + pSD_b.max(EXTB_c)),
+            RingKind::Substrate => Act_b
+                .max(pSD_c1 + pSD_d)
+                .max(NW_f)
+                .max(m1)
+                .max(pSD_c1 + pSD_b.max(EXTB_c)),
             // P+ content's pSD next to the n+ tie (pSD.c + pSD.d1); pwell content's N+ Activ
             // outside the ring's NWell (NW.e + NW.d).
             RingKind::Well => Act_b.max(pSD_c + pSD_d1).max(m1).max(NW_e + NW_d),
@@ -68,8 +74,22 @@ impl GuardRing {
     pub fn preset(kind: RingKind, p: Preset) -> GuardRing {
         let net = default_net(kind).to_string();
         match p {
-            Preset::Min => GuardRing { kind, inner_w: kind.min_inner(), inner_h: kind.min_inner(), ring_w: CONTACT_STRIP_W, net, psd_enc: pSD_c1 },
-            Preset::Max => GuardRing { kind, inner_w: 100_000, inner_h: 60_000, ring_w: 2_000, net, psd_enc: pSD_c1 },
+            Preset::Min => GuardRing {
+                kind,
+                inner_w: kind.min_inner(),
+                inner_h: kind.min_inner(),
+                ring_w: CONTACT_STRIP_W,
+                net,
+                psd_enc: pSD_c1,
+            },
+            Preset::Max => GuardRing {
+                kind,
+                inner_w: 100_000,
+                inner_h: 60_000,
+                ring_w: 2_000,
+                net,
+                psd_enc: pSD_c1,
+            },
         }
     }
 
@@ -97,7 +117,12 @@ impl GuardRing {
             l.rects(CONT, contacts(*s, margin));
         }
         match self.kind {
-            RingKind::Substrate => l.rects(PSD, outer.grow(self.psd_enc).ring(self.ring_w + 2 * self.psd_enc)),
+            RingKind::Substrate => l.rects(
+                PSD,
+                outer
+                    .grow(self.psd_enc)
+                    .ring(self.ring_w + 2 * self.psd_enc),
+            ),
             RingKind::Well => l.rects(NWELL, outer.grow(NW_e).ring(self.ring_w + 2 * NW_e)),
         }
         l.pin(&self.net, Metal::M1, sides[0]);
@@ -106,7 +131,14 @@ impl GuardRing {
 
     /// A ring of `kind` on `net`, `ring_w` wide, for drawing around other content.
     pub fn tie(kind: RingKind, ring_w: Nm, net: &str) -> GuardRing {
-        GuardRing { kind, inner_w: 0, inner_h: 0, ring_w, net: net.to_string(), psd_enc: pSD_c1 }
+        GuardRing {
+            kind,
+            inner_w: 0,
+            inner_h: 0,
+            ring_w,
+            net: net.to_string(),
+            psd_enc: pSD_c1,
+        }
     }
 
     /// `content` with this kind of ring drawn around it at the clearance its rules need.
@@ -130,11 +162,22 @@ fn default_net(kind: RingKind) -> &'static str {
 
 impl Primitive for GuardRing {
     fn cell_name(&self) -> String {
-        format!("{}_{}x{}_r{}", self.kind.tag(), name_um(self.inner_w), name_um(self.inner_h), name_um(self.ring_w))
+        format!(
+            "{}_{}x{}_r{}",
+            self.kind.tag(),
+            name_um(self.inner_w),
+            name_um(self.inner_h),
+            name_um(self.ring_w)
+        )
     }
 
     fn check(&self) -> Result<(), ParamError> {
-        require_min(self.ring_w, CONTACT_STRIP_W, "ring_w", "Cnt.a + 2 Cnt.c (one contact across)")?;
+        require_min(
+            self.ring_w,
+            CONTACT_STRIP_W,
+            "ring_w",
+            "Cnt.a + 2 Cnt.c (one contact across)",
+        )?;
         let rule = match self.kind {
             RingKind::Substrate => "pSD.b / pSD.l (implant hole)",
             RingKind::Well => "NW.b (NWell hole)",
@@ -173,7 +216,10 @@ mod tests {
             let min = GuardRing::preset(kind, Preset::Min);
             min.check().unwrap();
             GuardRing::preset(kind, Preset::Max).check().unwrap();
-            let smaller = GuardRing { inner_w: min.inner_w - GRID, ..min };
+            let smaller = GuardRing {
+                inner_w: min.inner_w - GRID,
+                ..min
+            };
             assert_eq!(smaller.check().unwrap_err().param, "inner_w");
         }
     }

@@ -9,7 +9,7 @@
 //! columns; neighbouring units still share their sources. The reference is wide-swing
 //! connected: its cascode drain is G, and GC is a port for the cascode bias.
 
-use super::mos_array::{build, min_l, MIN_WF, MIN_L_INTERLEAVED, TRACK_W};
+use super::mos_array::{build, min_l, MIN_L_INTERLEAVED, MIN_WF, TRACK_W};
 use super::mos_row::{Gate, RowSpec};
 use super::{name_um, require, require_min, um_field, ParamError, Preset, Primitive};
 use crate::geom::Layout;
@@ -34,10 +34,24 @@ pub struct Mirror {
 impl Mirror {
     pub fn preset(model: MosModel, p: Preset) -> Mirror {
         match p {
-            Preset::Min => Mirror { model, ratios: vec![1, 1], wf: MIN_WF, l: min_l(model).0, cascode: false, rows: 1 },
+            Preset::Min => Mirror {
+                model,
+                ratios: vec![1, 1],
+                wf: MIN_WF,
+                l: min_l(model).0,
+                cascode: false,
+                rows: 1,
+            },
             // The reference's tree: one unit reference, eight unit branches, cascoded;
             // W = 4 x 6 µm, L = 3 µm (src/hand: W·L ≥ 73 µm² for 3σ under 1.5 %).
-            Preset::Max => Mirror { model, ratios: vec![1; 9], wf: 6_000, l: 3_000, cascode: true, rows: 2 },
+            Preset::Max => Mirror {
+                model,
+                ratios: vec![1; 9],
+                wf: 6_000,
+                l: 3_000,
+                cascode: true,
+                rows: 2,
+            },
         }
     }
 
@@ -45,11 +59,23 @@ impl Mirror {
         let ratios = v
             .get("ratios")
             .and_then(Value::as_array)
-            .map(|a| a.iter().filter_map(Value::as_u64).map(|x| x as u32).collect())
+            .map(|a| {
+                a.iter()
+                    .filter_map(Value::as_u64)
+                    .map(|x| x as u32)
+                    .collect()
+            })
             .unwrap_or_default();
         let cascode = v.get("cascode").and_then(Value::as_bool).unwrap_or(false);
         let rows = v.get("rows").and_then(Value::as_u64).unwrap_or(1) as u32;
-        Ok(Mirror { model, ratios, wf: um_field(v, "wf")?, l: um_field(v, "l")?, cascode, rows })
+        Ok(Mirror {
+            model,
+            ratios,
+            wf: um_field(v, "wf")?,
+            l: um_field(v, "l")?,
+            cascode,
+            rows,
+        })
     }
 
     /// Drain net of device d: the reference's drain is the gate net G (diode connection).
@@ -109,7 +135,17 @@ impl Mirror {
         columns.push("S".into());
         gates.push(Gate::Dummy);
         let bottom_gate = self.cascode.then(|| "GC".to_string());
-        RowSpec { model: self.model, wf: self.wf, l: self.l, columns, gates, top_gate: "G".into(), bottom_gate, track_w: TRACK_W, pad_extra: 0 }
+        RowSpec {
+            model: self.model,
+            wf: self.wf,
+            l: self.l,
+            columns,
+            gates,
+            top_gate: "G".into(),
+            bottom_gate,
+            track_w: TRACK_W,
+            pad_extra: 0,
+        }
     }
 
     fn nets(&self) -> Vec<String> {
@@ -128,22 +164,66 @@ impl Mirror {
 impl Primitive for Mirror {
     fn cell_name(&self) -> String {
         let r: Vec<String> = self.ratios.iter().map(|r| r.to_string()).collect();
-        let casc = format!("{}{}", if self.cascode { "_c" } else { "" }, if self.rows == 2 { "_x2" } else { "" });
-        format!("{}mirror_{}_w{}_l{}{casc}", if self.model == MosModel::HvNmos { "n" } else { "p" }, r.join("x"), name_um(self.wf), name_um(self.l))
+        let casc = format!(
+            "{}{}",
+            if self.cascode { "_c" } else { "" },
+            if self.rows == 2 { "_x2" } else { "" }
+        );
+        format!(
+            "{}mirror_{}_w{}_l{}{casc}",
+            if self.model == MosModel::HvNmos {
+                "n"
+            } else {
+                "p"
+            },
+            r.join("x"),
+            name_um(self.wf),
+            name_um(self.l)
+        )
     }
 
     fn check(&self) -> Result<(), ParamError> {
-        require(self.ratios.len() >= 2, "ratios", "count", "a reference and at least one output")?;
-        require(self.ratios.iter().all(|&r| (1..=8).contains(&r)), "ratios", "count", "ratios from 1 to 8")?;
-        require(self.ratios.len() <= 17, "ratios", "count", "at most 16 outputs")?;
+        require(
+            self.ratios.len() >= 2,
+            "ratios",
+            "count",
+            "a reference and at least one output",
+        )?;
+        require(
+            self.ratios.iter().all(|&r| (1..=8).contains(&r)),
+            "ratios",
+            "count",
+            "ratios from 1 to 8",
+        )?;
+        require(
+            self.ratios.len() <= 17,
+            "ratios",
+            "count",
+            "at most 16 outputs",
+        )?;
         let (lmin, rule) = min_l(self.model);
         require_min(self.l, lmin, "l", rule)?;
         require_min(self.wf, MIN_WF, "wf", "Cnt.a + 2 Cnt.c")?;
-        require((1..=2).contains(&self.rows), "rows", "count", "one or two rows")?;
+        require(
+            (1..=2).contains(&self.rows),
+            "rows",
+            "count",
+            "one or two rows",
+        )?;
         if self.rows == 2 {
-            require_min(self.l, MIN_L_INTERLEAVED, "l", "M1.e between the interleaved risers of two rows")?;
+            require_min(
+                self.l,
+                MIN_L_INTERLEAVED,
+                "l",
+                "M1.e between the interleaved risers of two rows",
+            )?;
         }
-        require(self.wf <= super::mos_array::MAX_WF, "wf", "LU.a/LU.b", "finger top too far from the tie")
+        require(
+            self.wf <= super::mos_array::MAX_WF,
+            "wf",
+            "LU.a/LU.b",
+            "finger top too far from the tie",
+        )
     }
 
     fn layout(&self) -> Layout {
@@ -161,20 +241,36 @@ impl Primitive for Mirror {
         ports.extend((1..self.ratios.len()).map(|d| self.drain(d)));
         ports.push("S".into());
         ports.push("B".into());
-        let mut s = Subckt { name: self.cell_name(), ports, devices: vec![] };
-        let m = |name: String, d: String, g: &str, src: String, w: Nm, ng: u32| Device::mos(&name, &d, g, &src, "B", self.model, w, self.l, ng);
+        let mut s = Subckt {
+            name: self.cell_name(),
+            ports,
+            devices: vec![],
+        };
+        let m = |name: String, d: String, g: &str, src: String, w: Nm, ng: u32| {
+            Device::mos(&name, &d, g, &src, "B", self.model, w, self.l, ng)
+        };
         for (d, &r) in self.ratios.iter().enumerate() {
             // 2r units, two mirror fingers each (and two cascode fingers with `cascode`).
             let (w, ng) = (4 * r as Nm * self.wf, 4 * r);
             if self.cascode {
-                s.devices.push(m(d.to_string(), self.mid(d), "G", "S".into(), w, ng));
-                s.devices.push(m(format!("C{d}"), self.drain(d), "GC", self.mid(d), w, ng));
+                s.devices
+                    .push(m(d.to_string(), self.mid(d), "G", "S".into(), w, ng));
+                s.devices
+                    .push(m(format!("C{d}"), self.drain(d), "GC", self.mid(d), w, ng));
             } else {
-                s.devices.push(m(d.to_string(), self.drain(d), "G", "S".into(), w, ng));
+                s.devices
+                    .push(m(d.to_string(), self.drain(d), "G", "S".into(), w, ng));
             }
         }
         // Two dummy fingers per row, merged into one device in extraction.
-        s.devices.push(m("D".into(), "S".into(), "S", "S".into(), 2 * self.rows as Nm * self.wf, 2 * self.rows));
+        s.devices.push(m(
+            "D".into(),
+            "S".into(),
+            "S",
+            "S".into(),
+            2 * self.rows as Nm * self.wf,
+            2 * self.rows,
+        ));
         s
     }
 }
@@ -188,7 +284,14 @@ mod tests {
     fn every_device_centroid_is_the_row_centre() {
         for ratios in [vec![1, 1], vec![1, 8], vec![1; 9], vec![2, 1, 3, 5]] {
             for (cascode, rows) in [(false, 1), (true, 1), (false, 2), (true, 2)] {
-                let m = Mirror { model: MosModel::HvPmos, ratios: ratios.clone(), wf: 6_000, l: 3_000, cascode, rows };
+                let m = Mirror {
+                    model: MosModel::HvPmos,
+                    ratios: ratios.clone(),
+                    wf: 6_000,
+                    l: 3_000,
+                    cascode,
+                    rows,
+                };
                 let specs: Vec<RowSpec> = m.rows_units().iter().map(|u| m.row_with(u)).collect();
                 let err = centroid_error(&specs, &m.nets());
                 assert!(err < GRID as f64, "{:?} rows {rows}: {err} nm", m.ratios);

@@ -35,22 +35,40 @@ pub struct ParamError {
 
 impl fmt::Display for ParamError {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        write!(f, "parameter `{}` breaks {}: {}", self.param, self.rule, self.msg)
+        write!(
+            f,
+            "parameter `{}` breaks {}: {}",
+            self.param, self.rule, self.msg
+        )
     }
 }
 
 /// Fails with a ParamError unless `ok`.
-pub fn require(ok: bool, param: &str, rule: &str, msg: impl Into<String>) -> Result<(), ParamError> {
+pub fn require(
+    ok: bool,
+    param: &str,
+    rule: &str,
+    msg: impl Into<String>,
+) -> Result<(), ParamError> {
     if ok {
         Ok(())
     } else {
-        Err(ParamError { param: param.into(), rule: rule.into(), msg: msg.into() })
+        Err(ParamError {
+            param: param.into(),
+            rule: rule.into(),
+            msg: msg.into(),
+        })
     }
 }
 
 /// A length of at least `min` nm (the limit named by `rule`).
 pub fn require_min(v: Nm, min: Nm, param: &str, rule: &str) -> Result<(), ParamError> {
-    require(v >= min, param, rule, format!("{} µm is below the minimum {} µm", fmt_um(v), fmt_um(min)))
+    require(
+        v >= min,
+        param,
+        rule,
+        format!("{} µm is below the minimum {} µm", fmt_um(v), fmt_um(min)),
+    )
 }
 
 pub trait Primitive {
@@ -74,7 +92,10 @@ pub enum Preset {
 }
 
 /// Every primitive the CLI knows, one name a line.
-pub const NAMES: &[&str] = &["ndiode", "pdiode", "pring", "nring", "rppd", "npn", "nmos", "pmos", "nmirror", "pmirror", "npair", "ppair"];
+pub const NAMES: &[&str] = &[
+    "ndiode", "pdiode", "pring", "nring", "rppd", "npn", "nmos", "pmos", "nmirror", "pmirror",
+    "npair", "ppair",
+];
 
 /// A primitive by name, at a preset.
 pub fn preset(name: &str, p: Preset) -> Result<Box<dyn Primitive>, String> {
@@ -91,7 +112,11 @@ pub fn preset(name: &str, p: Preset) -> Result<Box<dyn Primitive>, String> {
         "pmirror" => Box::new(Mirror::preset(crate::netlist::MosModel::HvPmos, p)),
         "npair" => Box::new(CcPair::preset(crate::netlist::MosModel::HvNmos, p)),
         "ppair" => Box::new(CcPair::preset(crate::netlist::MosModel::HvPmos, p)),
-        _ => return Err(format!("unknown primitive `{name}` (olguard list shows the names)")),
+        _ => {
+            return Err(format!(
+                "unknown primitive `{name}` (olguard list shows the names)"
+            ))
+        }
     })
 }
 
@@ -110,34 +135,58 @@ pub fn from_json(name: &str, v: &Value) -> Result<Box<dyn Primitive>, ParamError
         "pmirror" => Box::new(Mirror::from_json(crate::netlist::MosModel::HvPmos, v)?),
         "npair" => Box::new(CcPair::from_json(crate::netlist::MosModel::HvNmos, v)?),
         "ppair" => Box::new(CcPair::from_json(crate::netlist::MosModel::HvPmos, v)?),
-        _ => return Err(ParamError { param: "NAME".into(), rule: "olguard list".into(), msg: format!("unknown primitive `{name}`") }),
+        _ => {
+            return Err(ParamError {
+                param: "NAME".into(),
+                rule: "olguard list".into(),
+                msg: format!("unknown primitive `{name}`"),
+            })
+        }
     })
 }
 
 /// A length field in µm, on the 5 nm grid.
 pub fn um_field(v: &Value, key: &str) -> Result<Nm, ParamError> {
-    let x = v.get(key).and_then(Value::as_f64).ok_or_else(|| ParamError {
+    let x = v
+        .get(key)
+        .and_then(Value::as_f64)
+        .ok_or_else(|| ParamError {
+            param: key.into(),
+            rule: "parameter file".into(),
+            msg: "missing, or not a number (lengths are in µm)".into(),
+        })?;
+    um_to_nm(x).ok_or_else(|| ParamError {
         param: key.into(),
-        rule: "parameter file".into(),
-        msg: "missing, or not a number (lengths are in µm)".into(),
-    })?;
-    um_to_nm(x).ok_or_else(|| ParamError { param: key.into(), rule: "grid (0.005 µm)".into(), msg: format!("{x} µm is off the 5 nm grid") })
+        rule: "grid (0.005 µm)".into(),
+        msg: format!("{x} µm is off the 5 nm grid"),
+    })
 }
 
 /// A count field, at least 1.
 pub fn count_field(v: &Value, key: &str) -> Result<u32, ParamError> {
-    let n = v.get(key).and_then(Value::as_i64).ok_or_else(|| ParamError {
-        param: key.into(),
-        rule: "parameter file".into(),
-        msg: "missing, or not an integer".into(),
-    })?;
-    require(n >= 1 && n <= 10_000, key, "count", format!("{n} is not a count from 1 to 10000"))?;
+    let n = v
+        .get(key)
+        .and_then(Value::as_i64)
+        .ok_or_else(|| ParamError {
+            param: key.into(),
+            rule: "parameter file".into(),
+            msg: "missing, or not an integer".into(),
+        })?;
+    require(
+        (1..=10_000).contains(&n),
+        key,
+        "count",
+        format!("{n} is not a count from 1 to 10000"),
+    )?;
     Ok(n as u32)
 }
 
 /// A string field with a default.
 pub fn str_field(v: &Value, key: &str, default: &str) -> String {
-    v.get(key).and_then(Value::as_str).unwrap_or(default).to_string()
+    v.get(key)
+        .and_then(Value::as_str)
+        .unwrap_or(default)
+        .to_string()
 }
 
 /// µm as it appears in a cell name: 0.3 -> "0p3".

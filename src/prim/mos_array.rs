@@ -4,9 +4,9 @@
 //! by `track_w`, and the body tie ring around it (LU.a/LU.b clean on its own).
 
 use super::mos_row::{channel, channel_height, flip_y, with_body_ring, Gate, RowSpec, COL_W};
-use crate::geom::Rect;
 use super::{count_field, name_um, require, require_min, um_field, ParamError, Preset, Primitive};
 use crate::geom::Layout;
+use crate::geom::Rect;
 use crate::netlist::{Device, MosModel, Subckt};
 use crate::tech::*;
 use serde_json::Value;
@@ -44,25 +44,46 @@ const _: () = assert!(V1_c1 >= Vn_c1);
 impl MosArray {
     pub fn preset(model: MosModel, p: Preset) -> MosArray {
         match p {
-            Preset::Min => MosArray { model, nf: 1, wf: MIN_WF, l: min_l(model).0, dummies: false, track_w: TRACK_W, rows: 1, i_dc_ua: 0.0 },
+            Preset::Min => MosArray {
+                model,
+                nf: 1,
+                wf: MIN_WF,
+                l: min_l(model).0,
+                dummies: false,
+                track_w: TRACK_W,
+                rows: 1,
+                i_dc_ua: 0.0,
+            },
             // A 2 kV rail clamp: 2 rows of 180 fingers of 16 µm = 5760 µm (src/hand: 5.7 mm at
             // L = 0.45 µm).
-            Preset::Max => MosArray { model, nf: 180, wf: 16_000, l: min_l(model).0, dummies: true, track_w: 10_000, rows: 2, i_dc_ua: 0.0 },
+            Preset::Max => MosArray {
+                model,
+                nf: 180,
+                wf: 16_000,
+                l: min_l(model).0,
+                dummies: true,
+                track_w: 10_000,
+                rows: 2,
+                i_dc_ua: 0.0,
+            },
         }
     }
 
     pub fn from_json(model: MosModel, v: &Value) -> Result<MosArray, ParamError> {
-        Ok(MosArray {
+        Ok(MosArray::sized(MosArray {
             model,
             nf: count_field(v, "nf")?,
             wf: um_field(v, "wf")?,
             l: um_field(v, "l")?,
             dummies: v.get("dummies").and_then(Value::as_bool).unwrap_or(false),
-            track_w: if v.get("track_w").is_some() { um_field(v, "track_w")? } else { TRACK_W },
+            track_w: if v.get("track_w").is_some() {
+                um_field(v, "track_w")?
+            } else {
+                TRACK_W
+            },
             rows: v.get("rows").and_then(Value::as_u64).unwrap_or(1) as u32,
             i_dc_ua: v.get("i_dc_ua").and_then(Value::as_f64).unwrap_or(0.0),
-        })
-        .map(MosArray::sized)
+        }))
     }
 
     /// Widens the Metal2 tracks to carry `i_dc_ua` (JMAXM2), on the grid.
@@ -87,7 +108,9 @@ impl MosArray {
     }
 
     fn row(&self) -> RowSpec {
-        let mut columns: Vec<String> = (0..=self.nf).map(|i| if i % 2 == 0 { "S" } else { "D" }.to_string()).collect();
+        let mut columns: Vec<String> = (0..=self.nf)
+            .map(|i| if i % 2 == 0 { "S" } else { "D" }.to_string())
+            .collect();
         let mut gates = vec![Gate::Top; self.nf as usize];
         if self.dummies {
             columns.insert(0, "S".into());
@@ -95,7 +118,17 @@ impl MosArray {
             gates.insert(0, Gate::Dummy);
             gates.push(Gate::Dummy);
         }
-        RowSpec { model: self.model, wf: self.wf, l: self.l, columns, gates, top_gate: "G".into(), bottom_gate: None, track_w: self.track_w, pad_extra: 0 }
+        RowSpec {
+            model: self.model,
+            wf: self.wf,
+            l: self.l,
+            columns,
+            gates,
+            top_gate: "G".into(),
+            bottom_gate: None,
+            track_w: self.track_w,
+            pad_extra: 0,
+        }
     }
 }
 
@@ -111,7 +144,15 @@ pub const MIN_L_INTERLEAVED: Nm = 2 * (COL_W + M1_e) - super::mos_row::SD_W;
 /// x offset of each row as `build` places it.
 pub fn row_offsets(rows: &[RowSpec]) -> Vec<Nm> {
     let interleaved = rows.len() > 1 && rows[1].columns != rows[0].columns;
-    (0..rows.len()).map(|i| if i == 1 && interleaved { row_offset(&rows[0]) } else { 0 }).collect()
+    (0..rows.len())
+        .map(|i| {
+            if i == 1 && interleaved {
+                row_offset(&rows[0])
+            } else {
+                0
+            }
+        })
+        .collect()
 }
 
 /// The geometric check of a matched block: the largest distance (nm) between any device's
@@ -119,10 +160,19 @@ pub fn row_offsets(rows: &[RowSpec]) -> Vec<Nm> {
 /// each other symmetrically, so only x can differ).
 pub fn centroid_error(rows: &[RowSpec], nets: &[String]) -> f64 {
     let offsets = row_offsets(rows);
-    let centre = rows.iter().zip(&offsets).map(|(r, o)| (r.activ_w() / 2 + o) as f64).sum::<f64>() / rows.len() as f64;
+    let centre = rows
+        .iter()
+        .zip(&offsets)
+        .map(|(r, o)| (r.activ_w() / 2 + o) as f64)
+        .sum::<f64>()
+        / rows.len() as f64;
     nets.iter()
         .filter_map(|n| {
-            let cs: Vec<f64> = rows.iter().zip(&offsets).filter_map(|(r, o)| r.centroid_of(n).map(|c| c + *o as f64)).collect();
+            let cs: Vec<f64> = rows
+                .iter()
+                .zip(&offsets)
+                .filter_map(|(r, o)| r.centroid_of(n).map(|c| c + *o as f64))
+                .collect();
             (!cs.is_empty()).then(|| cs.iter().sum::<f64>() / cs.len() as f64)
         })
         .map(|c| (c - centre).abs())
@@ -134,7 +184,13 @@ pub fn centroid_error(rows: &[RowSpec], nets: &[String]) -> f64 {
 pub fn build(name: &str, rows: &[RowSpec], order: &[&str], body: &str) -> Layout {
     let dx = row_offsets(rows).last().copied().unwrap_or(0);
     // Interleaved rows: every gate pad moves out by the offset, clear of the other row's columns.
-    let rows: Vec<RowSpec> = rows.iter().map(|r| RowSpec { pad_extra: dx, ..r.clone() }).collect();
+    let rows: Vec<RowSpec> = rows
+        .iter()
+        .map(|r| RowSpec {
+            pad_extra: dx,
+            ..r.clone()
+        })
+        .collect();
     let spec = &rows[0];
     let first = spec.draw();
     let mut l = Layout::new(name);
@@ -148,12 +204,25 @@ pub fn build(name: &str, rows: &[RowSpec], order: &[&str], body: &str) -> Layout
         let r2 = second.draw();
         let dy = top + r2.channel_y;
         l.place(&flip_y(&r2.layout, dy), dx, 0);
-        risers.extend(r2.risers.iter().map(|(n, r)| (n.clone(), Rect::new(r.x0 + dx, dy - r.y1, r.x1 + dx, dy - r.y0))));
+        risers.extend(r2.risers.iter().map(|(n, r)| {
+            (
+                n.clone(),
+                Rect::new(r.x0 + dx, dy - r.y1, r.x1 + dx, dy - r.y0),
+            )
+        }));
     }
     let x0 = risers.iter().map(|(_, r)| r.x0).min().unwrap();
     let x1 = risers.iter().map(|(_, r)| r.x1).max().unwrap();
     let nets: Vec<String> = order.iter().map(|s| s.to_string()).collect();
-    channel(&mut l, &risers, &nets, first.channel_y, spec.track_w, x0, x1);
+    channel(
+        &mut l,
+        &risers,
+        &nets,
+        first.channel_y,
+        spec.track_w,
+        x0,
+        x1,
+    );
     with_body_ring(&l, spec.model, body, spec.track_w.max(COL_W))
 }
 
@@ -166,8 +235,19 @@ fn tag(model: MosModel) -> &'static str {
 
 impl Primitive for MosArray {
     fn cell_name(&self) -> String {
-        let rows = if self.rows > 1 { format!("_r{}", self.rows) } else { String::new() };
-        format!("{}_nf{}_w{}_l{}{}{rows}", tag(self.model), self.nf, name_um(self.wf), name_um(self.l), if self.dummies { "_d" } else { "" })
+        let rows = if self.rows > 1 {
+            format!("_r{}", self.rows)
+        } else {
+            String::new()
+        };
+        format!(
+            "{}_nf{}_w{}_l{}{}{rows}",
+            tag(self.model),
+            self.nf,
+            name_um(self.wf),
+            name_um(self.l),
+            if self.dummies { "_d" } else { "" }
+        )
     }
 
     fn check(&self) -> Result<(), ParamError> {
@@ -175,16 +255,35 @@ impl Primitive for MosArray {
         require_min(self.l, lmin, "l", rule)?;
         require_min(self.wf, MIN_WF, "wf", "Cnt.a + 2 Cnt.c")?;
         // The channel of tracks sits above the row, so the tie below must reach the finger tops.
-        require(self.wf <= MAX_WF, "wf", "LU.a/LU.b", "finger top farther than 20 µm from the tie below the row")?;
+        require(
+            self.wf <= MAX_WF,
+            "wf",
+            "LU.a/LU.b",
+            "finger top farther than 20 µm from the tie below the row",
+        )?;
         require_min(self.track_w, TRACK_W, "track_w", "V1.a + 2 V1.c1")?;
-        require((1..=2).contains(&self.rows), "rows", "count", "one or two rows (they face each other across the channel)")?;
+        require(
+            (1..=2).contains(&self.rows),
+            "rows",
+            "count",
+            "one or two rows (they face each other across the channel)",
+        )?;
         require(
             self.column_current_ua() <= self.column_capacity_ua(),
             "i_dc_ua",
             "IMAXM1 / JMAXCNT (process spec §2.15)",
-            format!("{:.0} µA per finger column exceeds {:.0} µA; add fingers", self.column_current_ua(), self.column_capacity_ua()),
+            format!(
+                "{:.0} µA per finger column exceeds {:.0} µA; add fingers",
+                self.column_current_ua(),
+                self.column_capacity_ua()
+            ),
         )?;
-        require(!self.dummies || self.nf % 2 == 0, "nf", "dummies", "dummies need an even finger count (sources at both ends)")
+        require(
+            !self.dummies || self.nf.is_multiple_of(2),
+            "nf",
+            "dummies",
+            "dummies need an even finger count (sources at both ends)",
+        )
     }
 
     fn layout(&self) -> Layout {
@@ -194,12 +293,15 @@ impl Primitive for MosArray {
 
     fn schematic(&self) -> Subckt {
         let mut s = Subckt::new(&self.cell_name(), &["D", "G", "S", "B"]);
-        let m = |name: &str, d: &str, g: &str, w: Nm, ng: u32| Device::mos(name, d, g, "S", "B", self.model, w, self.l, ng);
+        let m = |name: &str, d: &str, g: &str, w: Nm, ng: u32| {
+            Device::mos(name, d, g, "S", "B", self.model, w, self.l, ng)
+        };
         let (nf, rows) = (self.nf * self.rows, self.rows as Nm);
         s.devices.push(m("0", "D", "G", nf as Nm * self.wf, nf));
         if self.dummies {
             // All dummies (gate, drain and source on S) merge into one device in extraction.
-            s.devices.push(m("D", "S", "S", 2 * rows * self.wf, 2 * self.rows));
+            s.devices
+                .push(m("D", "S", "S", 2 * rows * self.wf, 2 * self.rows));
         }
         s
     }

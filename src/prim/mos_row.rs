@@ -93,14 +93,22 @@ impl RowSpec {
         self.gates.contains(&Gate::Dummy)
     }
     fn top_strap_y0(&self) -> Nm {
-        self.wf + if self.has_dummies() { DUMMY_STRAP_GAP } else { STRAP_GAP }
+        self.wf
+            + if self.has_dummies() {
+                DUMMY_STRAP_GAP
+            } else {
+                STRAP_GAP
+            }
     }
 
     /// Fingers' x-centroid (nm, relative to the Activ's left edge) of the fingers whose drain
     /// column carries `net`.
     pub fn centroid_of(&self, net: &str) -> Option<f64> {
         let xs: Vec<f64> = (0..self.fingers())
-            .filter(|&k| self.gates[k] != Gate::Dummy && (self.columns[k] == net || self.columns[k + 1] == net))
+            .filter(|&k| {
+                self.gates[k] != Gate::Dummy
+                    && (self.columns[k] == net || self.columns[k + 1] == net)
+            })
             .map(|k| (self.gate_x(k) + self.l / 2) as f64)
             .collect();
         (!xs.is_empty()).then(|| xs.iter().sum::<f64>() / xs.len() as f64)
@@ -133,10 +141,18 @@ impl RowSpec {
                 Gate::Bottom => bot_x.push(x0),
                 Gate::Dummy => {
                     // Poly pad above the Activ, contact, Metal1 bar to both neighbouring columns.
-                    let pad = Rect::new(x0, self.wf + DUMMY_PAD_Y, x0 + self.l, self.wf + DUMMY_PAD_Y + STRAP_H);
+                    let pad = Rect::new(
+                        x0,
+                        self.wf + DUMMY_PAD_Y,
+                        x0 + self.l,
+                        self.wf + DUMMY_PAD_Y + STRAP_H,
+                    );
                     let c = cut_array(pad.grow(-Cnt_d), Cnt_a, Cnt_b);
                     l.rects(CONT, c.iter().copied());
-                    let (xl, xr) = (self.column_x(k) - COL_W / 2, self.column_x(k + 1) + COL_W / 2);
+                    let (xl, xr) = (
+                        self.column_x(k) - COL_W / 2,
+                        self.column_x(k + 1) + COL_W / 2,
+                    );
                     l.rect(METAL1, Rect::new(xl, pad.y0, xr, pad.y1));
                 }
             }
@@ -149,7 +165,12 @@ impl RowSpec {
             l.rect(GATPOLY, Rect::new(first, top_y0, px + pad_w, top_y1));
             let pad = Rect::new(px, top_y0, px + pad_w, top_y1);
             l.rects(CONT, cut_array(pad.grow(-Cnt_d), Cnt_a, Cnt_b));
-            let riser = Rect::new(px + pad_w / 2 - COL_W / 2, top_y0, px + pad_w / 2 + COL_W / 2, channel_y);
+            let riser = Rect::new(
+                px + pad_w / 2 - COL_W / 2,
+                top_y0,
+                px + pad_w / 2 + COL_W / 2,
+                channel_y,
+            );
             risers.push((self.top_gate.clone(), riser));
         }
         if let (Some(&first), Some(&last)) = (bot_x.first(), bot_x.last()) {
@@ -158,8 +179,18 @@ impl RowSpec {
             l.rect(GATPOLY, Rect::new(px, bot_y0, last + self.l, bot_y1));
             let pad = Rect::new(px, bot_y0, px + pad_w, bot_y1);
             l.rects(CONT, cut_array(pad.grow(-Cnt_d), Cnt_a, Cnt_b));
-            let riser = Rect::new(px + pad_w / 2 - COL_W / 2, bot_y0, px + pad_w / 2 + COL_W / 2, channel_y);
-            risers.push((self.bottom_gate.clone().expect("bottom strap without a net"), riser));
+            let riser = Rect::new(
+                px + pad_w / 2 - COL_W / 2,
+                bot_y0,
+                px + pad_w / 2 + COL_W / 2,
+                channel_y,
+            );
+            risers.push((
+                self.bottom_gate
+                    .clone()
+                    .expect("bottom strap without a net"),
+                riser,
+            ));
         }
         // Source/drain columns: contacts along the finger, Metal1 up to the channel.
         for (i, net) in self.columns.iter().enumerate() {
@@ -168,18 +199,31 @@ impl RowSpec {
             let cs = cut_array(cut, Cnt_a, Cnt_b1);
             let y0 = cs.first().map(|c| c.y0 - M1_c1).unwrap_or(0);
             l.rects(CONT, cs);
-            risers.push((net.clone(), Rect::new(xc - COL_W / 2, y0, xc + COL_W / 2, channel_y)));
+            risers.push((
+                net.clone(),
+                Rect::new(xc - COL_W / 2, y0, xc + COL_W / 2, channel_y),
+            ));
         }
         for (_, r) in &risers {
             l.rect(METAL1, *r);
         }
         // ThickGateOx over Activ and poly (TGO.a, TGO.c); implant for the PMOS (pSD.c, pSD.i1).
-        let poly_bb = l.shapes_on(GATPOLY).copied().reduce(|a, b| a.union(&b)).unwrap().union(&activ);
+        let poly_bb = l
+            .shapes_on(GATPOLY)
+            .copied()
+            .reduce(|a, b| a.union(&b))
+            .unwrap()
+            .union(&activ);
         l.rect(THICKGATEOX, poly_bb.grow(TGO_c.max(TGO_a)));
         if self.model == MosModel::HvPmos {
             l.rect(PSD, activ.grow_xy(pSD_c.max(pSD_i1 - END_EXT), pSD_i1));
         }
-        Row { layout: l, activ, channel_y, risers }
+        Row {
+            layout: l,
+            activ,
+            channel_y,
+            risers,
+        }
     }
 }
 
@@ -191,7 +235,15 @@ pub fn channel_height(n: usize, track_w: Nm) -> Nm {
 
 /// Metal2 tracks for `nets` from `y0` upwards, with a Via1 where each riser meets its track;
 /// every riser (from below or from above the channel) is extended across to its track.
-pub fn channel(l: &mut Layout, risers: &[(String, Rect)], nets: &[String], y0: Nm, track_w: Nm, x0: Nm, x1: Nm) {
+pub fn channel(
+    l: &mut Layout,
+    risers: &[(String, Rect)],
+    nets: &[String],
+    y0: Nm,
+    track_w: Nm,
+    x0: Nm,
+    x1: Nm,
+) {
     let space = mn_space(track_w).max(M1_e);
     let mut y = y0;
     for net in nets {
@@ -202,7 +254,8 @@ pub fn channel(l: &mut Layout, risers: &[(String, Rect)], nets: &[String], y0: N
             let ext = Rect::new(r.x0, r.y0.min(track.y0), r.x1, r.y1.max(track.y1));
             l.rect(METAL1, ext);
             // Via1 with V1.c on the riser's sides and the endcap (V1.c1, M2.c1) along it.
-            let overlap = Rect::new(r.x0, track.y0, r.x1, track.y1).grow_xy(-V1_c, -V1_c1.max(Vn_c1));
+            let overlap =
+                Rect::new(r.x0, track.y0, r.x1, track.y1).grow_xy(-V1_c, -V1_c1.max(Vn_c1));
             l.rects(VIA1, cut_array(overlap, V1_a, V1_b1));
         }
         y += track_w + space;
@@ -214,7 +267,15 @@ pub fn flip_y(src: &Layout, dy: Nm) -> Layout {
     let f = |r: &Rect| Rect::new(r.x0, dy - r.y1, r.x1, dy - r.y0);
     let mut l = Layout::new(&src.name);
     l.shapes = src.shapes.iter().map(|(k, r)| (*k, f(r))).collect();
-    l.pins = src.pins.iter().map(|p| crate::geom::Pin { net: p.net.clone(), metal: p.metal, rect: f(&p.rect) }).collect();
+    l.pins = src
+        .pins
+        .iter()
+        .map(|p| crate::geom::Pin {
+            net: p.net.clone(),
+            metal: p.metal,
+            rect: f(&p.rect),
+        })
+        .collect();
     l
 }
 

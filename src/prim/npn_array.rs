@@ -8,8 +8,8 @@
 //! through Via2 on each device's emitter plate. Dummies have C, B and E tied to the ring, so
 //! the extractor drops them as shorted devices.
 
-use super::guard_ring::{GuardRing, RingKind};
 use super::draw::CONTACT_STRIP_W;
+use super::guard_ring::{GuardRing, RingKind};
 use super::{count_field, require, str_field, ParamError, Preset, Primitive};
 use crate::geom::{Layout, Rect};
 use crate::netlist::{Device, Subckt};
@@ -72,8 +72,16 @@ enum Role {
 impl NpnArray {
     pub fn preset(p: Preset) -> NpnArray {
         match p {
-            Preset::Min => NpnArray { n: 2, dummies: 0, sub: "VSS".into() },
-            Preset::Max => NpnArray { n: 8, dummies: 1, sub: "VSS".into() },
+            Preset::Min => NpnArray {
+                n: 2,
+                dummies: 0,
+                sub: "VSS".into(),
+            },
+            Preset::Max => NpnArray {
+                n: 8,
+                dummies: 1,
+                sub: "VSS".into(),
+            },
         }
     }
 
@@ -88,17 +96,23 @@ impl NpnArray {
     /// Roles along the row, left to right.
     fn row(&self) -> Vec<Role> {
         let mut v = vec![Role::Dummy; self.dummies as usize];
-        v.extend(std::iter::repeat(Role::Q2).take(self.n as usize / 2));
+        v.extend(std::iter::repeat_n(Role::Q2, self.n as usize / 2));
         v.push(Role::Q1);
-        v.extend(std::iter::repeat(Role::Q2).take(self.n as usize / 2));
-        v.extend(std::iter::repeat(Role::Dummy).take(self.dummies as usize));
+        v.extend(std::iter::repeat_n(Role::Q2, self.n as usize / 2));
+        v.extend(std::iter::repeat_n(Role::Dummy, self.dummies as usize));
         v
     }
 
     /// Centroid (x, nm) of the devices with a role.
     pub fn centroid(&self, role_q1: bool) -> f64 {
         let want = if role_q1 { Role::Q1 } else { Role::Q2 };
-        let xs: Vec<f64> = self.row().iter().enumerate().filter(|(_, r)| **r == want).map(|(i, _)| (i as Nm * q::PITCH) as f64).collect();
+        let xs: Vec<f64> = self
+            .row()
+            .iter()
+            .enumerate()
+            .filter(|(_, r)| **r == want)
+            .map(|(i, _)| (i as Nm * q::PITCH) as f64)
+            .collect();
         xs.iter().sum::<f64>() / xs.len() as f64
     }
 }
@@ -127,9 +141,19 @@ impl Primitive for NpnArray {
     }
 
     fn check(&self) -> Result<(), ParamError> {
-        require(self.n >= 2 && self.n % 2 == 0, "n", "common centroid", "n must be even (n/2 units each side of Q1)")?;
+        require(
+            self.n >= 2 && self.n.is_multiple_of(2),
+            "n",
+            "common centroid",
+            "n must be even (n/2 units each side of Q1)",
+        )?;
         require(self.n <= 32, "n", "count", "at most 32 units in one row")?;
-        require(self.dummies <= 4, "dummies", "count", "at most 4 dummies per end")?;
+        require(
+            self.dummies <= 4,
+            "dummies",
+            "count",
+            "at most 4 dummies per end",
+        )?;
         require(!self.sub.is_empty(), "sub", "LVS label", "empty net name")
     }
 
@@ -139,8 +163,16 @@ impl Primitive for NpnArray {
         let row = self.row();
         let x_of = |i: usize| i as Nm * q::PITCH;
         let real: Vec<usize> = (0..row.len()).filter(|&i| row[i] != Role::Dummy).collect();
-        let (xa, xb) = (x_of(real[0]) - q::PITCH / 2 + 200, x_of(*real.last().unwrap()) + q::PITCH / 2 - 200);
-        let rails = [("C2", rail(0, true)), ("C1", rail(1, true)), ("B2", rail(0, false)), ("B1", rail(1, false))];
+        let (xa, xb) = (
+            x_of(real[0]) - q::PITCH / 2 + 200,
+            x_of(*real.last().unwrap()) + q::PITCH / 2 - 200,
+        );
+        let rails = [
+            ("C2", rail(0, true)),
+            ("C1", rail(1, true)),
+            ("B2", rail(0, false)),
+            ("B1", rail(1, false)),
+        ];
         for (net, (y0, y1)) in rails {
             let rr = Rect::new(xa, y0, xb, y1);
             l.rect(METAL2, rr);
@@ -161,7 +193,10 @@ impl Primitive for NpnArray {
                 Role::Dummy => {
                     // Tie E to C inside the core, C up and B down to beyond the rails (the ring
                     // is placed around everything and the stubs are extended to it below).
-                    l.rect(METAL1, stub(q::EMITTER_M1[3] - 100, q::COLLECTOR_M1[1] + 100));
+                    l.rect(
+                        METAL1,
+                        stub(q::EMITTER_M1[3] - 100, q::COLLECTOR_M1[1] + 100),
+                    );
                     l.rect(METAL1, stub(q::COLLECTOR_M1[1], top_far));
                     l.rect(METAL1, stub(bot_far, q::BASE_M1[3]));
                 }
@@ -178,14 +213,26 @@ impl Primitive for NpnArray {
                 }
             }
         }
-        let ring = GuardRing { psd_enc: npnG2_c, ..GuardRing::tie(RingKind::Substrate, CONTACT_STRIP_W, &self.sub) };
+        let ring = GuardRing {
+            psd_enc: npnG2_c,
+            ..GuardRing::tie(RingKind::Substrate, CONTACT_STRIP_W, &self.sub)
+        };
         let mut out = ring.around(&l, RAIL_W);
-        let inner = l.bbox().unwrap().grow(RingKind::Substrate.clearance(RAIL_W) + npnG2_c - pSD_c1);
+        let inner = l
+            .bbox()
+            .unwrap()
+            .grow(RingKind::Substrate.clearance(RAIL_W) + npnG2_c - pSD_c1);
         for (i, role) in row.iter().enumerate() {
             if *role == Role::Dummy {
                 let x = x_of(i);
-                out.rect(METAL1, Rect::new(x - STUB_W / 2, top_far, x + STUB_W / 2, inner.y1));
-                out.rect(METAL1, Rect::new(x - STUB_W / 2, inner.y0, x + STUB_W / 2, bot_far));
+                out.rect(
+                    METAL1,
+                    Rect::new(x - STUB_W / 2, top_far, x + STUB_W / 2, inner.y1),
+                );
+                out.rect(
+                    METAL1,
+                    Rect::new(x - STUB_W / 2, inner.y0, x + STUB_W / 2, bot_far),
+                );
             }
         }
         out.name = self.cell_name();
@@ -193,7 +240,10 @@ impl Primitive for NpnArray {
     }
 
     fn schematic(&self) -> Subckt {
-        let mut s = Subckt::new(&self.cell_name(), &["C1", "B1", "E1", "C2", "B2", "E2", &self.sub]);
+        let mut s = Subckt::new(
+            &self.cell_name(),
+            &["C1", "B1", "E1", "C2", "B2", "E2", &self.sub],
+        );
         let q = |name: &str, c: &str, b: &str, e: &str, m: u32| Device::Npn {
             name: name.into(),
             c: c.into(),
@@ -216,14 +266,22 @@ mod tests {
     #[test]
     fn q1_sits_on_the_centroid_of_q2() {
         for n in [2, 4, 8, 16] {
-            let a = NpnArray { n, dummies: 1, sub: "VSS".into() };
+            let a = NpnArray {
+                n,
+                dummies: 1,
+                sub: "VSS".into(),
+            };
             assert!((a.centroid(true) - a.centroid(false)).abs() < GRID as f64);
         }
     }
 
     #[test]
     fn odd_ratio_is_refused() {
-        let a = NpnArray { n: 3, dummies: 1, sub: "VSS".into() };
+        let a = NpnArray {
+            n: 3,
+            dummies: 1,
+            sub: "VSS".into(),
+        };
         assert_eq!(a.check().unwrap_err().param, "n");
     }
 }

@@ -11,9 +11,11 @@
 //! every segment stays a device; the schematic lists every segment either way. Dummies (both
 //! ends on the bulk) are dropped by the extractor as shorted devices and are not listed.
 
-use super::guard_ring::{GuardRing, RingKind};
 use super::draw::{cut_array, CONTACT_STRIP_W};
-use super::{count_field, name_um, require, require_min, str_field, um_field, ParamError, Preset, Primitive};
+use super::guard_ring::{GuardRing, RingKind};
+use super::{
+    count_field, name_um, require, require_min, str_field, um_field, ParamError, Preset, Primitive,
+};
 use crate::geom::{Layout, Rect};
 use crate::netlist::{Device, Subckt};
 use crate::tech::*;
@@ -41,9 +43,25 @@ const HEAD: Nm = Rppd_c + Cnt_a + Cnt_d;
 impl RppdString {
     pub fn preset(p: Preset) -> RppdString {
         match p {
-            Preset::Min => RppdString { segments: 1, w: Rppd_a, l: Rppd_e, gap: Gat_b.max(M1_b), dummies: 0, taps: false, bulk: "VSS".into() },
+            Preset::Min => RppdString {
+                segments: 1,
+                w: Rppd_a,
+                l: Rppd_e,
+                gap: Gat_b.max(M1_b),
+                dummies: 0,
+                taps: false,
+                bulk: "VSS".into(),
+            },
             // A 40-segment precision string, 2 µm wide (process spec: 2 µm and up for precision).
-            Preset::Max => RppdString { segments: 40, w: 2_000, l: 50_000, gap: 600, dummies: 2, taps: true, bulk: "VSS".into() },
+            Preset::Max => RppdString {
+                segments: 40,
+                w: 2_000,
+                l: 50_000,
+                gap: 600,
+                dummies: 2,
+                taps: true,
+                bulk: "VSS".into(),
+            },
         }
     }
 
@@ -72,18 +90,38 @@ impl RppdString {
 
     fn heads(&self, i: u32) -> [Rect; 2] {
         let b = self.body(i);
-        [Rect::new(b.x0, -HEAD, b.x1, 0), Rect::new(b.x0, self.l, b.x1, self.l + HEAD)]
+        [
+            Rect::new(b.x0, -HEAD, b.x1, 0),
+            Rect::new(b.x0, self.l, b.x1, self.l + HEAD),
+        ]
     }
 
     /// Metal1 over a head's contact row: Cnt.d in x less the M1.c1 endcap, 0.07 in y.
     fn head_metal(&self, head: Rect, bottom: bool) -> Rect {
-        let y_cont = if bottom { -Rppd_c - Cnt_a } else { self.l + Rppd_c };
-        Rect::new(head.x0 + Cnt_d - M1_c1, y_cont - Cnt_d, head.x1 - Cnt_d + M1_c1, y_cont + Cnt_a + Cnt_d)
+        let y_cont = if bottom {
+            -Rppd_c - Cnt_a
+        } else {
+            self.l + Rppd_c
+        };
+        Rect::new(
+            head.x0 + Cnt_d - M1_c1,
+            y_cont - Cnt_d,
+            head.x1 - Cnt_d + M1_c1,
+            y_cont + Cnt_a + Cnt_d,
+        )
     }
 
     fn contacts(&self, head: Rect, bottom: bool) -> Vec<Rect> {
-        let y_cont = if bottom { -Rppd_c - Cnt_a } else { self.l + Rppd_c };
-        cut_array(Rect::new(head.x0 + Cnt_d, y_cont, head.x1 - Cnt_d, y_cont + Cnt_a), Cnt_a, Cnt_b)
+        let y_cont = if bottom {
+            -Rppd_c - Cnt_a
+        } else {
+            self.l + Rppd_c
+        };
+        cut_array(
+            Rect::new(head.x0 + Cnt_d, y_cont, head.x1 - Cnt_d, y_cont + Cnt_a),
+            Cnt_a,
+            Cnt_b,
+        )
     }
 
     /// Net names of the joints between real segments: T1.. when tapped, N1.. otherwise.
@@ -112,8 +150,18 @@ impl Primitive for RppdString {
     fn check(&self) -> Result<(), ParamError> {
         require_min(self.w, Rppd_a, "w", "Rppd.a")?;
         require_min(self.l, Rppd_e, "l", "Rppd.e (SalBlock length)")?;
-        require_min(self.gap, Gat_b.max(M1_b - 2 * (Cnt_d - M1_c1)), "gap", "Gat.b / M1.b")?;
-        require(self.dummies <= 8, "dummies", "count", "at most 8 dummies per end")?;
+        require_min(
+            self.gap,
+            Gat_b.max(M1_b - 2 * (Cnt_d - M1_c1)),
+            "gap",
+            "Gat.b / M1.b",
+        )?;
+        require(
+            self.dummies <= 8,
+            "dummies",
+            "count",
+            "at most 8 dummies per end",
+        )?;
         require(!self.bulk.is_empty(), "bulk", "LVS label", "empty net name")?;
         // A contact row must fit in the head: w - 2 Cnt.d >= Cnt.a (always true at Rppd.a).
         require_min(self.w - 2 * Cnt_d, Cnt_a, "w", "Cnt.a + 2 Cnt.d")
@@ -138,17 +186,26 @@ impl Primitive for RppdString {
         let (sx0, sx1) = span(Sal_c);
         lay.rect(SALBLOCK, Rect::new(sx0, 0, sx1, self.l));
         let (px0, px1) = span(Rppd_b);
-        lay.rect(PSD, Rect::new(px0, -HEAD - Rppd_b, px1, self.l + HEAD + Rppd_b));
+        lay.rect(
+            PSD,
+            Rect::new(px0, -HEAD - Rppd_b, px1, self.l + HEAD + Rppd_b),
+        );
         let (ex0, ex1) = span(Rppd_d);
         lay.rect(EXTBLOCK, Rect::new(ex0, -HEAD - Rppd_d, ex1, 0));
-        lay.rect(EXTBLOCK, Rect::new(ex0, self.l, ex1, self.l + HEAD + Rppd_d));
+        lay.rect(
+            EXTBLOCK,
+            Rect::new(ex0, self.l, ex1, self.l + HEAD + Rppd_d),
+        );
         lay.rect(EXTBLOCK, Rect::new(sx0, 0, sx1, self.l));
 
         // Serpentine: real segment k joins k+1 at the top when k is even, at the bottom when odd.
         let d = self.dummies;
         for k in 0..self.segments.saturating_sub(1) {
             let top = k % 2 == 0;
-            let (a, b) = (self.heads(d + k)[top as usize], self.heads(d + k + 1)[top as usize]);
+            let (a, b) = (
+                self.heads(d + k)[top as usize],
+                self.heads(d + k + 1)[top as usize],
+            );
             let strap = self.head_metal(a, !top).union(&self.head_metal(b, !top));
             lay.rect(METAL1, strap);
             if self.taps {
@@ -164,11 +221,18 @@ impl Primitive for RppdString {
         // Bulk ring, and the dummies tied to it through Metal1 columns beside their heads.
         let ring = GuardRing::tie(RingKind::Substrate, CONTACT_STRIP_W, &self.bulk);
         let mut out = ring.around(&lay, self.w);
-        let inner = lay.bbox().unwrap().grow(RingKind::Substrate.clearance(self.w));
+        let inner = lay
+            .bbox()
+            .unwrap()
+            .grow(RingKind::Substrate.clearance(self.w));
         for i in (0..d).chain(d + self.segments..n) {
             for (k, head) in self.heads(i).iter().enumerate() {
                 let m = self.head_metal(*head, k == 0);
-                let (y0, y1) = if k == 0 { (inner.y0, m.y1) } else { (m.y0, inner.y1) };
+                let (y0, y1) = if k == 0 {
+                    (inner.y0, m.y1)
+                } else {
+                    (m.y0, inner.y1)
+                };
                 out.rect(METAL1, Rect::new(m.x0, y0, m.x1, y1));
             }
         }
@@ -182,11 +246,30 @@ impl Primitive for RppdString {
             ports.extend((1..self.segments).map(|k| self.joint(k)));
         }
         ports.push(self.bulk.clone());
-        let mut s = Subckt { name: self.cell_name(), ports, devices: vec![] };
+        let mut s = Subckt {
+            name: self.cell_name(),
+            ports,
+            devices: vec![],
+        };
         for k in 0..self.segments {
-            let a = if k == 0 { "A".to_string() } else { self.joint(k) };
-            let b = if k + 1 == self.segments { "B".to_string() } else { self.joint(k + 1) };
-            s.devices.push(Device::Rppd { name: k.to_string(), a, b, bulk: self.bulk.clone(), w: self.w, l: self.l });
+            let a = if k == 0 {
+                "A".to_string()
+            } else {
+                self.joint(k)
+            };
+            let b = if k + 1 == self.segments {
+                "B".to_string()
+            } else {
+                self.joint(k + 1)
+            };
+            s.devices.push(Device::Rppd {
+                name: k.to_string(),
+                a,
+                b,
+                bulk: self.bulk.clone(),
+                w: self.w,
+                l: self.l,
+            });
         }
         // Dummies have both ends on the bulk: the extractor drops such shorted devices, and they
         // carry no current, so neither view lists them.

@@ -12,12 +12,31 @@ use super::Nm;
 /// Emitter window (EmWind 33/0).
 pub const EMITTER: [Nm; 4] = [-35, -450, 35, 450];
 /// Activ.mask (1/20) outline.
-pub const ACTIV_MASK: [(Nm, Nm); 8] = [(-235, -830), (-445, -620), (-925, -620), (-925, 980), (925, 980), (925, -620), (445, -620), (235, -830)];
+pub const ACTIV_MASK: [(Nm, Nm); 8] = [
+    (-235, -830),
+    (-445, -620),
+    (-925, -620),
+    (-925, 980),
+    (925, 980),
+    (925, -620),
+    (445, -620),
+    (235, -830),
+];
 /// Collector Activ strip.
 pub const COLLECTOR_ACTIV: [Nm; 4] = [-925, 980, 925, 1280];
 /// nSD.block (7/21) outline: the base region.
-pub const NSD_BLOCK: [(Nm, Nm); 10] =
-    [(-975, -2430), (-975, -900), (-555, -480), (-555, 690), (-305, 940), (305, 940), (555, 690), (555, -480), (975, -900), (975, -2430)];
+pub const NSD_BLOCK: [(Nm, Nm); 10] = [
+    (-975, -2430),
+    (-975, -900),
+    (-555, -480),
+    (-555, 690),
+    (-305, 940),
+    (305, 940),
+    (555, 690),
+    (555, -480),
+    (975, -900),
+    (975, -2430),
+];
 /// Contact bars: collector and base.
 pub const COLLECTOR_CONT: [Nm; 4] = [-825, 1050, 825, 1210];
 pub const BASE_CONT: [Nm; 4] = [-760, -1220, 760, -1060];

@@ -243,15 +243,22 @@ mod tests {
 
     /// `output("NW.c", "... = 0.31")` lines of the maximal deck: (rule key, value).
     fn maximal_values() -> Vec<(String, f64)> {
-        let text = std::fs::read_to_string(drc_dir().join("sg13g2_maximal.drc")).expect("maximal deck");
+        let text =
+            std::fs::read_to_string(drc_dir().join("sg13g2_maximal.drc")).expect("maximal deck");
         let mut out = vec![];
         for line in text.lines() {
-            let Some(i) = line.find(".output(\"") else { continue };
+            let Some(i) = line.find(".output(\"") else {
+                continue;
+            };
             let rest = &line[i + 9..];
             let Some(j) = rest.find('"') else { continue };
             let name = rest[..j].replace('.', "_");
             let desc = rest[j + 1..].trim_end_matches([')', '"', ' ']);
-            if let Some(v) = desc.rsplit("= ").next().and_then(|v| v.trim().trim_end_matches('"').parse::<f64>().ok()) {
+            if let Some(v) = desc
+                .rsplit("= ")
+                .next()
+                .and_then(|v| v.trim().trim_end_matches('"').parse::<f64>().ok())
+            {
                 out.push((name, v));
             }
         }
@@ -260,7 +267,8 @@ mod tests {
 
     #[test]
     fn rules_agree_with_kit() {
-        let text = std::fs::read_to_string(drc_dir().join("sg13g2_tech_default.json")).expect("kit rule file");
+        let text = std::fs::read_to_string(drc_dir().join("sg13g2_tech_default.json"))
+            .expect("kit rule file");
         let json: serde_json::Value = serde_json::from_str(&text).unwrap();
         let kit = &json["drc_rules"];
         let maximal = maximal_values();
@@ -268,17 +276,31 @@ mod tests {
         for (name, kind, value) in RULES {
             let in_max = maximal.iter().any(|(m, _)| m == name);
             match kit[*name].as_f64() {
-                Some(v) => assert_eq!(to_db(*kind, v), *value, "{name}: kit {v} µm, olguard {value}"),
+                Some(v) => assert_eq!(
+                    to_db(*kind, v),
+                    *value,
+                    "{name}: kit {v} µm, olguard {value}"
+                ),
                 None => assert!(in_max, "{name} is in neither of the kit's rule files"),
             }
             for (mname, mv) in maximal.iter().filter(|(m, _)| m == name) {
-                assert_eq!(to_db(*kind, *mv), *value, "{mname} in sg13g2_maximal.drc is {mv}");
+                assert_eq!(
+                    to_db(*kind, *mv),
+                    *value,
+                    "{mname} in sg13g2_maximal.drc is {mv}"
+                );
                 checked_max += 1;
             }
         }
-        assert_eq!(to_db(Kind::Len, kit["grid"].as_f64().unwrap()), crate::tech::GRID);
+        assert_eq!(
+            to_db(Kind::Len, kit["grid"].as_f64().unwrap()),
+            crate::tech::GRID
+        );
         // The maximal deck hard-codes these; make sure the parser found them.
-        assert!(checked_max >= 10, "only {checked_max} maximal-deck values checked");
+        assert!(
+            checked_max >= 10,
+            "only {checked_max} maximal-deck values checked"
+        );
     }
 
     #[test]
