@@ -242,16 +242,16 @@ mod tests {
 
     #[test]
     fn clamp_width_is_thousands_of_um_for_2kv() {
-        let p = size_pad(
-            Hbm::js001(2000.0),
-            1.26,
-            27.78,
-            0.45e-6,
-            1000.0,
-            10.0,
-            3.3,
-            0.3,
-        );
+        let plan = PadPlan {
+            w_um: 1.26,
+            l_um: 27.78,
+            clamp_l: 0.45e-6,
+            r_secondary: 1000.0,
+            sec_area_um2: 10.0,
+            v_gate_max: 3.3,
+            margin: 0.3,
+        };
+        let p = size_pad(Hbm::js001(2000.0), &plan);
         assert!(p.clamp_w > 1e-3 && p.clamp_w < 30e-3, "{:?}", p);
         assert!(
             p.vf_primary > 5.0,

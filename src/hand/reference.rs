@@ -152,6 +152,31 @@ pub fn w_over_l(i: f64, kp: f64, vov: f64) -> f64 {
     2.0 * i / (kp * vov * vov)
 }
 
+/// HV gate-oxide capacitance per m²: TGOX1 7.3 to 7.5 nm (process spec §2.16, p. 17).
+pub const HV_COX: f64 = 3.45e-11 / 7.5e-9;
+
+/// Start-up time: the start-up leg charges the mirror gates (total gate area `gate_area_um2`)
+/// by `dv` with current `i`.
+pub fn startup_time(gate_area_um2: f64, dv: f64, i: f64) -> f64 {
+    HV_COX * gate_area_um2 * 1e-12 * dv / i
+}
+
+/// Channel-length modulation assumed for HV MOS, V⁻¹·µm (λ = LAMBDA_UM / L): the kit documents
+/// give no output-conductance figure; 0.05 V⁻¹·µm is typical of 0.13 µm-class thick-oxide
+/// devices and is checked by the line-regulation bench at release 3.
+pub const LAMBDA_UM: f64 = 0.05;
+
+/// Line sensitivity of a cascoded mirror output, per V: λ / (gm ro) = λ² Vov / 2.
+pub fn cascoded_line_sensitivity(l_um: f64, vov: f64) -> f64 {
+    let lambda = LAMBDA_UM / l_um;
+    lambda * lambda * vov / 2.0
+}
+
+/// Simple cascode line sensitivity without the cascode, per V (λ), for comparison.
+pub fn simple_line_sensitivity(l_um: f64) -> f64 {
+    LAMBDA_UM / l_um
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -188,29 +213,4 @@ mod tests {
         let a = mirror_area(4.5e-3, 0.004, 6.0, 0.02);
         assert!((3.0 * mirror_sigma(4.5e-3, 0.004, 6.0, a) - 0.02).abs() < 1e-12);
     }
-}
-
-/// HV gate-oxide capacitance per m²: TGOX1 7.3 to 7.5 nm (process spec §2.16, p. 17).
-pub const HV_COX: f64 = 3.45e-11 / 7.5e-9;
-
-/// Start-up time: the start-up leg charges the mirror gates (total gate area `gate_area_um2`)
-/// by `dv` with current `i`.
-pub fn startup_time(gate_area_um2: f64, dv: f64, i: f64) -> f64 {
-    HV_COX * gate_area_um2 * 1e-12 * dv / i
-}
-
-/// Channel-length modulation assumed for HV MOS, V⁻¹·µm (λ = LAMBDA_UM / L): the kit documents
-/// give no output-conductance figure; 0.05 V⁻¹·µm is typical of 0.13 µm-class thick-oxide
-/// devices and is checked by the line-regulation bench at release 3.
-pub const LAMBDA_UM: f64 = 0.05;
-
-/// Line sensitivity of a cascoded mirror output, per V: λ / (gm ro) = λ² Vov / 2.
-pub fn cascoded_line_sensitivity(l_um: f64, vov: f64) -> f64 {
-    let lambda = LAMBDA_UM / l_um;
-    lambda * lambda * vov / 2.0
-}
-
-/// Simple cascode line sensitivity without the cascode, per V (λ), for comparison.
-pub fn simple_line_sensitivity(l_um: f64) -> f64 {
-    LAMBDA_UM / l_um
 }
