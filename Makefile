@@ -25,6 +25,8 @@ main: setup
 	cd py && ../$(PY) flow.py
 
 test-rust:
+	cargo fmt --check
+	cargo clippy --release --all-targets -- -D warnings
 	cargo test --release
 
 test-py: setup
