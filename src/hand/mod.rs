@@ -54,8 +54,10 @@ pub mod choice {
     pub const MIRROR_3SIGMA_TARGET: f64 = 0.015;
     pub const PMOS_AVT: f64 = 4.5e-3;
     pub const PMOS_ABETA: f64 = 0.004;
-    /// Cascode headroom kept above VBE on the npn collectors, V.
-    pub const CASCODE_VDS_MARGIN: f64 = 0.3;
+    /// Collector-base voltage the cascode leaves on each npn13G2 (V): enough to keep it out of
+    /// saturation, small enough that VCE = VBE + VCB stays far under BVCEO (1.6 V target,
+    /// 1.4 V minimum, process spec §2.9).
+    pub const NPN_VCB: f64 = 0.3;
 }
 
 /// Every hand-analysis figure, as printed by `olguard hand`.
@@ -125,7 +127,9 @@ pub fn report() -> Value {
             "tempco_ppm": tc, "tempco_ptat_only_ppm": tc_ptat,
             "mirror_gm_id": gm_id, "mirror_wl_um2": wl, "mirror_w_um": mirror_w, "mirror_l_um": mirror_l,
             "mirror_3sigma": 3.0 * reference::mirror_sigma(PMOS_AVT, PMOS_ABETA, gm_id, wl),
-            "npn_vce": r.vbe0, "cascode_margin": CASCODE_VDS_MARGIN,
+            // The cascode's gate sits at VBE + VCB + VGS(cascode); its source, the collector,
+            // at VBE + VCB, so VCE = VBE + VCB whatever the supply does.
+            "npn_vce": r.vbe0 + NPN_VCB, "npn_vcb": NPN_VCB,
             "quiescent": iq,
             "startup_time": t_start, "mirror_gate_area_um2": gate_area,
             "line_sensitivity": reference::cascoded_line_sensitivity(mirror_l, MIRROR_VOV),

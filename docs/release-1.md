@@ -52,6 +52,8 @@ What the numbers say:
   +170 ppm/K), ten times the row. Adding a VBE/R2 share in each branch (Banba) with the split that
   zeroes the slope at 27 °C (4.47 µA PTAT + 5.53 µA CTAT) leaves 37.6 ppm/K of curvature.
   R1 = 12.0 kΩ (92.7 µm of 2 µm rppd), R2 = 128.7 kΩ (996 µm).
+- **npn VCE.** A cascode on each collector holds it at VBE + 0.3 V = 1.01 V whatever the supply
+  does: out of saturation, 0.39 V under the 1.4 V minimum BVCEO.
 - **Mirrors.** 3σ under 1.5 % (design target under the 2 % row) needs W·L ≥ 73 µm² at gm/Id
   6.7 V⁻¹ (hv pmos A_VT 4.5 mV·µm): W = 24.4 µm, L = 3.0 µm; the mirror max preset uses
   4 x 6 µm / 3 µm.
@@ -75,4 +77,4 @@ What the numbers say:
 | HBM gate peak | under the oxide limit | < 3.3 V | 3.0 V | confirmed |
 | overshoot clamp current | clamp must not turn on | < 1 µA | (release 2) | confirmed |
 | pnpn holding voltage | above the pad supply | > 3.3 V | (release 2) | confirmed |
-| npn13G2 VCE | below ~1.6 V | < 1.6 V | 0.71 V | confirmed |
+| npn13G2 VCE | below ~1.6 V | < 1.6 V | 1.01 V (VBE + 0.3 V set by the collector cascode) | confirmed |
