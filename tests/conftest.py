@@ -49,7 +49,8 @@ def drc_faults(olguard):
     """Planted DRC faults: {case: gds path}, written with --unchecked."""
     d = OUT / "faults"
     cell, _ = olguard_sim.gen("ndiode", d, params=ROOT / "tests/cases/fault_ndiode_gap.json", unchecked=True)
-    return {"ndiode_gap_cut": d / f"{cell}.gds"}
+    mos, _ = olguard_sim.gen("nmos", d, params=ROOT / "tests/cases/fault_nmos_short_gate.json", unchecked=True)
+    return {"ndiode_gap_cut": d / f"{cell}.gds", "nmos_gate_below_gat_a3": d / f"{mos}.gds"}
 
 
 @pytest.fixture(scope="session")

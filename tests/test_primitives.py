@@ -70,6 +70,13 @@ def test_planted_spacing_cut_fails_drc(drc_report, drc_faults):
     assert "OLGUARD_DRC_TILE" not in drc_report, "a violation between tile cells"
 
 
+def test_planted_short_hv_gate_fails_drc(drc_report, drc_faults):
+    cell = drc_faults["nmos_gate_below_gat_a3"].stem
+    rules = drc_report[cell]
+    print(f"{cell}: {rules} (expected: Gat.a3, the 3.3 V NFET minimum length 0.45 µm)")
+    assert "Gat.a3" in rules
+
+
 # A tie ring alone has no device, and the extractor writes no circuit for it: the rings' nets
 # are LVS-checked as ports of every primitive that draws one (diodes, strings, arrays).
 LVS_CELLS = [(n, p) for (n, p) in PRESETS if n not in ("pring", "nring")]
