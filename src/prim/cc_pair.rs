@@ -70,27 +70,12 @@ impl CcPair {
     }
 
     pub fn row_with(&self, units: &[char]) -> RowSpec {
-        let mut columns = vec!["S".to_string(), "S".to_string()];
-        let mut gates = vec![Gate::Dummy];
+        let mut row = RowSpec::start(self.model, self.wf, self.l, "GA", Some("GB"), TRACK_W);
         for &u in units {
-            columns.push(format!("D{u}"));
-            columns.push("S".into());
             let g = if u == 'A' { Gate::Top } else { Gate::Bottom };
-            gates.extend([g, g]);
+            row.push(&[(g, format!("D{u}")), (g, "S".into())]);
         }
-        columns.push("S".into());
-        gates.push(Gate::Dummy);
-        RowSpec {
-            model: self.model,
-            wf: self.wf,
-            l: self.l,
-            columns,
-            gates,
-            top_gate: "GA".into(),
-            bottom_gate: Some("GB".into()),
-            track_w: TRACK_W,
-            pad_extra: 0,
-        }
+        row.with_end_dummies()
     }
 }
 

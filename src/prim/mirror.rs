@@ -121,31 +121,22 @@ impl Mirror {
     }
 
     pub fn row_with(&self, units: &[usize]) -> RowSpec {
-        let mut columns = vec!["S".to_string(), "S".to_string()];
-        let mut gates = vec![Gate::Dummy];
+        let bottom = self.cascode.then_some("GC");
+        let mut row = RowSpec::start(self.model, self.wf, self.l, "G", bottom, TRACK_W);
         for &d in units {
+            let (x, dr, s) = (self.mid(d), self.drain(d), "S".to_string());
             if self.cascode {
-                columns.extend([self.mid(d), self.drain(d), self.mid(d), "S".into()]);
-                gates.extend([Gate::Top, Gate::Bottom, Gate::Bottom, Gate::Top]);
+                row.push(&[
+                    (Gate::Top, x.clone()),
+                    (Gate::Bottom, dr),
+                    (Gate::Bottom, x),
+                    (Gate::Top, s),
+                ]);
             } else {
-                columns.extend([self.drain(d), "S".into()]);
-                gates.extend([Gate::Top, Gate::Top]);
+                row.push(&[(Gate::Top, dr), (Gate::Top, s)]);
             }
         }
-        columns.push("S".into());
-        gates.push(Gate::Dummy);
-        let bottom_gate = self.cascode.then(|| "GC".to_string());
-        RowSpec {
-            model: self.model,
-            wf: self.wf,
-            l: self.l,
-            columns,
-            gates,
-            top_gate: "G".into(),
-            bottom_gate,
-            track_w: TRACK_W,
-            pad_extra: 0,
-        }
+        row.with_end_dummies()
     }
 
     fn nets(&self) -> Vec<String> {

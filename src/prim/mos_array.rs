@@ -108,26 +108,14 @@ impl MosArray {
     }
 
     fn row(&self) -> RowSpec {
-        let mut columns: Vec<String> = (0..=self.nf)
-            .map(|i| if i % 2 == 0 { "S" } else { "D" }.to_string())
-            .collect();
-        let mut gates = vec![Gate::Top; self.nf as usize];
-        if self.dummies {
-            columns.insert(0, "S".into());
-            columns.push("S".into());
-            gates.insert(0, Gate::Dummy);
-            gates.push(Gate::Dummy);
+        let mut row = RowSpec::start(self.model, self.wf, self.l, "G", None, self.track_w);
+        for k in 0..self.nf {
+            row.push(&[(Gate::Top, if k % 2 == 0 { "D" } else { "S" }.into())]);
         }
-        RowSpec {
-            model: self.model,
-            wf: self.wf,
-            l: self.l,
-            columns,
-            gates,
-            top_gate: "G".into(),
-            bottom_gate: None,
-            track_w: self.track_w,
-            pad_extra: 0,
+        if self.dummies {
+            row.with_end_dummies()
+        } else {
+            row
         }
     }
 }

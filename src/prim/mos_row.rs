@@ -73,6 +73,49 @@ pub struct Row {
 }
 
 impl RowSpec {
+    /// An empty row: just its first (source) column.
+    pub fn start(
+        model: MosModel,
+        wf: Nm,
+        l: Nm,
+        top_gate: &str,
+        bottom_gate: Option<&str>,
+        track_w: Nm,
+    ) -> RowSpec {
+        RowSpec {
+            model,
+            wf,
+            l,
+            columns: vec!["S".into()],
+            gates: vec![],
+            top_gate: top_gate.into(),
+            bottom_gate: bottom_gate.map(str::to_string),
+            track_w,
+            pad_extra: 0,
+        }
+    }
+
+    /// Appends fingers, each with its gate and the column after it.
+    pub fn push(&mut self, fingers: &[(Gate, String)]) {
+        for (g, col) in fingers {
+            self.gates.push(*g);
+            self.columns.push(col.clone());
+        }
+    }
+
+    /// Closes both ends with a dummy finger whose gate and far column are on S (the end
+    /// columns must be S already).
+    pub fn with_end_dummies(mut self) -> RowSpec {
+        assert!(
+            self.columns.first().map(String::as_str) == Some("S")
+                && self.columns.last().map(String::as_str) == Some("S")
+        );
+        self.columns.insert(0, "S".into());
+        self.gates.insert(0, Gate::Dummy);
+        self.push(&[(Gate::Dummy, "S".into())]);
+        self
+    }
+
     pub fn fingers(&self) -> usize {
         self.gates.len()
     }
@@ -157,40 +200,42 @@ impl RowSpec {
                 }
             }
         }
-        // Straps and their pads: top strap's pad right of the Activ, bottom strap's pad left.
-        let pad_w = STRAP_H;
-        if let (Some(&first), Some(&last)) = (top_x.first(), top_x.last()) {
-            let _ = last;
-            let px = aw + PAD_OFFSET + self.pad_extra;
-            l.rect(GATPOLY, Rect::new(first, top_y0, px + pad_w, top_y1));
-            let pad = Rect::new(px, top_y0, px + pad_w, top_y1);
-            l.rects(CONT, cut_array(pad.grow(-Cnt_d), Cnt_a, Cnt_b));
-            let riser = Rect::new(
-                px + pad_w / 2 - COL_W / 2,
-                top_y0,
-                px + pad_w / 2 + COL_W / 2,
-                channel_y,
+        // Straps, each from its fingers to a contacted pad beyond the Activ (the top strap's on
+        // the right, the bottom strap's on the left) with a Metal1 riser up to the channel.
+        let mut strap = |net: String, x_from: Nm, px: Nm, y0: Nm, y1: Nm| {
+            l.rect(
+                GATPOLY,
+                Rect::new(x_from.min(px), y0, x_from.max(px + STRAP_H), y1),
             );
-            risers.push((self.top_gate.clone(), riser));
-        }
-        if let (Some(&first), Some(&last)) = (bot_x.first(), bot_x.last()) {
-            let _ = first;
-            let px = -PAD_OFFSET - self.pad_extra - pad_w;
-            l.rect(GATPOLY, Rect::new(px, bot_y0, last + self.l, bot_y1));
-            let pad = Rect::new(px, bot_y0, px + pad_w, bot_y1);
+            let pad = Rect::new(px, y0, px + STRAP_H, y1);
             l.rects(CONT, cut_array(pad.grow(-Cnt_d), Cnt_a, Cnt_b));
-            let riser = Rect::new(
-                px + pad_w / 2 - COL_W / 2,
-                bot_y0,
-                px + pad_w / 2 + COL_W / 2,
-                channel_y,
-            );
+            let xc = px + STRAP_H / 2;
             risers.push((
-                self.bottom_gate
-                    .clone()
-                    .expect("bottom strap without a net"),
-                riser,
+                net,
+                Rect::new(xc - COL_W / 2, y0, xc + COL_W / 2, channel_y),
             ));
+        };
+        if let Some(&first) = top_x.first() {
+            strap(
+                self.top_gate.clone(),
+                first,
+                aw + PAD_OFFSET + self.pad_extra,
+                top_y0,
+                top_y1,
+            );
+        }
+        if let Some(&last) = bot_x.last() {
+            let net = self
+                .bottom_gate
+                .clone()
+                .expect("bottom strap without a net");
+            strap(
+                net,
+                last + self.l,
+                -PAD_OFFSET - self.pad_extra - STRAP_H,
+                bot_y0,
+                bot_y1,
+            );
         }
         // Source/drain columns: contacts along the finger, Metal1 up to the channel.
         for (i, net) in self.columns.iter().enumerate() {
