@@ -137,6 +137,8 @@ pub fn report() -> Value {
             "area_um2": area_um2, "resistor_area_um2": res_area,
         },
         "taps": {
+            // The planned primary n+ diode at the minimum finger-to-tie gap (0.22 µm, 0.3 µm ties).
+            "primary_substrate_r": taps::finger_diode_substrate_r(pad.diode_fingers, PRIMARY_W_UM, PRIMARY_L_UM, 0.22, 0.3),
             "sub_rho_ohm_m": taps::SUB_RHO_OHM_M, "contact_ohm": taps::CONTACT_OHM, "nwell_rsh_assumed": taps::NWELL_RSH_ASSUMED,
         }
     })

@@ -44,3 +44,32 @@ mod tests {
         );
     }
 }
+
+/// Substrate resistance from the junction fingers of an n+ finger diode to its p+ ties, from
+/// the drawn geometry: each finger sees a tie stripe on both sides (teeth or the ring), all in
+/// parallel. Lengths in µm, result in Ω.
+pub fn finger_diode_substrate_r(
+    fingers: u32,
+    w_um: f64,
+    l_um: f64,
+    gap_um: f64,
+    tap_w_um: f64,
+) -> f64 {
+    let d = (w_um / 2.0 + gap_um + tap_w_um / 2.0) * 1e-6;
+    let one_side =
+        substrate_between_stripes(SUB_RHO_OHM_M, l_um * 1e-6, tap_w_um.min(w_um) * 1e-6, d);
+    one_side / (2.0 * fingers as f64)
+}
+
+#[cfg(test)]
+mod geometry_tests {
+    use super::*;
+
+    #[test]
+    fn more_fingers_and_closer_taps_lower_the_substrate_resistance() {
+        let base = finger_diode_substrate_r(2, 2.0, 20.0, 0.22, 0.3);
+        assert!(finger_diode_substrate_r(4, 2.0, 20.0, 0.22, 0.3) < base);
+        assert!(finger_diode_substrate_r(2, 2.0, 20.0, 2.0, 0.3) > base);
+        assert!(base > 1.0 && base < 1e5, "{base}");
+    }
+}
