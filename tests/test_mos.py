@@ -119,3 +119,31 @@ def test_array_carries_nf_units(olguard, name, preset):
     err = r["id"] / expected - 1
     print(f"{cell}: {r['id'] * 1e6:.3f} uA for {ng} fingers x 10 uA, error {err * 100:+.3f} % (limit ±1 %)")
     assert abs(err) < 0.01
+
+
+def test_branch_mismatch_monte_carlo(olguard):
+    """The 8-branch cascoded pmos tree (max preset) with the kit's mismatch models: 40 samples,
+    seed 42; 3 sigma of every branch current relative to its sample's mean, against the spec row."""
+    import numpy as np
+    import olguard_spec
+
+    d = OUT / "mos"
+    cell, _ = olguard_sim.gen("pmirror", d, preset="max")
+    spice = d / f"{cell}.spice"
+    ports = ports_of(spice)
+    outs = [p for p in ports if re.fullmatch(r"D\d+", p)]
+    ref = f"Iref G 0 {I_UNIT}\nBgc GC 0 V=V(G)-0.4"
+    lines, meas = [], []
+    for k, o in enumerate(outs, start=1):
+        lines += [f"E{k} x{k} 0 G 0 1", f"Vm{k} {o} x{k} 0"]
+        meas.append(f"  let i{k} = i(Vm{k})\n  echo RESULT i{k}_$&n=$&i{k}")
+    port_nets = " ".join({"S": "vdd", "B": "vdd"}.get(p, p) for p in ports)
+    nmc = 40
+    deck = olguard_sim.render("mos/mirror_mc.sp", OUT / "sim" / f"{cell}_mc", CELL=cell, DUT=spice, PORTS=port_nets, REF=ref,
+                              OUTPUTS="\n".join(lines), MEAS="\n".join(meas), SEED=42, NMC=nmc)
+    r = olguard_sim.run(deck)
+    cur = np.array([[r[f"i{k}_{n}"] for k in range(1, len(outs) + 1)] for n in range(nmc)])
+    rel = cur / cur.mean(axis=1, keepdims=True) - 1
+    three_sigma = 3 * rel.std(ddof=1) * 100
+    print(f"\n{cell}: {nmc} samples x {len(outs)} branches, mean branch {cur.mean() * 1e6:.3f} uA")
+    assert olguard_spec.check("branch_mismatch_3sigma", three_sigma, "mirror tree, pre-layout, mos_tt_mismatch")

@@ -34,6 +34,7 @@ their nets are checked as ports of every primitive that draws a ring), LVS-match
 | ΔVBE 1:8, 4.47 µA | 41.8 / 53.8 / 71.3 mV at -40/27/125 °C | +1.5 / +2.5 / +4.2 % | 5 % |
 | R1 in rppd, w = 2 µm, l = 92.74 µm | 12.02 kΩ | 12.02 kΩ | 1 % |
 | pmos mirror 3σ at W·L = 73 µm² | 1.50 % | 1.67 % (60 samples, seed 42) | 35 % |
+| branch 3σ of the 8-branch cascoded pmirror (max preset, SPICE view) | 1.06 % (1.50 / √2, branch vs mean) | 0.97 % (40 samples x 8 branches, seed 42) | spec row: < 2 % |
 | n+ diode leakage, 4 fingers, 3.3 V, 125 °C | 10.17 nA | 10.19 nA | 5 % |
 | n+ diode capacitance, 80 µm², 0 V | 76.7 fF | 76.7 fF | 3 % |
 
