@@ -129,10 +129,13 @@ fn rail(k: i64, above: bool) -> (Nm, Nm) {
 }
 const E_RAILS: [(Nm, Nm); 2] = [(-600, -200), (200, 600)];
 
-fn via_in(x: Nm, y0: Nm, y1: Nm, layer: crate::tech::Layer) -> Rect {
-    let yc = crate::geom::snap_down((y0 + y1) / 2 - V1_a / 2);
-    let _ = layer;
-    Rect::new(x - V1_a / 2 - 5, yc, x - V1_a / 2 - 5 + V1_a, yc + V1_a)
+/// A via (Via1 and Via2 share the size V1.a = Vn.a) centred on x and on the rail [y0, y1].
+fn via_in(x: Nm, y0: Nm, y1: Nm) -> Rect {
+    let (x0, y) = (
+        crate::geom::snap_down(x - V1_a / 2),
+        crate::geom::snap_down((y0 + y1) / 2 - V1_a / 2),
+    );
+    Rect::new(x0, y, x0 + V1_a, y + V1_a)
 }
 
 impl Primitive for NpnArray {
@@ -204,12 +207,12 @@ impl Primitive for NpnArray {
                     let k = if *role == Role::Q2 { 0 } else { 1 };
                     let (cy0, cy1) = rail(k, true);
                     l.rect(METAL1, stub(q::COLLECTOR_M1[1], cy1));
-                    l.rect(VIA1, via_in(x, cy0, cy1, VIA1));
+                    l.rect(VIA1, via_in(x, cy0, cy1));
                     let (by0, by1) = rail(k, false);
                     l.rect(METAL1, stub(by0, q::BASE_M1[3]));
-                    l.rect(VIA1, via_in(x, by0, by1, VIA1));
+                    l.rect(VIA1, via_in(x, by0, by1));
                     let (ey0, ey1) = E_RAILS[k as usize];
-                    l.rect(VIA2, via_in(x, ey0, ey1, VIA2));
+                    l.rect(VIA2, via_in(x, ey0, ey1));
                 }
             }
         }
