@@ -9,7 +9,7 @@ VENV := venv
 PY := $(VENV)/bin/python
 BIN := target/release/olguard
 
-.PHONY: setup main test test-rust test-py clean
+.PHONY: setup main test test-rust test-py sweep clean
 
 setup: $(BIN) $(VENV)/.done
 
@@ -33,6 +33,13 @@ test-py: setup
 	$(VENV)/bin/pytest
 
 test: setup test-rust test-py
+
+# Long run: 10 random legal parameter sets per primitive (seed SEED), full DRC and LVS.
+SEED ?= 1
+sweep: setup
+	mkdir -p build && cd py && ../$(PY) sweep.py 10 $(SEED) $(CURDIR)/build/sweep > $(CURDIR)/build/sweep.list
+	$(PYTHON_EXE) verify/drc.py build/sweep/drc $$(cat build/sweep.list)
+	$(PYTHON_EXE) verify/lvs.py build/sweep/lvs $$(grep -v -e /pring -e /nring build/sweep.list)
 
 clean:
 	rm -rf build target $(VENV)

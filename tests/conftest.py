@@ -54,9 +54,18 @@ def drc_faults(olguard):
 
 
 @pytest.fixture(scope="session")
-def drc_report(presets, drc_faults):
-    """One full-deck DRC run over every preset and every planted fault: {cell: {rule: count}}."""
-    gds = [v[2] for v in presets.values()] + list(drc_faults.values())
+def sweep(olguard):
+    """One random legal parameter set per primitive (seed 2026): GDS paths."""
+    import sweep as sw
+
+    return sw.generate(1, 2026, OUT / "sweep")
+
+
+@pytest.fixture(scope="session")
+def drc_report(presets, drc_faults, sweep):
+    """One full-deck DRC run over every preset, every planted fault and the random sweep:
+    {cell: {rule: count}}."""
+    gds = [v[2] for v in presets.values()] + list(drc_faults.values()) + list(sweep)
     js = OUT / "drc.json"
     r = kit_python("drc.py", OUT / "drc_run", *gds, "--json", js)
     print(r.stdout)

@@ -153,3 +153,17 @@ def test_area_table(presets):
     for (name, p), (cell, area, _) in sorted(presets.items()):
         print(f"{name} | {p} | {cell} | {area:.3f}")
         assert area > 0
+
+
+def test_random_legal_parameters_are_drc_clean_and_match(drc_report, sweep, tmp_path):
+    """Any legal parameter set, not only the presets: one seeded random set per primitive."""
+    cells = [g.stem for g in sweep]
+    dirty = {c: drc_report[c] for c in cells if drc_report[c]}
+    print(f"{len(cells)} random cells: DRC violations {dirty or 'none'} (limit: none)")
+    assert not dirty
+    lvs_cells = [g for g in sweep if not g.name.startswith(("pring", "nring"))]
+    js = tmp_path / "lvs.json"
+    kit_python("lvs.py", tmp_path / "run", *lvs_cells, "--json", js)
+    report = json.loads(js.read_text())
+    print(f"LVS: {report}")
+    assert report and all(v == "PASS" for v in report.values())
