@@ -20,6 +20,9 @@ make main    # generate every primitive (min and max), DRC + LVS + closed-ring c
 make test    # cargo test, then pytest (CLI contract, DRC/LVS of every preset, planted faults, benches)
 ```
 
+`make sweep SEED=n` is the long run: ten random legal parameter sets per primitive through the
+full DRC deck and LVS (the test suite runs one set per primitive).
+
 `.ci/run` calls `make test`. The Makefile sets `PDK=ihp-sg13g2` (the machine default differs),
 `PDK_ROOT=/opt/pdk` and `PYTHON_EXE=/opt/eda/bin/python3` (the kit's Python with `klayout`, which
 runs the DRC/LVS drivers) unless they are set.
