@@ -17,7 +17,7 @@ venv with `requirements.txt`):
 
 ```
 make main    # generate every primitive (min and max), DRC + LVS + closed-ring check, benches, area table
-make test    # cargo test, then pytest (CLI contract, DRC/LVS of every preset, planted faults, benches)
+make test    # cargo fmt/clippy/test, then pytest (CLI contract, DRC/LVS of every preset, planted faults, benches)
 ```
 
 `make sweep SEED=n` is the long run: ten random legal parameter sets per primitive through the
@@ -27,8 +27,8 @@ full DRC deck and LVS (the test suite runs one set per primitive).
 `PDK_ROOT=/opt/pdk` and `PYTHON_EXE=/opt/eda/bin/python3` (the kit's Python with `klayout`, which
 runs the DRC/LVS drivers) unless they are set.
 
-Wall time of `make test`: 4 min 36 s from a fresh clone on 2 cores (build 1 min, venv 0.5 min,
-pytest 3 min); about 2 min of pytest on 8 cores. One DRC run covers every preset and planted
+Wall time of `make test` from a fresh clone on 2 cores: 3 min 07 s (pytest 2 min 05 s), 4 min
+36 s with a cold cargo registry. One DRC run covers every preset and planted
 fault together (a tile of all cells); LVS takes about 4 s a cell.
 
 Packages: gds21 and lef21 3.0.0-pre.2 (crates.io), serde/serde_json; numpy, spicelib and pytest
