@@ -7,9 +7,9 @@
 //! channel: (AB)^reps in the first row and (BA)^reps in the second, so both devices share one
 //! centroid in x and in y.
 
-use super::mos_array::{build, min_l, MAX_WF, MIN_WF, TRACK_W};
+use super::mos_array::{build, check_fingers, min_l, MIN_WF, TRACK_W};
 use super::mos_row::{Gate, RowSpec};
-use super::{count_field, name_um, require, require_min, um_field, ParamError, Preset, Primitive};
+use super::{count_field, name_um, require, um_field, ParamError, Preset, Primitive};
 use crate::geom::Layout;
 use crate::netlist::{Device, MosModel, Subckt};
 use crate::tech::*;
@@ -97,29 +97,7 @@ impl Primitive for CcPair {
 
     fn check(&self) -> Result<(), ParamError> {
         require(self.reps <= 32, "reps", "count", "at most 32 ABBA groups")?;
-        require(
-            (1..=2).contains(&self.rows),
-            "rows",
-            "count",
-            "one row (ABBA) or two (cross-coupled)",
-        )?;
-        if self.rows == 2 {
-            require_min(
-                self.l,
-                super::mos_array::MIN_L_INTERLEAVED,
-                "l",
-                "M1.e between the interleaved risers of two rows",
-            )?;
-        }
-        let (lmin, rule) = min_l(self.model);
-        require_min(self.l, lmin, "l", rule)?;
-        require_min(self.wf, MIN_WF, "wf", "Cnt.a + 2 Cnt.c")?;
-        require(
-            self.wf <= MAX_WF,
-            "wf",
-            "LU.a/LU.b",
-            "finger top too far from the tie",
-        )
+        check_fingers(self.model, self.wf, self.l, self.rows, true)
     }
 
     fn layout(&self) -> Layout {

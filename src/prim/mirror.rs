@@ -9,9 +9,9 @@
 //! columns; neighbouring units still share their sources. The reference is wide-swing
 //! connected: its cascode drain is G, and GC is a port for the cascode bias.
 
-use super::mos_array::{build, min_l, MIN_L_INTERLEAVED, MIN_WF, TRACK_W};
+use super::mos_array::{build, check_fingers, min_l, MIN_WF, TRACK_W};
 use super::mos_row::{Gate, RowSpec};
-use super::{name_um, require, require_min, um_field, ParamError, Preset, Primitive};
+use super::{name_um, require, um_field, ParamError, Preset, Primitive};
 use crate::geom::Layout;
 use crate::netlist::{Device, MosModel, Subckt};
 use crate::tech::*;
@@ -192,29 +192,7 @@ impl Primitive for Mirror {
             "count",
             "at most 16 outputs",
         )?;
-        let (lmin, rule) = min_l(self.model);
-        require_min(self.l, lmin, "l", rule)?;
-        require_min(self.wf, MIN_WF, "wf", "Cnt.a + 2 Cnt.c")?;
-        require(
-            (1..=2).contains(&self.rows),
-            "rows",
-            "count",
-            "one or two rows",
-        )?;
-        if self.rows == 2 {
-            require_min(
-                self.l,
-                MIN_L_INTERLEAVED,
-                "l",
-                "M1.e between the interleaved risers of two rows",
-            )?;
-        }
-        require(
-            self.wf <= super::mos_array::MAX_WF,
-            "wf",
-            "LU.a/LU.b",
-            "finger top too far from the tie",
-        )
+        check_fingers(self.model, self.wf, self.l, self.rows, true)
     }
 
     fn layout(&self) -> Layout {

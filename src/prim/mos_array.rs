@@ -120,6 +120,44 @@ impl MosArray {
     }
 }
 
+/// The finger rules every MOS block shares: gate length (Gat.a3/a4), finger width between one
+/// contact (Cnt.a + 2 Cnt.c) and the latch-up reach of the tie below the row (LU.a/LU.b), one or
+/// two rows, and, when the second row's columns differ, a gate length that leaves M1.e between
+/// the two rows' interleaved risers.
+pub fn check_fingers(
+    model: MosModel,
+    wf: Nm,
+    l: Nm,
+    rows: u32,
+    interleaved: bool,
+) -> Result<(), ParamError> {
+    let (lmin, rule) = min_l(model);
+    require_min(l, lmin, "l", rule)?;
+    require_min(wf, MIN_WF, "wf", "Cnt.a + 2 Cnt.c")?;
+    // The channel of tracks sits above the row, so the tie below must reach the finger tops.
+    require(
+        wf <= MAX_WF,
+        "wf",
+        "LU.a/LU.b",
+        "finger top farther than 20 µm from the tie below the row",
+    )?;
+    require(
+        (1..=2).contains(&rows),
+        "rows",
+        "count",
+        "one or two rows (they face each other across the channel)",
+    )?;
+    if rows == 2 && interleaved {
+        require_min(
+            l,
+            MIN_L_INTERLEAVED,
+            "l",
+            "M1.e between the interleaved risers of two rows",
+        )?;
+    }
+    Ok(())
+}
+
 /// Offset of a second row whose columns differ: half a pitch, on the grid.
 pub fn row_offset(spec: &RowSpec) -> Nm {
     crate::geom::snap_up(spec.pitch() / 2)
@@ -239,23 +277,9 @@ impl Primitive for MosArray {
     }
 
     fn check(&self) -> Result<(), ParamError> {
-        let (lmin, rule) = min_l(self.model);
-        require_min(self.l, lmin, "l", rule)?;
-        require_min(self.wf, MIN_WF, "wf", "Cnt.a + 2 Cnt.c")?;
-        // The channel of tracks sits above the row, so the tie below must reach the finger tops.
-        require(
-            self.wf <= MAX_WF,
-            "wf",
-            "LU.a/LU.b",
-            "finger top farther than 20 µm from the tie below the row",
-        )?;
+        // Both rows of an array carry the same columns, so they are not interleaved.
+        check_fingers(self.model, self.wf, self.l, self.rows, false)?;
         require_min(self.track_w, TRACK_W, "track_w", "V1.a + 2 V1.c1")?;
-        require(
-            (1..=2).contains(&self.rows),
-            "rows",
-            "count",
-            "one or two rows (they face each other across the channel)",
-        )?;
         require(
             self.column_current_ua() <= self.column_capacity_ua(),
             "i_dc_ua",
