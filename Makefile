@@ -71,6 +71,23 @@ $(KPEX_VENV)/.done: requirements-pex.txt
 pad33-sweep: setup pex-venv
 	mkdir -p build && cd py && ../$(PY) pad33_sweep.py $(CURDIR)/build/pad33_sweep.md
 
+# The figures not yet met (spec/open.csv): CI prints them at its end, whatever the outcome.
+.PHONY: open release pex
+open:
+	@cd py && python3 -c 'import worstcase; worstcase.print_open()'
+
+# A release is cut only while spec/open.csv is empty: the signed-off views of every block into
+# build/release/ (never committed).
+release: setup
+	@cd py && python3 -c 'import sys, worstcase; sys.exit(1 if worstcase.print_open() else 0)' \
+	  || { echo "release refused: spec/open.csv holds figures not yet met"; exit 1; }
+	for b in $$($(BIN) list --blocks); do $(BIN) gen $$b --preset default --out build/release; done
+
+# The wrapped extraction of a block, with its own ports: build/pex/CELL_pex.spice (CELL=pad33|ref8)
+CELL ?= pad33
+pex: setup pex-venv
+	cd py && ../$(PY) pex_cell.py $(CELL)
+
 # One sign-off table for both blocks (short form; FULL=1 for every corner) -> build/signoff.md
 .PHONY: signoff
 signoff: setup pex-venv

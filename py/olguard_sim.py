@@ -34,6 +34,20 @@ def gen(name, out_dir, preset=None, params=None, unchecked=False):
     return out[0], float(out[1])
 
 
+def publish(src, dst):
+    """Copies src to dst (atomically, so that a reader never sees half a file) unless dst already
+    holds the same bytes; returns dst."""
+    src, dst = Path(src), Path(dst)
+    data = src.read_bytes()
+    if dst.exists() and dst.read_bytes() == data:
+        return dst
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    tmp = dst.with_name(f".{dst.name}.{os.getpid()}")
+    tmp.write_bytes(data)
+    os.replace(tmp, dst)
+    return dst
+
+
 def render(bench, run_dir, **subst):
     """Copies a bench from sim/ into run_dir with @KEY@ placeholders filled in."""
     run_dir = Path(run_dir)

@@ -41,6 +41,24 @@ def check(key, measured, label=""):
     return ok
 
 
+def holds(key, measured, label="", view="schematic"):
+    """Like check(), but a figure outside its limit holds while spec/open.csv lists its (row,
+    view) with a figure no better than this one (worstcase.verdict): prints PASS, OPEN or FAIL and
+    returns False only on FAIL. Block benches use this; planted faults use check()."""
+    import worstcase
+
+    row = table()[key]
+    m = margin(row, measured)
+    v = worstcase.verdict(row, measured, view)
+    unit = row["unit"]
+    where = f" [{label}]" if label else ""
+    print(
+        f"{key}{where} | brief: {row['brief']} | limit: {row['op']} {row['limit']} {unit} | "
+        f"measured: {measured:.4g} {unit} | margin: {m:+.4g} {unit} | {v}{' (spec/open.csv)' if v == 'OPEN' else ''}"
+    )
+    return v != "FAIL"
+
+
 def summary(title, figures):
     """figures: (key, value, label) rows. Prints, per spec row, the worst figure (least margin),
     where it came from and its margin, beside the brief's figure and the limit; returns True if

@@ -1,9 +1,9 @@
 """pad33 benches: ngspice runs of sim/pad33/*.sp on the cell's SPICE view (schematic or
 extracted), each figure returned with the corner it came from.
 
-Each function returns a list of rows {figure..., corner fields...}; olguard_spec.check() prints
-a row beside its spec limit and the brief's figure. `short=True` is the test suite's form
-(typical and the extreme corners), `short=False` the full sweep behind `make main`.
+Each bench takes a list of corner dicts (py/worstcase.py) and returns a row per corner {corner
+fields..., figures...}. figures() runs them over their whole condition space (the full search of
+`make main`) or at a plan (the worst sets spec/worst.csv records: the test suite's short form).
 """
 import hashlib
 import json
@@ -44,22 +44,21 @@ def _latchup_run(row, temp, tag):
             "beta_npn": row["beta_npn"], "rw": row["rw"], "rsub": row["rsub"]}
 
 
-def latchup(short=True):
-    """Holding voltage over the spacing sweep: nominal assumptions at 27 and 125 °C (every
-    spacing), pessimistic ones at 125 °C. The short form: the rule minimum, the cell's own
-    spacing and the largest one."""
+def latchup_space():
+    """Every spacing of the sweep, nominal and pessimistic assumptions, 27 and 125 °C."""
+    lu = hand()["latchup"]
+    return [{"spacing": r["spacing_um"], "assume": kind, "temp": t}
+            for kind in ("nominal", "pessimistic") for r in lu[kind] for t in (27, 125)]
+
+
+def latchup(corners):
+    """Holding voltage at each corner dict (spacing in µm, assume nominal|pessimistic, temp)."""
     lu = hand()["latchup"]
     rows = []
-    for kind, temps in (("nominal", (27, 125)), ("pessimistic", (125,))):
-        table = lu[kind]
-        if short:
-            keep = {table[0]["spacing_um"], lu["cell_spacing_um"], table[-1]["spacing_um"]}
-            table = [r for r in table if r["spacing_um"] in keep]
-        for row in table:
-            for t in temps:
-                res = _latchup_run(row, t, f"{kind}_{row['spacing_um']}_{t}")
-                res["assume"] = kind
-                rows.append(res)
+    for c in corners:
+        row = next(r for r in lu[c["assume"]] if abs(r["spacing_um"] - float(c["spacing"])) < 1e-9)
+        res = _latchup_run(row, c["temp"], f"{c['assume']}_{row['spacing_um']}_{c['temp']}")
+        rows.append({**c, **res})
     return rows
 
 
@@ -75,32 +74,33 @@ def latchup_fault(spacing_um=None):
 
 
 # ---------------------------------------------------------------------------------------------
-# Corners: MOS corner with the resistor and diode corners that go with it. A slow MOS corner is
-# paired with the high-resistance rppd corner (res_wcs), a fast one with the low (res_bcs); the
-# kit's diode corners move only its Schottky, so dio_ss/dio_ff are listed for completeness.
-CORNERS = {
-    "tt": {"MOS": "mos_tt", "RES": "res_typ", "DIO": "dio_tt"},
-    "ss": {"MOS": "mos_ss", "RES": "res_wcs", "DIO": "dio_ss"},
-    "ff": {"MOS": "mos_ff", "RES": "res_bcs", "DIO": "dio_ff"},
-}
+# Corners. A corner is a dict of condition fields (py/worstcase.py): `mos` (cornerMOShv: tt ss ff
+# sf fs), `res` (cornerRES: typ wcs bcs), `temp` (°C), and per bench the supply `vdd`, the HBM
+# `mode`, the diode `cards` variant, the overshoot `width`. The kit's diode corners (cornerDIO)
+# move only its Schottky card, not the ESD cards (diodevdd_mod/diodevss_mod) nor dantenna/
+# dpantenna, so every run uses dio_tt and no field for it is searched.
+MOS = ("tt", "ss", "ff", "sf", "fs")
+RES = ("typ", "wcs", "bcs")
 TEMPS = (-40, 27, 125)
-# Short form: typical, and the two extremes that move the gate stress most (slow and cold: the
-# clamp's weakest drive; fast and hot: the lowest series resistance and leakiest junctions).
-SHORT = (("tt", 27), ("ss", -40), ("ff", 125))
+VDDS = (3.0, 3.3, 3.6)
+TYP = {"mos": "tt", "res": "typ", "temp": 27}
+
+
+def models(c):
+    """The model-library sections of a corner."""
+    return {"MOS": f"mos_{c['mos']}", "RES": f"res_{c['res']}", "DIO": "dio_tt"}
+
+
+def _tag(c):
+    return "_".join(f"{k}{c[k]}" for k in sorted(c)).replace("-", "m").replace(".", "p")
+
+
+def process_corners():
+    return [{"mos": m, "res": r, "temp": t} for m in MOS for r in RES for t in TEMPS]
+
 
 # The four HBM modes: zap polarity, grounded rail, floating rail.
 MODES = {"PS": (+1, "vss", "vdd"), "NS": (-1, "vss", "vdd"), "PD": (+1, "vdd", "vss"), "ND": (-1, "vdd", "vss")}
-
-
-# The pessimistic-card and the extracted HBM runs: at the two extreme corners (the extraction in
-# PS and ND, the modes with the highest stress, over 100 ns: the gate peak falls within the first
-# 20 ns in every mode).
-PESSIMISTIC_HBM = dict(tag="pessimistic", corners_only=(("ss", -40), ("ff", 125)))
-PEX_HBM = dict(modes=("PS", "ND"), tag="pex", tstop="100n", corners_only=(("ss", -40), ("ff", 125)))
-
-
-def corners(short):
-    return SHORT if short else tuple((c, t) for c in CORNERS for t in TEMPS)
 
 
 def run_many(jobs):
@@ -128,26 +128,26 @@ def pessimistic_dut(dut, out, factor=0.5):
     return out
 
 
-def hbm(dut, short=True, modes=tuple(MODES), vzap=2000, tag="sch", tstop="300n", corners_only=None):
-    """HBM in each mode at each corner: rows with the worst |VGS| (= |VGB|: each victim's body is
-    on its source) of the victim inverter at CORE, over the first `tstop` of the pulse: the gate
-    peak falls within its first 20 ns in every mode, and by 300 ns the current is down to 13 % of
-    its peak (τ 150 ns) and the gate stress under 1.6 V (a 1 µs run of the signed-off cell).
-    `corners_only` narrows the corner list (the extraction runs over 100 ns)."""
-    jobs, keys = [], []
-    for mode in modes:
-        pol, gnd, flt = MODES[mode]
-        for corner, temp in corners_only or corners(short):
-            run_dir = OUT / "hbm" / tag / f"{mode}_{corner}_{temp}"
-            deck = olguard_sim.render(
-                "pad33/hbm.sp", run_dir, DUT=Path(dut).resolve(), TEMP=temp, VZAP=pol * vzap, GND=gnd, FLOAT=flt,
-                TSTOP=tstop, WAVE=run_dir / "wave.txt", **CORNERS[corner])
-            jobs.append(deck)
-            keys.append((mode, corner, temp))
-    rows = []
-    for (mode, corner, temp), r in zip(keys, run_many(jobs)):
-        rows.append({"mode": mode, "corner": corner, "temp": temp, **r})
-    return rows
+def hbm_space():
+    """The HBM bench's full condition space (forward ESD cards; the half-area variant runs at the
+    worst set of this one, see figures())."""
+    return [{"mode": m, **c, "cards": "forward"} for m in MODES for c in process_corners()]
+
+
+def hbm(dut, corners, vzap=2000, tag="sch", tstop="300n"):
+    """HBM at each corner dict (mode, mos, res, temp; other fields ignored): rows with the worst
+    |VGS| (= |VGB|: each victim's body is on its source) of the victim inverter at CORE, over the
+    first `tstop` of the pulse: the gate peak falls within its first 20 ns in every mode, and by
+    300 ns the current is down to 13 % of its peak (τ 150 ns) and the gate stress under 1.6 V (a
+    1 µs run of the signed-off cell)."""
+    jobs = []
+    for c in corners:
+        pol, gnd, flt = MODES[c["mode"]]
+        run_dir = OUT / "hbm" / tag / _tag({k: c[k] for k in ("mode", "mos", "res", "temp")})
+        jobs.append(olguard_sim.render(
+            "pad33/hbm.sp", run_dir, DUT=Path(dut).resolve(), TEMP=c["temp"], VZAP=pol * vzap, GND=gnd,
+            FLOAT=MODES[c["mode"]][2], TSTOP=tstop, WAVE=run_dir / "wave.txt", **models(c)))
+    return [{**c, "dir": Path(d).parent, **r} for c, d, r in zip(corners, jobs, run_many(jobs))]
 
 
 def lvs_card_dut(spice, cdl, out):
@@ -184,8 +184,8 @@ OVERSHOOT_V = 2.0
 SUPPLY_SHORT = (("tt", 27, 3.3), ("ff", 125, 3.6), ("ss", -40, 3.0))
 
 
-def supply_corners(short):
-    return SUPPLY_SHORT if short else tuple((c, t, v) for c in CORNERS for t in TEMPS for v in (3.0, 3.3, 3.6))
+def overshoot_space():
+    return [{**c, "vdd": v, "width": w} for c in process_corners() for v in VDDS for w in WIDTHS]
 
 
 def clamp_probe(dut):
@@ -213,52 +213,57 @@ def clamp_probe(dut):
     return {"CLAMP_SAVE": save, "CLAMP_LET": "\n".join(let)}
 
 
-def overshoot(dut, short=True, tag="sch", corners_only=None, widths=WIDTHS):
-    """The pad driven OVERSHOOT_V beyond each rail for each width: the clamp's largest current."""
-    jobs, keys = [], []
+def overshoot(dut, corners, tag="sch"):
+    """The pad driven OVERSHOOT_V beyond each rail for each corner dict (mos, res, temp, vdd,
+    width): the clamp's largest current."""
+    jobs = []
     probe = clamp_probe(dut)
-    for corner, temp, vdd in corners_only or supply_corners(short):
-        for w in widths:
-            t0 = 2e-6
-            t1 = t0 + w + 1e-6
-            run_dir = OUT / "overshoot" / tag / f"{corner}_{temp}_{vdd}_{w:g}"
-            jobs.append(olguard_sim.render(
-                "pad33/overshoot.sp", run_dir, DUT=Path(dut).resolve(), TEMP=temp, VDD=vdd, OV=OVERSHOOT_V, WIDTH=w,
-                T0=t0, T1=t1, TSTOP=t1 + w + 1e-6, TMAX=min(w / 20, 50e-9), **probe, **CORNERS[corner]))
-            keys.append({"corner": corner, "temp": temp, "vdd": vdd, "width": w})
-    return [{**k, **r} for k, r in zip(keys, run_many(jobs))]
-
-
-def ramp(dut, short=True, tag="sch", vdd=3.6, t_ramp=1e-6, t_stop=30e-6):
-    """Supply ramp 0 -> vdd in t_ramp: clamp current during it, release time, settled current."""
-    jobs, keys = [], []
-    probe = clamp_probe(dut)
-    for corner, temp in corners(short):
-        run_dir = OUT / "ramp" / tag / f"{corner}_{temp}"
+    for c in corners:
+        w = float(c["width"])
+        t0 = 2e-6
+        t1 = t0 + w + 1e-6
+        run_dir = OUT / "overshoot" / tag / _tag({k: c[k] for k in ("mos", "res", "temp", "vdd", "width")})
         jobs.append(olguard_sim.render(
-            "pad33/ramp.sp", run_dir, DUT=Path(dut).resolve(), TEMP=temp, VDD=vdd, TRAMP=t_ramp, TSTOP=t_stop,
-            TEND=t_stop * 0.995, **probe, **CORNERS[corner]))
-        keys.append({"corner": corner, "temp": temp, "vdd": vdd})
-    return [{**k, **r} for k, r in zip(keys, run_many(jobs))]
+            "pad33/overshoot.sp", run_dir, DUT=Path(dut).resolve(), TEMP=c["temp"], VDD=c["vdd"], OV=OVERSHOOT_V,
+            WIDTH=w, T0=t0, T1=t1, TSTOP=t1 + w + 1e-6, TMAX=min(w / 20, 50e-9), **probe, **models(c)))
+    return [{**c, **r} for c, r in zip(corners, run_many(jobs))]
+
+
+def ramp(dut, corners, tag="sch", vdd=3.6, t_ramp=1e-6, t_stop=30e-6):
+    """Supply ramp 0 -> vdd in t_ramp at each corner dict (mos, res, temp): clamp current during
+    it, release time, settled current."""
+    jobs = []
+    probe = clamp_probe(dut)
+    for c in corners:
+        run_dir = OUT / "ramp" / tag / _tag({k: c[k] for k in ("mos", "res", "temp")})
+        jobs.append(olguard_sim.render(
+            "pad33/ramp.sp", run_dir, DUT=Path(dut).resolve(), TEMP=c["temp"], VDD=vdd, TRAMP=t_ramp, TSTOP=t_stop,
+            TEND=t_stop * 0.995, **probe, **models(c)))
+    return [{**c, "vdd": vdd, **r} for c, r in zip(corners, run_many(jobs))]
 
 
 # ---------------------------------------------------------------------------------------------
 # Bench 3: leakage at 125 °C and capacitance (sim/pad33/leak_cap.sp)
 
+# Leakage is a hot-corner row (125 °C, spec/spec.csv) taken at the highest supply (3.6 V: the
+# most reverse bias on the VDD diodes); capacitance is searched over every temperature.
+LEAK_VDD = 3.6
 
-def leak_cap(dut, short=True, tag="sch", vdd=3.6):
-    """Pad leakage (pad at 0 V and 3.3 V) and capacitance (0 V, 1.65 V) at each corner and
-    temperature, the supply at its highest (3.6 V: the most reverse bias on the VDD diodes)."""
-    jobs, keys = [], []
-    for corner, temp in corners(short):
-        run_dir = OUT / "leak_cap" / tag / f"{corner}_{temp}"
-        jobs.append(olguard_sim.render("pad33/leak_cap.sp", run_dir, DUT=Path(dut).resolve(), TEMP=temp, VDD=vdd,
-                                       **CORNERS[corner]))
-        keys.append({"corner": corner, "temp": temp, "vdd": vdd})
-    rows = [{**k, **r} for k, r in zip(keys, run_many(jobs))]
-    if short and not any(r["temp"] == 125 for r in rows):
-        raise AssertionError("the short form must hold the hot corner")
-    return rows
+
+def leak_cap_space():
+    return [{**c, "vdd": LEAK_VDD, "cards": k} for c in process_corners() for k in ("forward", "lvs")]
+
+
+def leak_cap(dut, corners, tag="sch", victim=False):
+    """Pad leakage (pad at 0 V and 3.3 V) and the cell's own capacitance (0 V, 1.65 V) at each
+    corner dict (mos, res, temp, vdd). `victim` puts bench 1's inverter at CORE (its Miller
+    capacitance is a note beside the cell's figure, not part of it)."""
+    jobs = []
+    for c in corners:
+        run_dir = OUT / "leak_cap" / (tag + ("_victim" if victim else "")) / _tag({k: c[k] for k in ("mos", "res", "temp", "vdd")})
+        jobs.append(olguard_sim.render("pad33/leak_cap.sp", run_dir, DUT=Path(dut).resolve(), TEMP=c["temp"],
+                                       VDD=c["vdd"], VICTIM="" if victim else "*", **models(c)))
+    return [{**c, **r} for c, r in zip(corners, run_many(jobs))]
 
 
 # ---------------------------------------------------------------------------------------------
@@ -287,42 +292,110 @@ def extract(gds, cdl, out_dir, timeout=1800):
     return out
 
 
+PEX = olguard_sim.BUILD / "pex"
+
+
+def extracted_dut():
+    """`make pex CELL=pad33`: the signed-off cell's wrapped R+CC extraction as
+    build/pex/pad33_pex.spice (`.subckt pad33 PAD CORE VDD VSS`), the file the sign-off simulates."""
+    olguard_sim.gen("pad33", CELL_DIR, preset="default")
+    net = extract(CELL_DIR / "pad33.gds", CELL_DIR / "pad33.cdl", PEX / "pad33")
+    return olguard_sim.publish(net, PEX / "pad33_pex.spice")
+
+
 # ---------------------------------------------------------------------------------------------
-# The whole sign-off, for `make main`: every figure as (spec key, value in the row's unit, label)
+# The whole sign-off: every figure as a worstcase.Figure
 
 
-def figures(gds, cdl, spice, short=False, extracted=True):
-    """Runs every bench on the cell (full corner sweep unless short) and, if asked, on its
-    extraction; yields (key, value, label) for each figure that has a spec row."""
+def _pick(plan, bench, space):
+    """The corners a bench runs at: its whole space (plan None: the full search), or the plan's."""
+    if plan is None:
+        return space()
+    return plan.get(bench, [])
+
+
+def figures(view, plan=None, gds=None, cdl=None, spice=None):
+    """Every figure of the cell in `view` ('schematic': the generated SPICE view and its modelling
+    variants, plus the layout rows; 'extracted': the R+CC extraction). `plan` is {bench: [corner
+    dicts]} (worstcase.plan: the short form; the extracted view of the full search), or None for
+    every bench over its whole space."""
+    from worstcase import Figure
+
+    gds, cdl, spice = (Path(x) if x else CELL_DIR / f"pad33.{e}" for x, e in ((gds, "gds"), (cdl, "cdl"), (spice, "spice")))
+    if spice is None or not Path(spice).exists():
+        olguard_sim.gen("pad33", CELL_DIR, preset="default")
     out = []
-    for r in hbm(spice, short=short):
-        out.append(("hbm_gate_peak", r["v_gate"], f"{r['mode']} {r['corner']} {r['temp']} C, schematic, forward ESD cards"))
-    for r in hbm(pessimistic_dut(spice, Path(spice).with_name("pad33_pessimistic.spice")), **PESSIMISTIC_HBM):
-        out.append(("hbm_gate_peak", r["v_gate"], f"{r['mode']} {r['corner']} {r['temp']} C, diode cards at half area"))
-    for r in overshoot(spice, short=short):
-        out.append(("overshoot_clamp_current", r["i_clamp"] * 1e6,
-                    f"{r['corner']} {r['temp']} C VDD {r['vdd']} V, width {r['width']:g} s"))
-    lvs_card = lvs_card_dut(spice, cdl, Path(spice).with_name("pad33_lvscard.spice"))
-    for dut, card in ((spice, "forward ESD cards"), (lvs_card, "LVS cards")):
-        for r in leak_cap(dut, short=short, tag=card.split()[0]):
-            lab = f"{r['corner']} {r['temp']} C VDD {r['vdd']} V, {card}"
+    if view == "schematic":
+        duts = {"forward": spice, "half": pessimistic_dut(spice, spice.with_name("pad33_pessimistic.spice")),
+                "lvs": lvs_card_dut(spice, cdl, spice.with_name("pad33_lvscard.spice"))}
+    else:
+        pex = extracted_dut()
+        duts = {"forward": pex, "lvs": pex}
+    ext = " EXTRACTED" if view == "extracted" else ""
+
+    hb = _pick(plan, "hbm", hbm_space)
+    if view == "extracted":
+        # the extraction has its own diodes: every planned corner once, cards field dropped; over
+        # 100 ns (the gate peak falls within the first 20 ns in every mode)
+        hb_rows = hbm(pex, _dedupe([{k: c[k] for k in ("mode", "mos", "res", "temp")} for c in hb]), tag="pex",
+                      tstop="100n")
+    else:
+        hb_rows = []
+        for cards in ("forward", "half"):
+            cs = _dedupe([c for c in hb if c.get("cards", "forward") == cards])
+            hb_rows += [dict(r, cards=cards) for r in hbm(duts[cards], cs, tag="sch" if cards == "forward" else "half")]
+        if plan is None:
+            # the modelling variant (diode cards at half area) at the forward cards' worst corners
+            worst = sorted(hb_rows, key=lambda r: -r["v_gate"])[:4]
+            half = [{**{k: r[k] for k in ("mode", "mos", "res", "temp")}, "cards": "half"} for r in worst]
+            hb_rows += [dict(r, cards="half") for r in hbm(duts["half"], half, tag="half")]
+    for r in hb_rows:
+        c = {k: r[k] for k in ("mode", "mos", "res", "temp")}
+        if view == "schematic":
+            c["cards"] = r.get("cards", "forward")
+        out.append(Figure("hbm_gate_peak", r["v_gate"], view, "hbm", c,
+                          f"{r['mode']} {r['mos']}/{r['res']} {r['temp']} C{ext}, tester Ipk {r['ipk']:.3f} A",
+                          extra={"ipk": r["ipk"], "v_pad": r.get("v_pad")}))
+
+    ov = _pick(plan, "overshoot", overshoot_space)
+    if ov:
+        for r in overshoot(duts["forward"], _dedupe(ov), tag="pex" if view == "extracted" else "sch"):
+            c = {k: r[k] for k in ("mos", "res", "temp", "vdd", "width")}
+            out.append(Figure("overshoot_clamp_current", r["i_clamp"] * 1e6, view, "overshoot", c,
+                              f"{r['mos']}/{r['res']} {r['temp']} C VDD {r['vdd']} V, width {float(r['width']):g} s{ext}"))
+
+    lc = _pick(plan, "leak_cap", leak_cap_space)
+    for cards in ("forward", "lvs"):
+        cs = [c for c in lc if c.get("cards", "forward") == cards]
+        if view == "extracted":
+            cs = [dict(c, cards="forward") for c in lc] if cards == "forward" else []
+        if not cs:
+            continue
+        tag = "pex" if view == "extracted" else cards
+        for r in leak_cap(duts[cards], _dedupe(cs), tag=tag):
+            c = {k: r[k] for k in ("mos", "res", "temp", "vdd")}
+            if view == "schematic":
+                c["cards"] = cards
+            lab = f"{r['mos']}/{r['res']} {r['temp']} C VDD {r['vdd']} V, {cards} cards{ext}"
             if r["temp"] == 125:
-                out.append(("pad_leakage", max(r["leak_0v"], r["leak_3v3"]) * 1e9, f"pad 0 / 3.3 V, {lab}"))
-            out.append(("pad_capacitance", max(r["cap_0v"], r["cap_1v65"]) * 1e15, f"pad 0 / 1.65 V, {lab}"))
-    for r in latchup(short=short):
-        out.append(("pnpn_holding_voltage", r["v_hold"], f"spacing {r['spacing_um']} um, {r['assume']}, {r['temp']} C"))
-    if extracted:
-        pex = extract(gds, cdl, Path(gds).parent / "pex")
-        for r in hbm(pex, **PEX_HBM):
-            out.append(("hbm_gate_peak", r["v_gate"], f"{r['mode']} {r['corner']} {r['temp']} C, EXTRACTED"))
-        worst_supply = (("ff", 125, 3.6),)
-        for r in overshoot(pex, short=True, tag="pex", corners_only=worst_supply, widths=(10e-9, 10e-6)):
-            out.append(("overshoot_clamp_current", r["i_clamp"] * 1e6,
-                        f"{r['corner']} {r['temp']} C VDD {r['vdd']} V, width {r['width']:g} s, EXTRACTED"))
-        for r in leak_cap(pex, short=True, tag="pex"):
-            if r["temp"] == 125:
-                out.append(("pad_leakage", max(r["leak_0v"], r["leak_3v3"]) * 1e9, f"{r['corner']} {r['temp']} C, EXTRACTED"))
-            out.append(("pad_capacitance", max(r["cap_0v"], r["cap_1v65"]) * 1e15, f"{r['corner']} {r['temp']} C, EXTRACTED"))
+                out.append(Figure("pad_leakage", max(r["leak_0v"], r["leak_3v3"]) * 1e9, view, "leak_cap", c,
+                                  f"pad 0 / 3.3 V, {lab}"))
+            out.append(Figure("pad_capacitance", max(r["cap_0v"], r["cap_1v65"]) * 1e15, view, "leak_cap", c,
+                              f"pad 0 / 1.65 V, cell alone, {lab}"))
+
+    if view == "schematic":
+        for r in latchup(_pick(plan, "latchup", latchup_space)):
+            c = {k: r[k] for k in ("spacing", "assume", "temp")}
+            out.append(Figure("pnpn_holding_voltage", r["v_hold"], "layout", "latchup", c,
+                              f"spacing {r['spacing_um']} um, {r['assume']}, {r['temp']} C"))
+    return out
+
+
+def _dedupe(corners):
+    out = []
+    for c in corners:
+        if c not in out:
+            out.append(c)
     return out
 
 

@@ -56,15 +56,17 @@ def extracted_dut(out=None, mode=PEX_MODE, timeout=PEX_TIMEOUT, gen_dir=None):
     gen_dir = Path(gen_dir or OUT / "generated")
     generated_dut(gen_dir)
     gds, cdl = gen_dir / "ref8.gds", gen_dir / "ref8.cdl"
-    out = Path(out or OUT / "pex")
+    published = olguard_sim.BUILD / "pex" / "ref8_pex.spice" if out is None else None
+    out = Path(out or olguard_sim.BUILD / "pex" / "ref8")
     net, stamp = out / "ref8_pex.spice", out / "stamp"
+    published = published or net
     pex = ROOT / "verify/pex.py"
     h = hashlib.sha256()
     for f in (gds, cdl, pex):
         h.update(f.read_bytes())
     key = f"{mode} {h.hexdigest()}"
     if net.exists() and stamp.exists() and stamp.read_text().splitlines()[0] == key:
-        return net
+        return olguard_sim.publish(net, published)
     out.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
     t0 = time.monotonic()
@@ -75,12 +77,12 @@ def extracted_dut(out=None, mode=PEX_MODE, timeout=PEX_TIMEOUT, gen_dir=None):
         raise RuntimeError(f"extraction failed (rc {r.returncode}): {r.stderr.strip()[-2000:]}")
     summary = r.stdout.strip().splitlines()[-1]
     stamp.write_text(f"{key}\n{summary} (driver wall {time.monotonic() - t0:.1f} s)\n")
-    return net
+    return olguard_sim.publish(net, published)
 
 
 def extraction_summary(out=None):
     """pex.py's summary line of the extraction behind extracted_dut() (wall time, counts)."""
-    stamp = Path(out or OUT / "pex") / "stamp"
+    stamp = Path(out or olguard_sim.BUILD / "pex" / "ref8") / "stamp"
     return stamp.read_text().splitlines()[1] if stamp.exists() else ""
 
 
@@ -146,6 +148,13 @@ def op_point(c, dut=None, tag=None):
     r = _run("op", tag or _tag(mos, hbt, res, t, v), dut, mos=mos, hbt=hbt, res=res, temp=t, vdd=v)
     row = _corner(c)
     row["i"] = [r[f"i{k}"] for k in range(1, 9)]
+    # the bench checks its own operating point before it reports: every figure a number, and the
+    # currents into the block adding up to 0.1 % (a false solution after gmin stepping breaks
+    # one or both; the solver's own gmin shunts to ground leave a few 1e-6 of it at 125 C)
+    bad = [k for k in ("iq", "kcl", "vceq1", "vceq2", *(f"i{k}" for k in range(1, 9))) if k not in r or r[k] != r[k]]
+    if bad or abs(r["kcl"]) > 1e-3:  # ngspice's gmin shunts leave ~1e-5 at 125 C
+        raise RuntimeError(f"ref8 op at {c} on {dut or DUT}: operating point not trusted (missing/NaN {bad}, "
+                           f"KCL residual {r.get('kcl')})")
     row.update(iq=r["iq"], vce_q1=r["vceq1"], vce_q2=r["vceq2"])
     med = statistics.median(row["i"])
     row["median_dev_pct"] = max(abs(i / med - 1) * 100 for i in row["i"])
@@ -175,8 +184,8 @@ def tempco(short=True, corners=None, dut=None):
 
 
 # (c) line -----------------------------------------------------------------------------------
-def line(short=True):
-    cs = SHORT if short else [(m, h, r, t, 3.3) for m, h, r, t in itertools.product(MOS, ("typ",), RES, TEMPS)]
+def line(short=True, corners=None):
+    cs = corners or (SHORT if short else [(m, h, r, t, 3.3) for m, h, r, t in itertools.product(MOS, HBT, RES, TEMPS)])
 
     def one(c):
         r = _run("line", _tag(*c[:4]), mos=c[0], hbt=c[1], res=c[2], temp=c[3])
@@ -301,66 +310,134 @@ def median_check(dut=None, corner=TYP):
 
 
 # The whole sign-off, for `make main` and py/signoff.py ---------------------------------------
+# A corner is a dict (py/worstcase.py): mos, hbt, res, temp, vdd, and for start-up the supply
+# ramp `ramp` (s). Monte Carlo runs and seed are not corner fields: the short form runs fewer
+# runs (MC_N) at the corners the full search (MC_N_FULL) found worst.
 MC_N, MC_SEED = 40, 8
+MC_N_FULL = 64
 PEX_MC_N = 20
-PEX_CORNERS = [("tt", "typ", "typ", t, 3.3) for t in (-40, 27, 125)] + [HIGH, LOW]
+KEYS = ("mos", "hbt", "res", "temp", "vdd")
 
 
 def _c(r):
     return f"{r['mos']}/{r['hbt']}/{r['res']} {r['temp']} C {r['vdd']} V"
 
 
-def figures(short=True, extracted=True):
-    """Every figure with a spec row, as (key, value in the row's unit, label), on the generated
-    view of the signed-off block and, if asked, on its RC extraction (labels 'EXTRACTED')."""
+def _t(c):
+    return tuple(c[k] for k in KEYS)
+
+
+def _d(t):
+    return dict(zip(KEYS, t))
+
+
+def spaces():
+    """The full condition space of each bench."""
+    full = [_d(c) for c in _full_corners()]
+    return {
+        "op": full,
+        "temp": [dict(_d((m, h, r, 27, v)), temp="-40..125") for m, h, r, v in itertools.product(MOS, HBT, RES, VDDS)],
+        "line": [dict(_d((m, h, r, t, 3.3)), vdd="3.0..3.6") for m, h, r, t in itertools.product(MOS, HBT, RES, TEMPS)],
+        "startup": [dict(c, ramp=tr) for c in full for tr in (1e-6, 1e-3)],
+    }
+
+
+def _mc_corners(results):
+    """Where Monte Carlo runs in the full search: the worst set of each side of the branch current
+    in the deterministic search just made (mismatch moves it most where it is already nearest a
+    limit)."""
+    out = []
+    for r in results:
+        if r["key"] == "branch_current" and r["view"] == "schematic":
+            for f in r["set"]:
+                c = {k: f.corner[k] for k in KEYS}
+                if c not in out:
+                    out.append(c)
+    return out or [_d(TYP)]
+
+
+def figures(view, plan=None):
+    """Every figure of the block in `view` ('schematic': the generated SPICE view, plus the area;
+    'extracted': the RC extraction) as worstcase.Figure. `plan` is {bench: [corner dicts]}
+    (worstcase.plan), or None for every bench over its whole space; Monte Carlo ('mc') runs at
+    the plan's corners, in the full search at the deterministic search's worst branch-current
+    corners."""
+    import worstcase
+    from worstcase import Figure
+
     global DUT
     out = []
-    _, area = olguard_sim.gen("ref8", OUT / "generated", preset="default")
-    out.append(("reference_area", area * 1e-6, "layout, olguard gen ref8 --preset default"))
-    for view, net in [("", generated_dut())] + ([("EXTRACTED RC, ", extracted_dut())] if extracted else []):
-        old, DUT = DUT, net
-        try:
-            full = not short and not view
-            dc = dc_corners(short=not full) if not view else [op_point(c, tag=_tag("pex", *c)) for c in PEX_CORNERS]
-            for r in dc:
-                for v in (min(r["i"]), max(r["i"])):
-                    out.append(("branch_current", v * 1e6, f"{view}{_c(r)}, Vout {VOUT} V"))
-                out.append(("quiescent_current", r["iq"] * 1e6, f"{view}{_c(r)}"))
-                out.append(("npn_vce", max(r["vce_q1"], r["vce_q2"]), f"{view}DC {_c(r)}"))
-            for r in tempco(short=not full):
-                out.append(("tempco", r["tc_ppm"], f"{view}box -40..125 C, {_c(r)}"))
-                out.append(("npn_vce", r["vce_max"], f"{view}temperature sweep, {_c(r)}"))
-            if not view:
-                for r in line(short=not full):
-                    out.append(("line_sensitivity", r["line_pct_per_v"], f"{view}3.0..3.6 V, {_c(r)}"))
-            else:
-                # the extraction: the DC end points only (the line bench's step and PSRR runs take
-                # minutes each on the RC netlist and are not what the row measures)
-                for c in SHORT:
-                    ops = [op_point(c[:4] + (v,), tag=_tag("pexline", *c[:4], v)) for v in (3.0, 3.3, 3.6)]
-                    worst = max(abs(hi - lo) / mid / 0.6 * 100 for lo, mid, hi in zip(*(o["i"] for o in ops)))
-                    out.append(("line_sensitivity", worst, f"{view}DC 3.0..3.6 V, worst of 8, {_c(ops[1])}"))
-            starts = startup(short=not full) if not view else [dict(_corner(TYP), ramp_s=1e-6, **_run(
-                "startup", _tag("pex", *TYP, "tr", "1e-06"), mos=TYP[0], hbt=TYP[1], res=TYP[2], temp=TYP[3],
-                vdd=TYP[4], tr=1e-6, tstop=30e-6, tstep=5e-9))]
-            for r in starts:
-                t = r.get("t_startup_us", r.get("t_settle_us"))
-                out.append(("startup_time", t, f"{view}ramp {r['ramp_s'] * 1e6:g} us, {_c(r)}"))
-                out.append(("npn_vce", r["vce_max"], f"{view}during start-up, {_c(r)}"))
-            n = PEX_MC_N if view else MC_N
-            if not view:
-                mirror = monte_carlo(n=n, seed=MC_SEED, core=False)
-                w = max(mirror, key=lambda r: r["sigma3_pct"])
-                out.append(("branch_mismatch_3sigma", w["sigma3_pct"],
-                            f"branch {w['branch']} vs nominal, mirror stages, {n} runs seed {MC_SEED}, {_c(w)}"))
-            allr = monte_carlo(n=n, seed=MC_SEED, core=True)
-            wb = max(allr, key=lambda r: r["sigma3_b2b_pct"])
-            out.append(("branch_mismatch_3sigma", wb["sigma3_b2b_pct"],
-                        f"{view}branch {wb['branch']} vs mean of eight, all devices, {n} runs seed {MC_SEED}"))
-            wa = max(allr, key=lambda r: abs(r["mean_pct"]) + r["sigma3_pct"])
-            for sgn in (1, -1):
-                v = wa["nominal"] * (1 + (wa["mean_pct"] + sgn * wa["sigma3_pct"]) / 100) * 1e6
-                out.append(("branch_current", v, f"{view}nominal {sgn:+d}x3 sigma incl. core mismatch, branch {wa['branch']}"))
-        finally:
-            DUT = old
+    if view == "schematic":
+        _, area = olguard_sim.gen("ref8", OUT / "generated", preset="default")
+        out.append(Figure("reference_area", area * 1e-6, "layout", "area", {}, "olguard gen ref8 --preset default"))
+    net = generated_dut() if view == "schematic" else extracted_dut()
+    ext = "EXTRACTED RC, " if view == "extracted" else ""
+    sp = spaces()
+
+    def pick(bench):
+        return sp[bench] if plan is None else plan.get(bench, [])
+
+    old, DUT = DUT, net
+    try:
+        for r in _pmap(lambda c: dict(op_point(_t(c)), corner=c), pick("op")):
+            c = r["corner"]
+            for v in (min(r["i"]), max(r["i"])):
+                out.append(Figure("branch_current", v * 1e6, view, "op", c, f"{ext}{_c(r)}, Vout {VOUT} V"))
+            out.append(Figure("quiescent_current", r["iq"] * 1e6, view, "op", c, f"{ext}{_c(r)}"))
+            out.append(Figure("npn_vce", max(r["vce_q1"], r["vce_q2"]), view, "op", c, f"{ext}DC {_c(r)}"))
+        tc = pick("temp")
+        if tc:
+            for c, r in zip(tc, tempco(corners=[_t(dict(c, temp=27)) for c in tc])):
+                out.append(Figure("tempco", r["tc_ppm"], view, "temp", c, f"{ext}box -40..125 C, {_c(r)}"))
+                out.append(Figure("npn_vce", r["vce_max"], view, "temp", c, f"{ext}temperature sweep, {_c(r)}"))
+        ln = pick("line")
+        if ln and view == "schematic":
+            vals = [r["line_pct_per_v"] for r in line(corners=[_t(dict(c, vdd=3.3)) for c in ln])]
+        elif ln:
+            # the extraction: the DC end points (the bench's step and PSRR runs take minutes each
+            # on the RC netlist and are not what the row measures)
+            pts = [_t(dict(c, vdd=v)) for c in ln for v in (3.0, 3.3, 3.6)]
+            ops = _pmap(lambda t: op_point(t, tag=_tag("pexline", *t)), pts)
+            vals = []
+            for j in range(len(ln)):
+                lo, mid, hi = (o["i"] for o in ops[3 * j:3 * j + 3])
+                vals.append(max(abs(h - l) / m / 0.6 * 100 for l, m, h in zip(lo, mid, hi)))
+        for c, v in zip(ln, vals if ln else []):
+            out.append(Figure("line_sensitivity", v, view, "line", c, f"{ext}3.0..3.6 V, {_c(dict(c, vdd='3.0..3.6'))}"))
+        st = pick("startup")
+        if st:
+            for c, r in zip(st, startup(cases=[(_t(c), float(c["ramp"])) for c in st])):
+                out.append(Figure("startup_time", r["t_startup_us"], view, "startup", c,
+                                  f"{ext}ramp {r['ramp_s'] * 1e6:g} us, {_c(r)}"))
+                out.append(Figure("npn_vce", r["vce_max"], view, "startup", c, f"{ext}during start-up, {_c(r)}"))
+        if plan is None:
+            det = worstcase.search(out)
+            mc_corners = _mc_corners(det)
+            n = MC_N_FULL
+        else:
+            mc_corners = plan.get("mc", [])
+            n = PEX_MC_N if view == "extracted" else MC_N
+        for c in mc_corners:
+            out += _mc_figures(c, n, view, ext)
+    finally:
+        DUT = old
+    return out
+
+
+def _mc_figures(c, n, view, ext):
+    """Monte Carlo at corner c (every device's mismatch): the worst branch of the worst run for
+    the branch current (a row every run must meet), and the branch-to-branch 3 sigma."""
+    from worstcase import Figure
+
+    nom, runs = monte_carlo_runs(n=n, seed=MC_SEED, corner=_t(c))
+    flat = [i for run in runs for i in run]
+    lab = f"{ext}{n} runs seed {MC_SEED}, {_c(c)}"
+    out = [Figure("branch_current", min(flat) * 1e6, view, "mc", c, f"lowest branch of {n} runs, {lab}",
+                  runs=f"{n} runs seed {MC_SEED}"),
+           Figure("branch_current", max(flat) * 1e6, view, "mc", c, f"highest branch of {n} runs, {lab}",
+                  runs=f"{n} runs seed {MC_SEED}")]
+    b2b = [3 * statistics.stdev([run[k] / statistics.mean(run) - 1 for run in runs]) * 100 for k in range(8)]
+    k = max(range(8), key=lambda j: b2b[j])
+    out.append(Figure("branch_mismatch_3sigma", b2b[k], view, "mc", c, f"branch {k + 1} vs mean of eight, {lab}",
+                      runs=f"{n} runs seed {MC_SEED}"))
     return out

@@ -1,91 +1,111 @@
-"""One sign-off table for both blocks (`make signoff`; tests/test_signoff.py runs the short form).
+"""One sign-off table for every block, as a worst-case search (py/worstcase.py).
 
-    python py/signoff.py [--full] [--md OUT.md]
+    python py/signoff.py [--full] [--md OUT.md] [--datasheet]
 
-Reads spec/spec.csv and the results of every bench of pad33 (py/pad33.py figures) and ref8
-(py/ref8.py figures), schematic (the block's generated SPICE view) and extracted, and prints for
-every spec row and view: brief figure | limit | measured worst | where (corner, temperature,
-supply) | margin | view. A bench that already ran on the same inputs is read back, not rerun
-(olguard_sim.run), so after the test suite this costs little.
+--full (`make main`): every bench of every block over its whole condition space on the
+schematic view (the block's generated SPICE view and its modelling variants; layout rows from
+the drawn cell), then the extracted view at the schematic view's worst sets; writes
+spec/worst.csv (per row, view and side: the worst figure, its corner, margin and the worst set).
 
-Views: `schematic` is the block's generated SPICE view (and its pessimistic diode-card variants),
-`extracted` its klayout-pex extraction (pad33 R+CC, ref8 RC), `layout` a figure read from the
-drawn cell itself (area; pnpn holding voltage from the drawn tap geometry).
+Short form (the test suite): every bench only at the worst sets spec/worst.csv records, in both
+views. A bench that already ran on the same inputs is read back, not rerun (olguard_sim.run).
 
-Fails (exit 1) on any figure outside its limit and on any spec row that no bench measured in
-the schematic view; a row with only a hand-analysis figure counts as unmeasured. The markdown
-table goes to --md (the datasheet's sign-off section).
+Prints per row: brief figure | limit | measured worst | where | margin | view | figures | worst
+set | verdict, where the verdict is PASS, OPEN (outside its limit and listed in spec/open.csv
+with a figure no better) or FAIL. Exits 1 on a FAIL or on a spec row no bench measured, and
+prints spec/open.csv at the end whatever the outcome.
 """
 import argparse
 import sys
 from pathlib import Path
 
-import olguard_sim
 import olguard_spec
-import pad33
-import ref8
+import worstcase
 
-# Rows measured from the drawn layout rather than by simulating a netlist.
-LAYOUT_ROWS = {"reference_area", "pnpn_holding_voltage"}
-
-
-def view_of(key, label):
-    if key in LAYOUT_ROWS:
-        return "layout"
-    return "extracted" if "EXTRACTED" in label else "schematic"
+# Each block's bench module: figures(view, plan) -> [worstcase.Figure].
+BLOCKS = ("pad33", "ref8")
 
 
-def collect(short=True):
-    """Every (key, value, label, view) of both blocks."""
-    d = pad33.CELL_DIR
-    olguard_sim.gen("pad33", d, preset="default")
-    figs = pad33.figures(d / "pad33.gds", d / "pad33.cdl", d / "pad33.spice", short=short)
-    figs += ref8.figures(short=short)
-    return [(k, v, lab, view_of(k, lab)) for k, v, lab in figs]
+def _module(block):
+    return __import__(block)
 
 
-def table(figs):
-    """Rows of the sign-off table, one per (spec row, view) measured, in spec order; and the spec
-    rows that no bench measured."""
-    spec = olguard_spec.table()
-    rows, unmeasured = [], []
-    for key, r in spec.items():
-        views = {}
-        for k, v, lab, view in figs:
-            if k != key:
-                continue
-            m = olguard_spec.margin(r, v)
-            if view not in views or m < views[view][1]:
-                views[view] = (v, m, lab, sum(1 for f in figs if f[0] == key and f[3] == view))
-        if "schematic" not in views and "layout" not in views:
-            unmeasured.append(key)
-        for view in ("schematic", "extracted", "layout"):
-            if view in views:
-                v, m, lab, n = views[view]
-                rows.append({"key": key, "brief": r["brief"], "limit": f"{r['op']} {r['limit']} {r['unit']}",
-                             "worst": f"{v:.4g} {r['unit']}", "where": lab, "margin": f"{m:+.4g} {r['unit']}",
-                             "view": view, "n": n, "pass": m > 0})
+def _merge(*plans):
+    out = {}
+    for p in plans:
+        for bench, cs in p.items():
+            lst = out.setdefault(bench, [])
+            lst += [c for c in cs if c not in lst]
+    return out
+
+
+def collect(full=False, blocks=BLOCKS):
+    """Every figure of the blocks, schematic (with layout rows) and extracted; and, for the full
+    search, the search results that spec/worst.csv is written from."""
+    figs = []
+    for block in blocks:
+        mod = _module(block)
+        if full:
+            sch = mod.figures("schematic", None)
+            ext = mod.figures("extracted", worstcase.plan_from(sch, block))
+        else:
+            sch = mod.figures("schematic", _merge(worstcase.plan(block, "schematic"), worstcase.plan(block, "layout")))
+            ext = mod.figures("extracted", worstcase.plan(block, "extracted"))
+        figs += sch + ext
+    return figs
+
+
+def table(figs, spec=None):
+    """Rows of the sign-off table (one per row, view and side, in spec order) and the spec rows no
+    bench measured in the schematic or layout view."""
+    spec = spec or olguard_spec.table()
+    results = worstcase.search(figs, spec)
+    rows = []
+    for r in results:
+        f, row = r["worst"], r["row"]
+        v = worstcase.verdict(row, f.value, r["view"])
+        rows.append({**r, "verdict": v, "pass": v != "FAIL",
+                     "limit": f"{row['op']} {row['limit']} {row['unit']}",
+                     "worst_s": f"{f.value:.4g} {row['unit']}", "where": f.label + (f" ({f.runs})" if f.runs else ""),
+                     "margin_s": f"{r['margin']:+.4g} {row['unit']}"})
+    measured = {r["key"] for r in results if r["view"] in ("schematic", "layout")}
+    unmeasured = [k for k in spec if k not in measured]
     return rows, unmeasured
 
 
 def markdown(rows, unmeasured):
-    out = ["| row | brief figure | limit | measured worst | where (corner, temperature, supply) | margin | view | figures | verdict |",
-           "|---|---|---|---|---|---|---|---|---|"]
+    out = ["| row | block | brief figure | limit | measured worst | where | margin | view | figures | worst set | verdict |",
+           "|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
-        out.append(f"| {r['key']} | {r['brief']} | {r['limit']} | {r['worst']} | {r['where']} | {r['margin']} | "
-                   f"{r['view']} | {r['n']} | {'PASS' if r['pass'] else 'FAIL'} |")
+        side = f" ({r['side']})" if r["side"] else ""
+        out.append(f"| {r['key']}{side} | {r['block']} | {r['row']['brief']} | {r['limit']} | {r['worst_s']} | {r['where']} | "
+                   f"{r['margin_s']} | {r['view']} | {r['n']} | {len(r['set'])} | {r['verdict']} |")
     for key in unmeasured:
-        out.append(f"| {key} | | | not measured | | | | 0 | FAIL |")
+        out.append(f"| {key} | | | | not measured | | | | 0 | | FAIL |")
     return "\n".join(out) + "\n"
 
 
 def main(argv):
     ap = argparse.ArgumentParser()
-    ap.add_argument("--full", action="store_true", help="every corner (make main), not the short form")
+    ap.add_argument("--full", action="store_true", help="the whole search (make main), rewrites spec/worst.csv")
     ap.add_argument("--md", help="write the markdown table here")
     ap.add_argument("--datasheet", action="store_true", help="and into docs/datasheet.md's sign-off section")
+    ap.add_argument("--blocks", default=",".join(BLOCKS), help="comma-separated blocks (default: all)")
     a = ap.parse_args(argv)
-    rows, unmeasured = table(collect(short=not a.full))
+    blocks = tuple(b for b in a.blocks.split(",") if b)
+    figs = collect(full=a.full, blocks=blocks)
+    if a.full:
+        keep = [r for r in worstcase.read_worst() if r["block"] not in blocks]
+        results = worstcase.search(figs)
+        worstcase.write_worst(results)
+        if keep:  # rows of blocks not searched this time stay as recorded
+            import csv
+
+            with open(worstcase.WORST, "a", newline="") as f:
+                csv.DictWriter(f, worstcase.WORST_FIELDS, lineterminator="\n").writerows(keep)
+        print(f"spec/worst.csv written: {len(results)} rows from {len(figs)} figures")
+    spec = {k: r for k, r in olguard_spec.table().items() if r["block"] in blocks}
+    rows, unmeasured = table(figs, spec)
     md = markdown(rows, unmeasured)
     print(md)
     if a.md:
@@ -94,10 +114,14 @@ def main(argv):
     if a.datasheet:
         import datasheet
 
-        conditions = "short form: typical and the extreme corners" if not a.full else "every corner"
-        datasheet.replace_section("signoff", f"Measured by `make signoff{' FULL=1' if a.full else ''}` ({conditions}).\n\n" + md)
+        how = ("the full search: every bench over its whole condition space, schematic, then extracted at the "
+               "schematic's worst sets" if a.full else "short form: each row at the worst set spec/worst.csv records")
+        datasheet.replace_section("signoff", f"Measured by `make {'main' if a.full else 'signoff'}` ({how}). "
+                                  "OPEN: outside its limit and listed in spec/open.csv.\n\n" + md)
     ok = all(r["pass"] for r in rows) and not unmeasured
-    print("SIGN-OFF:", "PASS" if ok else "FAIL", f"({len(rows)} rows, {len(unmeasured)} unmeasured)")
+    n_open = sum(r["verdict"] == "OPEN" for r in rows)
+    print("SIGN-OFF:", "PASS" if ok else "FAIL", f"({len(rows)} rows, {n_open} open, {len(unmeasured)} unmeasured)")
+    worstcase.print_open()
     return 0 if ok else 1
 
 

@@ -19,6 +19,7 @@ from conftest import OUT, ROOT, kit_python
 import olguard_sim
 import olguard_spec
 import pad33
+import worstcase
 
 CELL = pad33.CELL_DIR  # shared with py/signoff.py, which then reads these benches back
 # Release of the rail clamp after a 1 µs supply ramp: the limit this project states (a power-on
@@ -108,82 +109,53 @@ def test_planted_spacing_cut_fails_drc(cell, faults):
 
 
 # ---------------------------------------------------------------------------------------------
-# Benches (short form: typical and the two extreme corners)
-
-
-def _label(r, extra=""):
-    return f"{r.get('mode', '')} {r['corner']} {r['temp']} C{extra}".strip()
+# Benches: the short form runs each row at the worst set the last full search recorded
+# (spec/worst.csv, py/worstcase.py); a figure outside its limit holds only while spec/open.csv
+# lists it with a figure no better.
 
 
 @pytest.fixture(scope="session")
-def hbm_rows(cell):
-    return pad33.hbm(cell[2], short=True)
+def sch_figs(cell):
+    return pad33.figures("schematic", worstcase.short_plan("pad33", "schematic"))
 
 
-def test_hbm_gate_stress_in_four_modes(hbm_rows):
-    """Worst |VGS| (= |VGB|: each victim's body is on its source) of the victim inverter."""
-    ok = True
-    for r in hbm_rows:
-        ok &= olguard_spec.check("hbm_gate_peak", r["v_gate"], _label(r, f", Ipk {r['ipk']:.3f} A, forward ESD diode cards"))
-    assert {r["mode"] for r in hbm_rows} == set(pad33.MODES)
-    assert min(r["ipk"] for r in hbm_rows) > 1.2, "the tester did not deliver a 2 kV pulse"
-    assert ok
+_hold = worstcase.holds_all
 
 
-def test_hbm_gate_stress_with_pessimistic_diode_cards(cell):
-    """Error bound of the diode card: the forward cards at half the drawn junction (twice their
-    series resistance), at the corner that is worst for the signed-off cell."""
-    dut = pad33.pessimistic_dut(cell[2], CELL / "pad33_pessimistic.spice")
-    ok = True
-    for r in pad33.hbm(dut, **pad33.PESSIMISTIC_HBM):
-        ok &= olguard_spec.check("hbm_gate_peak", r["v_gate"], _label(r, ", diode cards at half area"))
-    assert ok
+def test_hbm_gate_stress_at_the_recorded_worst_corners(sch_figs):
+    """Worst |VGS| (= |VGB|: each victim's body is on its source) of the victim inverter, with the
+    forward ESD cards and the pessimistic variant (cards at half the drawn junction)."""
+    assert _hold(sch_figs, "hbm_gate_peak")
+    assert min(f.extra["ipk"] for f in sch_figs if f.key == "hbm_gate_peak") > 1.2, "the tester did not deliver a 2 kV pulse"
 
 
-def test_overshoot_train_does_not_turn_the_clamp_on(cell):
-    rows = pad33.overshoot(cell[2], short=True)
-    ok = True
-    for r in rows:
-        ok &= olguard_spec.check(
-            "overshoot_clamp_current", r["i_clamp"] * 1e6,
-            f"{r['corner']} {r['temp']} C, VDD {r['vdd']} V, width {r['width']:g} s, pad {r['v_pad_min']:.2f}..{r['v_pad_max']:.2f} V")
-    assert len({r["width"] for r in rows}) == 4
-    assert ok
+def test_overshoot_train_does_not_turn_the_clamp_on(sch_figs):
+    assert _hold(sch_figs, "overshoot_clamp_current")
 
 
 def test_supply_ramp_clamp_lets_go(cell):
-    rows = pad33.ramp(cell[2], short=True)
+    corners = [pad33.TYP, {"mos": "ss", "res": "wcs", "temp": -40}, {"mos": "ff", "res": "bcs", "temp": 125}]
+    rows = pad33.ramp(cell[2], corners)
     for r in rows:
-        print(f"ramp 0->3.6 V in 1 us [{r['corner']} {r['temp']} C]: clamp peak {r['i_peak'] * 1e3:.1f} mA during the ramp, "
-              f"released {r['t_release'] * 1e6:.2f} us after it (limit {T_RELEASE_MAX * 1e6:.0f} us), "
+        print(f"ramp 0->3.6 V in 1 us [{r['mos']}/{r['res']} {r['temp']} C]: clamp peak {r['i_peak'] * 1e3:.1f} mA during "
+              f"the ramp, released {r['t_release'] * 1e6:.2f} us after it (limit {T_RELEASE_MAX * 1e6:.0f} us), "
               f"then {r['i_final'] * 1e9:.3f} nA")
-        olguard_spec.check("overshoot_clamp_current", r["i_final"] * 1e6, f"settled after the ramp, {r['corner']} {r['temp']} C")
+        olguard_spec.check("overshoot_clamp_current", r["i_final"] * 1e6, f"settled after the ramp, {r['mos']} {r['temp']} C")
     assert all(r["t_release"] < T_RELEASE_MAX for r in rows)
     assert all(r["i_final"] < 1e-6 for r in rows)
 
 
-def test_leakage_and_capacitance(cell):
-    lvs_card = pad33.lvs_card_dut(cell[2], cell[1], CELL / "pad33_lvscard.spice")
-    ok = True
-    for dut, card in ((cell[2], "forward ESD cards"), (lvs_card, "LVS cards dantenna/dpantenna")):
-        for r in pad33.leak_cap(dut, short=True, tag=card.split()[0]):
-            lab = f"{r['corner']} {r['temp']} C, VDD {r['vdd']} V, {card}"
-            if r["temp"] == 125:
-                ok &= olguard_spec.check("pad_leakage", r["leak_0v"] * 1e9, f"pad 0 V, {lab}")
-                ok &= olguard_spec.check("pad_leakage", r["leak_3v3"] * 1e9, f"pad 3.3 V, {lab}")
-            ok &= olguard_spec.check("pad_capacitance", r["cap_0v"] * 1e15, f"pad 0 V, {lab}")
-            ok &= olguard_spec.check("pad_capacitance", r["cap_1v65"] * 1e15, f"pad 1.65 V, {lab}")
-    assert ok
+def test_leakage_and_capacitance_of_the_cell_alone(sch_figs, cell):
+    assert _hold(sch_figs, "pad_leakage") & _hold(sch_figs, "pad_capacitance")
+    # the victim's Miller share, a note beside the cell's own figure (not part of it)
+    c = pad33.TYP | {"vdd": pad33.LEAK_VDD}
+    alone, with_v = pad33.leak_cap(cell[2], [c])[0], pad33.leak_cap(cell[2], [c], victim=True)[0]
+    print(f"note: the victim inverter at CORE adds {(with_v['cap_1v65'] - alone['cap_1v65']) * 1e15:.1f} fF at 1.65 V "
+          f"and {(with_v['cap_0v'] - alone['cap_0v']) * 1e15:.1f} fF at 0 V (tt 27 C)")
 
 
-def test_latchup_holding_voltage_over_spacing():
-    rows = pad33.latchup(short=True)
-    ok = True
-    for r in rows:
-        ok &= olguard_spec.check("pnpn_holding_voltage", r["v_hold"],
-                                 f"spacing {r['spacing_um']} um, {r['assume']}, {r['temp']} C, beta_npn {r['beta_npn']:.3g}")
-    assert len({r["spacing_um"] for r in rows}) >= 3
-    assert ok
+def test_latchup_holding_voltage_over_spacing(sch_figs):
+    assert _hold(sch_figs, "pnpn_holding_voltage")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -196,7 +168,7 @@ def test_planted_taps_moved_away_drops_the_holding_voltage():
     assert not ok, "the latch-up check passed a cell whose taps were moved away"
 
 
-def test_planted_primary_fingers_cut_to_one_is_caught(olguard, tmp_path, hbm_rows):
+def test_planted_primary_fingers_cut_to_one_is_caught(olguard, tmp_path, sch_figs):
     """One primary finger instead of two: the pulse check refuses the cell, naming the current the
     finger's strip can carry beside the HBM peak the bench measured."""
     pf = tmp_path / "p.json"
@@ -205,36 +177,35 @@ def test_planted_primary_fingers_cut_to_one_is_caught(olguard, tmp_path, hbm_row
     print(r.stderr.strip())
     m = re.search(r"finger strip current \(A\): ([0-9.]+) available, ([0-9.]+) needed", r.stderr)
     assert r.returncode != 0 and m and not (tmp_path / "out").exists()
-    ipk = max(x["ipk"] for x in hbm_rows)
+    ipk = max(f.extra["ipk"] for f in sch_figs if f.key == "hbm_gate_peak")
     print(f"one finger carries {m.group(1)} A; the HBM bench drives {ipk:.3f} A through it (needed {m.group(2)} A)")
     assert float(m.group(1)) < ipk
 
 
 # ---------------------------------------------------------------------------------------------
-# Extraction (klayout-pex): R + CC (see docs/pad33.md for why not RC)
+# Extraction (klayout-pex): R + CC (see docs/pad33.md for why not RC), at the recorded worst sets
 
 
 @pytest.fixture(scope="session")
-def extracted(cell):
-    return pad33.extract(cell[0], cell[1], CELL / "pex")
+def ext_figs(cell):
+    return pad33.figures("extracted", worstcase.short_plan("pad33", "extracted"))
 
 
-def test_extracted_hbm_ps_nd_at_the_worst_corner(extracted, hbm_rows):
+def test_extracted_netlist_has_the_block_s_ports(ext_figs):
+    net = pad33.PEX / "pad33_pex.spice"
+    head = next(l for l in net.read_text().splitlines() if l.startswith(".subckt pad33 "))
+    print(f"{net}: {head}")
+    assert head.split()[2:] == ["PAD", "CORE", "VDD", "VSS"]
+
+
+def test_extracted_hbm_at_the_recorded_worst_corners(ext_figs):
+    assert _hold(ext_figs, "hbm_gate_peak")
+
+
+def test_extracted_overshoot_leakage_and_capacitance(ext_figs):
     ok = True
-    for r in pad33.hbm(extracted, **pad33.PEX_HBM):
-        sch = next(s for s in hbm_rows if (s["mode"], s["corner"], s["temp"]) == (r["mode"], r["corner"], r["temp"]))
-        ok &= olguard_spec.check("hbm_gate_peak", r["v_gate"], _label(r, f", EXTRACTED (schematic {sch['v_gate']:.3f} V)"))
-    assert ok
-
-
-def test_extracted_leakage_and_capacitance(extracted):
-    ok = True
-    for r in pad33.leak_cap(extracted, short=True, tag="pex"):
-        lab = f"{r['corner']} {r['temp']} C, EXTRACTED"
-        if r["temp"] == 125:
-            ok &= olguard_spec.check("pad_leakage", r["leak_3v3"] * 1e9, f"pad 3.3 V, {lab}")
-            ok &= olguard_spec.check("pad_leakage", r["leak_0v"] * 1e9, f"pad 0 V, {lab}")
-        ok &= olguard_spec.check("pad_capacitance", r["cap_0v"] * 1e15, f"pad 0 V, {lab}")
+    for key in ("overshoot_clamp_current", "pad_leakage", "pad_capacitance"):
+        ok &= _hold(ext_figs, key)
     assert ok
 
 

@@ -9,15 +9,12 @@ The start-up transient of the extracted netlist is the long pole (90-175 s): it 
 background as soon as the netlist exists, beside the DC and Monte Carlo runs (2 cores)."""
 import re
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-import olguard_spec
 import ref8
+import worstcase
 
-MC_N, MC_SEED = 20, 8
-TEMP_CORNERS = [("tt", "typ", "typ", t, 3.3) for t in (-40, 27, 125)] + [ref8.HIGH, ref8.LOW]
 
 
 def _c(r):
@@ -37,23 +34,8 @@ def ext():
           f"({n['Xnpn']} npn put back, {n['Rnpn']} npn contact R), {n['Rext']} R, {n['Cext']} C")
     old = ref8.DUT
     ref8.DUT = net
-    with ThreadPoolExecutor(1) as bg:
-        _BG["startup"] = bg.submit(_startup_pair, net)
-        yield net
+    yield net
     ref8.DUT = old
-
-
-_BG = {}
-STARTUP_CORNER, STARTUP_RAMP = ref8.TYP, 1e-6
-
-
-def _startup_pair(net):
-    c, tr = STARTUP_CORNER, STARTUP_RAMP
-    kw = dict(mos=c[0], hbt=c[1], res=c[2], temp=c[3], vdd=c[4], tr=tr, tstop=30e-6, tstep=5e-9)
-    t0 = time.monotonic()
-    r = ref8._run("startup", ref8._tag("pex", *c, "tr", f"{tr:g}"), dut=net, **kw)
-    s = ref8._run("startup", ref8._tag("pexsch", *c, "tr", f"{tr:g}"), dut=ref8.SCHEMATIC, **kw)
-    return r, s, time.monotonic() - t0
 
 
 def test_extracted_devices_match_schematic(ext):
@@ -96,47 +78,26 @@ def test_extracted_dc_equals_schematic_without_wiring(ext):
     assert dw < 2.0
 
 
-def test_extracted_branch_current_three_temperatures(ext):
-    ext_rows = ref8._pmap(lambda c: ref8.op_point(c, dut=ext, tag=ref8._tag("pex", *c)), TEMP_CORNERS)
-    sch_rows = ref8._pmap(lambda c: ref8.op_point(c, dut=ref8.SCHEMATIC, tag=ref8._tag("pexsch", *c)), TEMP_CORNERS)
-    ok = True
-    for r, s in zip(ext_rows, sch_rows):
-        for f, name in ((min, "lowest"), (max, "highest")):
-            v = f(r["i"])
-            ok &= olguard_spec.check("branch_current", v * 1e6,
-                                     f"EXTRACTED RC, {name} of 8, {_c(r)}, Vout {ref8.VOUT} V; schematic {f(s['i']) * 1e6:.4f} uA")
-        ok &= olguard_spec.check("npn_vce", max(r["vce_q1"], r["vce_q2"]),
-                                 f"EXTRACTED RC, DC {_c(r)}; schematic {max(s['vce_q1'], s['vce_q2']):.4f} V")
-        ok &= r["median_dev_pct"] < ref8.MEDIAN_TOL_PCT
-    assert ok
+@pytest.fixture(scope="module")
+def ext_figs(ext):
+    """Every bench at the worst sets the last full search recorded for the extracted view."""
+    return ref8.figures("extracted", worstcase.short_plan("ref8", "extracted"))
 
 
-def test_extracted_monte_carlo(ext):
-    rows = ref8.monte_carlo(n=MC_N, seed=MC_SEED, dut=ext)
-    srows = ref8.monte_carlo(n=MC_N, seed=MC_SEED, dut=ref8.SCHEMATIC)
-    print(f"all devices, {MC_N} runs seed {MC_SEED}, EXTRACTED: per-branch 3 sigma "
-          + ", ".join(f"{r['sigma3_pct']:.2f}" for r in rows) + " %; schematic "
-          + ", ".join(f"{r['sigma3_pct']:.2f}" for r in srows) + " %")
-    wb = max(range(8), key=lambda k: rows[k]["sigma3_b2b_pct"])
-    ok = olguard_spec.check("branch_mismatch_3sigma", rows[wb]["sigma3_b2b_pct"],
-                            f"EXTRACTED RC, branch {wb + 1} vs mean of eight, all devices, {MC_N} runs seed {MC_SEED}; "
-                            f"schematic {max(r['sigma3_b2b_pct'] for r in srows):.3f} %")
-    wa = max(range(8), key=lambda k: abs(rows[k]["mean_pct"]) + rows[k]["sigma3_pct"])
-    a, sa = rows[wa], max(srows, key=lambda r: abs(r["mean_pct"]) + r["sigma3_pct"])
-    for sgn in (1, -1):
-        v = a["nominal"] * (1 + (a["mean_pct"] + sgn * a["sigma3_pct"]) / 100) * 1e6
-        sv = sa["nominal"] * (1 + (sa["mean_pct"] + sgn * sa["sigma3_pct"]) / 100) * 1e6
-        ok &= olguard_spec.check("branch_current", v, f"EXTRACTED RC, nominal {sgn:+d}x3 sigma incl. core mismatch, "
-                                                      f"branch {wa + 1}, {_c(a)}; schematic {sv:.4f} uA")
-    assert ok
+@pytest.mark.parametrize("key", ["branch_current", "quiescent_current", "npn_vce", "tempco", "line_sensitivity",
+                                 "startup_time", "branch_mismatch_3sigma"])
+def test_extracted_row_at_its_recorded_worst_set(ext_figs, key):
+    assert worstcase.holds_all(ext_figs, key)
 
 
-def test_extracted_startup(ext):
-    r, s, wall = _BG["startup"].result()
-    c = STARTUP_CORNER
-    lab = f"EXTRACTED RC, ramp 1 us, {c[0]}/{c[1]}/{c[2]} {c[3]} C {c[4]} V"
-    ok = olguard_spec.check("startup_time", r["t_settle_us"], f"{lab}; schematic {s['t_settle_us']:.3f} us")
-    ok &= olguard_spec.check("npn_vce", r["vce_max"], f"during start-up, {lab}; schematic {s['vce_max']:.4f} V")
-    print(f"  settled branch current (lowest) {r['ifin_min'] * 1e6:.4f} uA (schematic {s['ifin_min'] * 1e6:.4f}); "
-          f"lost {r['lost']:g}; transient wall {wall:.0f} s (background)")
-    assert ok and r["lost"] == 0 and r["ifin_min"] > 5e-6
+def test_extracted_netlist_converges_in_a_plain_op_at_every_corner(ext):
+    """A user's plain `.op` on build/pex/ref8_pex.spice, outputs held at 1.65 V, at every MOS corner
+    and temperature and the supply's ends: converges, no NaN, eight branches within 3 % of each
+    other, and the currents into the block add up (KCL: supply = ground + outputs)."""
+    text = ext.read_text()
+    assert "floating piece" in text or "Rtie_" not in text
+    rows = ref8._pmap(lambda c: ref8.op_point(c, dut=ext, tag=ref8._tag("plainop", *c)),
+                      [(m, "typ", "typ", t, v) for m in ("tt", "ss", "ff") for t in (-40, 27, 125) for v in (3.0, 3.6)])
+    for r in rows:
+        print(f"{_c(r)}: {min(r['i']) * 1e6:.3f}..{max(r['i']) * 1e6:.3f} uA, spread {r['median_dev_pct']:.3f} %")
+        assert all(5e-6 < i < 15e-6 for i in r["i"]) and r["median_dev_pct"] < ref8.MEDIAN_TOL_PCT

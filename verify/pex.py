@@ -562,6 +562,65 @@ def name_nets(sch_body, ext_body):
     return {ca[s][0]: cb[s][0] for s in ca if len(ca[s]) == 1 and len(cb.get(s, [])) == 1}
 
 
+TIE_OHM = 1e12
+
+
+def float_ties(toks, anchors):
+    """Ties for the pieces of wiring without a DC path (a floating piece of metal the extraction
+    keeps, or a local port that touches only capacitors, e.g. a ring left out by --ports): their
+    nodes reach no port and no device terminal through resistors. ngspice's operating point is
+    singular on such a node (a user's plain `.op` then reports a singular matrix, or lands on a
+    false solution after gmin stepping), so each piece is tied through TIE_OHM to the node it
+    couples to most: at DC it then sits at that net's voltage, as a floating conductor beside a
+    net does once its charge has leaked; its capacitors stay as extracted (1 Tohm adds < 1e-12 S).
+    Returns (tie lines as token lists, header lines naming each piece)."""
+    parent = {}
+
+    def find(n):
+        parent.setdefault(n, n)
+        while parent[n] != n:
+            parent[n] = parent[parent[n]]
+            n = parent[n]
+        return n
+
+    def nodes_of(t):
+        return [n for n in t[1:] if "=" not in n]
+
+    anchored = set(anchors) | {"0"}
+    caps = []
+    for t in toks:
+        kind = t[0][0].upper()
+        if kind == "R":
+            a, b = nodes_of(t)[:2]
+            parent[find(a)] = find(b)
+        elif kind == "C":
+            caps.append((nodes_of(t)[:2], spice_value(t[3]) if len(t) > 3 else 0.0))
+        else:  # devices (X, D, Q, M, ...): each terminal node is driven by a device
+            anchored.update(nodes_of(t)[:-1])  # the last bare token is the model or subcircuit
+    for (a, b), _ in caps:
+        find(a), find(b)
+    good = {find(n) for n in anchored}
+    pieces = {}
+    for n in list(parent):
+        r = find(n)
+        if r not in good:
+            pieces.setdefault(r, []).append(n)
+    ties, report = [], []
+    for k, (r, members) in enumerate(sorted(pieces.items(), key=lambda kv: sorted(kv[1])[0])):
+        ms = set(members)
+        coupling = defaultdict(float)
+        for (a, b), c in caps:
+            if (a in ms) != (b in ms):
+                coupling[b if a in ms else a] += c
+        target = max(coupling, key=coupling.get) if coupling else "0"
+        node = sorted(members)[0]
+        ties.append([f"Rtie_{k}", node, target, f"{TIE_OHM:g}"])
+        report.append(f"* floating piece {k}: {len(members)} node(s) ({', '.join(sorted(members)[:3])}"
+                      f"{', ...' if len(members) > 3 else ''}) with no DC path; tied through {TIE_OHM:g} ohm to "
+                      f"{target}, the node it couples to most ({coupling.get(target, 0) * 1e15:.3g} fF)")
+    return ties, report
+
+
 def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("gds")
@@ -680,17 +739,13 @@ def main(argv):
     lines.append(".option klu")
     probe_nodes = [t.replace("$", "_") for _, t in probes]
     lines.append(fold([".subckt", f"{cell}_pex"] + ext_ports + probe_nodes))
-    lines += [fold(t) for t in toks]
+    ties, tie_report = float_ties(toks, set(ext_ports) | set(probe_nodes))
+    lines[len(lines) - 1:len(lines) - 1] = tie_report
+    lines += [fold(t) for t in toks] + [fold(t) for t in ties]
     lines.append(f".ends {cell}_pex")
     lines.append("")
     lines.append(f".subckt {cell} {' '.join(ports)}")
     lines.append(fold([f"Xpex"] + ext_ports + [n for n, _ in probes] + [f"{cell}_pex"]))
-    # A local port that touches only capacitors (e.g. a ring left out by --ports) has no DC path:
-    # ngspice's operating point goes singular and its results are wrong. Give it a 1 Tohm bleed.
-    dc_nodes = {n.split(".")[0] for t in toks if t[0][0].upper() in "XR" for n in t[1:] if "=" not in n}
-    for p in ext_ports:
-        if p not in ports and p not in dc_nodes:
-            lines.append(f"Rbleed_{p} {p} 0 1e12")
     lines.append(f".ends {cell}")
     out = out_dir / f"{cell}_pex.spice"
     out.write_text("\n".join(lines) + "\n")

@@ -3,14 +3,16 @@
 * @RES@ (typ bcs wcs), @VOUT@ (branch output voltage held by the bench sources), @TEMPS@, @VDDS@.
 * Bench-only ideal elements: the supply and the eight output sources.
 * RESULT: i1..i8 branch currents (A, sourced by the block), iq (VDD current less the eight
-* branches), vceq1, vceq2 (npn VCE = V(C) - V(E); E = VSS, C = B: both npns are diode-connected).
+* branches), kcl (supply current less ground and output currents, relative: the bench's own
+* check of its operating point), vceq1, vceq2 (npn VCE = V(C) - V(E); E = VSS, C = B: both npns are diode-connected).
 .lib cornerMOShv.lib mos_@MOS@
 .lib cornerHBT.lib hbt_@HBT@
 .lib cornerRES.lib res_@RES@
 .include @DUT@
 VDD vdd 0 @VDD@
 .temp @TEMP@
-X1 vdd 0 o1 o2 o3 o4 o5 o6 o7 o8 ref8
+VSS vss 0 0
+X1 vdd vss o1 o2 o3 o4 o5 o6 o7 o8 ref8
 V1 o1 0 @VOUT@
 V2 o2 0 @VOUT@
 V3 o3 0 @VOUT@
@@ -30,9 +32,10 @@ let i6 = i(V6)
 let i7 = i(V7)
 let i8 = i(V8)
 let iq = -i(VDD) - i1 - i2 - i3 - i4 - i5 - i6 - i7 - i8
+let kcl = (-i(VDD) - i(VSS) - i1 - i2 - i3 - i4 - i5 - i6 - i7 - i8) / (-i(VDD))
 let vceq1 = v(x1.a)
 let vceq2 = v(x1.q2n)
 echo RESULT i1=$&i1 i2=$&i2 i3=$&i3 i4=$&i4 i5=$&i5 i6=$&i6 i7=$&i7 i8=$&i8
-echo RESULT iq=$&iq vceq1=$&vceq1 vceq2=$&vceq2
+echo RESULT iq=$&iq kcl=$&kcl vceq1=$&vceq1 vceq2=$&vceq2
 .endc
 .end

@@ -13,10 +13,18 @@ It proves itself on two blocks that sit side by side on a mixed-signal chip (doc
 | `pad33` | 3.3 V analog input-pad protection: dual finger diodes in guard rings, rppd series resistor, secondary diodes, local clamps, RC-triggered HV NMOS rail clamp (docs/pad33.md) | `PAD CORE VDD VSS` (PAD: the bond-pad node, the pad itself not included; CORE: to the protected gate) | 14,067 µm² |
 | `ref8` | ΔVBE/R + VBE/R current reference (npn13G2 1:8 in a 3x3 common centroid, interleaved rppd) with a cascoded PMOS mirror to eight branches that source 10 µA each, 0 V to VDD - 0.7 V (sim/ref8/DEVICES.md) | `VDD VSS IOUT1 .. IOUT8` | 18,181 µm² |
 
-Both are signed off in one table (`make signoff`, docs/datasheet.md): every row of
-spec/spec.csv measured on the generated SPICE view and on the klayout-pex extraction, at typical
-and extreme corners, full-deck DRC clean, LVS matched with sizes, every guard ring closed and
-traced to its rail.
+Sign-off is a worst-case search (py/worstcase.py, py/signoff.py). `make main` runs every bench of
+every block over its whole condition space (MOS tt/ss/ff/sf/fs, the HBT, RES corners, -40/27/125 °C,
+3.0/3.3/3.6 V, every HBM mode, ...) on the generated SPICE view and its modelling variants, then
+the klayout-pex extraction at the schematic's worst corners, Monte Carlo mismatch at the worst
+corners; it writes spec/worst.csv: per row, view and side the worst figure, its corner, margin
+and the *worst set* (the corners within 5 % of the row's band of the worst). The test suite's
+short form reruns each row exactly at its recorded worst set (a test fails when the corners or
+the worst figure differ from spec/worst.csv: rerun `make main` after a design change). A figure
+outside its limit passes only while spec/open.csv lists it with its measured figure, corner,
+reason and plan; `bash .ci/run` prints that list at its end, and `make release` refuses while it
+holds a row. `make pex CELL=pad33|ref8` writes the wrapped extraction the sign-off simulates to
+build/pex/CELL_pex.spice, with the block's own subckt and ports.
 
 ## Set-up, main job, tests
 
@@ -33,7 +41,8 @@ make main       # every primitive (min, max) and both blocks: DRC, LVS, rings; e
 make test       # cargo fmt/clippy/test, then pytest: short forms of every bench, sign-off, planted faults
 ```
 
-Other targets: `make signoff` (the sign-off table alone, short form; `FULL=1` every corner),
+Other targets: `make signoff` (the sign-off table alone, short form; `FULL=1` the full search),
+`make pex CELL=..`, `make open` (prints spec/open.csv), `make release`,
 `make mc N=200 SEED=8` (ref8 branch mismatch, long Monte Carlo), `make pad33-sweep` (pad33 area
 against gate stress, schematic and extracted), `make va` (Verilog-A views through OpenVAF),
 `make plots` (the datasheet's figures), `make sweep`, `make fuzz` (below).
