@@ -1,12 +1,11 @@
 """ref8 extracted re-simulation (issue 8 sign-off): the RC extraction of the generated layout
 (ref8.extracted_dut(): verify/pex.py, kpex 2.5D mode RC, the npn13G2 array put back on its extracted
 terminal nodes), wrapped with the schematic's ports, run through the same benches as the schematic
-(py/ref8.py, with ref8.DUT switched to the extracted netlist): branch current at -40/27/125 C
-(typical corner and the two extremes), the 1 us start-up, and a 20-run fixed-seed Monte Carlo.
-Each figure is printed beside its spec row with EXTRACTED and the schematic's figure in the label.
-Extraction runs once (60-140 s) and is reused while the layout and verify/pex.py are unchanged.
-The start-up transient of the extracted netlist is the long pole (90-175 s): it starts in the
-background as soon as the netlist exists, beside the DC and Monte Carlo runs (2 cores)."""
+(py/ref8.py, with ref8.DUT switched to the extracted netlist) at the worst sets the last full
+search recorded for the extracted view (spec/worst.csv), Monte Carlo with ref8.PEX_MC_N runs; and a
+user's plain `.op` at every MOS corner, temperature and supply end. Each figure is printed beside
+its spec row. Extraction runs once (60-140 s) and is reused while the layout and verify/pex.py are
+unchanged."""
 import re
 import time
 
