@@ -69,7 +69,7 @@ pub fn generate(name: &str, src: Source, unchecked: bool) -> Result<Views, Strin
     };
     let schematic = p.schematic();
     prim::check_ports(&schematic).map_err(|e| e.to_string())?;
-    let layout = p.layout();
+    let layout = at_origin(p.layout());
     prim::check_extent(&layout).map_err(|e| e.to_string())?;
     let mut gds = vec![];
     crate::io::gds::library("olguard", &[&layout])
@@ -87,6 +87,20 @@ pub fn generate(name: &str, src: Source, unchecked: bool) -> Result<Views, Strin
         shapes_bound: p.shapes_bound(),
         broken_rule,
     })
+}
+
+/// The layout moved so that its lower-left corner is at (0, 0): the one place every cell's GDS
+/// and LEF get their common origin (a LEF placement point is the box's lower-left corner, and a
+/// GDS reference places the structure's (0, 0); they agree only if the two coincide).
+pub fn at_origin(layout: Layout) -> Layout {
+    match layout.bbox() {
+        Some(b) if (b.x0, b.y0) != (0, 0) => {
+            let mut l = Layout::new(&layout.name);
+            l.place(&layout, -b.x0, -b.y0);
+            l
+        }
+        _ => layout,
+    }
 }
 
 /// Writes DIR/CELL.gds, .cdl, .spice and .lef. The files go to a fresh directory beside DIR
