@@ -140,7 +140,7 @@ def hbm(dut, short=True, modes=tuple(MODES), vzap=2000, tag="sch", tstop="300n",
         for corner, temp in corners_only or corners(short):
             run_dir = OUT / "hbm" / tag / f"{mode}_{corner}_{temp}"
             deck = olguard_sim.render(
-                "pad33/hbm.sp", run_dir, DUT=Path(dut).resolve(), TEMP=temp, VZAP=pol * vzap, GND=gnd, FLOAT=flt,
+                "pad33/hbm.sp", run_dir, DUT=Path(dut).absolute(), TEMP=temp, VZAP=pol * vzap, GND=gnd, FLOAT=flt,
                 TSTOP=tstop, WAVE=run_dir / "wave.txt", **CORNERS[corner])
             jobs.append(deck)
             keys.append((mode, corner, temp))
@@ -223,7 +223,7 @@ def overshoot(dut, short=True, tag="sch", corners_only=None, widths=WIDTHS):
             t1 = t0 + w + 1e-6
             run_dir = OUT / "overshoot" / tag / f"{corner}_{temp}_{vdd}_{w:g}"
             jobs.append(olguard_sim.render(
-                "pad33/overshoot.sp", run_dir, DUT=Path(dut).resolve(), TEMP=temp, VDD=vdd, OV=OVERSHOOT_V, WIDTH=w,
+                "pad33/overshoot.sp", run_dir, DUT=Path(dut).absolute(), TEMP=temp, VDD=vdd, OV=OVERSHOOT_V, WIDTH=w,
                 T0=t0, T1=t1, TSTOP=t1 + w + 1e-6, TMAX=min(w / 20, 50e-9), **probe, **CORNERS[corner]))
             keys.append({"corner": corner, "temp": temp, "vdd": vdd, "width": w})
     return [{**k, **r} for k, r in zip(keys, run_many(jobs))]
@@ -236,7 +236,7 @@ def ramp(dut, short=True, tag="sch", vdd=3.6, t_ramp=1e-6, t_stop=30e-6):
     for corner, temp in corners(short):
         run_dir = OUT / "ramp" / tag / f"{corner}_{temp}"
         jobs.append(olguard_sim.render(
-            "pad33/ramp.sp", run_dir, DUT=Path(dut).resolve(), TEMP=temp, VDD=vdd, TRAMP=t_ramp, TSTOP=t_stop,
+            "pad33/ramp.sp", run_dir, DUT=Path(dut).absolute(), TEMP=temp, VDD=vdd, TRAMP=t_ramp, TSTOP=t_stop,
             TEND=t_stop * 0.995, **probe, **CORNERS[corner]))
         keys.append({"corner": corner, "temp": temp, "vdd": vdd})
     return [{**k, **r} for k, r in zip(keys, run_many(jobs))]
@@ -252,7 +252,7 @@ def leak_cap(dut, short=True, tag="sch", vdd=3.6):
     jobs, keys = [], []
     for corner, temp in corners(short):
         run_dir = OUT / "leak_cap" / tag / f"{corner}_{temp}"
-        jobs.append(olguard_sim.render("pad33/leak_cap.sp", run_dir, DUT=Path(dut).resolve(), TEMP=temp, VDD=vdd,
+        jobs.append(olguard_sim.render("pad33/leak_cap.sp", run_dir, DUT=Path(dut).absolute(), TEMP=temp, VDD=vdd,
                                        **CORNERS[corner]))
         keys.append({"corner": corner, "temp": temp, "vdd": vdd})
     rows = [{**k, **r} for k, r in zip(keys, run_many(jobs))]

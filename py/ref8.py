@@ -90,7 +90,7 @@ def _dut_from_env():
         return SCHEMATIC
     if v == "extracted":
         return extracted_dut()
-    return generated_dut() if v == "generated" else Path(v).resolve()
+    return generated_dut() if v == "generated" else Path(v).absolute()
 
 
 # The block under test (see the module's docstring).

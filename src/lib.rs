@@ -7,6 +7,7 @@ pub mod geom;
 pub mod hand;
 pub mod io;
 pub mod netlist;
+pub mod outdir;
 pub mod params;
 pub mod prim;
 pub mod tech;

@@ -51,7 +51,7 @@ def test_xschem_bench(xschem_views):
         print(line)
         assert line.split() == [inst] + [NETS[p] for p in ports] + [cell], (line, ports)
         # the symbol pulls in the generated view itself (spice_sym_def)
-        assert f".include {(xschem_views / f'{cell}.spice').resolve()}" in text
+        assert f".include {(xschem_views / f'{cell}.spice').absolute()}" in text
 
     olguard_sim.install_spiceinit(out)
     res = olguard_sim.run(net, timeout=120)
