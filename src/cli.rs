@@ -5,8 +5,9 @@
 
 use crate::geom::Layout;
 use crate::netlist::Subckt;
+use crate::params::ParamError;
 use crate::prim::{self, Preset, Primitive};
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 /// Where a generator's parameters come from.
 #[derive(Clone, Copy, Debug)]
@@ -36,21 +37,62 @@ pub struct Views {
     pub broken_rule: Option<String>,
 }
 
+/// A refusal in the user's terms: a block's keys carry the block's name (`pad33.primary_w`),
+/// as the user would write them in the block's parameter file; a primitive's are its own.
+fn refusal(name: &str, e: ParamError) -> String {
+    if crate::blocks::entry(name).is_none() {
+        return e.to_string();
+    }
+    let param = if e.param.starts_with('(') {
+        format!("{name} {}", e.param)
+    } else {
+        format!("{name}.{}", e.param)
+    };
+    ParamError { param, ..e }.to_string()
+}
+
+/// Whether `name` is a generator the CLI knows (a primitive or a block).
+pub fn known(name: &str) -> bool {
+    crate::blocks::entry(name).is_some() || prim::REGISTRY.iter().any(|e| e.name == name)
+}
+
+/// Why `name` is no generator: what the user can type instead.
+pub fn unknown(name: &str) -> String {
+    format!(
+        "no primitive or block is called `{name}` (`olguard list` prints the primitives, \
+         `olguard list --blocks` the blocks)"
+    )
+}
+
+/// Whether `src` is the kind of parameters `name` takes: `--preset min|max` for a primitive,
+/// `--preset default` for a block, `--params` for both (a usage error otherwise).
+pub fn source_fits(name: &str, src: Source) -> Result<(), String> {
+    match (crate::blocks::entry(name), src) {
+        (Some(_), Source::Preset(_)) => Err(format!(
+            "{name} is a block: it takes --preset default (its signed-off cell) or --params"
+        )),
+        (None, Source::Default) => Err(format!(
+            "{name} is a primitive: it takes --preset min or max, or --params"
+        )),
+        _ => Ok(()),
+    }
+}
+
 /// The generator `name` (a primitive or a block) with its parameters from `src`, not yet checked.
 pub fn build(name: &str, src: Source) -> Result<Box<dyn Primitive>, String> {
+    if !known(name) {
+        return Err(unknown(name));
+    }
+    source_fits(name, src)?;
     let json = |text: &str| crate::params::parse_json(text);
     match (crate::blocks::entry(name), src) {
-        (Some(b), Source::Default) => Ok((b.default)()),
-        (Some(b), Source::Json(text)) => (b.from_json)(&json(text)?).map_err(|e| e.to_string()),
-        (Some(_), Source::Preset(_)) => Err(format!("{name} is a block: use --preset default")),
-        (None, Source::Default) => {
-            prim::entry(name).map_err(|e| e.to_string())?;
-            Err(format!("{name} is a primitive: use --preset min or max"))
+        (Some(b), Source::Json(text)) => (b.from_json)(&json(text)?).map_err(|e| refusal(name, e)),
+        (Some(b), _) => Ok((b.default)()),
+        (None, Source::Json(text)) => {
+            prim::from_json(name, &json(text)?).map_err(|e| refusal(name, e))
         }
         (None, Source::Preset(p)) => prim::preset(name, p),
-        (None, Source::Json(text)) => {
-            prim::from_json(name, &json(text)?).map_err(|e| e.to_string())
-        }
+        (None, Source::Default) => unreachable!("source_fits refuses it"),
     }
 }
 
@@ -58,23 +100,38 @@ pub fn build(name: &str, src: Source) -> Result<Box<dyn Primitive>, String> {
 /// only (it exists to plant DRC faults); types, bounds, the shape budget and the cell edge are
 /// always enforced.
 pub fn generate(name: &str, src: Source, unchecked: bool) -> Result<Views, String> {
+    let refuse = |e: ParamError| refusal(name, e);
     let p = build(name, src)?;
-    p.check_drawable().map_err(|e| e.to_string())?;
+    if let Err(e) = p.check_drawable() {
+        // A block whose parts are drawable but whose floorplan fails (`(floorplan)`): a rule a
+        // part breaks is the better reason, since the floorplan failed because of it.
+        let parts_drawable = e.param.starts_with('(') && crate::blocks::entry(name).is_some();
+        if parts_drawable && !unchecked && prim::check_budget(p.as_ref()).is_ok() {
+            p.check().map_err(refuse)?;
+        }
+        return Err(refuse(e));
+    }
     // Before `check`: a block's check draws its parts.
-    prim::check_budget(p.as_ref()).map_err(|e| e.to_string())?;
+    prim::check_budget(p.as_ref()).map_err(refuse)?;
     let broken_rule = match p.check() {
         Ok(()) => None,
-        Err(e) if unchecked => Some(e.to_string()),
-        Err(e) => return Err(e.to_string()),
+        Err(e) if unchecked => Some(refuse(e)),
+        Err(e) => return Err(refuse(e)),
     };
     let schematic = p.schematic();
-    prim::check_ports(&schematic).map_err(|e| e.to_string())?;
+    prim::check_ports(&schematic).map_err(refuse)?;
     let layout = at_origin(p.layout());
-    prim::check_extent(&layout).map_err(|e| e.to_string())?;
+    prim::check_extent(&layout).map_err(refuse)?;
     let mut gds = vec![];
     crate::io::gds::library("olguard", &[&layout])
         .write(&mut gds)
-        .map_err(|e| format!("rendering GDS: {e:?}"))?;
+        .map_err(|e| match e {
+            gds21::GdsError::Str(s) => format!("rendering the GDS of {}: {s}", layout.name),
+            _ => format!(
+                "rendering the GDS of {}: the GDS writer refused the cell (a record too long?)",
+                layout.name
+            ),
+        })?;
     Ok(Views {
         cell: p.cell_name(),
         area_um2: layout.area_um2(),
@@ -103,9 +160,8 @@ pub fn at_origin(layout: Layout) -> Layout {
     }
 }
 
-/// Writes DIR/CELL.gds, .cdl, .spice and .lef. The files go to a fresh directory beside DIR
-/// first, which then becomes DIR (or, if DIR exists, hands its files over), so an interrupted
-/// write leaves no half-written cell in DIR.
+/// Writes DIR/CELL.gds, .cdl, .spice and .lef as one set (`outdir`: a reader never sees views
+/// of two runs mixed, and a failed write leaves nothing behind).
 pub fn write(v: &Views, out: &Path) -> Result<(), String> {
     let files: [(&str, &[u8]); 4] = [
         ("gds", &v.gds),
@@ -113,28 +169,5 @@ pub fn write(v: &Views, out: &Path) -> Result<(), String> {
         ("spice", v.spice.as_bytes()),
         ("lef", v.lef.as_bytes()),
     ];
-    let parent = match out.parent() {
-        Some(p) if !p.as_os_str().is_empty() => p.to_path_buf(),
-        _ => PathBuf::from("."),
-    };
-    let leaf = out.file_name().ok_or("--out needs a directory name")?;
-    let tmp = parent.join(format!(
-        ".{}.olguard-{}",
-        leaf.to_string_lossy(),
-        std::process::id()
-    ));
-    let io = |what: &str, p: &Path, e: std::io::Error| format!("{what} {}: {e}", p.display());
-    std::fs::create_dir_all(&tmp).map_err(|e| io("creating", &tmp, e))?;
-    for (ext, bytes) in files {
-        let f = tmp.join(format!("{}.{ext}", v.cell));
-        std::fs::write(&f, bytes).map_err(|e| io("writing", &f, e))?;
-    }
-    if !out.exists() && std::fs::rename(&tmp, out).is_ok() {
-        return Ok(());
-    }
-    for (ext, _) in files {
-        let name = format!("{}.{ext}", v.cell);
-        std::fs::rename(tmp.join(&name), out.join(&name)).map_err(|e| io("moving", out, e))?;
-    }
-    std::fs::remove_dir(&tmp).map_err(|e| io("removing", &tmp, e))
+    crate::outdir::write(out, &v.cell, &files)
 }

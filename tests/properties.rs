@@ -262,11 +262,15 @@ fn run_case(seed: u64, i: u64, limit: Duration, t: &Tally) {
     let failure = match got {
         Err(_) => Some("panicked".to_string()),
         Ok(_) if dt > limit => Some(format!("took {dt:?}")),
-        // A refusal names what it refuses: a parameter, or the file.
+        // A refusal names what it refuses: a parameter, the file, or the generator's name.
         Ok(Err(e)) => {
             t.refused.fetch_add(1, Ordering::Relaxed);
-            (!e.starts_with("parameter `") && !e.starts_with("parameter file"))
-                .then(|| format!("unclear refusal: {e}"))
+            let named = [
+                "parameter `",
+                "parameter file",
+                "no primitive or block is called `",
+            ];
+            (!named.iter().any(|n| e.starts_with(n))).then(|| format!("unclear refusal: {e}"))
         }
         Ok(Ok(v)) => {
             t.accepted.fetch_add(1, Ordering::Relaxed);

@@ -115,8 +115,8 @@ def test_pad33_default_is_generated_or_cleanly_refused(olguard, tmp_path, how):
 
 def test_pad33_refuses_a_bad_flat_key_and_a_primitive_preset(olguard, tmp_path):
     err = refuse(olguard, tmp_path, "pad33", json.dumps({"clamp_nf": 1}))
-    assert "`clamp_nf`" in err and "minimum 2" in err
+    assert "`pad33.clamp_nf`" in err and "minimum 2" in err
     err = refuse(olguard, tmp_path, "pad33", json.dumps({"clamp": {"nf": 80}}))
-    assert "`clamp`" in err and "unknown parameter" in err
+    assert "`pad33.clamp`" in err and "unknown parameter" in err
     r = subprocess.run([olguard, "gen", "pad33", "--preset", "max", "--out", tmp_path / "o"], capture_output=True, text=True)
-    assert r.returncode != 0 and "--preset default" in r.stderr
+    assert r.returncode == 2 and "--preset default" in r.stderr

@@ -81,7 +81,10 @@ fn presets_and_blocks_do_not_mix() {
     let e = generate("nmos", Source::Default, false).unwrap_err();
     assert!(e.contains("--preset min or max"), "{e}");
     let e = generate("nosuch", Source::Default, false).unwrap_err();
-    assert!(e.contains("unknown primitive"), "{e}");
+    assert!(
+        e.contains("no primitive or block is called `nosuch`"),
+        "{e}"
+    );
     let e = generate("pad33", Source::Json(r#"{"clamp_nf": 3.5}"#), false).unwrap_err();
-    assert!(e.starts_with("parameter `clamp_nf`"), "{e}");
+    assert!(e.starts_with("parameter `pad33.clamp_nf`"), "{e}");
 }

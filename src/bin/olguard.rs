@@ -8,131 +8,174 @@
 //! Primitives take `--preset min` or `max`, blocks `--preset default` (the signed-off cell).
 //!
 //! `gen` writes DIR/CELL.gds, DIR/CELL.cdl (LVS view), DIR/CELL.spice (simulation view) and
-//! DIR/CELL.lef, then prints the cell name and its area in µm². Illegal parameters are refused
-//! with the parameter, the value and the rule or bound, and nothing is written (olguard::cli
-//! builds every view in memory first). `--unchecked` skips the design-rule check only: it exists
-//! to plant faults that the DRC must catch; types and bounds are always enforced.
+//! DIR/CELL.lef as one set (olguard::outdir), then prints the cell name and its area in µm².
+//! Illegal parameters are refused with the parameter, the value and the rule or bound, and
+//! nothing is written (olguard::cli builds every view in memory first). `--unchecked` skips the
+//! design-rule check only: it exists to plant faults that the DRC must catch; types and bounds
+//! are always enforced.
+//!
+//! Exit status: 0 done (and for --help, --version); 1 parameters refused or the views could not
+//! be written; 2 a usage error (unknown subcommand, argument or generator, a missing, repeated
+//! or surplus argument, a preset of the wrong kind).
+//!
+//! The parser is clap: it gives the conventions a user expects (help on stdout for the tool and
+//! every subcommand, --version, usage errors on stderr with exit 2 naming the argument, repeated
+//! and surplus arguments refused) from one declaration, where a hand parser had to re-implement
+//! each and had missed several.
 
+use clap::error::ErrorKind;
+use clap::{ArgGroup, Args, CommandFactory, Parser, Subcommand, ValueEnum};
 use olguard::blocks;
 use olguard::cli::{self, Source};
 use olguard::prim::{self, Preset};
+use std::io::Write;
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-fn usage() -> String {
-    "usage: olguard list [--blocks] | olguard hand | olguard params NAME | olguard gen NAME (--preset min|max|default | --params FILE.json) --out DIR [--unchecked]".into()
+#[derive(Parser)]
+#[command(
+    name = "olguard",
+    version,
+    about = "ESD and analog layout generator for IHP SG13G2: GDS, CDL, SPICE and LEF from typed primitives",
+    long_about = None,
+    arg_required_else_help = true,
+    after_help = "Exit status: 0 done, 1 parameters refused or views not written, 2 usage error."
+)]
+struct Cli {
+    #[command(subcommand)]
+    cmd: Cmd,
 }
 
+#[derive(Subcommand)]
+enum Cmd {
+    /// Print the primitives' names, one a line
+    List {
+        /// Print the blocks' names instead
+        #[arg(long)]
+        blocks: bool,
+    },
+    /// Print the hand-analysis figures as JSON, each with its source
+    Hand,
+    /// Print a primitive's or block's parameter table (kind, bounds, default, reason)
+    Params {
+        /// A primitive (`olguard list`) or a block (`olguard list --blocks`)
+        #[arg(value_parser = generator)]
+        name: String,
+    },
+    /// Generate a cell: write DIR/CELL.gds, .cdl, .spice and .lef, print the cell and its area (µm²)
+    Gen(GenArgs),
+}
+
+#[derive(Args)]
+#[command(group(ArgGroup::new("source").required(true).args(["preset", "params"])))]
 struct GenArgs {
+    /// A primitive (`olguard list`) or a block (`olguard list --blocks`)
+    #[arg(value_parser = generator)]
     name: String,
-    preset: Option<Source<'static>>,
+    /// A primitive's smallest or largest legal set (min, max), or a block's signed-off cell (default)
+    #[arg(long, value_enum)]
+    preset: Option<PresetArg>,
+    /// A JSON object of parameters (lengths in µm; `olguard params NAME` lists them)
+    #[arg(long, value_name = "FILE.json")]
     params: Option<PathBuf>,
+    /// Output directory (made if missing; the four views replace the cell's earlier ones as one set)
+    #[arg(long, value_name = "DIR")]
     out: PathBuf,
+    /// Skip the design-rule check only (to plant faults the DRC must catch)
+    #[arg(long)]
     unchecked: bool,
 }
 
-fn parse_gen(args: &[String]) -> Result<GenArgs, String> {
-    let name = args.first().ok_or_else(usage)?.clone();
-    let (mut preset, mut params, mut out, mut unchecked) = (None, None, None, false);
-    let mut it = args[1..].iter();
-    while let Some(a) = it.next() {
-        match a.as_str() {
-            "--preset" => {
-                preset = Some(match it.next().map(String::as_str) {
-                    Some("min") => Source::Preset(Preset::Min),
-                    Some("max") => Source::Preset(Preset::Max),
-                    Some("default") => Source::Default,
-                    other => {
-                        return Err(format!(
-                            "--preset takes min or max (primitives) or default (blocks), not \
-                             {other:?}"
-                        ))
-                    }
-                })
-            }
-            "--params" => params = Some(PathBuf::from(it.next().ok_or("--params needs a file")?)),
-            "--out" => out = Some(PathBuf::from(it.next().ok_or("--out needs a directory")?)),
-            "--unchecked" => unchecked = true,
-            other => return Err(format!("unknown argument `{other}`\n{}", usage())),
+#[derive(Clone, Copy, ValueEnum)]
+enum PresetArg {
+    Min,
+    Max,
+    Default,
+}
+
+/// clap's check of a generator name, with the user's way out in the message.
+fn generator(name: &str) -> Result<String, String> {
+    if cli::known(name) {
+        Ok(name.to_string())
+    } else {
+        Err(cli::unknown(name))
+    }
+}
+
+/// Prints to stdout; a reader that went away (`olguard params pad33 | head -1`) ends the
+/// program quietly instead of a panic.
+fn print(text: &str) {
+    let mut out = std::io::stdout().lock();
+    if let Err(e) = writeln!(out, "{text}").and_then(|()| out.flush()) {
+        if e.kind() == std::io::ErrorKind::BrokenPipe {
+            std::process::exit(0);
         }
+        eprintln!("olguard: writing to stdout: {e}");
+        std::process::exit(1);
     }
-    if preset.is_some() == params.is_some() {
-        return Err(format!(
-            "give exactly one of --preset and --params\n{}",
-            usage()
-        ));
-    }
-    Ok(GenArgs {
-        name,
-        preset,
-        params,
-        out: out.ok_or("--out DIR is required")?,
-        unchecked,
-    })
+}
+
+/// A usage error of subcommand `sub` in clap's form (stderr, its usage line, exit 2).
+fn usage_error(sub: &str, kind: ErrorKind, msg: String) -> ! {
+    let mut cmd = Cli::command();
+    cmd.build();
+    let mut sub = cmd.find_subcommand(sub).expect("a subcommand").clone();
+    sub.error(kind, msg).exit()
 }
 
 fn gen(a: GenArgs) -> Result<(), String> {
     let text;
-    let src = match (&a.preset, &a.params) {
-        (Some(p), _) => *p,
+    let src = match (a.preset, &a.params) {
+        (Some(PresetArg::Min), _) => Source::Preset(Preset::Min),
+        (Some(PresetArg::Max), _) => Source::Preset(Preset::Max),
+        (Some(PresetArg::Default), _) => Source::Default,
         (None, Some(path)) => {
             text = std::fs::read_to_string(path)
-                .map_err(|e| format!("reading {}: {e}", path.display()))?;
+                .map_err(|e| format!("reading --params {}: {e}", path.display()))?;
             Source::Json(&text)
         }
-        (None, None) => unreachable!("parse_gen requires one of them"),
+        (None, None) => unreachable!("clap requires one of --preset and --params"),
     };
+    if let Err(e) = cli::source_fits(&a.name, src) {
+        usage_error("gen", ErrorKind::ArgumentConflict, format!("--preset: {e}"));
+    }
     let v = cli::generate(&a.name, src, a.unchecked)?;
     if let Some(e) = &v.broken_rule {
         eprintln!("olguard: --unchecked: writing despite {e}");
     }
     cli::write(&v, &a.out)?;
-    println!("{} {:.3}", v.cell, v.area_um2);
+    print(&format!("{} {:.3}", v.cell, v.area_um2));
     Ok(())
 }
 
 fn main() -> ExitCode {
-    let args: Vec<String> = std::env::args().skip(1).collect();
-    let result = match args.first().map(String::as_str) {
-        Some("list") => {
-            match args.get(1).map(String::as_str) {
-                None => prim::REGISTRY.iter().for_each(|e| println!("{}", e.name)),
-                Some("--blocks") => blocks::REGISTRY.iter().for_each(|e| println!("{}", e.name)),
-                Some(other) => return fail(format!("unknown argument `{other}`\n{}", usage())),
-            }
+    let result = match Cli::parse().cmd {
+        Cmd::List { blocks: false } => {
+            prim::REGISTRY.iter().for_each(|e| print(e.name));
             Ok(())
         }
-        Some("params") => args
-            .get(1)
-            .ok_or_else(usage)
-            .and_then(|n| match blocks::entry(n) {
-                Some(b) => Ok((b.params)()),
-                None => prim::entry(n)
-                    .map(|e| (e.params)())
-                    .map_err(|e| e.to_string()),
-            })
-            .map(|table| {
-                for p in table {
-                    println!("{}", p.describe());
-                }
-            }),
-        Some("gen") => parse_gen(&args[1..]).and_then(gen),
-        Some("hand") => {
-            println!(
-                "{}",
-                serde_json::to_string_pretty(&olguard::hand::report()).unwrap()
-            );
+        Cmd::List { blocks: true } => {
+            blocks::REGISTRY.iter().for_each(|e| print(e.name));
             Ok(())
         }
-        _ => Err(usage()),
+        Cmd::Params { name } => {
+            let table = match blocks::entry(&name) {
+                Some(b) => (b.params)(),
+                None => (prim::entry(&name).expect("clap checked the name").params)(),
+            };
+            table.iter().for_each(|p| print(&p.describe()));
+            Ok(())
+        }
+        Cmd::Gen(a) => gen(a),
+        Cmd::Hand => serde_json::to_string_pretty(&olguard::hand::report())
+            .map(|s| print(&s))
+            .map_err(|e| format!("hand report: {e}")),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
-        Err(e) => fail(e),
+        Err(e) => {
+            eprintln!("olguard: {e}");
+            ExitCode::FAILURE
+        }
     }
-}
-
-fn fail(e: String) -> ExitCode {
-    eprintln!("olguard: {e}");
-    ExitCode::FAILURE
 }

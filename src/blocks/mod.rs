@@ -45,3 +45,29 @@ pub fn entry(name: &str) -> Option<&'static Entry> {
 pub fn default(name: &str) -> Option<Box<dyn Primitive>> {
     entry(name).map(|e| (e.default)())
 }
+
+/// A part's refusal in the block's own keys: the part's parameter `p` of the part the block
+/// calls `prefix` is the user's key `prefix_p` when the block has that key (`primary` + `w` ->
+/// `primary_w`), else the part as a whole (`primary`, for a value the block derives). The
+/// part's cell and parameter follow on a second line as detail.
+pub(crate) fn part_error(
+    table: &[Param],
+    prefix: &str,
+    part_cell: &str,
+    e: ParamError,
+) -> ParamError {
+    let key = format!("{prefix}_{}", e.param);
+    let param = if table.iter().any(|p| p.key == key) {
+        key
+    } else {
+        prefix.to_string()
+    };
+    ParamError {
+        msg: format!(
+            "{}\n  (in part {part_cell}, its parameter `{}`)",
+            e.msg, e.param
+        ),
+        param,
+        ..e
+    }
+}

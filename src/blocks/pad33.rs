@@ -104,6 +104,14 @@ pub struct PadCell {
     pub local_p: Option<MosSize>,
 }
 
+/// Highest HBM rating the generator draws. Above 6 kV no size of the pad fits: the pulse
+/// needs more primary fingers and clamp vias than the shape budget (`MAX_SHAPES`) allows
+/// (measured over primary fingers 4..16, primary w 2..4 µm, clamp nf 106..200, rows 2..3,
+/// wf 16..24 µm: 6.5 to 8 kV all refused, 6 kV drawn at primary_fingers 6 and clamp_nf 130).
+pub const HBM_V_MAX: i64 = 6000;
+const HBM_V_REASON: &str = "the largest HBM rating the generator can draw within the shape \
+    budget (6 kV, e.g. with primary_fingers 6 and clamp_nf 130; 2 kV sizes by default)";
+
 /// The highest PAD voltage the secondary stage sees under stress (V): above the primary
 /// diodes' drop at the HBM peak in every mode the benches measure; it sizes the secondary
 /// diodes' pulse current through the series resistor.
@@ -496,6 +504,22 @@ fn one_pin_per_place(pins: &[Pin], conn: &[(&str, &str)]) -> Vec<Pin> {
     kept
 }
 
+/// The user's key prefix of each part (`parts`): a part's refusal names the user's key.
+fn part_keys(part: &str) -> &'static str {
+    match part {
+        "P" | "N" => "primary",
+        "S" => "series",
+        "SP" | "SN" => "secondary",
+        "L" => "local",
+        "LP" => "local_p",
+        "IP" => "drv_p",
+        "IN" => "drv_n",
+        "RT" => "trig_r",
+        "CT" => "trig_c",
+        _ => "clamp",
+    }
+}
+
 /// The nets of a trunk channel, left to right.
 const TRUNK_NETS: [&str; 6] = ["NGATE", "PAD", "TRIG", "CORE", "VDD", "VSS"];
 /// Nets a Metal5 bus joins across channels (the rails join through the bars).
@@ -511,14 +535,17 @@ impl Primitive for PadCell {
 
     fn check(&self) -> Result<(), ParamError> {
         require(
-            (500..=8000).contains(&self.hbm_v),
+            (500..=HBM_V_MAX as u32).contains(&self.hbm_v),
             "hbm_v",
             "range",
-            "HBM rating from 500 V to 8 kV",
+            "HBM rating from 500 V to 6 kV",
         )?;
         let (smin, rule) = PadCell::min_spacing();
         require_min(self.spacing, smin, "spacing", rule)?;
-        for (name, r) in [("series", self.series), ("trig_r", self.trig_r)] {
+        for (name, r) in [
+            ("series_segments", self.series),
+            ("trig_r_segments", self.trig_r),
+        ] {
             // A and B heads on opposite ends, so their straps to the channels never cross.
             require(
                 r.segments % 2 == 1,
@@ -527,23 +554,24 @@ impl Primitive for PadCell {
                 "an odd number of segments (A at the bottom, B at the top)",
             )?;
         }
-        for (_, p, _) in self.parts() {
-            p.check().map_err(|e| ParamError {
-                param: format!("{}.{}", p.cell_name(), e.param),
-                ..e
-            })?;
+        for (k, p, _) in self.parts() {
+            p.check()
+                .map_err(|e| super::part_error(PadCell::PARAMS, part_keys(k), &p.cell_name(), e))?;
         }
         // Both columns lie between the clamp's bars (the cell's VDD and VSS bars).
         let inner = self.inner_height();
         let bus = BUS_NETS.len() as Nm * TRUNK_PITCH + GAP;
         let (a, c) = (self.column_a_height(), self.tallest_small());
+        let a_fits = a + bus <= inner + self.rail_clamp().bar_w();
         require(
-            a + bus <= inner + self.rail_clamp().bar_w() && c + bus <= inner,
-            "clamp.nf",
+            a_fits && c + bus <= inner,
+            // The key that made the column too tall: the primary diodes' length, or the rest.
+            if a_fits { "clamp_nf" } else { "primary_l" },
             "floorplan",
             format!(
                 "the columns beside the clamp ({} and {} µm) must fit between its bars ({} µm): \
-                 more clamp fingers per row, or smaller devices",
+                 more clamp fingers per row \
+                 (clamp_nf), shorter primary diodes (primary_l) or smaller devices",
                 fmt_um(a),
                 fmt_um(c),
                 fmt_um(inner)
@@ -785,13 +813,7 @@ impl PadCell {
     /// The table's kinds and bounds; `params()` gives each key its default from
     /// `default_cell()`, which is what `Params::parse` reads against.
     pub const PARAMS: &'static [Param] = &[
-        Param::count(
-            "hbm_v",
-            500,
-            8000,
-            "HBM rating the cell is sized for, up to 8 kV (JS-001 class 3B)",
-        )
-        .or(ParamDefault::Derived),
+        Param::count("hbm_v", 500, HBM_V_MAX, HBM_V_REASON).or(ParamDefault::Derived),
         part("primary_fingers", FingerDiode::PARAMS, "fingers"),
         part("primary_w", FingerDiode::PARAMS, "w"),
         part("primary_l", FingerDiode::PARAMS, "l"),

@@ -792,10 +792,9 @@ impl Primitive for RefBlock {
 
     fn check_drawable(&self) -> Result<(), ParamError> {
         let parts = self.parts();
-        for (_, p, _) in &parts {
-            p.check_drawable().map_err(|e| ParamError {
-                param: format!("{}.{}", p.cell_name(), e.param),
-                ..e
+        for (k, p, _) in &parts {
+            p.check_drawable().map_err(|e| {
+                super::part_error(RefBlock::PARAMS, part_keys(k), &p.cell_name(), e)
             })?;
         }
         let own: u64 = parts.iter().map(|(_, p, _)| p.shapes_bound()).sum();
@@ -818,10 +817,9 @@ impl Primitive for RefBlock {
             "count",
             "every resistor at least one unit",
         )?;
-        for (_, p, _) in self.parts() {
-            p.check().map_err(|e| ParamError {
-                param: format!("{}.{}", p.cell_name(), e.param),
-                ..e
+        for (k, p, _) in self.parts() {
+            p.check().map_err(|e| {
+                super::part_error(RefBlock::PARAMS, part_keys(&k), &p.cell_name(), e)
             })?;
         }
         self.check_drawable()
@@ -847,6 +845,19 @@ impl Primitive for RefBlock {
         // is inert, and the LVS extractor drops it: so does the netlist.
         s.devices.retain(|d| !shorted(d));
         s
+    }
+}
+
+/// The user's key prefix of each part (`parts`): a part's refusal names the user's key.
+fn part_keys(part: &str) -> &'static str {
+    match part {
+        "Q" => "npn",
+        "R" => "r",
+        "P" => "mirror",
+        "N1_" | "N2_" => "core",
+        "S1_" => "ms1",
+        "S2_" => "ms2",
+        _ => "ms3",
     }
 }
 

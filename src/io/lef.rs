@@ -204,7 +204,13 @@ pub fn to_string(layout: &Layout, ports: &[String]) -> Result<String, String> {
     let mut lib = LefLibrary::new();
     lib.version = Some(LefDecimal::new(58, 1));
     lib.macros.push(to_macro(layout, ports)?);
-    let text = lib.to_string().map_err(|e| format!("{e:?}"))?;
+    let text = lib.to_string().map_err(|e| match e {
+        lef21::LefError::Str(s) => format!("rendering the LEF of {}: {s}", layout.name),
+        _ => format!(
+            "rendering the LEF of {}: the LEF writer refused the macro",
+            layout.name
+        ),
+    })?;
     fix_macro_line(&text, &layout.name)
 }
 
