@@ -167,9 +167,11 @@ fn main() -> ExitCode {
             Ok(())
         }
         Cmd::Gen(a) => gen(a),
-        Cmd::Hand => serde_json::to_string_pretty(&olguard::hand::report())
-            .map(|s| print(&s))
-            .map_err(|e| format!("hand report: {e}")),
+        Cmd::Hand => {
+            serde_json::to_string_pretty(&olguard::hand::basis::annotate(olguard::hand::report()))
+                .map(|s| print(&s))
+                .map_err(|e| format!("hand report: {e}"))
+        }
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

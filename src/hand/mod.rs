@@ -2,6 +2,7 @@
 //! of the same circuit in tests/test_hand.py (`olguard hand` prints these figures as JSON).
 //! SI units throughout (A, V, Ω, F, m, K) unless a name says otherwise.
 
+pub mod basis;
 pub mod esd;
 pub mod reference;
 pub mod taps;
