@@ -9,6 +9,21 @@ VENV := venv
 PY := $(VENV)/bin/python
 BIN := target/release/olguard
 
+# `make` alone prints this list and does nothing else (it used to run `plots` and rewrite docs/img).
+.PHONY: help
+help:
+	@echo "olguard flows (PDK=$(PDK), PDK_ROOT=$(PDK_ROOT)):"
+	@echo "  make setup        cargo build --release and the Python venv"
+	@echo "  make main         generate, verify and simulate everything (about 15 min on 6 cores)"
+	@echo "  make test         every check: cargo fmt/clippy/test and pytest (CI: bash .ci/run)"
+	@echo "  make test-rust    cargo fmt --check, clippy -D warnings, cargo test --release"
+	@echo "  make test-py      pytest"
+	@echo "  make signoff      sign-off table, short form (FULL=1: every corner) -> build/signoff.md"
+	@echo "  make plots        the datasheet figures -> docs/img/*.png"
+	@echo "  make va           Verilog-A views -> build/va/*.osdi; make va-fit refits va/*.va"
+	@echo "  make xschem       the xschem bench in the GUI (kit selected, views generated)"
+	@echo "  make sweep | fuzz | mc | pad33-sweep | pex-venv | clean"
+
 # The datasheet's figures -> docs/img/*.png (pad33_area_vs_stress needs `make pad33-sweep` first)
 .PHONY: plots
 plots: setup
@@ -95,3 +110,14 @@ va: $(VA_OSDI)
 build/va/%.osdi: va/%.va
 	mkdir -p build/va
 	$(OPENVAF) --target_cpu generic $< -o $@
+
+# The xschem bench (xschem/tb_olguard.sch) in the GUI: xschem/xschemrc selects the kit (the
+# machine's default $PDK may be another) and puts xschem/ on the library path; the symbols read
+# the views generated here through $OLGUARD_VIEWS.
+XSCHEM_VIEWS := $(CURDIR)/build/xschem_views
+.PHONY: xschem
+xschem: setup
+	$(BIN) gen pad33 --preset default --out $(XSCHEM_VIEWS)
+	$(BIN) gen ref8 --preset default --out $(XSCHEM_VIEWS)
+	mkdir -p build/xschem_run && cd build/xschem_run && \
+	  OLGUARD_VIEWS=$(XSCHEM_VIEWS) xschem --rcfile $(CURDIR)/xschem/xschemrc $(CURDIR)/xschem/tb_olguard.sch

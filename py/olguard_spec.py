@@ -14,6 +14,15 @@ def table():
         return {r["key"]: r for r in csv.DictReader(f)}
 
 
+def limit_text(row):
+    """The limit as a reader writes it: `< 5 nA`, `10 uA ± 15 %` (a tolerance row's limit is
+    `centre±pct%`, its op `±`: written as it stands it read `± 10±15% uA`)."""
+    if row["op"] == "±":
+        centre, pct = row["limit"].rstrip("%").split("±")
+        return f"{centre} {row['unit']} ± {pct} %"
+    return f"{row['op']} {row['limit']} {row['unit']}"
+
+
 def margin(row, measured):
     """Signed distance to the limit, positive when inside it (same unit as the limit)."""
     if row["op"] == "±":
@@ -35,7 +44,7 @@ def check(key, measured, label=""):
     unit = row["unit"]
     where = f" [{label}]" if label else ""
     print(
-        f"{key}{where} | brief: {row['brief']} | limit: {row['op']} {row['limit']} {unit} | "
+        f"{key}{where} | brief: {row['brief']} | limit: {limit_text(row)} | "
         f"measured: {measured:.4g} {unit} | margin: {m:+.4g} {unit} | {'PASS' if ok else 'FAIL'}"
     )
     return ok
@@ -58,6 +67,6 @@ def summary(title, figures):
         r = rows[key]
         n = sum(1 for k, _, _ in figures if k == key)
         ok &= m > 0
-        print(f"{key} | {r['brief']} | {r['op']} {r['limit']} {r['unit']} | {value:.4g} {r['unit']} | {label} | "
+        print(f"{key} | {r['brief']} | {limit_text(r)} | {value:.4g} {r['unit']} | {label} | "
               f"{m:+.4g} {r['unit']} | {'PASS' if m > 0 else 'FAIL'} | {n}")
     return ok

@@ -62,7 +62,7 @@ def table(figs):
         for view in ("schematic", "extracted", "layout"):
             if view in views:
                 v, m, lab, n = views[view]
-                rows.append({"key": key, "brief": r["brief"], "limit": f"{r['op']} {r['limit']} {r['unit']}",
+                rows.append({"key": key, "brief": r["brief"], "limit": olguard_spec.limit_text(r),
                              "worst": f"{v:.4g} {r['unit']}", "where": lab, "margin": f"{m:+.4g} {r['unit']}",
                              "view": view, "n": n, "pass": m > 0})
     return rows, unmeasured

@@ -394,3 +394,23 @@ fn an_unwritable_out_is_refused_and_nothing_is_left() {
     std::fs::set_permissions(&ro, std::fs::Permissions::from_mode(0o755)).unwrap();
     std::fs::remove_dir_all(&d).unwrap();
 }
+
+/// The README's primitive table names every primitive `olguard list` prints.
+#[test]
+fn readme_lists_every_primitive() {
+    let readme =
+        std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/README.md")).unwrap();
+    let names: Vec<String> = readme
+        .lines()
+        .filter_map(|l| l.strip_prefix("| "))
+        .filter_map(|l| l.split(" |").next())
+        .flat_map(|c| c.split(", ").map(str::to_string).collect::<Vec<_>>())
+        .collect();
+    for e in olguard::prim::REGISTRY {
+        assert!(
+            names.iter().any(|n| n == e.name),
+            "README lacks a row for {}",
+            e.name
+        );
+    }
+}

@@ -19,6 +19,15 @@ def test_every_row_is_present_with_brief_figure():
         assert t[k]["op"] in ("<", ">", "±"), k
 
 
+def test_limit_cells_read_as_written():
+    """A tolerance row reads `10 uA ± 15 %`, a one-sided one `< 5 nA`."""
+    rows = olguard_spec.table()
+    assert olguard_spec.limit_text(rows["branch_current"]) == "10 uA ± 15 %"
+    for k, r in rows.items():
+        text = olguard_spec.limit_text(r)
+        assert text.count("±") <= 1 and r["unit"] in text, (k, text)
+
+
 def test_revised_limits_have_a_reason():
     for k, r in olguard_spec.table().items():
         if "revised" in r["status"]:
@@ -33,6 +42,6 @@ def test_hand_figures_in_table_are_current(olguard):
         block, field = r["hand_key"].split(".")
         value = hand[block][field] * float(r["scale"])
         written = float(r["hand"])
-        print(f"{k}: brief {r['brief']} | limit {r['op']} {r['limit']} {r['unit']} | hand {value:.4g} (table {written:g}) | {r['status']}")
+        print(f"{k}: brief {r['brief']} | limit {olguard_spec.limit_text(r)} | hand {value:.4g} (table {written:g}) | {r['status']}")
         assert abs(value - written) <= 0.02 * abs(value) + 1e-12, k
         assert olguard_spec.margin(r, value) > 0, f"{k}: the hand figure itself misses the limit"

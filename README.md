@@ -56,7 +56,7 @@ views). `make main` (every corner) takes 14 min 29 s on 6 cores. One DRC run cov
 and planted fault together (a tile of all cells); LVS and the benches run one process a core;
 a bench whose deck and netlists are unchanged is read back instead of rerun.
 
-Packages: gds21 and lef21 3.0.0-pre.2 (crates.io), serde/serde_json; numpy, spicelib, pytest,
+Packages: gds21 and lef21 3.0.0-pre.2 (crates.io), serde/serde_json, clap (the CLI's parser); numpy, spicelib, pytest,
 scipy (fits of the Verilog-A views) and matplotlib (datasheet plots) from PyPI; klayout-pex and
 klayout in the extraction venv. All are served; none stands in for another.
 
@@ -70,7 +70,13 @@ olguard gen NAME --preset min|max --out DIR         # DIR/CELL.gds .cdl .spice .
 olguard gen BLOCK --preset default --out DIR        # a block's signed-off cell
 olguard gen NAME --params FILE.json --out DIR       # any legal parameter set (lengths in µm)
 olguard params NAME                                 # its parameter table: kind, bounds, default, reason
+olguard --help | olguard gen --help | olguard --version
 ```
+Exit status: 0 done (also for `--help` and `--version`, printed on stdout); 1 parameters refused
+or the views could not be written; 2 a usage error (unknown subcommand, argument or generator
+name, a missing, repeated or surplus argument, a preset of the wrong kind), which names the
+argument. A block's keys are refused by the block's name (`parameter `pad33.primary_w` ...`),
+with the internal part and its parameter as a second line of detail.
 Every parameter has a kind (length in µm on the 5 nm grid, count, number, flag, net name, list
 of counts), a floor and a ceiling with its reason (`olguard params NAME`; src/params.rs). Unknown
 or repeated keys, wrong types (`"rows": "2"`), fractions where counts are meant, values off the
@@ -78,11 +84,27 @@ grid or out of bounds, and parameters that break a design rule are refused with 
 the value and the bound or rule, exit 1. Every length stops at 2 mm (the largest cell edge the
 flow is meant for), and before drawing the fields' shape count is held under 500 000 (about
 0.3 s and 150 MB), so no accepted set can exhaust time or memory. Every view is built in memory
-first: a refused set writes nothing and creates no directory. `--unchecked` skips the design-rule
+first: a refused set writes nothing and creates no directory.
+
+Output directory: DIR/CELL.gds, .cdl, .spice and .lef are links into `DIR/.olguard/CELL/`, itself
+one link to a complete version directory of the four views (src/outdir.rs). A run writes a new
+version and swaps the cell's link with one rename, so a reader never sees views of two runs mixed
+(concurrent `gen` runs into one DIR included), and a failed run (DIR a file, not writable, disk
+full) removes everything it made. To read one run's four views over a long time, resolve
+`DIR/.olguard/CELL` once (`realpath`) and read there.
+
+Every cell is moved so that its lower-left corner is at (0, 0) before any view is rendered, so
+GDS and LEF share one origin (LEF `ORIGIN 0 0`, `FOREIGN CELL 0 0`, SIZE the GDS box); LEF
+obstructions are merged per metal, closing gaps narrower than a wire with its spacing
+(M1.a + 2 M1.b, Mn.a + 2 Mn.b), which no router can use: pad33's OBS has 240 rectangles (1,032
+before), ref8's 790 (1,310). tests/test_lef_openroad.py holds every GDS label inside its LEF pin
+and places both blocks with OpenROAD into a DEF that KLayout merges with the GDS. `--unchecked` skips the design-rule
 check only (it exists to plant faults for the DRC tests); types and bounds always hold.
 
 `olguard hand` prints the hand analysis (src/hand: HBM, ESD diode and clamp sizing, reference
-sizing, junction leakage and capacitance, taps) as JSON; tests/test_hand.py holds each figure
+sizing, junction leakage and capacitance, taps) as JSON, with a `basis` object in each section
+that says beside every figure whether it is the release-1 starting point (and what the signed-off
+cell uses where it differs), the signed-off cell itself, or a model constant; tests/test_hand.py holds each figure
 against an ngspice run of the same circuit, and spec/spec.csv carries the figures beside the
 limits. docs/release-1.md has the areas, the hand figures and the confirmed table.
 
@@ -95,6 +117,7 @@ Primitives (release 1):
 | pring | `GuardRing` (p+ substrate tie) | inner_w, inner_h, ring_w, net |
 | nring | `GuardRing` (n+ NWell tie) | same |
 | rppd | `RppdString` (series rppd segments, dummies, taps) | segments, w, l, gap, dummies, taps, bulk |
+| rppdarr | `RppdArray` (interleaved rppd resistors of one unit segment, mirrored order, dummies, one bulk ring) | units, w, l, gap, dummies, bulk |
 | npn | `NpnArray` (npn13G2 1:N row, Q1 at the centroid) | n, dummies, sub |
 | nmos, pmos | `MosArray` (HV finger array, 1 or 2 rows, tracks sized from the DC current) | nf, wf, l, dummies, track_w, rows, i_dc_ua |
 | nmirror, pmirror | `Mirror` (reference + outputs, centroid-symmetric, optional cascode, 1 or 2 rows) | ratios, wf, l, cascode, rows |

@@ -79,8 +79,8 @@ Measured by `make signoff FULL=1` (every corner).
 
 | row | brief figure | limit | measured worst | where (corner, temperature, supply) | margin | view | figures | verdict |
 |---|---|---|---|---|---|---|---|---|
-| branch_current | 10 µA per branch | ± 10±15% uA | 11.28 uA | ff/wcs/bcs 27 C 3.6 V, Vout 1.2 V | +0.2241 uA | schematic | 812 | PASS |
-| branch_current | 10 µA per branch | ± 10±15% uA | 11.19 uA | EXTRACTED RC, ff/wcs/bcs -40 C 3.6 V, Vout 1.2 V | +0.3111 uA | extracted | 12 | PASS |
+| branch_current | 10 µA per branch | 10 uA ± 15 % | 11.28 uA | ff/wcs/bcs 27 C 3.6 V, Vout 1.2 V | +0.2241 uA | schematic | 812 | PASS |
+| branch_current | 10 µA per branch | 10 uA ± 15 % | 11.19 uA | EXTRACTED RC, ff/wcs/bcs -40 C 3.6 V, Vout 1.2 V | +0.3111 uA | extracted | 12 | PASS |
 | branch_mismatch_3sigma | under 2 % | < 2 % | 1.082 % | branch 5 vs nominal, mirror stages, 40 runs seed 8, tt/typ/typ 27 C 3.3 V | +0.918 % | schematic | 2 | PASS |
 | branch_mismatch_3sigma | under 2 % | < 2 % | 0.4103 % | EXTRACTED RC, branch 6 vs mean of eight, all devices, 20 runs seed 8 | +1.59 % | extracted | 1 | PASS |
 | tempco | under 300 ppm/°C from -40 to 125 °C | < 300 ppm/K | 81.43 ppm/K | box -40..125 C, ss/bcs/wcs -40..125 C 3.3 V | +218.6 ppm/K | schematic | 45 | PASS |
