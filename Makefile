@@ -121,3 +121,9 @@ xschem: setup
 	$(BIN) gen ref8 --preset default --out $(XSCHEM_VIEWS)
 	mkdir -p build/xschem_run && cd build/xschem_run && \
 	  OLGUARD_VIEWS=$(XSCHEM_VIEWS) xschem --rcfile $(CURDIR)/xschem/xschemrc $(CURDIR)/xschem/tb_olguard.sch
+
+# Refit the Verilog-A views from the blocks as generated now, at tt and the extreme corners
+# (py/va_views.py: the fitted sections of va/*.va; tests/test_va.py fails while they are stale).
+.PHONY: va-fit
+va-fit: setup
+	cd py && ../$(PY) va_views.py fit

@@ -1,11 +1,21 @@
 """Verilog-A behavioural views (va/*.va): compile with OpenVAF, run the same bench on the
 transistor-level block (the generated SPICE view) and on the Verilog-A view, and fit the views'
-parameters (`python va_views.py fit` prints the fitted values that are the defaults in va/).
+parameters at each process corner of CORNERS.
+
+    python va_views.py fit      (`make va-fit`)
+
+refits both views from the blocks as they are generated now, at tt and at the two extreme
+corners, and rewrites the fitted section of va/<block>.va (between `fitted:begin` and
+`fitted:end`, and the selection between `select:begin` and `select:end`): every fitted value
+`x` is written as `x_tt`, `x_ff` and `x_ss`, and the view's integer parameter `corner` (0 tt,
+1 ff, 2 ss) selects one set. The section records the sha256 of the SPICE view it was fitted
+from; tests/test_va.py fails when the block has changed since (run `make va-fit`).
 
 Benches in sim/va/ take @DUTLINE@ (the block's instance: `X... pad33` or `N... <model>`),
 @LIBS@ (the kit's model libraries, or nothing for the VA view, which needs none), @PRE@ (the
 `pre_osdi` line) and write their sweeps to a text file in the run folder.
 """
+import hashlib
 import os
 import subprocess
 import sys
@@ -21,8 +31,27 @@ OUT = olguard_sim.BUILD / "va"
 VA = ROOT / "va"
 OPENVAF = os.environ.get("OPENVAF", "openvaf")
 
-PAD_LIBS = ".lib cornerMOShv.lib mos_tt\n.lib cornerRES.lib res_typ\n.lib cornerDIO.lib dio_tt"
-REF_LIBS = ".lib cornerMOShv.lib mos_tt\n.lib cornerHBT.lib hbt_typ\n.lib cornerRES.lib res_typ"
+# The kit's model sections of each corner the views carry (index = the view's `corner`). pad33:
+# as py/pad33.CORNERS (ss = slow MOS, high rppd, dio_ss). ref8: as py/ref8 HIGH and LOW, the
+# corners of the highest and the lowest branch current (ff MOS with low rppd and hbt_wcs; ss MOS
+# with high rppd and hbt_bcs).
+CORNERS = ("tt", "ff", "ss")
+LIBS = {
+    "pad33": {"tt": ("mos_tt", "res_typ", "dio_tt"), "ff": ("mos_ff", "res_bcs", "dio_ff"),
+              "ss": ("mos_ss", "res_wcs", "dio_ss")},
+    "ref8": {"tt": ("mos_tt", "hbt_typ", "res_typ"), "ff": ("mos_ff", "hbt_wcs", "res_bcs"),
+             "ss": ("mos_ss", "hbt_bcs", "res_wcs")},
+}
+LIB_FILE = {"mos": "cornerMOShv.lib", "res": "cornerRES.lib", "dio": "cornerDIO.lib", "hbt": "cornerHBT.lib"}
+
+
+def libs(block, corner="tt"):
+    """The `.lib` lines of `block`'s models at `corner`."""
+    return "\n".join(f".lib {LIB_FILE[sec.split('_')[0]]} {sec}" for sec in LIBS[block][corner])
+
+
+PAD_LIBS = libs("pad33")
+REF_LIBS = libs("ref8")
 # Victim at CORE (as in sim/pad33/leak_cap.sp): outside the block, the same in both views.
 VICTIM = ("XMPV out core vdd vdd sg13_hv_pmos w=4u l=0.5u\n"
           "XMNV out core vss vss sg13_hv_nmos w=2u l=0.6u\nCout out vss 10f")
@@ -45,26 +74,35 @@ def generated(block):
     return d / f"{cell}.spice"
 
 
-def _subst(block, view):
-    """Placeholders for a bench on `view` ('spice' or 'va') of `block`."""
-    if block == "pad33":
-        ports, libs = "pad core vdd vss", PAD_LIBS
-    else:
-        ports, libs = "vdd 0 o1 o2 o3 o4 o5 o6 o7 o8", REF_LIBS
+def _subst(block, view, corner="tt"):
+    """Placeholders for a bench on `view` ('spice' or 'va') of `block` at `corner`: the block with
+    the kit's models of that corner, or the view with its `corner` parameter set to it."""
+    ports = "pad core vdd vss" if block == "pad33" else "vdd 0 o1 o2 o3 o4 o5 o6 o7 o8"
+    lib = libs(block, corner)
     if view == "spice":
-        return {"LIBS": f"{libs}\n.include {generated(block)}", "DUTLINE": f"X1 {ports} {block}", "PRE": ""}
+        return {"LIBS": f"{lib}\n.include {generated(block)}", "DUTLINE": f"X1 {ports} {block}", "PRE": ""}
     osdi = compile_va(block)
-    return {"LIBS": libs, "DUTLINE": f"N1 {ports} {block}_va\n.model {block}_va {block}", "PRE": f"pre_osdi {osdi}"}
+    # The view's source in the deck's text, so that olguard_sim.run's cache sees a changed view.
+    src = hashlib.sha256((VA / f"{block}.va").read_bytes()).hexdigest()
+    return {"LIBS": lib, "DUTLINE": f"* {block}.va sha256 {src}\nN1 {ports} {block}_va\n"
+                                    f".model {block}_va {block} corner={CORNERS.index(corner)}",
+            "PRE": f"pre_osdi {osdi}"}
 
 
-def bench(block, view, name, tag, outfile, **kw):
-    """Renders sim/va/<name>.sp for one view, runs it, returns the rows of its output file."""
-    subst = _subst(block, view)
+def bench(block, view, name, tag, outfile, corner="tt", **kw):
+    """Renders sim/va/<name>.sp for one view at `corner`, runs it, returns the rows of its
+    output file."""
+    subst = _subst(block, view, corner)
     subst.update({k.upper(): v for k, v in kw.items()})
-    run_dir = OUT / "runs" / f"{name}_{view}_{tag}"
+    run_dir = OUT / "runs" / f"{name}_{view}_{tag}" if corner == "tt" else OUT / "runs" / f"{name}_{view}_{tag}_{corner}"
     deck = olguard_sim.render(f"va/{name}.sp", run_dir, **subst)
     f = run_dir / outfile
-    f.unlink(missing_ok=True)
+    # A run that olguard_sim.run will read back from its cache keeps its output file; any other
+    # starts from none (the benches append to it).
+    stamp = deck.with_suffix(".key")
+    if not (f.exists() and stamp.exists() and stamp.read_text() == olguard_sim._inputs_key(deck)):
+        f.unlink(missing_ok=True)
+        stamp.unlink(missing_ok=True)
     olguard_sim.run(deck)
     return np.atleast_2d(np.loadtxt(f))
 
@@ -75,16 +113,16 @@ def pmap(fn, items, workers=2):
 
 
 # pad33 ---------------------------------------------------------------------------------------
-def pad_iv(view, temp=27, load=True, ipads=IPADS, vdd=3.3):
+def pad_iv(view, temp=27, load=True, ipads=IPADS, vdd=3.3, corner="tt"):
     """(I forced into PAD, V(PAD), V(CORE)) rows."""
-    return bench("pad33", view, "pad_iv", f"{temp}_{int(load)}", "iv.txt", temp=temp, vdd=vdd,
+    return bench("pad33", view, "pad_iv", f"{temp}_{int(load)}", "iv.txt", corner, temp=temp, vdd=vdd,
                  loadlines=VICTIM if load else "", load="the victim inverter" if load else "nothing",
                  ipads=" ".join(f"{i:.6g}" for i in ipads))
 
 
-def pad_cv(view, temp=27, load=True, vpads=(0, 1.65, 3.3), vdd=3.6):
+def pad_cv(view, temp=27, load=True, vpads=(0, 1.65, 3.3), vdd=3.6, corner="tt"):
     """(V(PAD), I(Vpad), C_pad) rows."""
-    return bench("pad33", view, "pad_cv", f"{temp}_{int(load)}", "cv.txt", temp=temp, vdd=vdd,
+    return bench("pad33", view, "pad_cv", f"{temp}_{int(load)}", "cv.txt", corner, temp=temp, vdd=vdd,
                  loadlines=VICTIM if load else "", vpads=" ".join(f"{v:.6g}" for v in vpads))
 
 
@@ -96,26 +134,26 @@ def _fit_diode(i, v):
     return float(np.exp(-b / nvt)), float(nvt / vt), float(rs)
 
 
-def pad_rser(temps=(-40, 27, 125)):
+def pad_rser(temps=(-40, 27, 125), corner="tt"):
     """PAD-CORE resistance (10 mV across it at 1.65 V, diodes reverse biased) at each temp."""
     out = {}
     for t in temps:
-        r = bench("pad33", "spice", "pad_rser", str(t), "r.txt", temp=t)
+        r = bench("pad33", "spice", "pad_rser", str(t), "r.txt", corner, temp=t)
         out[t] = float(0.01 / r[0, 1])
     return out
 
 
-def fit_pad():
-    """The pad33 view's parameters from the transistor-level block (tt, no load at CORE)."""
+def fit_pad(corner="tt"):
+    """The pad33 view's parameters from the transistor-level block (no load at CORE)."""
     p = {}
-    r = pad_rser()
+    r = pad_rser(corner=corner)
     r27 = r[27]
     # R(T) = r27 (1 + tc1 dT + tc2 dT^2) through the three points
     dts = np.array([t - 27 for t in r]); rel = np.array([r[t] / r27 - 1 for t in r])
     tc2m = np.column_stack([dts, dts ** 2])
     (tc1, tc2), *_ = np.linalg.lstsq(tc2m, rel, rcond=None)
     p.update(rser=r27, rser_tc1=tc1, rser_tc2=tc2)
-    iv = pad_iv("spice", load=False)
+    iv = pad_iv("spice", load=False, corner=corner)
     for sign, tag in ((1, "p"), (-1, "n")):
         rows = iv[np.sign(iv[:, 0]) == sign]
         i, vp, vc = np.abs(rows[:, 0]), sign * (rows[:, 1] - (3.3 if sign > 0 else 0)), sign * (rows[:, 2] - (3.3 if sign > 0 else 0))
@@ -131,10 +169,10 @@ def fit_pad():
 VT27 = 1.380649e-23 * 300.15 / 1.602176634e-19
 
 
-def fit_pad_temp(p):
+def fit_pad_temp(p, corner="tt"):
     """Effective band gap of each fitted diode (SPICE scaling with xti = 3) from the I-V at 125 C:
     solves for eg so that the 125 C view's voltage at mid-current matches."""
-    iv = pad_iv("spice", temp=125, load=False)
+    iv = pad_iv("spice", temp=125, load=False, corner=corner)
     t1 = 398.15 / 300.15
     vt1 = VT27 * t1
     r1 = p["rser"] * (1 + p["rser_tc1"] * 98 + p["rser_tc2"] * 98 ** 2)
@@ -155,7 +193,7 @@ def fit_pad_temp(p):
     return p
 
 
-def fit_pad_leak_cap(vdd=3.6):
+def fit_pad_leak_cap(vdd=3.6, corner="tt"):
     """Leakage (each rail's reverse current, I0 tanh(V / 0.1 V) + G V, activation energy from
     27 and 125 C) and capacitance (C0 + Cj/(1 + Vr/vj)^m per rail, Vr its reverse bias) from
     pad_cv at VDD 3.6 V (the spec's leakage supply) with nothing at CORE."""
@@ -164,7 +202,7 @@ def fit_pad_leak_cap(vdd=3.6):
     vp = np.round(np.arange(0, vdd + 1e-9, 0.2), 3)
     p, fits = {}, {}
     for t in (27, 125):
-        cv = pad_cv("spice", temp=t, load=False, vpads=vp, vdd=vdd)
+        cv = pad_cv("spice", temp=t, load=False, vpads=vp, vdd=vdd, corner=corner)
         v, il = cv[:, 0], cv[:, 1]
         # il: current the block sends into the pad node = Ld(vdd - v) - Ls(v)
         a = np.column_stack([np.tanh((vdd - v) / 0.1), vdd - v, -np.tanh(v / 0.1), -v])
@@ -200,19 +238,19 @@ def fit_pad_leak_cap(vdd=3.6):
 VOUT = 1.2  # as py/ref8.py: branch outputs held inside the compliance range
 
 
-def ref_dc(view, points, tag="dc", vout=VOUT):
+def ref_dc(view, points, tag="dc", vout=VOUT, corner="tt"):
     """Rows (T, VDD, i1..i8, iq) at each (T, VDD) of points."""
     body = "\n".join(
         f"set temp = {t}\nalter Vdd dc = {v}\nop\n"
         "let iq = -i(Vdd) - i(V1) - i(V2) - i(V3) - i(V4) - i(V5) - i(V6) - i(V7) - i(V8)\n"
         f'echo "{t} {v} $&i(V1) $&i(V2) $&i(V3) $&i(V4) $&i(V5) $&i(V6) $&i(V7) $&i(V8) $&iq" >> dc.txt'
         for t, v in points)
-    return bench("ref8", view, "ref_dc", tag, "dc.txt", body=body, vout=vout)
+    return bench("ref8", view, "ref_dc", tag, "dc.txt", corner, body=body, vout=vout)
 
 
-def ref_iv(view, temp=27, vdd=3.3, vout=VOUT):
+def ref_iv(view, temp=27, vdd=3.3, vout=VOUT, corner="tt"):
     """Rows (V(o1), i1, I(VDD)) over 0 .. VDD."""
-    r = bench("ref8", view, "ref_iv", f"{temp}_{vdd}", "iv.txt", temp=temp, vdd=vdd, vout=vout)
+    r = bench("ref8", view, "ref_iv", f"{temp}_{vdd}", "iv.txt", corner, temp=temp, vdd=vdd, vout=vout)
     return r[:, [0, 1, 3]]
 
 
@@ -224,16 +262,16 @@ def comp(h, hs, a2, a3):
     return x / s * (1 - np.exp(-(s + a2 * s ** 2 + a3 * s ** 3)))
 
 
-def fit_ref():
-    """The ref8 view's parameters from the transistor-level block at tt/typ/typ."""
+def fit_ref(corner="tt"):
+    """The ref8 view's parameters from the transistor-level block at `corner`."""
     from scipy.optimize import least_squares
 
     p = {}
     temps = list(range(-40, 126, 5))
     vdds = [round(3.0 + 0.05 * k, 2) for k in range(13)]
-    dc = ref_dc("spice", [(t, 3.3) for t in temps] + [(27, v) for v in vdds], tag="fit")
+    dc = ref_dc("spice", [(t, 3.3) for t in temps] + [(27, v) for v in vdds], tag="fit", corner=corner)
     # output conductance: i1 against V(o1) in the flat part (0 .. VDD - 1 V), 27 C, 3.3 V
-    iv = ref_iv("spice", 27, 3.3)
+    iv = ref_iv("spice", 27, 3.3, corner=corner)
     k = iv[:, 0] <= 2.0
     slope, icpt = np.polyfit(iv[k, 0], iv[k, 1], 1)
     h0 = 3.3 - VOUT
@@ -254,7 +292,7 @@ def fit_ref():
     # compliance: f = I / I_flat over every (T, VDD) sweep, headroom below 1 V
     hs, fs, ts = [], [], []
     for tt, vd in ((-40, 3.3), (27, 3.3), (125, 3.3), (27, 3.0), (27, 3.6), (-40, 3.0), (125, 3.6)):
-        r = ref_iv("spice", tt, vd)
+        r = ref_iv("spice", tt, vd, corner=corner)
         h = vd - r[:, 0]
         flat = (p["i0"] * (1 + p["tc1"] * (tt - 27) + p["tc2"] * (tt - 27) ** 2)
                 * (1 + p["lc1"] * (vd - 3.3) + p["lc2"] * (vd - 3.3) ** 2) * (1 + p["go"] * (h - h0)))
@@ -269,3 +307,80 @@ def fit_ref():
     p.update(hsat=float(x[0]), hsat_tc=float(x[1]), csat2=float(x[2]), csat3=float(x[3]))
     p["fit_worst_pct"] = float(np.max(np.abs(res(x))) * 100)
     return p
+
+
+# The fitted views in va/ ---------------------------------------------------------------------
+# Every fitted parameter of each view, in the order va/<block>.va declares it, with its range.
+FITTED = {
+    "pad33": [("rser", "(0:inf)"), ("rser_tc1", None), ("rser_tc2", None)]
+    + [(f"{k}_{d}", r) for d in ("p", "n", "sp", "sn")
+       for k, r in (("is", "(0:inf)"), ("n", "(0:inf)"), ("rs", "(0:inf)"), ("eg", None))]
+    + [("c0", "[0:inf)"), ("cj_p", "[0:inf)"), ("cj_n", "[0:inf)"), ("vj", "(0:inf)"), ("mj", "(0:0.99)"),
+       ("cj_tc", None)]
+    + [(k, "[0:inf)") for k in ("ileak_p", "gleak_p", "ileak_n", "gleak_n")]
+    + [(f"ea_{k}", None) for k in ("ileak_p", "gleak_p", "ileak_n", "gleak_n")],
+    "ref8": [("i0", "(0:inf)"), ("tc1", None), ("tc2", None), ("lc1", None), ("lc2", None), ("go", "[0:inf)"),
+             ("hsat", "(0:inf)"), ("hsat_tc", None), ("csat2", "[0:inf)"), ("csat3", "[0:inf)"),
+             ("iq0", "[0:inf)"), ("iqt1", None), ("iqt2", None), ("iqv1", None)],
+}
+
+
+def fit_block(block, corner="tt"):
+    """Every fitted parameter of `block`'s view at `corner` ({name: value})."""
+    if block == "pad33":
+        p = fit_pad_temp(fit_pad(corner), corner)
+        p.update(fit_pad_leak_cap(corner=corner)[0])
+    else:
+        p = fit_ref(corner)
+    return {k: float(p[k]) for k, _ in FITTED[block]}
+
+
+def view_hash(block):
+    """sha256 of the block's generated SPICE view (what a fit is of)."""
+    return hashlib.sha256(generated(block).read_bytes()).hexdigest()
+
+
+def fitted_hash(block):
+    """The sha256 recorded in va/<block>.va's fitted section."""
+    import re
+
+    m = re.search(r"sha256 of the generated view: ([0-9a-f]{64})", (VA / f"{block}.va").read_text())
+    return m.group(1) if m else None
+
+
+def _replace(text, name, body, indent):
+    begin, end = f"{indent}// {name}:begin", f"{indent}// {name}:end"
+    i, j = text.index(begin), text.index(end)
+    return text[:i] + begin + "\n" + body + text[j:]
+
+
+def write_va(block, fits, digest):
+    """Rewrites va/<block>.va's fitted declarations and their selection by `corner`."""
+    names = [k for k, _ in FITTED[block]]
+    decl = [f"  // written by `make va-fit` (py/va_views.py fit); sha256 of the generated view: {digest}",
+            "  // corner: 0 tt, 1 ff, 2 ss (the kit's model sections: see the header)",
+            "  parameter integer corner = 0 from [0:2];"]
+    for k, rng in FITTED[block]:
+        for c in CORNERS:
+            decl.append(f"  parameter real {k}_{c} = {fits[c][k]:.5g}" + (f" from {rng}" if rng else "") + ";")
+    decl.append("  real " + ", ".join(names) + ";")
+    sel = [f"    {k} = corner == 1 ? {k}_ff : (corner == 2 ? {k}_ss : {k}_tt);" for k in names]
+    path = VA / f"{block}.va"
+    text = _replace(path.read_text(), "fitted", "\n".join(decl) + "\n", "  ")
+    text = _replace(text, "select", "\n".join(sel) + "\n", "    ")
+    path.write_text(text)
+
+
+def fit_all(blocks=("pad33", "ref8")):
+    """Refits every view at every corner from the blocks as generated now; rewrites va/."""
+    for block in blocks:
+        fits = dict(zip(CORNERS, pmap(lambda c: fit_block(block, c), CORNERS, workers=3)))
+        write_va(block, fits, view_hash(block))
+        for c in CORNERS:
+            print(block, c, " ".join(f"{k}={v:.5g}" for k, v in fits[c].items()))
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] != ["fit"]:
+        sys.exit("usage: python va_views.py fit")
+    fit_all()

@@ -1,7 +1,10 @@
-"""Verilog-A behavioural views (va/pad33.va, va/ref8.va; issue 10 item 3): compiled by
-`make va` (OpenVAF --target_cpu generic into build/va/), each run in ngspice beside the
-transistor-level block (the generated SPICE view, tt models) on the same bench (sim/va/), and
-held to a stated tolerance. Every compared figure is printed beside its tolerance (pytest -s).
+"""Verilog-A behavioural views (va/pad33.va, va/ref8.va; issue 10 item 3, issue 17 item 7):
+compiled by `make va` (OpenVAF --target_cpu generic into build/va/), each run in ngspice beside
+the transistor-level block (the generated SPICE view) on the same bench (sim/va/), and held to a
+stated tolerance, at tt and at the two extreme corners the views carry (the view's `corner`
+parameter 1 ff, 2 ss against the block on the same corner's kit models: va_views.LIBS). Every
+compared figure is printed beside its tolerance (pytest -s). The views' fitted values must come
+from the blocks as they are generated now (`make va-fit` records the view's sha256).
 
 Tolerances (docs/views-va.md), each a few times the fit's own residual and well inside what a
 designer using the view relies on:
@@ -32,6 +35,9 @@ TOL = {"clamp_pct": 5.0, "cap_pct": 10.0, "leak_pct": 20.0, "ib_pct": 1.0, "iq_p
        "line_abs_pct_per_v": 0.1, "iv_comp_pct": 1.0, "iv_fall_pct": 3.0}
 IPADS = [s * i for s in (1, -1) for i in (1e-3, 3.16e-3, 1e-2, 3.16e-2, 1e-1)]
 REF_POINTS = [(t, 3.3) for t in (-40, 27, 125)] + [(27, 3.0), (27, 3.6)]
+# At the extreme corners, fewer points: each corner's own extreme and the nominal supply.
+CORNER_IPADS = [1e-3, 1e-1, -1e-3, -1e-1]
+CORNER_REF = {"ff": [(-40, 3.6), (27, 3.3)], "ss": [(125, 3.0), (27, 3.3)]}
 
 
 @pytest.fixture(scope="module")
@@ -42,11 +48,17 @@ def runs(olguard):
         assert (ROOT / "build/va" / f"{n}.osdi").exists()
     jobs = {}
     for view in ("spice", "va"):
-        jobs[("iv", view)] = lambda view=view: vv.pad_iv(view, ipads=IPADS)
-        jobs[("cv", view)] = lambda view=view: vv.pad_cv(view, temp=27, vpads=(0, 1.65))
-        jobs[("lk", view)] = lambda view=view: vv.pad_cv(view, temp=125, vpads=(0, 3.3))
-        jobs[("dc", view)] = lambda view=view: vv.ref_dc(view, REF_POINTS)
-        jobs[("riv", view)] = lambda view=view: vv.ref_iv(view, 27, 3.3)
+        jobs[("iv", view, "tt")] = lambda view=view: vv.pad_iv(view, ipads=IPADS)
+        jobs[("cv", view, "tt")] = lambda view=view: vv.pad_cv(view, temp=27, vpads=(0, 1.65))
+        jobs[("lk", view, "tt")] = lambda view=view: vv.pad_cv(view, temp=125, vpads=(0, 3.3))
+        jobs[("dc", view, "tt")] = lambda view=view: vv.ref_dc(view, REF_POINTS)
+        jobs[("riv", view, "tt")] = lambda view=view: vv.ref_iv(view, 27, 3.3)
+        for c in ("ff", "ss"):
+            jobs[("iv", view, c)] = lambda view=view, c=c: vv.pad_iv(view, ipads=CORNER_IPADS, corner=c)
+            jobs[("cv", view, c)] = lambda view=view, c=c: vv.pad_cv(view, temp=27, vpads=(0,), corner=c)
+            jobs[("lk", view, c)] = lambda view=view, c=c: vv.pad_cv(view, temp=125, vpads=(0, 3.3), corner=c)
+            jobs[("dc", view, c)] = lambda view=view, c=c: vv.ref_dc(view, CORNER_REF[c], corner=c)
+            jobs[("riv", view, c)] = lambda view=view, c=c: vv.ref_iv(view, 27, 3.3, corner=c)
     keys = list(jobs)
     return dict(zip(keys, vv.pmap(lambda k: jobs[k](), keys)))
 
@@ -57,21 +69,28 @@ def _row(name, a, b, err, tol, unit="%"):
     return ok
 
 
-def test_pad33_view(runs):
+def test_views_are_fitted_to_the_blocks_as_generated_now():
+    """A block changed since its view was fitted fails here: run `make va-fit`."""
+    for block in ("pad33", "ref8"):
+        assert vv.fitted_hash(block) == vv.view_hash(block), f"{block}: va/{block}.va is stale (make va-fit)"
+
+
+@pytest.mark.parametrize("corner", vv.CORNERS)
+def test_pad33_view(runs, corner):
     bad = []
-    a, b = runs[("iv", "spice")], runs[("iv", "va")]
-    print("\npad33: clamp voltage, VDD 3.3 V, VSS 0 V, 27 C")
+    a, b = runs[("iv", "spice", corner)], runs[("iv", "va", corner)]
+    print(f"\npad33 at {corner} ({' '.join(vv.LIBS['pad33'][corner])}): clamp voltage, VDD 3.3 V, VSS 0 V, 27 C")
     for (i, va_, _), (_, vb, _) in zip(a, b):
         off = 3.3 if i > 0 else 0.0
         xa, xb = abs(va_ - off), abs(vb - off)
         if not _row(f"I(PAD) {i * 1e3:+.3g} mA: clamp V", xa, xb, abs(xb / xa - 1) * 100, TOL["clamp_pct"]):
             bad.append(i)
-    a, b = runs[("cv", "spice")], runs[("cv", "va")]
+    a, b = runs[("cv", "spice", corner)], runs[("cv", "va", corner)]
     print("pad33: capacitance at 1 MHz, VDD 3.6 V, 27 C")
     for ra, rb in zip(a, b):
         if not _row(f"C(PAD) at {ra[0]:g} V (fF)", ra[2] * 1e15, rb[2] * 1e15, abs(rb[2] / ra[2] - 1) * 100, TOL["cap_pct"]):
             bad.append(("cap", ra[0]))
-    a, b = runs[("lk", "spice")], runs[("lk", "va")]
+    a, b = runs[("lk", "spice", corner)], runs[("lk", "va", corner)]
     print("pad33: leakage |I(PAD)|, VDD 3.6 V, 125 C")
     for ra, rb in zip(a, b):
         if not _row(f"leak at {ra[0]:g} V (nA)", abs(ra[1]) * 1e9, abs(rb[1]) * 1e9, abs(rb[1] / ra[1] - 1) * 100, TOL["leak_pct"]):
@@ -79,10 +98,11 @@ def test_pad33_view(runs):
     assert not bad, bad
 
 
-def test_ref8_view(runs):
+@pytest.mark.parametrize("corner", vv.CORNERS)
+def test_ref8_view(runs, corner):
     bad = []
-    a, b = runs[("dc", "spice")], runs[("dc", "va")]
-    print("\nref8: branch and quiescent current, outputs at 1.2 V")
+    a, b = runs[("dc", "spice", corner)], runs[("dc", "va", corner)]
+    print(f"\nref8 at {corner} ({' '.join(vv.LIBS['ref8'][corner])}): branch and quiescent current, outputs at 1.2 V")
     for ra, rb in zip(a, b):
         t, v = ra[0], ra[1]
         err = np.max(np.abs(rb[2:10] / ra[2:10] - 1)) * 100
@@ -95,10 +115,18 @@ def test_ref8_view(runs):
         i = {x[1]: x[2] for x in r if x[0] == 27}
         return (i[3.6] - i[3.0]) / i[3.3] / 0.6 * 100
 
-    la, lb = line(a), line(b)
-    if not _row("line 3.0 -> 3.6 V, 27 C (%/V)", la, lb, abs(lb - la), TOL["line_abs_pct_per_v"], "%/V"):
-        bad.append("line")
-    a, b = runs[("riv", "spice")], runs[("riv", "va")]
+    if corner == "tt":
+        la, lb = line(a), line(b)
+        if not _row("line 3.0 -> 3.6 V, 27 C (%/V)", la, lb, abs(lb - la), TOL["line_abs_pct_per_v"], "%/V"):
+            bad.append("line")
+    else:
+        # The corner parameter selects its own set: the view's current moves with the block's.
+        at = lambda r: [x[2] for x in r if (x[0], x[1]) == (27, 3.3)][0]
+        tt, here, blk = at(runs[("dc", "va", "tt")]), at(b), at(a)
+        print(f"  view at 27 C 3.3 V: tt {tt * 1e6:.4f} uA, {corner} {here * 1e6:.4f} uA (block {blk * 1e6:.4f} uA)")
+        if abs(here / tt - 1) * 100 < 2 * TOL["ib_pct"] or (here - tt) * (blk - tt) <= 0:
+            bad.append("corner selection")
+    a, b = runs[("riv", "spice", corner)], runs[("riv", "va", corner)]
     assert np.allclose(a[:, 0], b[:, 0])
     iref = np.interp(1.2, a[:, 0], a[:, 1])
     inside = np.abs(a[:, 1] / iref - 1) <= 0.01

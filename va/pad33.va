@@ -17,7 +17,9 @@
 // as (T/T0)^(3/n) exp(eg/(n Vt) (T/T0 - 1)). No discontinuities anywhere.
 //
 // Where the defaults come from (py/va_views.py fit, on the generated SPICE view of
-// `olguard gen pad33 --preset default`, models mos_tt / res_typ / dio_tt, nothing at CORE):
+// `olguard gen pad33 --preset default`, nothing at CORE), at each corner's models, selected by
+// the parameter `corner`: 0 tt (mos_tt res_typ dio_tt), 1 ff (mos_ff res_bcs dio_ff), 2 ss
+// (mos_ss res_wcs dio_ss); `make va-fit` writes the fitted section:
 //   rser, rser_tc1, rser_tc2  sim/va/pad_rser.sp: 10 mV across PAD-CORE at -40/27/125 C
 //   is/n/rs_{p,n,sp,sn}      sim/va/pad_iv.sp: 1 uA .. 1.3 A forced into/out of PAD, VDD 3.3 V,
 //                            27 C; primary = total - (V(PAD)-V(CORE))/rser, secondary = the rest;
@@ -34,40 +36,112 @@ module pad33(PAD, CORE, VDD, VSS);
   electrical PAD, CORE, VDD, VSS;
   electrical ip, in_, isp, isn;
 
-  parameter real rser = 2102.6 from (0:inf);
-  parameter real rser_tc1 = 1.5135e-4;
-  parameter real rser_tc2 = 3.9325e-7;
-  parameter real is_p = 1.6438e-16 from (0:inf);
-  parameter real n_p = 1.1024 from (0:inf);
-  parameter real rs_p = 4.8461 from (0:inf);
-  parameter real eg_p = 1.1312;
-  parameter real is_n = 3.1293e-14 from (0:inf);
-  parameter real n_n = 1.3278 from (0:inf);
-  parameter real rs_n = 3.3821 from (0:inf);
-  parameter real eg_n = 1.1730;
-  parameter real is_sp = 9.1067e-10 from (0:inf);
-  parameter real n_sp = 1.6715 from (0:inf);
-  parameter real rs_sp = 97.38 from (0:inf);
-  parameter real eg_sp = 0.65047;
-  parameter real is_sn = 5.0509e-11 from (0:inf);
-  parameter real n_sn = 1.4668 from (0:inf);
-  parameter real rs_sn = 125.06 from (0:inf);
-  parameter real eg_sn = 0.65816;
-  parameter real c0 = 0.0 from [0:inf);
-  parameter real cj_p = 8.3692e-14 from [0:inf);
-  parameter real cj_n = 8.3758e-14 from [0:inf);
-  parameter real vj = 0.66637 from (0:inf);
-  parameter real mj = 0.26115 from (0:0.99);
+  // fitted:begin
+  // written by `make va-fit` (py/va_views.py fit); sha256 of the generated view: a15c44e4ea2115266fa4c0057b2e41bc859a4c61991efba809c43cd30887a7a3
+  // corner: 0 tt, 1 ff, 2 ss (the kit's model sections: see the header)
+  parameter integer corner = 0 from [0:2];
+  parameter real rser_tt = 2102.6 from (0:inf);
+  parameter real rser_ff = 1895.8 from (0:inf);
+  parameter real rser_ss = 2309.4 from (0:inf);
+  parameter real rser_tc1_tt = 0.00015135;
+  parameter real rser_tc1_ff = 0.00014933;
+  parameter real rser_tc1_ss = 0.00015304;
+  parameter real rser_tc2_tt = 3.9325e-07;
+  parameter real rser_tc2_ff = 3.9252e-07;
+  parameter real rser_tc2_ss = 3.9378e-07;
+  parameter real is_p_tt = 1.6438e-16 from (0:inf);
+  parameter real is_p_ff = 1.5799e-16 from (0:inf);
+  parameter real is_p_ss = 1.6968e-16 from (0:inf);
+  parameter real n_p_tt = 1.1024 from (0:inf);
+  parameter real n_p_ff = 1.101 from (0:inf);
+  parameter real n_p_ss = 1.1034 from (0:inf);
+  parameter real rs_p_tt = 4.8461 from (0:inf);
+  parameter real rs_p_ff = 4.8462 from (0:inf);
+  parameter real rs_p_ss = 4.8459 from (0:inf);
+  parameter real eg_p_tt = 1.1312;
+  parameter real eg_p_ff = 1.1367;
+  parameter real eg_p_ss = 1.1317;
+  parameter real is_n_tt = 3.1293e-14 from (0:inf);
+  parameter real is_n_ff = 1.9318e-13 from (0:inf);
+  parameter real is_n_ss = 4.7715e-14 from (0:inf);
+  parameter real n_n_tt = 1.3278 from (0:inf);
+  parameter real n_n_ff = 1.4246 from (0:inf);
+  parameter real n_n_ss = 1.3492 from (0:inf);
+  parameter real rs_n_tt = 3.3821 from (0:inf);
+  parameter real rs_n_ff = 3.3718 from (0:inf);
+  parameter real rs_n_ss = 3.3797 from (0:inf);
+  parameter real eg_n_tt = 1.173;
+  parameter real eg_n_ff = 1.1249;
+  parameter real eg_n_ss = 1.1447;
+  parameter real is_sp_tt = 9.1067e-10 from (0:inf);
+  parameter real is_sp_ff = 2.5864e-09 from (0:inf);
+  parameter real is_sp_ss = 3.3305e-10 from (0:inf);
+  parameter real n_sp_tt = 1.6715 from (0:inf);
+  parameter real n_sp_ff = 1.6901 from (0:inf);
+  parameter real n_sp_ss = 1.6582 from (0:inf);
+  parameter real rs_sp_tt = 97.38 from (0:inf);
+  parameter real rs_sp_ff = 95.524 from (0:inf);
+  parameter real rs_sp_ss = 97.549 from (0:inf);
+  parameter real eg_sp_tt = 0.65047;
+  parameter real eg_sp_ff = 0.60799;
+  parameter real eg_sp_ss = 0.69163;
+  parameter real is_sn_tt = 5.0509e-11 from (0:inf);
+  parameter real is_sn_ff = 1.8638e-10 from (0:inf);
+  parameter real is_sn_ss = 1.4427e-11 from (0:inf);
+  parameter real n_sn_tt = 1.4668 from (0:inf);
+  parameter real n_sn_ff = 1.4589 from (0:inf);
+  parameter real n_sn_ss = 1.4765 from (0:inf);
+  parameter real rs_sn_tt = 125.06 from (0:inf);
+  parameter real rs_sn_ff = 129.81 from (0:inf);
+  parameter real rs_sn_ss = 116 from (0:inf);
+  parameter real eg_sn_tt = 0.65816;
+  parameter real eg_sn_ff = 0.60132;
+  parameter real eg_sn_ss = 0.70866;
+  parameter real c0_tt = 2.2505e-25 from [0:inf);
+  parameter real c0_ff = 4.2988e-23 from [0:inf);
+  parameter real c0_ss = 8.914e-14 from [0:inf);
+  parameter real cj_p_tt = 8.3692e-14 from [0:inf);
+  parameter real cj_p_ff = 8.2468e-14 from [0:inf);
+  parameter real cj_p_ss = 3.7441e-14 from [0:inf);
+  parameter real cj_n_tt = 8.3758e-14 from [0:inf);
+  parameter real cj_n_ff = 8.4209e-14 from [0:inf);
+  parameter real cj_n_ss = 3.6583e-14 from [0:inf);
+  parameter real vj_tt = 0.66637 from (0:inf);
+  parameter real vj_ff = 0.67783 from (0:inf);
+  parameter real vj_ss = 1.0647 from (0:inf);
+  parameter real mj_tt = 0.26115 from (0:0.99);
+  parameter real mj_ff = 0.26317 from (0:0.99);
+  parameter real mj_ss = 0.9 from (0:0.99);
+  parameter real cj_tc_tt = 0.00024885;
+  parameter real cj_tc_ff = 0.00024674;
+  parameter real cj_tc_ss = 0.00091913;
+  parameter real ileak_p_tt = 2.3216e-09 from [0:inf);
+  parameter real ileak_p_ff = 7.5054e-09 from [0:inf);
+  parameter real ileak_p_ss = 7.685e-10 from [0:inf);
+  parameter real gleak_p_tt = 5.5695e-10 from [0:inf);
+  parameter real gleak_p_ff = 1.565e-09 from [0:inf);
+  parameter real gleak_p_ss = 2.4237e-10 from [0:inf);
+  parameter real ileak_n_tt = 5.3714e-10 from [0:inf);
+  parameter real ileak_n_ff = 1.9959e-09 from [0:inf);
+  parameter real ileak_n_ss = 8.6369e-11 from [0:inf);
+  parameter real gleak_n_tt = 2.4483e-10 from [0:inf);
+  parameter real gleak_n_ff = 1.077e-09 from [0:inf);
+  parameter real gleak_n_ss = 7.5984e-11 from [0:inf);
+  parameter real ea_ileak_p_tt = 0.65389;
+  parameter real ea_ileak_p_ff = 0.64902;
+  parameter real ea_ileak_p_ss = 0.70871;
+  parameter real ea_gleak_p_tt = 0.46072;
+  parameter real ea_gleak_p_ff = 0.4177;
+  parameter real ea_gleak_p_ss = 0.4893;
+  parameter real ea_ileak_n_tt = 0.38976;
+  parameter real ea_ileak_n_ff = 0.40353;
+  parameter real ea_ileak_n_ss = 0.52791;
+  parameter real ea_gleak_n_tt = 0.6;
+  parameter real ea_gleak_n_ff = 0.6;
+  parameter real ea_gleak_n_ss = 0.37964;
+  real rser, rser_tc1, rser_tc2, is_p, n_p, rs_p, eg_p, is_n, n_n, rs_n, eg_n, is_sp, n_sp, rs_sp, eg_sp, is_sn, n_sn, rs_sn, eg_sn, c0, cj_p, cj_n, vj, mj, cj_tc, ileak_p, gleak_p, ileak_n, gleak_n, ea_ileak_p, ea_gleak_p, ea_ileak_n, ea_gleak_n;
+  // fitted:end
   parameter real fc = 0.5 from (0:0.95);
-  parameter real cj_tc = 2.4885e-4;
-  parameter real ileak_p = 2.3216e-9 from [0:inf);
-  parameter real gleak_p = 5.5695e-10 from [0:inf);
-  parameter real ileak_n = 5.3714e-10 from [0:inf);
-  parameter real gleak_n = 2.4483e-10 from [0:inf);
-  parameter real ea_ileak_p = 0.65389;
-  parameter real ea_gleak_p = 0.46072;
-  parameter real ea_ileak_n = 0.38976;
-  parameter real ea_gleak_n = 0.6;  // nil at 27 C in the fit: 0.6 eV assumed
   parameter real tnom = 27.0;
 
   real tk, t0, vt, rs_t, kq;
@@ -114,6 +188,41 @@ module pad33(PAD, CORE, VDD, VSS);
   endfunction
 
   analog begin
+    // select:begin
+    rser = corner == 1 ? rser_ff : (corner == 2 ? rser_ss : rser_tt);
+    rser_tc1 = corner == 1 ? rser_tc1_ff : (corner == 2 ? rser_tc1_ss : rser_tc1_tt);
+    rser_tc2 = corner == 1 ? rser_tc2_ff : (corner == 2 ? rser_tc2_ss : rser_tc2_tt);
+    is_p = corner == 1 ? is_p_ff : (corner == 2 ? is_p_ss : is_p_tt);
+    n_p = corner == 1 ? n_p_ff : (corner == 2 ? n_p_ss : n_p_tt);
+    rs_p = corner == 1 ? rs_p_ff : (corner == 2 ? rs_p_ss : rs_p_tt);
+    eg_p = corner == 1 ? eg_p_ff : (corner == 2 ? eg_p_ss : eg_p_tt);
+    is_n = corner == 1 ? is_n_ff : (corner == 2 ? is_n_ss : is_n_tt);
+    n_n = corner == 1 ? n_n_ff : (corner == 2 ? n_n_ss : n_n_tt);
+    rs_n = corner == 1 ? rs_n_ff : (corner == 2 ? rs_n_ss : rs_n_tt);
+    eg_n = corner == 1 ? eg_n_ff : (corner == 2 ? eg_n_ss : eg_n_tt);
+    is_sp = corner == 1 ? is_sp_ff : (corner == 2 ? is_sp_ss : is_sp_tt);
+    n_sp = corner == 1 ? n_sp_ff : (corner == 2 ? n_sp_ss : n_sp_tt);
+    rs_sp = corner == 1 ? rs_sp_ff : (corner == 2 ? rs_sp_ss : rs_sp_tt);
+    eg_sp = corner == 1 ? eg_sp_ff : (corner == 2 ? eg_sp_ss : eg_sp_tt);
+    is_sn = corner == 1 ? is_sn_ff : (corner == 2 ? is_sn_ss : is_sn_tt);
+    n_sn = corner == 1 ? n_sn_ff : (corner == 2 ? n_sn_ss : n_sn_tt);
+    rs_sn = corner == 1 ? rs_sn_ff : (corner == 2 ? rs_sn_ss : rs_sn_tt);
+    eg_sn = corner == 1 ? eg_sn_ff : (corner == 2 ? eg_sn_ss : eg_sn_tt);
+    c0 = corner == 1 ? c0_ff : (corner == 2 ? c0_ss : c0_tt);
+    cj_p = corner == 1 ? cj_p_ff : (corner == 2 ? cj_p_ss : cj_p_tt);
+    cj_n = corner == 1 ? cj_n_ff : (corner == 2 ? cj_n_ss : cj_n_tt);
+    vj = corner == 1 ? vj_ff : (corner == 2 ? vj_ss : vj_tt);
+    mj = corner == 1 ? mj_ff : (corner == 2 ? mj_ss : mj_tt);
+    cj_tc = corner == 1 ? cj_tc_ff : (corner == 2 ? cj_tc_ss : cj_tc_tt);
+    ileak_p = corner == 1 ? ileak_p_ff : (corner == 2 ? ileak_p_ss : ileak_p_tt);
+    gleak_p = corner == 1 ? gleak_p_ff : (corner == 2 ? gleak_p_ss : gleak_p_tt);
+    ileak_n = corner == 1 ? ileak_n_ff : (corner == 2 ? ileak_n_ss : ileak_n_tt);
+    gleak_n = corner == 1 ? gleak_n_ff : (corner == 2 ? gleak_n_ss : gleak_n_tt);
+    ea_ileak_p = corner == 1 ? ea_ileak_p_ff : (corner == 2 ? ea_ileak_p_ss : ea_ileak_p_tt);
+    ea_gleak_p = corner == 1 ? ea_gleak_p_ff : (corner == 2 ? ea_gleak_p_ss : ea_gleak_p_tt);
+    ea_ileak_n = corner == 1 ? ea_ileak_n_ff : (corner == 2 ? ea_ileak_n_ss : ea_ileak_n_tt);
+    ea_gleak_n = corner == 1 ? ea_gleak_n_ff : (corner == 2 ? ea_gleak_n_ss : ea_gleak_n_tt);
+    // select:end
     tk = $temperature;
     t0 = tnom + 273.15;
     kq = 1.0 + cj_tc * (tk - t0);

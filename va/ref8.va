@@ -14,7 +14,9 @@
 // supply-rejection poles (no dynamics: DC and quasi-static only).
 //
 // Where the defaults come from (py/va_views.py fit, on the generated SPICE view of
-// `olguard gen ref8 --preset default`, mos_tt / hbt_typ / res_typ, outputs at 1.2 V):
+// `olguard gen ref8 --preset default`, outputs at 1.2 V), at each corner's models, selected by the
+// parameter `corner`: 0 tt (mos_tt hbt_typ res_typ), 1 ff (mos_ff hbt_wcs res_bcs: the highest
+// branch current), 2 ss (mos_ss hbt_bcs res_wcs: the lowest); `make va-fit` writes the fitted section:
 //   i0, tc1, tc2     sim/va/ref_dc.sp: -40 .. 125 C in 5 K steps at 3.3 V, quadratic in T
 //   lc1, lc2         sim/va/ref_dc.sp: 3.0 .. 3.6 V in 50 mV steps at 27 C, quadratic in VDD
 //                    (the line bench's figure, sim/ref8/line.sp, is lc1 in %/V to first order)
@@ -29,21 +31,55 @@ module ref8(VDD, VSS, IOUT1, IOUT2, IOUT3, IOUT4, IOUT5, IOUT6, IOUT7, IOUT8);
   inout VDD, VSS, IOUT1, IOUT2, IOUT3, IOUT4, IOUT5, IOUT6, IOUT7, IOUT8;
   electrical VDD, VSS, IOUT1, IOUT2, IOUT3, IOUT4, IOUT5, IOUT6, IOUT7, IOUT8;
 
-  parameter real i0 = 1.0031e-5 from (0:inf);
-  parameter real tc1 = -3.5765e-5;
-  parameter real tc2 = -5.7275e-7;
-  parameter real lc1 = 6.6012e-3;
-  parameter real lc2 = -4.3009e-3;
-  parameter real go = 3.9247e-4 from [0:inf);
+  // fitted:begin
+  // written by `make va-fit` (py/va_views.py fit); sha256 of the generated view: 5a2fd25a1da4f9b486e45044b5781c4080a004d9bf8cfdfe3e3d50b20dbc05a9
+  // corner: 0 tt, 1 ff, 2 ss (the kit's model sections: see the header)
+  parameter integer corner = 0 from [0:2];
+  parameter real i0_tt = 1.0031e-05 from (0:inf);
+  parameter real i0_ff = 1.1256e-05 from (0:inf);
+  parameter real i0_ss = 9.0455e-06 from (0:inf);
+  parameter real tc1_tt = -3.5765e-05;
+  parameter real tc1_ff = -1.6048e-06;
+  parameter real tc1_ss = -6.3784e-05;
+  parameter real tc2_tt = -5.7275e-07;
+  parameter real tc2_ff = -5.7123e-07;
+  parameter real tc2_ss = -5.738e-07;
+  parameter real lc1_tt = 0.0066012;
+  parameter real lc1_ff = 0.0066373;
+  parameter real lc1_ss = 0.006656;
+  parameter real lc2_tt = -0.0043009;
+  parameter real lc2_ff = -0.0042895;
+  parameter real lc2_ss = -0.0043757;
+  parameter real go_tt = 0.00039247 from [0:inf);
+  parameter real go_ff = 0.00041638 from [0:inf);
+  parameter real go_ss = 0.00037466 from [0:inf);
+  parameter real hsat_tt = 0.29873 from (0:inf);
+  parameter real hsat_ff = 0.31232 from (0:inf);
+  parameter real hsat_ss = 0.28813 from (0:inf);
+  parameter real hsat_tc_tt = 0.0017594;
+  parameter real hsat_tc_ff = 0.001762;
+  parameter real hsat_tc_ss = 0.0017529;
+  parameter real csat2_tt = 0.048701 from [0:inf);
+  parameter real csat2_ff = 0.042501 from [0:inf);
+  parameter real csat2_ss = 0.053983 from [0:inf);
+  parameter real csat3_tt = 0.16992 from [0:inf);
+  parameter real csat3_ff = 0.1752 from [0:inf);
+  parameter real csat3_ss = 0.166 from [0:inf);
+  parameter real iq0_tt = 2.1553e-05 from [0:inf);
+  parameter real iq0_ff = 2.4112e-05 from [0:inf);
+  parameter real iq0_ss = 1.9472e-05 from [0:inf);
+  parameter real iqt1_tt = -0.0002674;
+  parameter real iqt1_ff = -0.00022534;
+  parameter real iqt1_ss = -0.0002985;
+  parameter real iqt2_tt = 2.9977e-08;
+  parameter real iqt2_ff = -2.6165e-09;
+  parameter real iqt2_ss = 4.6853e-08;
+  parameter real iqv1_tt = 0.053298;
+  parameter real iqv1_ff = 0.050415;
+  parameter real iqv1_ss = 0.055566;
+  real i0, tc1, tc2, lc1, lc2, go, hsat, hsat_tc, csat2, csat3, iq0, iqt1, iqt2, iqv1;
+  // fitted:end
   parameter real h0 = 2.1;
-  parameter real hsat = 0.29873 from (0:inf);
-  parameter real hsat_tc = 1.7594e-3;
-  parameter real csat2 = 0.048701 from [0:inf);
-  parameter real csat3 = 0.16992 from [0:inf);
-  parameter real iq0 = 2.1553e-5 from [0:inf);
-  parameter real iqt1 = -2.674e-4;
-  parameter real iqt2 = 2.9977e-8;
-  parameter real iqv1 = 5.3298e-2;
   parameter real vnom = 3.3;
   parameter real tnom = 27.0;
 
@@ -60,6 +96,22 @@ module ref8(VDD, VSS, IOUT1, IOUT2, IOUT3, IOUT4, IOUT5, IOUT6, IOUT7, IOUT8);
   endfunction
 
   analog begin
+    // select:begin
+    i0 = corner == 1 ? i0_ff : (corner == 2 ? i0_ss : i0_tt);
+    tc1 = corner == 1 ? tc1_ff : (corner == 2 ? tc1_ss : tc1_tt);
+    tc2 = corner == 1 ? tc2_ff : (corner == 2 ? tc2_ss : tc2_tt);
+    lc1 = corner == 1 ? lc1_ff : (corner == 2 ? lc1_ss : lc1_tt);
+    lc2 = corner == 1 ? lc2_ff : (corner == 2 ? lc2_ss : lc2_tt);
+    go = corner == 1 ? go_ff : (corner == 2 ? go_ss : go_tt);
+    hsat = corner == 1 ? hsat_ff : (corner == 2 ? hsat_ss : hsat_tt);
+    hsat_tc = corner == 1 ? hsat_tc_ff : (corner == 2 ? hsat_tc_ss : hsat_tc_tt);
+    csat2 = corner == 1 ? csat2_ff : (corner == 2 ? csat2_ss : csat2_tt);
+    csat3 = corner == 1 ? csat3_ff : (corner == 2 ? csat3_ss : csat3_tt);
+    iq0 = corner == 1 ? iq0_ff : (corner == 2 ? iq0_ss : iq0_tt);
+    iqt1 = corner == 1 ? iqt1_ff : (corner == 2 ? iqt1_ss : iqt1_tt);
+    iqt2 = corner == 1 ? iqt2_ff : (corner == 2 ? iqt2_ss : iqt2_tt);
+    iqv1 = corner == 1 ? iqv1_ff : (corner == 2 ? iqv1_ss : iqv1_tt);
+    // select:end
     dt = $temperature - (tnom + 273.15);
     dv = V(VDD, VSS) - vnom;
     ib = i0 * (1.0 + tc1 * dt + tc2 * dt * dt) * (1.0 + lc1 * dv + lc2 * dv * dv);

@@ -3,10 +3,27 @@
 `va/pad33.va` and `va/ref8.va`, compiled by `make va` (`openvaf --target_cpu generic`, into
 `build/va/*.osdi`; never committed). Use in ngspice 45: `pre_osdi build/va/pad33.osdi` at the top
 of `.control`, `N1 pad core vdd vss pad33_va` with `.model pad33_va pad33` (likewise `ref8`).
-Every default was fitted by `py/va_views.py` (`fit_pad`, `fit_pad_temp`, `fit_pad_leak_cap`,
-`fit_ref`) to the generated SPICE view (`olguard gen <block> --preset default`) at typical models;
-each file's header names the bench (sim/va/) behind each value. Typical corner only: the views
-carry no process corners.
+Every fitted value is written by `make va-fit` (`py/va_views.py fit`: `fit_pad`, `fit_pad_temp`,
+`fit_pad_leak_cap`, `fit_ref`), which refits both views from the generated SPICE view
+(`olguard gen <block> --preset default`) at three process corners and rewrites the fitted section
+of each file (nothing in it is typed by hand); each file's header names the bench (sim/va/) behind
+each value. The section records the sha256 of the SPICE view it was fitted from, and
+tests/test_va.py fails when the block has changed since: a redesigned block needs `make va-fit`
+(about 12 s).
+
+## Corners
+Every fitted value `x` exists as `x_tt`, `x_ff` and `x_ss`; the integer parameter `corner`
+selects one set (`.model pad33_va pad33 corner=1`). Temperature and supply stay inputs of the
+view as before; the corner is the kit's model sections, the same as the benches' extreme corners:
+
+| corner | pad33 | ref8 |
+|---|---|---|
+| 0 tt (default) | mos_tt res_typ dio_tt | mos_tt hbt_typ res_typ |
+| 1 ff | mos_ff res_bcs dio_ff | mos_ff hbt_wcs res_bcs (highest branch current, 11.26 µA) |
+| 2 ss | mos_ss res_wcs dio_ss | mos_ss hbt_bcs res_wcs (lowest, 9.05 µA) |
+
+Between corners pad33 moves mostly in its series resistor (1896 / 2103 / 2309 Ω) and leakage
+(13.1 nA ff against 4.3 nA tt at 0 V, 125 °C); its clamp voltages move by under 1 %.
 
 ## pad33 (PAD CORE VDD VSS)
 - Primary clamps PAD->VDD and VSS->PAD: exponential diode + series R, Is(T) SPICE-scaled
@@ -21,7 +38,7 @@ carry no process corners.
   from 27 °C: ileak_p 2.32 nA (0.65 eV), gleak_p 0.557 nA/V (0.46 eV), ileak_n 0.537 nA
   (0.39 eV), gleak_n 0.245 nA/V (0.6 eV assumed: nil at 27 °C).
 - Not included: the MOS local clamps and rail clamp as transient devices (RC trigger), HBM
-  behaviour, snapback, corners. Leakage at 27 °C (pA) is only within ~50 %.
+  behaviour, snapback, mismatch. Leakage at 27 °C (pA) is only within ~50 %.
 
 ## ref8 (VDD VSS IOUT1..IOUT8)
 - Each output: I = i0 (1 + tc1 dT + tc2 dT²)(1 + lc1 dV + lc2 dV²)(1 + go (h - 2.1 V)) f(h),
@@ -34,7 +51,8 @@ carry no process corners.
 - Quiescent current VDD->VSS: iq0 21.55 µA, iqt1 -2.67e-4/K, iqt2 3.0e-8/K², iqv1 5.33 %/V.
 - Not included: start-up, branch mismatch, noise, supply rejection versus frequency (DC view).
 
-## Agreement (tests/test_va.py, tt, both views on the same sim/va bench)
+## Agreement (tests/test_va.py, both views on the same sim/va bench)
+At tt (the values below are the tt fit's; the tt figures are in the table):
 | Figure | Tolerance | Worst difference |
 |---|---|---|
 | pad33 clamp voltage, ±1 .. 100 mA, 27 °C | 5 % | 1.31 % (-3.16 mA) |
@@ -48,4 +66,9 @@ carry no process corners.
 
 Tolerances are a few times each fit's residual and inside what a designer relies on (the pad's
 5 % is 50 mV at 1 V, below the kit's diode corner spread; the leakage's 20 % on nA figures sits
-10x under the 50 nA limit). The test runs in about 3.5 s wall.
+10x under the 50 nA limit). At ff and ss the same comparisons at fewer points (clamp voltage at ±1 and ±100 mA, capacitance at
+0 V, leakage at 125 °C, ref8 at 27 °C 3.3 V and the corner's own extreme, -40 °C 3.6 V for ff and
+125 °C 3.0 V for ss, and the branch I-V), with the same tolerances; the worst differences are 0.85 %
+(pad33 clamp, ss, -1 mA) and 5.1 % (pad33 leakage at 3.3 V, ff, 125 °C). The ref8 test also
+requires the view's current to move from tt as the block's does (by 12 % at ff, -10 % at ss). The
+test runs in about 4 s wall on 2 cores without the run cache.
