@@ -39,7 +39,7 @@ ILLEGAL = [
     ("ndiode", {"fingers": 2, "w": 0.5, "l": 2.0, "gap": 0.15}, "gap", "M2"),
     ("pring", {"inner_w": 0.3, "inner_h": 5.0, "ring_w": 0.3}, "inner_w", "pSD"),
     ("nring", {"inner_w": 5.0, "inner_h": 5.0, "ring_w": 0.2}, "ring_w", "Cnt"),
-    ("nosuch", {}, "NAME", "olguard list"),
+    ("nosuch", {}, "nosuch", "olguard list"),
 ]
 
 

@@ -36,7 +36,10 @@ make test       # cargo fmt/clippy/test, then pytest: short forms of every bench
 Other targets: `make signoff` (the sign-off table alone, short form; `FULL=1` every corner),
 `make mc N=200 SEED=8` (ref8 branch mismatch, long Monte Carlo), `make pad33-sweep` (pad33 area
 against gate stress, schematic and extracted), `make va` (Verilog-A views through OpenVAF),
-`make plots` (the datasheet's figures), `make sweep`, `make fuzz` (below).
+`make va-fit` (refit the Verilog-A views from the blocks at tt/ff/ss; docs/views-va.md),
+`make xschem` (the xschem bench in the GUI through `xschem/xschemrc`, which selects the kit;
+docs/views-xschem.md), `make plots` (the datasheet's figures), `make sweep`, `make fuzz` (below).
+`make` alone prints the targets and runs nothing.
 
 `make fuzz CASES=n SEED=s` is the long property run of the CLI's entry (`olguard::cli::generate`):
 n random and malformed parameter files (default 100 000), no panic, bounded time, and every
