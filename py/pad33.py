@@ -145,7 +145,7 @@ def hbm(dut, corners, vzap=2000, tag="sch", tstop="300n"):
         pol, gnd, flt = MODES[c["mode"]]
         run_dir = OUT / "hbm" / tag / _tag({k: c[k] for k in ("mode", "mos", "res", "temp")})
         jobs.append(olguard_sim.render(
-            "pad33/hbm.sp", run_dir, DUT=Path(dut).resolve(), TEMP=c["temp"], VZAP=pol * vzap, GND=gnd,
+            "pad33/hbm.sp", run_dir, DUT=Path(dut).absolute(), TEMP=c["temp"], VZAP=pol * vzap, GND=gnd,
             FLOAT=MODES[c["mode"]][2], TSTOP=tstop, WAVE=run_dir / "wave.txt", **models(c)))
     return [{**c, "dir": Path(d).parent, **r} for c, d, r in zip(corners, jobs, run_many(jobs))]
 
@@ -224,7 +224,7 @@ def overshoot(dut, corners, tag="sch"):
         t1 = t0 + w + 1e-6
         run_dir = OUT / "overshoot" / tag / _tag({k: c[k] for k in ("mos", "res", "temp", "vdd", "width")})
         jobs.append(olguard_sim.render(
-            "pad33/overshoot.sp", run_dir, DUT=Path(dut).resolve(), TEMP=c["temp"], VDD=c["vdd"], OV=OVERSHOOT_V,
+            "pad33/overshoot.sp", run_dir, DUT=Path(dut).absolute(), TEMP=c["temp"], VDD=c["vdd"], OV=OVERSHOOT_V,
             WIDTH=w, T0=t0, T1=t1, TSTOP=t1 + w + 1e-6, TMAX=min(w / 20, 50e-9), **probe, **models(c)))
     return [{**c, **r} for c, r in zip(corners, run_many(jobs))]
 
@@ -237,7 +237,7 @@ def ramp(dut, corners, tag="sch", vdd=3.6, t_ramp=1e-6, t_stop=30e-6):
     for c in corners:
         run_dir = OUT / "ramp" / tag / _tag({k: c[k] for k in ("mos", "res", "temp")})
         jobs.append(olguard_sim.render(
-            "pad33/ramp.sp", run_dir, DUT=Path(dut).resolve(), TEMP=c["temp"], VDD=vdd, TRAMP=t_ramp, TSTOP=t_stop,
+            "pad33/ramp.sp", run_dir, DUT=Path(dut).absolute(), TEMP=c["temp"], VDD=vdd, TRAMP=t_ramp, TSTOP=t_stop,
             TEND=t_stop * 0.995, **probe, **models(c)))
     return [{**c, "vdd": vdd, **r} for c, r in zip(corners, run_many(jobs))]
 
@@ -261,7 +261,7 @@ def leak_cap(dut, corners, tag="sch", victim=False):
     jobs = []
     for c in corners:
         run_dir = OUT / "leak_cap" / (tag + ("_victim" if victim else "")) / _tag({k: c[k] for k in ("mos", "res", "temp", "vdd")})
-        jobs.append(olguard_sim.render("pad33/leak_cap.sp", run_dir, DUT=Path(dut).resolve(), TEMP=c["temp"],
+        jobs.append(olguard_sim.render("pad33/leak_cap.sp", run_dir, DUT=Path(dut).absolute(), TEMP=c["temp"],
                                        VDD=c["vdd"], VICTIM="" if victim else "*", **models(c)))
     return [{**c, **r} for c, r in zip(corners, run_many(jobs))]
 

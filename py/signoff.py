@@ -65,7 +65,7 @@ def table(figs, spec=None):
         f, row = r["worst"], r["row"]
         v = worstcase.verdict(row, f.value, r["view"])
         rows.append({**r, "verdict": v, "pass": v != "FAIL",
-                     "limit": f"{row['op']} {row['limit']} {row['unit']}",
+                     "limit": olguard_spec.limit_text(row),
                      "worst_s": f"{f.value:.4g} {row['unit']}", "where": f.label + (f" ({f.runs})" if f.runs else ""),
                      "margin_s": f"{r['margin']:+.4g} {row['unit']}"})
     measured = {r["key"] for r in results if r["view"] in ("schematic", "layout")}
