@@ -23,18 +23,18 @@
 //! on the left, CORE, TRIG, VDD and VSS on the right).
 //!
 //! Every metal and cut on the stress path is sized for the HBM pulse (`hbm_v`): the diodes and
-//! the clamp size their own (`hand::esd::pulse`); the bars the cell adds take the clamp's
+//! the clamp size their own (`tech::pulse`); the bars the cell adds take the clamp's
 //! figure.
 
 use super::route::{stack, Side, Trunk, STRAP_W, TRUNK_PITCH};
 use crate::geom::{Layout, Orient, Pin, Rect};
-use crate::hand::esd::pulse::Stress;
 use crate::hand::reference::rppd_resistance;
 use crate::netlist::{MosModel, Subckt};
 use crate::prim::{
     require, require_min, ClampMos, DiodePolarity, FingerDiode, MosArray, ParamError, Primitive,
     RppdString,
 };
+use crate::tech::pulse::Stress;
 use crate::tech::*;
 
 /// Device flavour of the cell's MOS devices. Only the 3.3 V thick-oxide devices exist today;
@@ -162,17 +162,20 @@ enum Anchor {
 
 impl PadCell {
     /// The signed-off cell (sizes from the pad33 design-space sweep, docs/pad33.md).
+    /// The primary diodes and the HBM rating are the hand analysis's pad inputs
+    /// (`hand::pad::SIGNED_OFF`), so its latch-up report describes this cell.
     pub fn default_cell() -> PadCell {
+        let hand = crate::hand::pad::SIGNED_OFF;
         PadCell {
             flavour: Flavour::Hv,
-            hbm_v: 2000,
+            hbm_v: hand.hbm_v,
             primary: DiodeSize {
-                fingers: 2,
-                w: 2_000,
-                l: 15_000,
-                tap_w: 2_000,
+                fingers: hand.fingers,
+                w: hand.w,
+                l: hand.l,
+                tap_w: hand.tap_w,
             },
-            spacing: 1_000,
+            spacing: hand.spacing,
             series: ResSize {
                 segments: 1,
                 w: 2_000,
@@ -229,7 +232,7 @@ impl PadCell {
         Stress::hbm(self.hbm_v as f64)
     }
     fn i_pulse_ma(&self) -> u32 {
-        (self.stress().i_pk * 1000.0).ceil() as u32
+        self.stress().i_pk_ma()
     }
 
     /// Series resistance at 27 °C (hand figure, Ω).
@@ -239,12 +242,7 @@ impl PadCell {
     }
 
     fn diode(&self, pol: DiodePolarity, s: DiodeSize, i_ma: u32) -> FingerDiode {
-        FingerDiode {
-            outer_ring: true,
-            i_pulse_ma: i_ma,
-            esd: true,
-            ..FingerDiode::new(pol, s.fingers, s.w, s.l, s.tap_w)
-        }
+        FingerDiode::esd(pol, s.fingers, s.w, s.l, s.tap_w, i_ma)
     }
     pub fn primary_p(&self) -> FingerDiode {
         self.diode(DiodePolarity::PPlusInNWell, self.primary, self.i_pulse_ma())
@@ -769,6 +767,14 @@ mod tests {
     #[test]
     fn default_cell_is_legal() {
         PadCell::default_cell().check().unwrap();
+    }
+
+    #[test]
+    fn the_hand_analysis_reads_this_cell_s_primary_diodes() {
+        let c = PadCell::default_cell();
+        let (n, p) = crate::hand::pad::SIGNED_OFF.primaries();
+        assert_eq!((c.primary_n(), c.primary_p()), (n, p));
+        assert_eq!(c.spacing, crate::hand::pad::SIGNED_OFF.spacing);
     }
 
     #[test]

@@ -31,8 +31,8 @@ impl Hbm {
     pub fn js001(v: f64) -> Hbm {
         Hbm {
             v,
-            c: 100e-12,
-            r: 1.5e3,
+            c: crate::tech::pulse::JS001_C,
+            r: crate::tech::pulse::JS001_R,
             l: 7.5e-6,
         }
     }
@@ -305,124 +305,5 @@ impl JunctionCard {
     /// Zero-bias junction capacitance of `m` fingers of `w_um` x `l_um`.
     pub fn capacitance(&self, m: u32, w_um: f64, l_um: f64) -> f64 {
         m as f64 * (self.cj_area * w_um * l_um + self.cj_perim * 2.0 * (w_um + l_um))
-    }
-}
-
-/// Metal and cut sizing for the HBM pulse.
-///
-/// The kit publishes DC electromigration limits only (process spec §2.15: 11 years at 105 °C),
-/// which do not describe a single 150 ns pulse. Two figures are used instead:
-///
-/// Lines: Joule heating. A 150 ns pulse is adiabatic for a line (the heat diffuses ~0.4 µm into
-/// the oxide in that time, less than the line's own width), so the temperature rise of a line
-/// of resistivity ρ and section A carrying i(t) = Ipk e^(-t/τ) is
-///   ΔT = ρ/(c_v A²) ∫ i² dt = ρ Ipk² τ / (2 c_v A²),
-/// and the section that keeps ΔT under a budget is A = Ipk sqrt(ρ τ / (2 c_v ΔT)), with ρ from
-/// the kit's interconnect file (`tech::itf`: sheet resistance × thickness) and c_v of aluminium
-/// (2.43 J/cm³K). Budget 200 K above 27 °C: the line ends near 230 °C, far under aluminium's
-/// 660 °C melting point where ESD metal failure begins. (The kit's own rated 2 kV diode cell
-/// joins its junction with a 7.6 µm Metal2 plate; the law gives 7.0 µm for 1.33 A.)
-///
-/// Cuts: the kit's rated cell. The kit rates its `diodevdd_2kv` / `diodevss_2kv` for 2 kV HBM
-/// (sg13g2_esd.lib; the `esd` PCell draws them): the junction terminal of that cell carries the
-/// 2 kV pulse (1.33 A) through 231 contacts and 72 Via1 (counted on the PCell by
-/// tests/test_kit_figures.py, outside the repository). No cut of ours carries more than the
-/// kit's: cuts = ceil(I / 1.333 A × count). (The adiabatic law applied inside a cut would ask
-/// 2 to 4 times more, but a cut sheds its heat into the lines it joins within a few ns, so that
-/// bound is far too pessimistic; the kit's rated layout is the figure.) Via2..Via4 have Via1's
-/// size and resistance (ITF) and take Via1's count.
-pub mod pulse {
-    use crate::tech::itf::{self, Conductor, Cut};
-    use crate::tech::{Metal, Nm};
-
-    pub const DT_BUDGET_K: f64 = 200.0;
-    pub const CV_AL: f64 = 2.43e6;
-    /// The kit's rated 2 kV ESD diode: its pulse (2 kV / 1.5 kΩ) and the cuts on its junction
-    /// terminal.
-    pub const KIT_2KV_I: f64 = 2000.0 / 1500.0;
-    pub const KIT_2KV_CONTACTS: u32 = 231;
-    pub const KIT_2KV_VIA1: u32 = 72;
-
-    /// An HBM stress: peak current (A) and decay time constant (s).
-    #[derive(Clone, Copy, Debug, PartialEq)]
-    pub struct Stress {
-        pub i_pk: f64,
-        pub tau: f64,
-    }
-
-    impl Stress {
-        /// The JS-001 network at `v` volts: peak bounded by V/R (1.33 A at 2 kV; the series
-        /// inductance only lowers it), decay RC = 150 ns.
-        pub fn hbm(v: f64) -> Stress {
-            let h = super::Hbm::js001(v);
-            Stress {
-                i_pk: v / h.r,
-                tau: h.r * h.c,
-            }
-        }
-        /// An HBM-shaped stress of peak `i_pk` (its decay is the 2 kV network's RC).
-        pub fn hbm_current(i_pk: f64) -> Stress {
-            Stress {
-                i_pk,
-                tau: Stress::hbm(2000.0).tau,
-            }
-        }
-        /// A fraction of this stress (the share one strip or finger carries).
-        pub fn share(self, k: f64) -> Stress {
-            Stress {
-                i_pk: self.i_pk * k,
-                ..self
-            }
-        }
-        /// Conductor section (m²) of resistivity `rho` (Ω·m) and heat capacity `cv` that stays
-        /// within the ΔT budget.
-        fn section(self, rho: f64, cv: f64) -> f64 {
-            self.i_pk * (rho * self.tau / (2.0 * cv * DT_BUDGET_K)).sqrt()
-        }
-        /// Width (nm, on the grid, rounded up) of a line of metal `m` that carries the stress.
-        pub fn width_nm(self, m: Metal) -> Nm {
-            let c: Conductor = itf::conductor(m);
-            let t = c.thickness_um * 1e-6;
-            let a = self.section(c.rpsq * t, CV_AL);
-            crate::geom::snap_up((a / t * 1e9).ceil() as Nm)
-        }
-        /// Current (A) a line of metal `m` and width `w_nm` carries within the budget.
-        pub fn line_capacity(self, m: Metal, w_nm: Nm) -> f64 {
-            let c = itf::conductor(m);
-            let t = c.thickness_um * 1e-6;
-            let unit = Stress { i_pk: 1.0, ..self }.section(c.rpsq * t, CV_AL);
-            w_nm as f64 * 1e-9 * t / unit
-        }
-        /// Number of cuts of a kind that carry the stress together, at the kit's rated load.
-        pub fn cuts(self, c: Cut) -> u32 {
-            let kit = if c == itf::CONT {
-                KIT_2KV_CONTACTS
-            } else {
-                KIT_2KV_VIA1
-            };
-            (self.i_pk / KIT_2KV_I * kit as f64 - 1e-9).ceil() as u32
-        }
-    }
-
-    #[cfg(test)]
-    mod tests {
-        use super::*;
-
-        #[test]
-        fn two_kv_needs_micrometres_of_metal_and_the_kit_cells_cuts() {
-            let s = Stress::hbm(2000.0);
-            assert!((s.i_pk - 1.3333).abs() < 1e-3 && (s.tau - 150e-9).abs() < 1e-12);
-            let w2 = s.width_nm(Metal::M2);
-            let w1 = s.width_nm(Metal::M1);
-            assert!((6_500..7_500).contains(&w2), "{w2}");
-            assert!(w1 > w2, "thinner, more resistive Metal1 needs more width");
-            assert!((s.line_capacity(Metal::M2, w2) - s.i_pk).abs() / s.i_pk < 0.01);
-            let v1 = s.cuts(itf::VIA1);
-            let ct = s.cuts(itf::CONT);
-            // At 2 kV, exactly the kit's rated cell.
-            assert_eq!((v1, ct), (KIT_2KV_VIA1, KIT_2KV_CONTACTS));
-            // Half the current, half the cuts.
-            assert!(s.share(0.5).cuts(itf::VIA1) <= v1 / 2 + 1);
-        }
     }
 }

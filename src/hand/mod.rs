@@ -3,6 +3,7 @@
 //! SI units throughout (A, V, Ω, F, m, K) unless a name says otherwise.
 
 pub mod esd;
+pub mod pad;
 pub mod reference;
 pub mod taps;
 
@@ -95,8 +96,9 @@ pub fn report() -> Value {
         * (reference::rppd_length(r.r1, RPPD_W_UM) + 2.0 * reference::rppd_length(r.r2, RPPD_W_UM));
     let area_um2 = 2.5 * (res_area + gate_area + 9.0 * 30.0);
     // Latch-up of the pad cell's own primary diodes (src/hand/taps.rs, sim/pad33/latchup.sp).
-    let cell = crate::blocks::PadCell::default_cell();
-    let mut latchup = taps::latchup_report(&cell.primary_n(), &cell.primary_p());
+    let cell = pad::SIGNED_OFF;
+    let (n, p) = cell.primaries();
+    let mut latchup = taps::latchup_report(&n, &p);
     latchup["cell_spacing_um"] = json!(cell.spacing as f64 / 1000.0);
     json!({
         "esd": {

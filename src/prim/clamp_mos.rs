@@ -18,7 +18,7 @@
 //! everything and is strapped in Metal1 to the source bar.
 //!
 //! Every width and cut count on the current path is sized for `i_pulse_ma` by
-//! `hand::esd::pulse` (kit ITF figures); `check` refuses a clamp whose columns cannot carry it.
+//! `tech::pulse` (kit ITF figures); `check` refuses a clamp whose columns cannot carry it.
 
 use super::draw::{contacts, cut_array, cuts_bound, vias1, vias_up, CONTACT_STRIP_W};
 use super::guard_ring::ring_shapes_bound;
@@ -26,10 +26,10 @@ use super::mos_array::{min_l, MAX_WF, MIN_WF};
 use super::mos_row::{flip_y, with_body_ring, END_EXT, SD_W, STRAP_H};
 use super::{name_um, require, require_min, ParamError, Preset, Primitive};
 use crate::geom::{snap_down, snap_up, Layout, Rect};
-use crate::hand::esd::pulse::Stress;
 use crate::netlist::{Device, MosModel, Subckt};
 use crate::params::{Default, Param, Params};
 use crate::tech::itf;
+use crate::tech::pulse::Stress;
 use crate::tech::*;
 use serde_json::Value;
 
@@ -342,7 +342,7 @@ impl Primitive for ClampMos {
         let cw = self.col_w();
         let cap =
             self.stress().line_capacity(Metal::M1, cw) + self.stress().line_capacity(Metal::M2, cw);
-        let rule = "HBM pulse (hand::esd::pulse, ITF figures)";
+        let rule = "HBM pulse (tech::pulse, ITF figures)";
         require(
             cap >= col.i_pk,
             "nf",

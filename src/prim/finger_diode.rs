@@ -14,10 +14,10 @@ use super::draw::{contacts, cuts_bound, vias1, ABUT_END_MARGIN, CONTACT_STRIP_W}
 use super::guard_ring::{ring_shapes_bound, GuardRing, RingKind};
 use super::{name_um, require, require_min, ParamError, Preset, Primitive};
 use crate::geom::{snap_up, Layout, Rect};
-use crate::hand::esd::pulse::Stress;
 use crate::netlist::{Device, DiodeModel, Subckt};
 use crate::params::{Default, Param, Params};
 use crate::tech::itf;
+use crate::tech::pulse::Stress;
 use crate::tech::*;
 use serde_json::Value;
 
@@ -46,7 +46,7 @@ pub struct FingerDiode {
     pub outer_ring: bool,
     /// Peak HBM current (mA) the diode carries as an ESD device; 0 when it is not on an ESD
     /// path. It sizes the two Metal2 bars, and `check` holds every finger and tie strip, their
-    /// contacts and vias against it (`hand::esd::pulse`).
+    /// contacts and vias against it (`tech::pulse`).
     pub i_pulse_ma: u32,
     /// The SPICE view uses the kit's forward ESD card for this junction (see `Device::Diode`).
     pub esd: bool,
@@ -90,6 +90,24 @@ impl FingerDiode {
         };
         d.gap = d.min_gap().0;
         d
+    }
+
+    /// An ESD diode as a pad cell draws it: with the outer ring, its metal and cuts sized for
+    /// `i_pulse_ma`, its SPICE view on the kit's forward ESD card.
+    pub fn esd(
+        polarity: DiodePolarity,
+        fingers: u32,
+        w: Nm,
+        l: Nm,
+        tap_w: Nm,
+        i_pulse_ma: u32,
+    ) -> FingerDiode {
+        FingerDiode {
+            outer_ring: true,
+            i_pulse_ma,
+            esd: true,
+            ..FingerDiode::new(polarity, fingers, w, l, tap_w)
+        }
     }
 
     /// Parameters (lengths in µm): the gap defaults to the smallest legal one.
@@ -254,7 +272,7 @@ impl FingerDiode {
             require(
                 have >= need,
                 param,
-                "HBM pulse (hand::esd::pulse, ITF figures)",
+                "HBM pulse (tech::pulse, ITF figures)",
                 format!("{what}: {have:.3} available, {need:.3} needed"),
             )
         };

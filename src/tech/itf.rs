@@ -1,7 +1,7 @@
 //! Conductor figures of the SG13G2 back end, from the kit's typical interconnect file
 //! `libs.tech/parasitics/itf/sg13g2_typ.itf` (a test reads the file and compares):
 //! thickness and sheet resistance of each metal, resistance and area of each cut.
-//! The ESD sizing (`hand::esd::pulse`) turns them into the current a line or a cut carries
+//! The ESD sizing (`tech::pulse`) turns them into the current a line or a cut carries
 //! through an HBM pulse.
 
 use super::Metal;

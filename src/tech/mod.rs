@@ -7,6 +7,7 @@
 pub mod itf;
 pub mod layers;
 pub mod npn13g2;
+pub mod pulse;
 pub mod rules;
 
 pub use layers::*;

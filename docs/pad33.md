@@ -24,7 +24,7 @@
 | rail clamp VDD -> VSS | `ClampMos`, 2 rows x 106 fingers of 16/0.45 µm | 3392 µm |
 
 Every metal, via and contact on the ESD path is sized in code for the 2 kV HBM peak (1.33 A) from
-the kit's ITF current figures taken adiabatically for the 150 ns pulse (`hand::esd::pulse`,
+the kit's ITF current figures taken adiabatically for the 150 ns pulse (`tech::pulse`,
 `tech::itf`); the clamp's gates are fed by Metal1 buses over every poly strap, not from a strap end.
 
 ## Modelling: what the figures rest on
