@@ -75,8 +75,11 @@ impl Rect {
 }
 
 /// An orthogonal transform of the plane.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, Default)]
 pub enum Orient {
+    /// The identity.
+    #[default]
+    R0,
     /// Rotation by 90° counter-clockwise: (x, y) -> (-y, x).
     R90,
     /// Rotation by 270° (90° clockwise): (x, y) -> (y, -x).
@@ -92,11 +95,29 @@ pub enum Orient {
 impl Orient {
     pub fn apply(self, x: Nm, y: Nm) -> (Nm, Nm) {
         match self {
+            Orient::R0 => (x, y),
             Orient::R90 => (-y, x),
             Orient::R270 => (y, -x),
             Orient::MirrorY => (x, -y),
             Orient::MirrorX => (-x, y),
             Orient::R180 => (-x, -y),
+        }
+    }
+    /// The image of a rectangle.
+    pub fn rect(self, r: &Rect) -> Rect {
+        let (a, b) = (self.apply(r.x0, r.y0), self.apply(r.x1, r.y1));
+        Rect::new(a.0, a.1, b.0, b.1)
+    }
+    /// As a GDS reference writes it: reflected about the x axis first, then turned
+    /// counter-clockwise by the angle (degrees).
+    pub fn gds(self) -> (bool, f64) {
+        match self {
+            Orient::R0 => (false, 0.0),
+            Orient::R90 => (false, 90.0),
+            Orient::R180 => (false, 180.0),
+            Orient::R270 => (false, 270.0),
+            Orient::MirrorY => (true, 0.0),
+            Orient::MirrorX => (true, 180.0),
         }
     }
 }
@@ -119,10 +140,12 @@ pub struct Pin {
     pub rect: Rect,
 }
 
-/// A placement of another cell (kept as its own GDS structure).
+/// A placement of another cell (kept as its own GDS structure): a point p of the cell lands
+/// at `orient(p) + (dx, dy)`.
 #[derive(Clone, Debug)]
 pub struct Instance {
     pub cell: std::sync::Arc<Layout>,
+    pub orient: Orient,
     pub dx: Nm,
     pub dy: Nm,
 }
@@ -160,10 +183,11 @@ impl Layout {
     pub fn text(&mut self, layer: Layer, x: Nm, y: Nm, s: &str) {
         self.texts.push((layer, x, y, s.to_string()));
     }
-    /// Places `cell` as an instance (a GDS reference) at (dx, dy).
-    pub fn instance(&mut self, cell: &std::sync::Arc<Layout>, dx: Nm, dy: Nm) {
+    /// Places `cell` as an instance (a GDS reference), turned by `orient`, at (dx, dy).
+    pub fn instance(&mut self, cell: &std::sync::Arc<Layout>, orient: Orient, dx: Nm, dy: Nm) {
         self.instances.push(Instance {
             cell: cell.clone(),
+            orient,
             dx,
             dy,
         });
@@ -197,9 +221,9 @@ impl Layout {
         }
         for i in &other.instances {
             self.instances.push(Instance {
-                cell: i.cell.clone(),
                 dx: i.dx + dx,
                 dy: i.dy + dy,
+                ..i.clone()
             });
         }
     }
@@ -210,7 +234,7 @@ impl Layout {
             ..self.clone()
         };
         for i in &self.instances {
-            l.place(&i.cell.flattened(), i.dx, i.dy);
+            l.place(&i.cell.transformed(i.orient), i.dx, i.dy);
         }
         l
     }
@@ -219,10 +243,7 @@ impl Layout {
     pub fn transformed(&self, t: Orient) -> Layout {
         let flat = self.flattened();
         let p = |x: Nm, y: Nm| t.apply(x, y);
-        let r = |r: &Rect| {
-            let (a, b) = (p(r.x0, r.y0), p(r.x1, r.y1));
-            Rect::new(a.0, a.1, b.0, b.1)
-        };
+        let r = |r: &Rect| t.rect(r);
         Layout {
             name: flat.name.clone(),
             shapes: flat.shapes.iter().map(|(l, x)| (*l, r(x))).collect(),
@@ -288,7 +309,7 @@ impl Layout {
         let subs = self
             .instances
             .iter()
-            .filter_map(|i| i.cell.bbox().map(|b| b.shift(i.dx, i.dy)));
+            .filter_map(|i| i.cell.bbox().map(|b| i.orient.rect(&b).shift(i.dx, i.dy)));
         rects.chain(polys).chain(subs).reduce(|a, b| a.union(&b))
     }
     /// GDS elements the cell writes: its shapes, polygons, pin shapes with their texts, free
@@ -339,6 +360,35 @@ mod tests {
         assert_eq!(r.bbox(), Some(Rect::new(-300, 0, 0, 1000)));
         assert_eq!(r.pins[0].rect, Rect::new(-300, 900, 0, 1000));
         assert!((r.area_um2() - l.area_um2()).abs() < 1e-12);
+    }
+
+    #[test]
+    fn gds_reflection_and_angle_give_each_orientation() {
+        use Orient::*;
+        for o in [R0, R90, R180, R270, MirrorY, MirrorX] {
+            let (refl, deg) = o.gds();
+            for (x, y) in [(3, 7), (-2, 5)] {
+                // GDS: reflect about x first, then turn counter-clockwise.
+                let (x1, y1) = if refl { (x, -y) } else { (x, y) };
+                let (s, c) = (
+                    deg.to_radians().sin().round() as Nm,
+                    deg.to_radians().cos().round() as Nm,
+                );
+                assert_eq!((c * x1 - s * y1, s * x1 + c * y1), o.apply(x, y), "{o:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn an_instance_flattens_turned_and_moved() {
+        let mut sub = Layout::new("s");
+        sub.rect(crate::tech::ACTIV, Rect::new(0, 0, 1000, 300));
+        let sub = std::sync::Arc::new(sub);
+        let mut top = Layout::new("t");
+        top.instance(&sub, Orient::R90, 5000, 0);
+        let want = Rect::new(4700, 0, 5000, 1000);
+        assert_eq!(top.bbox(), Some(want));
+        assert_eq!(top.flattened().shapes, vec![(crate::tech::ACTIV, want)]);
     }
 
     #[test]

@@ -1,9 +1,9 @@
-//! GDS writer: one flat structure per layout, 1 nm database unit, fixed dates so that the
+//! GDS writer: one structure per cell (sub-cells by reference, turned and mirrored as placed), 1 nm database unit, fixed dates so that the
 //! same parameters always give byte-identical files.
 
 use crate::geom::{Layout, Rect};
 use gds21::{
-    GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef,
+    GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef,
     GdsTextElem, GdsUnits,
 };
 use std::path::Path;
@@ -66,9 +66,16 @@ pub fn to_struct(layout: &Layout) -> GdsStruct {
         }));
     }
     for i in &layout.instances {
+        let (reflected, angle) = i.orient.gds();
+        let strans = (reflected || angle != 0.0).then(|| GdsStrans {
+            reflected,
+            angle: (angle != 0.0).then_some(angle),
+            ..Default::default()
+        });
         s.elems.push(GdsElement::GdsStructRef(GdsStructRef {
             name: i.cell.name.clone(),
             xy: pt(i.dx, i.dy),
+            strans,
             ..Default::default()
         }));
     }

@@ -324,7 +324,7 @@ impl Primitive for NpnArray {
             };
             for (i, role) in row.iter().enumerate() {
                 let x = x_of(i);
-                l.instance(&cell, x, dy);
+                l.instance(&cell, crate::geom::Orient::R0, x, dy);
                 let stub =
                     |y0: Nm, y1: Nm| Rect::new(x - STUB_W / 2, y0 + dy, x + STUB_W / 2, y1 + dy);
                 match role {
