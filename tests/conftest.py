@@ -50,7 +50,12 @@ def drc_faults(olguard):
     d = OUT / "faults"
     cell, _ = olguard_sim.gen("ndiode", d, params=ROOT / "tests/cases/fault_ndiode_gap.json", unchecked=True)
     mos, _ = olguard_sim.gen("nmos", d, params=ROOT / "tests/cases/fault_nmos_short_gate.json", unchecked=True)
-    return {"ndiode_gap_cut": d / f"{cell}.gds", "nmos_gate_below_gat_a3": d / f"{mos}.gds"}
+    # The gap cut inside a sub-cell (placed turned, as a block places its primitives).
+    wrapped = d / "wrapped_ndiode_gap.gds"
+    r = kit_python("plant.py", "wrap", d / f"{cell}.gds", wrapped, "WRAPPED_NDIODE_GAP")
+    assert r.returncode == 0, r.stdout + r.stderr
+    return {"ndiode_gap_cut": d / f"{cell}.gds", "nmos_gate_below_gat_a3": d / f"{mos}.gds",
+            "ndiode_gap_cut_in_a_subcell": wrapped}
 
 
 @pytest.fixture(scope="session")

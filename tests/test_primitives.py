@@ -70,6 +70,14 @@ def test_planted_spacing_cut_fails_drc(drc_report, drc_faults):
     assert "OLGUARD_DRC_TILE" not in drc_report, "a violation between tile cells"
 
 
+def test_a_violation_inside_a_subcell_counts_against_its_top_cell(drc_report, drc_faults):
+    """Blocks place their primitives as sub-cells: the deck reports a violation in the cell that
+    holds it, and the driver gives it back to the top cell the sub-cell belongs to."""
+    rules = drc_report.get("WRAPPED_NDIODE_GAP", {})
+    print(f"WRAPPED_NDIODE_GAP: {rules} (expected: the gap cut's Act.b)")
+    assert "Act.b" in rules
+
+
 def test_planted_short_hv_gate_fails_drc(drc_report, drc_faults):
     cell = drc_faults["nmos_gate_below_gat_a3"].stem
     rules = drc_report[cell]

@@ -5,7 +5,9 @@
 
 Several cells are checked in one deck run: each GDS's top cell is placed in a tile cell, far
 enough apart (TILE_SPACE) that no rule, latch-up distances included, sees two cells at once;
-every violation is given back to the cell whose box holds it. One run instead of one per cell
+every violation is given back to the cell it was checked for. The deep-mode deck reports a
+violation in the cell that holds it, which in a hierarchical cell (a block whose primitives are
+sub-cells placed by reference) may be a sub-cell: it is counted against the top cell above it. One run instead of one per cell
 saves the deck's start-up time (three KLayout processes, ~10 s) per cell.
 
 Density and fill rules (density.drc: M1.j/k, Mn.j/k, AFil.g*, GFil.g, TMn.c/d, ...) are
@@ -29,11 +31,12 @@ TILE = "OLGUARD_DRC_TILE"
 
 
 def build_tile(gds_files, out_gds):
-    """One layout holding every cell, side by side; returns {cell: box in µm}."""
+    """One layout holding every cell, side by side; returns ({cell: box in µm}, {name of every
+    cell in the tile: the top cell it belongs to})."""
     tile = kdb.Layout()
     tile.dbu = 0.001
     top = tile.create_cell(TILE)
-    boxes, x = {}, 0.0
+    boxes, owner, x = {}, {}, 0.0
     seen = set()
     for path in gds_files:
         src = kdb.Layout()
@@ -48,9 +51,12 @@ def build_tile(gds_files, out_gds):
         dx = x - bb.left
         top.insert(kdb.DCellInstArray(cell.cell_index(), kdb.DTrans(dx, -bb.bottom)))
         boxes[src_top.name] = (x, 0.0, x + bb.width(), bb.height())
+        owner[cell.name] = src_top.name
+        for ci in cell.called_cells():
+            owner[tile.cell(ci).name] = src_top.name
         x += bb.width() + TILE_SPACE_UM
     tile.write(out_gds)
-    return boxes
+    return boxes, owner
 
 
 def read_lyrdb(path):
@@ -69,7 +75,7 @@ def main(argv):
     run_dir, gds_files = args[0], args[1:]
     os.makedirs(run_dir, exist_ok=True)
     tile_gds = os.path.join(run_dir, "tile.gds")
-    boxes = build_tile(gds_files, tile_gds)
+    boxes, owner = build_tile(gds_files, tile_gds)
     cmd = [sys.executable, RUN_DRC, f"--path={tile_gds}", f"--run_dir={run_dir}", f"--topcell={TILE}", "--no_density"]
     log = subprocess.run(cmd, capture_output=True, text=True)
     lyrdb = os.path.join(run_dir, f"tile_{TILE}_full.lyrdb")
@@ -80,7 +86,7 @@ def main(argv):
     result = {name: {} for name in boxes}
     result[TILE] = {}
     for rule, cell in read_lyrdb(lyrdb):
-        cell = cell if cell in result else TILE
+        cell = owner.get(cell, TILE)
         result[cell][rule] = result[cell].get(rule, 0) + 1
     if not result[TILE]:
         del result[TILE]

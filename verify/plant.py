@@ -9,9 +9,12 @@ short: a rectangle on LAYER/DT from the pin of NET1 to the pin of NET2 (the pins
        nets become one (for example the pad shorted to VDD on Metal5).
 open:  every shape on LAYER/DT removed (for example every Via4: the nets that change metal
        there, such as PAD's Metal5 strap onto its Metal4 trunk, are cut).
+wrap:  (`plant.py wrap IN.gds OUT.gds NAME`) the top cell, unflattened, placed by a reference
+       turned by 90° in a new top cell NAME: a fault inside a sub-cell, for the DRC driver's
+       check that a violation in a block's primitive is counted against the block.
 
-The top cell is flattened first; the written cell keeps its name, so OUT.gds is compared with
-the same CDL as IN.gds.
+For short and open the top cell is flattened first; the written cell keeps its name, so OUT.gds
+is compared with the same CDL as IN.gds.
 """
 import sys
 
@@ -42,6 +45,11 @@ def main(argv):
     ly = kdb.Layout()
     ly.read(src)
     top = ly.top_cell()
+    if op == "wrap":
+        wrapper = ly.create_cell(argv[3])
+        wrapper.insert(kdb.CellInstArray(top.cell_index(), kdb.Trans(kdb.Trans.R90, 0, 0)))
+        ly.write(dst)
+        return 0
     top.flatten(True)
     if op == "short":
         net1, net2, layer = argv[3], argv[4], layer_of(argv[5])
