@@ -81,7 +81,8 @@ pub fn generate(name: &str, src: Source, unchecked: bool) -> Result<Views, Strin
         gds,
         cdl: schematic.cdl(),
         spice: schematic.spice(),
-        lef: crate::io::lef::to_string(&layout, &schematic.ports)?,
+        // Blocks place their primitives by reference: the LEF's obstructions need every shape.
+        lef: crate::io::lef::to_string(&layout.flattened(), &schematic.ports)?,
         layout,
         schematic,
         shapes_bound: p.shapes_bound(),

@@ -1,8 +1,10 @@
 //! Blocks: cells composed only of primitives plus routing, each one struct in one file.
 
 pub mod pad33;
+pub mod place;
 pub mod ref8;
 pub mod route;
+pub mod sizes;
 
 use crate::params::{Param, ParamError};
 use crate::prim::Primitive;
@@ -44,4 +46,35 @@ pub fn entry(name: &str) -> Option<&'static Entry> {
 /// A block's signed-off parameter set (`--preset default`).
 pub fn default(name: &str) -> Option<Box<dyn Primitive>> {
     entry(name).map(|e| (e.default)())
+}
+
+/// A part's refusal, its parameter named after the part (`nclamp_….nf`).
+pub(crate) fn in_part(p: &dyn Primitive, r: Result<(), ParamError>) -> Result<(), ParamError> {
+    r.map_err(|e| ParamError {
+        param: format!("{}.{}", p.cell_name(), e.param),
+        ..e
+    })
+}
+
+/// `table`'s parameter `from`, renamed `key`, defaulting to the signed-off cell's value.
+pub(crate) const fn part(key: &'static str, table: &[Param], from: &str) -> Param {
+    let mut i = 0;
+    while i < table.len() {
+        let (a, b) = (table[i].key.as_bytes(), from.as_bytes());
+        let mut same = a.len() == b.len();
+        let mut j = 0;
+        while same && j < a.len() {
+            same = a[j] == b[j];
+            j += 1;
+        }
+        if same {
+            return Param {
+                key,
+                default: crate::params::Default::Derived,
+                ..table[i]
+            };
+        }
+        i += 1;
+    }
+    panic!("no such parameter in the part's table");
 }

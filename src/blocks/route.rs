@@ -1,26 +1,182 @@
-//! Block routing: via stacks, straps and vertical trunks, the only wiring a block adds to its
-//! primitives.
+//! Block routing: via stacks, straps, taps, lanes and trunks, the only wiring a block adds to
+//! its primitives, drawn through one `Router` that tags every shape with its net (so a block can
+//! check that no two nets touch).
 //!
-//! A block places its primitives without their labels and joins their pins to trunks: vertical
-//! Metal4 lines, one per net, in a channel beside the primitives. Each pin reaches its trunk
-//! through a via stack at the end of the pin that faces the channel and a horizontal Metal3
-//! strap at the pin's height; the primitives draw nothing above Metal2 (the clamp's rails and
-//! bars excepted, which the block joins directly), so straps and trunks cross them freely.
+//! Two patterns share it. Trunks (pad33): vertical Metal4 lines, one per net, in a channel beside
+//! the primitives; each pin reaches its trunk through a via stack at the end of the pin that
+//! faces the channel and a horizontal Metal3 strap at the pin's height. Lanes and drops (ref8):
+//! horizontal Metal3 lanes, one per net, with vertical Metal4 drops from taps on the parts'
+//! tracks. The primitives draw nothing above Metal2 (the clamp's rails and bars and the npn's
+//! trunks excepted, which the block joins directly), so straps, lanes and trunks cross them.
+//!
+//! Where a wire carries a pulse, the caller gives the stress and the via stacks are sized for
+//! it (`Router::stack_for`): every via level gets at least the kit-rated cut count for that
+//! current (`tech::pulse::Stress::cuts`, from the kit's 2 kV diode cell) and never fewer than
+//! two cuts, so no single via sits on an ESD path.
 
 use crate::geom::{snap_down, Layout, Pin, Rect};
-use crate::prim::draw::via_stack;
+use crate::prim::draw::{via_stack, vias_up};
+use crate::tech::pulse::Stress;
 use crate::tech::*;
 
 /// Width of a strap and of a trunk: a via with its endcaps and room around it.
 pub const STRAP_W: Nm = 500;
-/// Pitch of neighbouring trunks (Metal4 space for wide lines).
+/// Pitch of neighbouring trunks and lanes (Metal3/Metal4 space for the 0.5 µm wires, with
+/// margin).
 pub const TRUNK_PITCH: Nm = STRAP_W + 400;
+/// Width of a lane, a drop, a joiner.
+pub const WIRE: Nm = STRAP_W;
+/// Length of a via-stack patch on a track (`Router::tap`).
+pub const PATCH: Nm = 600;
 
-/// Metal patches on both ends and every via between, over `r`.
+/// Fewest cuts a via level on a pulse path may have (GUIDE: no single via on a pad trunk).
+pub const MIN_PULSE_CUTS: u32 = 2;
+
+/// Metal patches on both ends and every via between, over `r` (untagged: for a primitive's
+/// own layout; a block routes through `Router`).
 pub fn stack(l: &mut Layout, r: Rect, from: Metal, to: Metal) {
     l.rect(from.drawing(), r);
     via_stack(l, r, from, to);
     l.rect(to.drawing(), r);
+}
+
+/// Cuts each via level from `from` up to `to` needs for `s`: the kit-rated count, at least
+/// `MIN_PULSE_CUTS`.
+pub fn cuts_for(s: Stress, m: Metal) -> u32 {
+    s.cuts(itf::via_up(m)).max(MIN_PULSE_CUTS)
+}
+
+/// A direction a stack may grow in.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Axis {
+    X,
+    Y,
+}
+
+/// `r` grown along `along` (its right or top end moves, one cut pitch at a time) until every
+/// via level from `from` to `to` holds the cuts `s` needs; `r` itself if it already does.
+pub fn sized_for(r: Rect, from: Metal, to: Metal, s: Stress, along: Axis) -> Rect {
+    let fits = |r: Rect| {
+        let mut m = from;
+        while m < to {
+            if (vias_up(r, m).len() as u32) < cuts_for(s, m) {
+                return false;
+            }
+            m = m.up().unwrap();
+        }
+        true
+    };
+    let step = Vn_a + Vn_b1;
+    let mut r = r;
+    while !fits(r) {
+        r = match along {
+            Axis::X => Rect::new(r.x0, r.y0, r.x1 + step, r.y1),
+            Axis::Y => Rect::new(r.x0, r.y0, r.x1, r.y1 + step),
+        };
+    }
+    r
+}
+
+/// One routed shape with its net.
+pub type Wire = (String, Layer, Rect);
+
+/// A block's own wiring, every shape tagged with its net.
+pub struct Router {
+    pub l: Layout,
+    pub wires: Vec<Wire>,
+}
+
+impl Router {
+    /// Routing into `l` (which holds the placed parts).
+    pub fn new(l: Layout) -> Router {
+        Router { l, wires: vec![] }
+    }
+    pub fn put(&mut self, net: &str, layer: Layer, r: Rect) {
+        self.l.rect(layer, r);
+        self.wires.push((net.into(), layer, r));
+    }
+    /// A via stack from `from` to `to` over `r`, metals of every level drawn over `r`.
+    pub fn stack(&mut self, net: &str, r: Rect, from: Metal, to: Metal) {
+        stack(&mut self.l, r, from, to);
+        let mut m = from;
+        loop {
+            self.wires.push((net.into(), m.drawing(), r));
+            if m >= to {
+                break;
+            }
+            m = m.up().unwrap();
+        }
+    }
+    /// A stack that carries `s` where the caller gives a stress (`sized_for`: `r` grown along
+    /// `along` until every level has the cuts), a plain stack over `r` otherwise. Returns the
+    /// rectangle drawn.
+    pub fn stack_for(
+        &mut self,
+        net: &str,
+        r: Rect,
+        (from, to): (Metal, Metal),
+        s: Option<Stress>,
+        along: Axis,
+    ) -> Rect {
+        let r = match s {
+            Some(s) => sized_for(r, from, to, s, along),
+            None => r,
+        };
+        self.stack(net, r, from, to);
+        r
+    }
+    /// A stack on a track (`t`, on `from`) at x, `PATCH` long and as high as the track.
+    pub fn tap(&mut self, net: &str, t: Rect, x: Nm, from: Metal, to: Metal) -> Rect {
+        let x0 = snap_down(x - PATCH / 2);
+        let r = Rect::new(x0, t.y0, x0 + PATCH, t.y1);
+        self.stack(net, r, from, to);
+        r
+    }
+    /// A vertical wire of `WIRE` width centred on x.
+    pub fn vline(&mut self, net: &str, layer: Layer, x: Nm, y0: Nm, y1: Nm) {
+        let x0 = snap_down(x - WIRE / 2);
+        self.put(net, layer, Rect::new(x0, y0, x0 + WIRE, y1));
+    }
+    /// A drop: Metal4 from the tap at (x, track) to the lane, Via3 onto the lane.
+    pub fn drop_to_lane(&mut self, net: &str, x: Nm, track: Rect, from: Metal, lane: Rect) {
+        let t = self.tap(net, track, x, from, Metal::M4);
+        let (y0, y1) = (t.y0.min(lane.y0), t.y1.max(lane.y1));
+        self.vline(net, METAL4, x, y0, y1);
+        self.via3(net, x, lane);
+    }
+    /// A Via3 stack from a Metal3 lane onto a Metal4 drop centred on x.
+    pub fn via3(&mut self, net: &str, x: Nm, lane: Rect) {
+        let x0 = snap_down(x - WIRE / 2);
+        self.stack(
+            net,
+            Rect::new(x0, lane.y0, x0 + WIRE, lane.y1),
+            Metal::M3,
+            Metal::M4,
+        );
+    }
+    /// Pairs of wires of different nets on one layer closer than `space` (`too_close`).
+    pub fn too_close(&self, space: Nm) -> Vec<(&Wire, &Wire)> {
+        too_close(&self.wires, space)
+    }
+}
+
+/// Pairs of wires of different nets on one layer closer than `space` (touching or overlapping
+/// included): the routing's own short check.
+pub fn too_close(wires: &[Wire], space: Nm) -> Vec<(&Wire, &Wire)> {
+    let mut out = vec![];
+    for (i, a) in wires.iter().enumerate() {
+        for b in &wires[i + 1..] {
+            if a.0 == b.0 || a.1 != b.1 {
+                continue;
+            }
+            let near = a.2.grow(space - 1);
+            let hit = near.x0 < b.2.x1 && b.2.x0 < near.x1 && near.y0 < b.2.y1 && b.2.y0 < near.y1;
+            if hit {
+                out.push((a, b));
+            }
+        }
+    }
+    out
 }
 
 /// On which side of a pin its trunk lies.
@@ -39,6 +195,8 @@ pub struct Trunk {
     pub span: Option<(Nm, Nm)>,
     /// y ranges where straps land (one via stack each).
     landed: Vec<(Nm, Nm)>,
+    /// The pulse the trunk carries, if it is on an ESD path: its stacks are sized for it.
+    pub stress: Option<Stress>,
 }
 
 impl Trunk {
@@ -48,6 +206,7 @@ impl Trunk {
             x0,
             span: None,
             landed: vec![],
+            stress: None,
         }
     }
 
@@ -66,7 +225,8 @@ impl Trunk {
     /// Joins `pin` (on its metal) to this trunk, which lies on the pin's `side`: a stack up to
     /// Metal3 at the pin's end that faces the trunk, a Metal3 strap at the pin's height, Via3
     /// onto the trunk.
-    pub fn connect(&mut self, l: &mut Layout, pin: &Pin, side: Side) {
+    pub fn connect(&mut self, rt: &mut Router, pin: &Pin, side: Side) {
+        let net = self.net.clone();
         let r = pin.rect;
         let h = r.height().min(STRAP_W);
         let yc = snap_down((r.y0 + r.y1) / 2);
@@ -87,16 +247,16 @@ impl Trunk {
                     Rect::new(patch.x1.min(patch.x0 + STRAP_W) - STRAP_W, y0, patch.x1, y1)
                 }
             };
-            stack(l, patch, pin.metal, Metal::M3);
+            let drawn = rt.stack_for(&net, patch, (pin.metal, Metal::M3), self.stress, Axis::X);
             for m in [Metal::M2, Metal::M3] {
                 if m > pin.metal {
-                    l.rect(m.drawing(), grown);
+                    rt.put(&net, m.drawing(), grown.union(&drawn));
                 }
             }
         }
         let (tx0, tx1) = self.x();
         let strap = Rect::new(patch.x0.min(tx0), y0, patch.x1.max(tx1), y1);
-        l.rect(METAL3, strap);
+        rt.put(&net, METAL3, strap);
         // Straps that land close together (pins of one net on both sides at one height) share
         // the first one's stack: their Metal3 overlaps it, and two cut arrays must not.
         let near = Vn_b1 + V1_c1.max(Vn_c1);
@@ -106,24 +266,26 @@ impl Trunk {
             .find(|&&(a, b)| a < y1 + near && y0 < b + near)
         {
             // A Metal3 bridge at the trunk joins the strap to the earlier one's landing.
-            Some(&(a, b)) => l.rect(METAL3, Rect::new(tx0, a.min(y0), tx1, b.max(y1))),
+            Some(&(a, b)) => rt.put(&net, METAL3, Rect::new(tx0, a.min(y0), tx1, b.max(y1))),
             None => {
-                stack(l, Rect::new(tx0, y0, tx1, y1), Metal::M3, Metal::M4);
-                self.landed.push((y0, y1));
+                let land = Rect::new(tx0, y0, tx1, y1);
+                let land = rt.stack_for(&net, land, (Metal::M3, Metal::M4), self.stress, Axis::Y);
+                self.landed.push((land.y0, land.y1));
+                self.reach(land.y0, land.y1);
             }
         }
         self.reach(y0, y1);
     }
 
     /// Draws the trunk over every strap it took, and as far as `to` (a y it must also reach).
-    pub fn finish(&self, l: &mut Layout, to: Option<(Nm, Nm)>) -> Rect {
+    pub fn finish(&self, rt: &mut Router, to: Option<(Nm, Nm)>) -> Rect {
         let (mut y0, mut y1) = self.span.unwrap_or((0, 0));
         if let Some((a, b)) = to {
             y0 = y0.min(a);
             y1 = y1.max(b);
         }
         let r = Rect::new(self.x0, y0, self.x0 + STRAP_W, y1);
-        l.rect(METAL4, r);
+        rt.put(&self.net, METAL4, r);
         r
     }
 }
@@ -134,19 +296,76 @@ mod tests {
 
     #[test]
     fn a_strap_reaches_its_trunk_with_vias_on_every_level() {
-        let mut l = Layout::new("t");
+        let mut rt = Router::new(Layout::new("t"));
         let pin = Pin {
             net: "A".into(),
             metal: Metal::M1,
             rect: Rect::new(0, 0, 2000, 300),
         };
         let mut t = Trunk::new("A", 5000);
-        t.connect(&mut l, &pin, Side::Right);
-        t.finish(&mut l, None);
+        t.connect(&mut rt, &pin, Side::Right);
+        t.finish(&mut rt, None);
         for layer in [VIA1, VIA2, VIA3] {
-            assert!(l.shapes_on(layer).count() >= 1, "{layer:?}");
+            assert!(rt.l.shapes_on(layer).count() >= 1, "{layer:?}");
         }
-        let strap = l.shapes_on(METAL3).map(|r| r.x1).max().unwrap();
+        let strap = rt.l.shapes_on(METAL3).map(|r| r.x1).max().unwrap();
         assert_eq!(strap, 5000 + STRAP_W);
+        assert!(rt.wires.iter().all(|w| w.0 == "A"));
+    }
+
+    #[test]
+    fn a_trunk_on_a_pulse_path_lands_on_no_single_via() {
+        for stress in [None, Some(Stress::hbm_current(0.01))] {
+            let mut rt = Router::new(Layout::new("t"));
+            let pin = Pin {
+                net: "PAD".into(),
+                metal: Metal::M2,
+                rect: Rect::new(0, 0, 2000, 500),
+            };
+            let mut t = Trunk::new("PAD", 5000);
+            t.stress = stress;
+            t.connect(&mut rt, &pin, Side::Right);
+            t.finish(&mut rt, None);
+            for layer in [VIA2, VIA3] {
+                let n = rt.l.shapes_on(layer).count() as u32;
+                match stress {
+                    None => assert_eq!(n, 1, "{layer:?}: a plain strap takes what fits"),
+                    Some(_) => assert!(n >= MIN_PULSE_CUTS, "{layer:?}: {n}"),
+                }
+            }
+            assert!(rt.too_close(Mn_b).is_empty());
+        }
+    }
+
+    #[test]
+    fn a_pulse_stack_has_the_kit_rated_cuts_on_every_level() {
+        // 2 kV: the kit's 72 Via1 (tech::pulse), on Via1..Via4 alike.
+        let s = Stress::hbm(2000.0);
+        let r = sized_for(
+            Rect::new(0, 0, 2_000, 2_000),
+            Metal::M1,
+            Metal::M5,
+            s,
+            Axis::Y,
+        );
+        assert!(r.height() > 2_000 && r.width() == 2_000, "{r:?}");
+        let mut l = Layout::new("t");
+        stack(&mut l, r, Metal::M1, Metal::M5);
+        for layer in [VIA1, VIA2, VIA3, VIA4] {
+            assert!(l.shapes_on(layer).count() >= 72, "{layer:?}");
+        }
+        // One pitch less would not hold them.
+        let short = Rect::new(r.x0, r.y0, r.x1, r.y1 - (Vn_a + Vn_b1));
+        assert!((vias_up(short, Metal::M1).len() as u32) < cuts_for(s, Metal::M1));
+    }
+
+    #[test]
+    fn touching_nets_are_reported() {
+        let mut rt = Router::new(Layout::new("t"));
+        rt.put("A", METAL3, Rect::new(0, 0, 500, 500));
+        rt.put("B", METAL3, Rect::new(600, 0, 1100, 500));
+        rt.put("B", METAL4, Rect::new(0, 0, 500, 500));
+        assert_eq!(rt.too_close(Mn_b).len(), 1);
+        assert!(rt.too_close(100).is_empty());
     }
 }

@@ -1,0 +1,376 @@
+//! `pad33`: ESD protection of a 3.3 V analog input, `.subckt pad33 PAD CORE VDD VSS`.
+//!
+//! PAD is the bond-pad node (the bond pad itself is not part of the cell; it lands on the PAD
+//! pin, a Metal5 plate over the primary diodes), CORE the node that goes to the protected gate.
+//!
+//! Circuit (the complementary diode scheme of the reference paper, four stress modes each with a
+//! direct path to a rail):
+//! - primary p+ finger diode in NWell, PAD -> VDD, and n+ finger diode in the substrate,
+//!   VSS -> PAD, each in its tie ring with the ties between the fingers (the paper's Fig. 3/4)
+//!   and an outer ring of the opposite tie type; `spacing` is the Activ space between the two
+//!   outer rings (the latch-up sweep variable);
+//! - an rppd series resistor PAD -> CORE and a secondary diode pair at CORE;
+//! - optional local clamps at CORE: an HV NMOS to VSS gated with the rail clamp (NGATE) and an
+//!   HV PMOS to VDD gated by TRIG, so that under stress CORE is held near the rails' middle
+//!   whichever rail the zap drives;
+//! - an RC-triggered rail clamp: rppd trigger resistor VDD -> TRIG, HV NMOS gate capacitor
+//!   TRIG -> VSS, an HV inverter TRIG -> NGATE and the big HV NMOS clamp (`ClampMos`).
+//!
+//! Floorplan: the primary diodes stacked in column A (p diode on top, its VDD ties against the
+//! top VDD bar; n diode below, its VSS ties towards the bottom VSS bar; PAD between them), the
+//! clamp (turned so its drain bar is the cell's VDD bar and its source bar the VSS bar) beside
+//! them, and the small devices in column C with a routing channel on each side (NGATE and PAD
+//! on the left, CORE, TRIG, VDD and VSS on the right).
+//!
+//! Every metal and cut on the stress path is sized for the HBM pulse (`hbm_v`): the diodes and
+//! the clamp size their own (`tech::pulse`); the bars the cell adds take the clamp's
+//! figure.
+//!
+//! Stages: this file holds the cell, its parts and its checks; `floorplan` places and routes
+//! them (shared placement and routing of `blocks::place` and `blocks::route`); `params` reads
+//! the flat parameter keys.
+
+mod floorplan;
+mod params;
+
+use super::route::TRUNK_PITCH;
+use super::sizes::{ClampSize, DiodeSize, MosSize, ResSize};
+use crate::geom::Layout;
+use crate::hand::reference::rppd_resistance;
+use crate::netlist::{MosModel, Subckt};
+use crate::prim::{
+    require, require_min, ClampMos, DiodePolarity, FingerDiode, MosArray, ParamError, Primitive,
+    RppdString,
+};
+use crate::tech::pulse::Stress;
+use crate::tech::*;
+use floorplan::{BUS_NETS, GAP};
+
+/// Device flavour of the cell's MOS devices. Only the 3.3 V thick-oxide devices exist today;
+/// the 1.2 V core-pin variant (phase 2) adds `Lv` as a parameter set, not a copy.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Flavour {
+    Hv,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct PadCell {
+    pub flavour: Flavour,
+    /// HBM rating (V); the pulse (V / 1.5 kΩ) sizes the ESD path.
+    pub hbm_v: u32,
+    /// Both primary diodes.
+    pub primary: DiodeSize,
+    /// Space between the two primary diodes: from the n diode's outer NWell ring's edge to the
+    /// p diode's outer p+ ring (the latch-up sweep variable).
+    pub spacing: Nm,
+    pub series: ResSize,
+    /// Both secondary diodes.
+    pub secondary: DiodeSize,
+    pub trig_r: ResSize,
+    /// Trigger capacitor: an HV NMOS with its gate on TRIG, the rest on VSS.
+    pub trig_c: MosSize,
+    /// Trigger inverter.
+    pub drv_p: MosSize,
+    pub drv_n: MosSize,
+    pub clamp: ClampSize,
+    /// Local clamp at CORE to VSS (HV NMOS, gate on NGATE), or none.
+    pub local: Option<MosSize>,
+    /// Local clamp at CORE to VDD (HV PMOS, gate on TRIG, low while the trigger fires), or none.
+    pub local_p: Option<MosSize>,
+}
+
+/// The highest PAD voltage the secondary stage sees under stress (V): above the primary
+/// diodes' drop at the HBM peak in every mode the benches measure; it sizes the secondary
+/// diodes' pulse current through the series resistor.
+pub const V_PAD_STRESS: f64 = 15.0;
+impl PadCell {
+    /// The signed-off cell (sizes from the pad33 design-space sweep, docs/pad33.md).
+    /// The primary diodes and the HBM rating are the hand analysis's pad inputs
+    /// (`hand::pad::SIGNED_OFF`), so its latch-up report describes this cell.
+    pub fn default_cell() -> PadCell {
+        let hand = crate::hand::pad::SIGNED_OFF;
+        PadCell {
+            flavour: Flavour::Hv,
+            hbm_v: hand.hbm_v,
+            primary: DiodeSize {
+                fingers: hand.fingers,
+                w: hand.w,
+                l: hand.l,
+                tap_w: hand.tap_w,
+            },
+            spacing: hand.spacing,
+            series: ResSize {
+                segments: 1,
+                w: 2_000,
+                l: 16_000,
+            },
+            secondary: DiodeSize {
+                fingers: 1,
+                w: 1_000,
+                l: 4_000,
+                tap_w: CONTACT_W,
+            },
+            trig_r: ResSize {
+                segments: 21,
+                w: 500,
+                l: 38_000,
+            },
+            trig_c: MosSize::folded(6, 12_000, 10_000),
+            drv_p: MosSize::folded(15, 10_000, 400),
+            drv_n: MosSize::folded(2, 5_000, 450),
+            clamp: ClampSize {
+                nf: 106,
+                wf: 16_000,
+                l: 450,
+                rows: 2,
+            },
+            local: Some(MosSize::folded(8, 5_000, 450)),
+            // 16 fingers: the extracted ND/PS gate stress falls from 3.04 to 2.83 V at no area
+            // (the device fits the column the 8-finger one left); docs/pad33.md, make pad33-sweep.
+            local_p: Some(MosSize::folded(16, 5_000, 400)),
+        }
+    }
+
+    pub(super) fn stress(&self) -> Stress {
+        Stress::hbm(self.hbm_v as f64)
+    }
+    fn i_pulse_ma(&self) -> u32 {
+        self.stress().i_pk_ma()
+    }
+
+    /// Series resistance at 27 °C (hand figure, Ω).
+    pub fn series_ohm(&self) -> f64 {
+        self.series.segments as f64
+            * rppd_resistance(self.series.w as f64 / 1e3, self.series.l as f64 / 1e3)
+    }
+
+    fn diode(&self, pol: DiodePolarity, s: DiodeSize, i_ma: u32) -> FingerDiode {
+        FingerDiode::esd(pol, s.fingers, s.w, s.l, s.tap_w, i_ma)
+    }
+    pub fn primary_p(&self) -> FingerDiode {
+        self.diode(DiodePolarity::PPlusInNWell, self.primary, self.i_pulse_ma())
+    }
+    pub fn primary_n(&self) -> FingerDiode {
+        self.diode(DiodePolarity::NPlusInPSub, self.primary, self.i_pulse_ma())
+    }
+    fn secondary_ma(&self) -> u32 {
+        (V_PAD_STRESS / self.series_ohm() * 1000.0).ceil() as u32
+    }
+    pub fn secondary_p(&self) -> FingerDiode {
+        self.diode(
+            DiodePolarity::PPlusInNWell,
+            self.secondary,
+            self.secondary_ma(),
+        )
+    }
+    pub fn secondary_n(&self) -> FingerDiode {
+        self.diode(
+            DiodePolarity::NPlusInPSub,
+            self.secondary,
+            self.secondary_ma(),
+        )
+    }
+    pub fn series_r(&self) -> RppdString {
+        self.series.string("VSS")
+    }
+    pub fn trigger_r(&self) -> RppdString {
+        self.trig_r.string("VSS")
+    }
+    pub fn trigger_c(&self) -> MosArray {
+        self.trig_c.array(MosModel::HvNmos)
+    }
+    pub fn driver_p(&self) -> MosArray {
+        self.drv_p.array(MosModel::HvPmos)
+    }
+    pub fn driver_n(&self) -> MosArray {
+        self.drv_n.array(MosModel::HvNmos)
+    }
+    pub fn local_clamp(&self) -> Option<MosArray> {
+        self.local.map(|s| s.array(MosModel::HvNmos))
+    }
+    pub fn local_clamp_p(&self) -> Option<MosArray> {
+        self.local_p.map(|s| s.array(MosModel::HvPmos))
+    }
+    pub fn rail_clamp(&self) -> ClampMos {
+        ClampMos {
+            nf: self.clamp.nf,
+            wf: self.clamp.wf,
+            l: self.clamp.l,
+            rows: self.clamp.rows,
+            i_pulse_ma: self.i_pulse_ma(),
+        }
+    }
+
+    /// NW.f; the rings' Activ and Metal1 (NW.e further in) then keep Act.b and M1.e.
+    pub fn min_spacing() -> (Nm, &'static str) {
+        const _: () = assert!(NW_f + NW_e >= Act_b && NW_f + NW_e >= M1_e);
+        (NW_f, "NW.f")
+    }
+
+    /// Every primitive with the block nets of its ports: (prefix, primitive, connections).
+    fn parts(&self) -> Vec<PartSpec> {
+        let mut v: Vec<PartSpec> = vec![
+            (
+                "P",
+                Box::new(self.primary_p()),
+                vec![("A", "PAD"), ("K", "VDD"), ("VSS", "VSS")],
+            ),
+            (
+                "N",
+                Box::new(self.primary_n()),
+                vec![("A", "VSS"), ("K", "PAD"), ("VDD", "VDD")],
+            ),
+            (
+                "S",
+                Box::new(self.series_r()),
+                vec![("A", "PAD"), ("B", "CORE"), ("VSS", "VSS")],
+            ),
+            (
+                "SP",
+                Box::new(self.secondary_p()),
+                vec![("A", "CORE"), ("K", "VDD"), ("VSS", "VSS")],
+            ),
+            (
+                "SN",
+                Box::new(self.secondary_n()),
+                vec![("A", "VSS"), ("K", "CORE"), ("VDD", "VDD")],
+            ),
+        ];
+        if let Some(lc) = self.local_clamp() {
+            v.push((
+                "L",
+                Box::new(lc),
+                vec![("D", "CORE"), ("G", "NGATE"), ("S", "VSS"), ("B", "VSS")],
+            ));
+        }
+        if let Some(lc) = self.local_clamp_p() {
+            v.push((
+                "LP",
+                Box::new(lc),
+                vec![("D", "CORE"), ("G", "TRIG"), ("S", "VDD"), ("B", "VDD")],
+            ));
+        }
+        v.extend([
+            (
+                "IP",
+                Box::new(self.driver_p()) as Box<dyn Primitive>,
+                vec![("D", "NGATE"), ("G", "TRIG"), ("S", "VDD"), ("B", "VDD")],
+            ),
+            (
+                "IN",
+                Box::new(self.driver_n()),
+                vec![("D", "NGATE"), ("G", "TRIG"), ("S", "VSS"), ("B", "VSS")],
+            ),
+            (
+                "RT",
+                Box::new(self.trigger_r()),
+                vec![("A", "VDD"), ("B", "TRIG"), ("VSS", "VSS")],
+            ),
+            (
+                "CT",
+                Box::new(self.trigger_c()),
+                vec![("D", "VSS"), ("G", "TRIG"), ("S", "VSS"), ("B", "VSS")],
+            ),
+            (
+                "C",
+                Box::new(self.rail_clamp()),
+                vec![("D", "VDD"), ("G", "NGATE"), ("S", "VSS")],
+            ),
+        ]);
+        v
+    }
+}
+
+/// A part of the block: its name prefix, the primitive, and the block net of each port.
+type PartSpec = (
+    &'static str,
+    Box<dyn Primitive>,
+    Vec<(&'static str, &'static str)>,
+);
+
+/// Smallest tie: one contact across.
+const CONTACT_W: Nm = Cnt_a + 2 * Cnt_c;
+
+impl Primitive for PadCell {
+    fn cell_name(&self) -> String {
+        "pad33".into()
+    }
+    fn shapes_bound(&self) -> u64 {
+        self.shapes_bound_estimate()
+    }
+
+    fn check(&self) -> Result<(), ParamError> {
+        require(
+            (500..=8000).contains(&self.hbm_v),
+            "hbm_v",
+            "range",
+            "HBM rating from 500 V to 8 kV",
+        )?;
+        let (smin, rule) = PadCell::min_spacing();
+        require_min(self.spacing, smin, "spacing", rule)?;
+        for (name, r) in [("series", self.series), ("trig_r", self.trig_r)] {
+            // A and B heads on opposite ends, so their straps to the channels never cross.
+            require(
+                r.segments % 2 == 1,
+                name,
+                "routing",
+                "an odd number of segments (A at the bottom, B at the top)",
+            )?;
+        }
+        for (_, p, _) in self.parts() {
+            super::in_part(p.as_ref(), p.check())?;
+        }
+        // Both columns lie between the clamp's bars (the cell's VDD and VSS bars).
+        let inner = self.inner_height();
+        let bus = BUS_NETS.len() as Nm * TRUNK_PITCH + GAP;
+        let (a, c) = (self.column_a_height(), self.tallest_small());
+        require(
+            a + bus <= inner + self.rail_clamp().bar_w() && c + bus <= inner,
+            "clamp.nf",
+            "floorplan",
+            format!(
+                "the columns beside the clamp ({} and {} µm) must fit between its bars ({} µm): \
+                 more clamp fingers per row, or smaller devices",
+                fmt_um(a),
+                fmt_um(c),
+                fmt_um(inner)
+            ),
+        )
+    }
+
+    fn layout(&self) -> Layout {
+        self.draw().expect("check passed").0
+    }
+
+    fn schematic(&self) -> Subckt {
+        let mut s = Subckt::new(&self.cell_name(), &["PAD", "CORE", "VDD", "VSS"]);
+        for (prefix, prim, conn) in self.parts() {
+            s.absorb(&prim.schematic(), prefix, &conn);
+        }
+        s
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn default_cell_is_legal() {
+        PadCell::default_cell().check().unwrap();
+    }
+
+    #[test]
+    fn the_hand_analysis_reads_this_cell_s_primary_diodes() {
+        let c = PadCell::default_cell();
+        let (n, p) = crate::hand::pad::SIGNED_OFF.primaries();
+        assert_eq!((c.primary_n(), c.primary_p()), (n, p));
+        assert_eq!(c.spacing, crate::hand::pad::SIGNED_OFF.spacing);
+    }
+
+    #[test]
+    fn ports_are_the_issue_s() {
+        let s = PadCell::default_cell().schematic();
+        assert_eq!(s.ports, ["PAD", "CORE", "VDD", "VSS"]);
+    }
+}

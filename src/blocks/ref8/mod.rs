@@ -1,0 +1,385 @@
+//! `ref8`: the ΔVBE/R current reference with eight sourced branches,
+//! `.subckt ref8 VDD VSS IOUT1 .. IOUT8` (circuit: sim/ref8/ref8_sch.sp, device table:
+//! sim/ref8/DEVICES.md).
+//!
+//! Parts (primitives only): the npn13G2 1:N array (2-D common centroid with dummies, unturned:
+//! the kit's LVS reads an npn13G2's emitter width along x), one interleaved rppd array for R1,
+//! R2A, R2B and RB with dummies at its ends, the cascoded PMOS mirror P1 in four rows (a facing
+//! pair and that pair turned by 180°: every unit has its point image about the array's centre,
+//! the reference's units in the inner rows' middles), the core pair MN1/MN2 (two one-row nmos
+//! arrays side by side, same orientation) and the three start-up devices.
+//!
+//! Floorplan (x right, y up):
+//! ```text
+//!  +------+---------------------------+-------------+
+//!  | npn  | P1 upper half (turned)    |  rppd array |
+//!  | 3x3  +---------------------------+  (R2A R1    |
+//!  |      | P1 lower half             |   R2B RB)   |
+//!  +------+--------+---------+--------+-------------+
+//!  | start-up      | MN1      | MN2      |           (lanes over the band)
+//!  +---------------+----------+----------+----------+
+//! ```
+//! Routing: every primitive draws on Metal1/Metal2 only (the npn's emitter rails and trunks
+//! excepted). The block adds, per net, a horizontal Metal3 lane over the band (above its tracks,
+//! which MN1/MN2, mirrored, keep at the bottom) and vertical Metal4 drops from each pin (a via
+//! stack at the pin) to its lane; the npn's collector and base trunks run on down to theirs.
+//! The mirror halves' tracks of one net meet on a Metal4 vertical through taps on both, each at
+//! its own x. Metal5 carries the rails only: VSS along the bottom edge (every ring and VSS pin
+//! reaches it), VDD over the mirror's two source tracks (fed at taps symmetric about the
+//! mirror's centre, joined over its left ring sides). The eight branch outputs leave the
+//! mirror's drain tracks at taps symmetric about its centre and run up on Metal4 to pins on the
+//! top edge.
+//!
+//! Stages: this file holds the block, its parts and its checks; `floorplan` places and routes
+//! them (shared placement and routing of `blocks::place` and `blocks::route`); `params` reads
+//! the flat parameter keys.
+
+mod floorplan;
+mod params;
+
+use super::sizes::MosSize;
+use crate::geom::Layout;
+use crate::netlist::{MosModel, Subckt};
+use crate::params::MAX_SHAPES;
+use crate::prim::{
+    require, require_min, Mirror, MosArray, NpnArray, ParamError, Primitive, RppdArray,
+};
+use crate::tech::*;
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct RefBlock {
+    /// Q2 units (Q1 is one unit), rows of the common centroid, dummies around it.
+    pub npn_n: u32,
+    pub npn_rows: u32,
+    pub npn_dummies: u32,
+    /// Unit segments of R1 (B..Q2N), R2A (A..VSS), R2B (B..VSS) and RB (PG..NB).
+    pub r_units: [u32; 4],
+    /// rppd unit segment width and length, dummies at each end of the row.
+    pub r_w: Nm,
+    pub r_l: Nm,
+    pub r_dummies: u32,
+    /// Branches of the mirror (each a unit, like the reference and the side-A feed).
+    pub branches: u32,
+    /// Mirror unit: finger width and length (4 fingers a unit), rows.
+    pub mirror_wf: Nm,
+    pub mirror_l: Nm,
+    pub mirror_rows: u32,
+    /// MN1 and MN2 (each).
+    pub core: MosSize,
+    /// Start-up: MS1 (injection NMOS), MS2 (weak PMOS pull-up), MS3 (NMOS pull-down).
+    pub ms1: MosSize,
+    pub ms2: MosSize,
+    pub ms3: MosSize,
+    /// Space between neighbouring parts' outer edges.
+    pub gap: Nm,
+}
+
+/// A part of the block: its name prefix, the primitive, and the block net of each port.
+type PartSpec = (String, Box<dyn Primitive>, Vec<(String, String)>);
+
+/// The rppd array's resistors left to right in its interleave order (the first takes the row
+/// ends): (index into `r_units`, A net, B net). R2A first, so that the row ends hold two of
+/// its 22 units rather than the PTAT resistor R1.
+pub(super) const RES: [(usize, &str, &str); 4] = [
+    (1, "A", "VSS"),
+    (0, "B", "Q2N"),
+    (2, "B", "VSS"),
+    (3, "PG", "NB"),
+];
+
+/// The nets of the band's lanes, bottom up.
+pub(super) const LANES: [&str; 6] = ["SU", "NB", "NG", "B", "A", "Q2N"];
+
+impl RefBlock {
+    /// The signed-off cell: the designer's device table (sim/ref8/DEVICES.md).
+    pub fn default_cell() -> RefBlock {
+        RefBlock {
+            npn_n: 8,
+            npn_rows: 3,
+            npn_dummies: 1,
+            r_units: [3, 22, 21, 8],
+            r_w: 2_000,
+            r_l: 40_200,
+            r_dummies: 1,
+            branches: 8,
+            mirror_wf: 3_000,
+            mirror_l: 6_000,
+            mirror_rows: 4,
+            core: MosSize {
+                nf: 6,
+                wf: 8_000,
+                l: 20_000,
+                rows: 1,
+            },
+            ms1: MosSize {
+                nf: 1,
+                wf: 1_000,
+                l: 1_000,
+                rows: 1,
+            },
+            ms2: MosSize {
+                nf: 1,
+                wf: 300,
+                l: 20_000,
+                rows: 1,
+            },
+            ms3: MosSize {
+                nf: 1,
+                wf: 2_000,
+                l: 1_000,
+                rows: 1,
+            },
+            gap: 500,
+        }
+    }
+
+    pub fn npn(&self) -> NpnArray {
+        NpnArray {
+            n: self.npn_n,
+            dummies: self.npn_dummies,
+            sub: "VSS".into(),
+            rows: self.npn_rows,
+        }
+    }
+    pub fn res(&self) -> RppdArray {
+        RppdArray {
+            units: RES.iter().map(|(k, _, _)| self.r_units[*k]).collect(),
+            w: self.r_w,
+            l: self.r_l,
+            gap: crate::prim::RppdString::preset(crate::prim::Preset::Min).gap,
+            dummies: self.r_dummies,
+            bulk: "VSS".into(),
+        }
+    }
+    /// P1: the reference, the side-A feed and the branches, one unit each, cascoded.
+    pub fn mirror(&self) -> Mirror {
+        Mirror {
+            model: MosModel::HvPmos,
+            ratios: vec![1; self.branches as usize + 2],
+            wf: self.mirror_wf,
+            l: self.mirror_l,
+            cascode: true,
+            rows: 2,
+        }
+    }
+    pub fn mn(&self) -> MosArray {
+        self.core.array(MosModel::HvNmos)
+    }
+    pub fn ms1(&self) -> MosArray {
+        self.ms1.array(MosModel::HvNmos)
+    }
+    pub fn ms2(&self) -> MosArray {
+        self.ms2.array(MosModel::HvPmos)
+    }
+    pub fn ms3(&self) -> MosArray {
+        self.ms3.array(MosModel::HvNmos)
+    }
+
+    fn iout(k: u32) -> String {
+        format!("IOUT{k}")
+    }
+
+    /// Every primitive with the block nets of its ports: (prefix, primitive, connections).
+    fn parts(&self) -> Vec<PartSpec> {
+        let c = |v: &[(&str, &str)]| -> Vec<(String, String)> {
+            v.iter()
+                .map(|(a, b)| (a.to_string(), b.to_string()))
+                .collect()
+        };
+        let mut mconn = c(&[
+            ("G", "PG"),
+            ("GC", "NB"),
+            ("D1", "NG"),
+            ("S", "VDD"),
+            ("B", "VDD"),
+        ]);
+        for k in 1..=self.branches {
+            mconn.push((format!("D{}", k + 1), Self::iout(k)));
+        }
+        vec![
+            (
+                "Q".into(),
+                Box::new(self.npn()) as Box<dyn Primitive>,
+                c(&[
+                    ("C1", "A"),
+                    ("B1", "A"),
+                    ("E1", "VSS"),
+                    ("C2", "Q2N"),
+                    ("B2", "Q2N"),
+                    ("E2", "VSS"),
+                    ("VSS", "VSS"),
+                ]),
+            ),
+            ("R".into(), Box::new(self.res()), {
+                let mut v: Vec<(String, String)> = RES
+                    .iter()
+                    .enumerate()
+                    .flat_map(|(k, (_, a, b))| {
+                        [
+                            (format!("A{}", k + 1), a.to_string()),
+                            (format!("B{}", k + 1), b.to_string()),
+                        ]
+                    })
+                    .collect();
+                v.push(("VSS".into(), "VSS".into()));
+                v
+            }),
+            ("P".into(), Box::new(self.mirror()), mconn),
+            (
+                "N1_".into(),
+                Box::new(self.mn()),
+                c(&[("D", "NG"), ("G", "NG"), ("S", "A"), ("B", "VSS")]),
+            ),
+            (
+                "N2_".into(),
+                Box::new(self.mn()),
+                c(&[("D", "NB"), ("G", "NG"), ("S", "B"), ("B", "VSS")]),
+            ),
+            (
+                "S1_".into(),
+                Box::new(self.ms1()),
+                c(&[("D", "NB"), ("G", "SU"), ("S", "VSS"), ("B", "VSS")]),
+            ),
+            (
+                "S2_".into(),
+                Box::new(self.ms2()),
+                c(&[("D", "SU"), ("G", "VSS"), ("S", "VDD"), ("B", "VDD")]),
+            ),
+            (
+                "S3_".into(),
+                Box::new(self.ms3()),
+                c(&[("D", "SU"), ("G", "NG"), ("S", "VSS"), ("B", "VSS")]),
+            ),
+        ]
+    }
+
+    /// Smallest `gap`: a PMOS part's NWell edge to a neighbour's p+ substrate tie (NW.f); the
+    /// rings' Activ and Metal1 are further apart than that.
+    pub fn min_gap() -> (Nm, &'static str) {
+        const _: () = assert!(NW_f >= Act_b && NW_f >= M1_b);
+        (NW_f, "NW.f")
+    }
+}
+
+impl Primitive for RefBlock {
+    fn cell_name(&self) -> String {
+        "ref8".into()
+    }
+
+    fn shapes_bound(&self) -> u64 {
+        let own: u64 = self.parts().iter().map(|(_, p, _)| p.shapes_bound()).sum();
+        // The routing: about 60 stacks of at most a few cuts each, lanes, drops, rails.
+        own + 4_000
+    }
+
+    fn check_drawable(&self) -> Result<(), ParamError> {
+        let parts = self.parts();
+        for (_, p, _) in &parts {
+            super::in_part(p.as_ref(), p.check_drawable())?;
+        }
+        let own: u64 = parts.iter().map(|(_, p, _)| p.shapes_bound()).sum();
+        if own > MAX_SHAPES {
+            return Ok(()); // refused by the shape budget, undrawn
+        }
+        self.draw().map(|_| ()).map_err(|msg| ParamError {
+            param: "(floorplan)".into(),
+            rule: "floorplan".into(),
+            msg,
+        })
+    }
+
+    fn check(&self) -> Result<(), ParamError> {
+        let (gmin, rule) = RefBlock::min_gap();
+        require_min(self.gap, gmin, "gap", rule)?;
+        require(
+            self.r_units.iter().all(|&u| u >= 1),
+            "r_units",
+            "count",
+            "every resistor at least one unit",
+        )?;
+        for (_, p, _) in self.parts() {
+            super::in_part(p.as_ref(), p.check())?;
+        }
+        self.check_drawable()
+    }
+
+    fn layout(&self) -> Layout {
+        self.draw().expect("check_drawable passed").0
+    }
+
+    fn schematic(&self) -> Subckt {
+        let mut ports = vec!["VDD".to_string(), "VSS".to_string()];
+        ports.extend((1..=self.branches).map(Self::iout));
+        let mut s = Subckt {
+            name: self.cell_name(),
+            ports,
+            devices: vec![],
+        };
+        for (prefix, prim, conn) in self.parts() {
+            let c: Vec<(&str, &str)> = conn.iter().map(|(a, b)| (a.as_str(), b.as_str())).collect();
+            s.absorb(&prim.schematic(), &prefix, &c);
+        }
+        // A device with every terminal on one net (the mirror's dummy fingers, S = B = VDD here)
+        // is inert, and the LVS extractor drops it: so does the netlist.
+        s.devices.retain(|d| !shorted(d));
+        s
+    }
+}
+
+/// Every terminal of `d` on one net.
+fn shorted(d: &crate::netlist::Device) -> bool {
+    match d {
+        crate::netlist::Device::Mos { d, g, s, b, .. } => d == g && g == s && s == b,
+        _ => false,
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::netlist::Device;
+
+    #[test]
+    fn default_cell_is_legal_and_under_the_area_row() {
+        let b = RefBlock::default_cell();
+        b.check().unwrap();
+        assert!(b.r_dummies >= 1, "the rppd array keeps its dummies");
+        // 18 181 µm² (301.3 x 60.35 µm): at least 7.5 % under the 0.02 mm² row.
+        let a = b.layout().area_um2();
+        assert!(a < 18_500.0, "{a} µm²");
+    }
+
+    #[test]
+    fn ports_are_the_issue_s() {
+        let s = RefBlock::default_cell().schematic();
+        let want: Vec<String> = ["VDD", "VSS"]
+            .iter()
+            .map(|s| s.to_string())
+            .chain((1..=8).map(|k| format!("IOUT{k}")))
+            .collect();
+        assert_eq!(s.ports, want);
+    }
+
+    #[test]
+    fn device_counts_follow_the_device_table() {
+        let s = RefBlock::default_cell().schematic();
+        let (mut mos, mut npn, mut res) = (vec![], 0, 0);
+        for d in &s.devices {
+            match d {
+                Device::Mos { w, l, .. } => mos.push((*w, *l)),
+                Device::Npn { m, .. } => npn += m,
+                Device::Rppd { w, l, .. } => {
+                    assert_eq!((*w, *l), (2_000, 40_200));
+                    res += 1
+                }
+                _ => panic!("unexpected device {d:?}"),
+            }
+        }
+        assert_eq!((npn, res), (9, 54));
+        // 20 mirror units, MN1, MN2, three start-up devices (the mirror's dummy fingers have
+        // every terminal on VDD: inert, dropped by the extractor and by the netlist).
+        assert_eq!(mos.len(), 25);
+        assert_eq!(mos.iter().filter(|m| **m == (12_000, 6_000)).count(), 20);
+        assert_eq!(mos.iter().filter(|m| **m == (48_000, 20_000)).count(), 2);
+    }
+}
