@@ -4,7 +4,8 @@
     python verify/pex.py CELL.gds CELL.cdl OUT_DIR --mode RC|R|CC [--ports "A B ..."]
     python verify/pex.py CELL.gds CELL.cdl OUT_DIR --combine R+CC [--ports ...]
 
-Runs `kpex extract --pdk ihp-sg13g2 --gds CELL.gds --schematic CELL.cdl --2.5D --mode MODE` (kpex
+Runs `kpex extract --pdk ihp-sg13g2 --gds CELL.gds --schematic CELL.cdl --2.5D --mode MODE` (on a
+flattened copy, OUT_DIR/flat/CELL.gds: see flatten()) (kpex
 from $KPEX, else <repo>/kpex/bin/kpex: `make pex-venv`) with PDK=ihp-sg13g2 and PDK_ROOT (default
 /opt/pdk), its output in OUT_DIR/kpex_MODE/ and its log in OUT_DIR/CELL_MODE.log, and writes
 OUT_DIR/CELL_pex.spice for ngspice with the kit's models:
@@ -319,6 +320,22 @@ def spice_value(s):
     return float(m.group(1)) * SCALE.get(m.group(2) or "", 1.0)
 
 
+def flatten(gds, out_gds):
+    """(Runs under kpex's Python, which has klayout.) Writes the top cell flattened.
+
+    The blocks place their primitives as sub-cells by reference; kpex's result depends on the
+    hierarchy it is given (its R extraction fragments wires differently where a sub-cell's shapes
+    meet the parent's: pad33's extracted PS gate stress moved by up to 10 mV for the same
+    geometry). Extracting a flat copy makes the extraction a function of the geometry alone (the
+    same netlist as the flat cells the blocks wrote before)."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    top.flatten(-1, True)
+    ly.write(str(out_gds))
+
+
 # npn13G2 handling for R / RC (see the module's docstring) -------------------------------------
 def npn_prep(gds, out_gds, out_json):
     """(Runs under kpex's Python, which has klayout.) Writes the stripped copy and the npn terminals."""
@@ -579,6 +596,9 @@ def main(argv):
     if argv[:1] == ["--npn-prep"]:  # internal: runs under kpex's Python (klayout)
         npn_prep(*argv[1:4])
         return 0
+    if argv[:1] == ["--flatten"]:  # internal: runs under kpex's Python (klayout)
+        flatten(*argv[1:3])
+        return 0
     a = ap.parse_args(argv)
 
     gds, cdl, out_dir = Path(a.gds).resolve(), Path(a.cdl).resolve(), Path(a.out_dir).resolve()
@@ -592,6 +612,14 @@ def main(argv):
 
     modes = ["R", "CC"] if a.combine else [a.mode]
     results, errors = {}, []
+    # kpex extracts a flat copy (see flatten()).
+    fdir = out_dir / "flat"
+    fdir.mkdir(exist_ok=True)
+    pr = subprocess.run([KPEX_PY, __file__, "--flatten", str(gds), str(fdir / gds.name)], capture_output=True, text=True)
+    if pr.returncode != 0:
+        print(f"pex: flattening failed: {pr.stderr[-1500:]}", file=sys.stderr)
+        return 1
+    gds = fdir / gds.name
     npns, kgds = [], gds
     if a.npn == "restore" and modes != ["CC"]:
         sdir = out_dir / "npn_stripped"
