@@ -107,7 +107,7 @@ default cell's value (`olguard params pad33`: hbm_v, primary_fingers .. primary_
 series_*, secondary_*, trig_r_*, trig_c_*, drv_p_*, drv_n_*, clamp_nf/wf/l/rows, local,
 local_nf/wf/l).
 
-`ref8` (src/blocks/ref8.rs) is the current reference with eight sourced branches,
+`ref8` (src/blocks/ref8/) is the current reference with eight sourced branches,
 `.subckt ref8 VDD VSS IOUT1 .. IOUT8`, drawn from the device table sim/ref8/DEVICES.md (npn 3x3,
 one interleaved rppd array with a dummy at each end, the cascoded pmirror in four rows,
 MN1/MN2, start-up): 18 181 µm² (301.3 x 60.35 µm) at `--preset default`, IOUT pins on the top edge (Metal4), VDD and VSS on Metal5 rails. Its keys
@@ -119,14 +119,20 @@ extraction); tests/test_ref8*.py hold its sign-off.
 ## Layout of the repository
 
 ```
-src/tech      layers and rules (constants named after the kit's rules: Cnt_a is Cnt.a)
-src/geom      rectangles, a flat Layout of shapes/pins/labels, area
+src/tech      layers and rules (constants named after the kit's rules: Cnt_a is Cnt.a), conductor
+              figures (itf) and the HBM pulse sizing of metal and cuts (pulse)
+src/geom      rectangles, a Layout of shapes/pins/labels and placed sub-cells (turned or mirrored), area
 src/netlist   subcircuits with sized devices; CDL and SPICE writers
 src/io        GDS (gds21), LEF (lef21)
 src/params.rs parameter tables: kinds, bounds and reasons, read before anything is drawn
 src/cli.rs    what `olguard gen` does, in memory (the property test calls the same)
 src/prim      one file per primitive; REGISTRY lists them for the CLI
-src/blocks    blocks built from primitives and routing (pad33, ref8); their own REGISTRY
+src/hand      hand analysis (imports tech and prim only; tests/floors.rs holds every floor)
+src/blocks    blocks built from primitives and routing (pad33, ref8), one folder each (cell, floorplan,
+              params); shared: place.rs (primitives placed by reference, anchors, rule-derived
+              abutment, rows/columns), route.rs (one net-tagged router: trunks, lanes, taps, via
+              stacks sized for a pulse), sizes.rs; their own REGISTRY. A block's GDS holds one
+              structure per distinct primitive, placed by reference, and the routing on top.
 spec/         the specification table (brief figure, limit, reason for a revision)
 sim/          ngspice benches, one folder per block
 verify/       DRC, LVS and ring (closed, traced to its pin) drivers around the kit's decks

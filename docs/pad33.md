@@ -8,7 +8,7 @@
 - CORE: the protected node, to the internal gate (an HV CMOS input).
 - VDD, VSS: the 3.3 V rails, Metal5 bars along the top and bottom edges.
 
-## Circuit (src/blocks/pad33.rs, `PadCell::default_cell`)
+## Circuit (src/blocks/pad33/, `PadCell::default_cell`)
 
 | part | drawn as | size |
 |---|---|---|
