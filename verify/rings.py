@@ -10,7 +10,8 @@ A tie ring is closed when its merged tie Activ forms a polygon with a hole aroun
 devices, and the Metal1 over that Activ is closed as well. LVS cannot see a ring that is cut off
 from its net (a tie ring is no device), so each ring's net is then traced: from the ring's own
 Activ through Cont to Metal1, Via1, Metal2, Via2, Metal3, Via3, Metal4, Via4 and Metal5
-(LayoutToNetlist), and named by the pin texts (8/25, 10/25, 30/25, 50/25, 67/25) it reaches. Only the ring's Activ conducts here: other Activ
+(LayoutToNetlist) and on through TopVia1, TopMetal1, TopVia2 and TopMetal2, and named by the
+pin texts (8/25, 10/25, 30/25, 50/25, 67/25, 126/25, 134/25) it reaches. Only the ring's Activ conducts here: other Activ
 (a MOS strip) would join nets that only a device joins.
 
 Prints 'CELL: activ_rings=N metal1_rings=M ring_nets=A,VDD' and a line per ring with the net it
@@ -23,13 +24,16 @@ import klayout.db as kdb
 
 ACTIV, CONT, METAL1 = (1, 0), (6, 0), (8, 0)
 # (metal, its pin text, the cut above it)
-# Metal1..Metal5 with Via1..Via4: a block (pad33) straps rings to its rails on Metal3..Metal5.
+# Metal1..Metal5, TopMetal1, TopMetal2 with Via1..Via4, TopVia1, TopVia2: a block (pad33)
+# straps rings to its rails on Metal3 and up.
 METALS = [
     ((8, 0), (8, 25), (19, 0)),
     ((10, 0), (10, 25), (29, 0)),
     ((30, 0), (30, 25), (49, 0)),
     ((50, 0), (50, 25), (66, 0)),
-    ((67, 0), (67, 25), None),
+    ((67, 0), (67, 25), (125, 0)),
+    ((126, 0), (126, 25), (133, 0)),
+    ((134, 0), (134, 25), None),
 ]
 
 

@@ -360,6 +360,37 @@ mod tests {
     }
 
     #[test]
+    fn a_pulse_stack_reaches_the_thick_top_metals() {
+        // 2 kV up to TopMetal2 (checked DRC-clean on the kit's full deck): the top vias take
+        // Via1's count scaled by their section (15 TopVia1, 4 TopVia2), inside each metal's
+        // enclosure.
+        let s = Stress::hbm(2000.0);
+        let r = sized_for(
+            Rect::new(0, 0, 4_000, 4_000),
+            Metal::M1,
+            Metal::TM2,
+            s,
+            Axis::Y,
+        );
+        let mut l = Layout::new("t");
+        stack(&mut l, r, Metal::M1, Metal::TM2);
+        for (via, m, n) in [(TOPVIA1, Metal::M5, 15), (TOPVIA2, Metal::TM1, 4)] {
+            let cuts: Vec<&Rect> = l.shapes_on(via).collect();
+            assert!(cuts.len() >= n, "{via:?}: {}", cuts.len());
+            let (a, _, enc) = m.cut_up().unwrap();
+            for c in cuts {
+                assert_eq!(c.width(), a);
+                assert!(r.grow(-enc).contains(c));
+            }
+        }
+        for m in [Metal::TM1, Metal::TM2] {
+            assert!(l
+                .shapes_on(m.drawing())
+                .all(|x| x.width().min(x.height()) >= m.min_width()));
+        }
+    }
+
+    #[test]
     fn touching_nets_are_reported() {
         let mut rt = Router::new(Layout::new("t"));
         rt.put("A", METAL3, Rect::new(0, 0, 500, 500));

@@ -61,11 +61,13 @@ pub fn cuts_bound(w: Nm, h: Nm) -> u64 {
     n(w) * n(h)
 }
 
-/// Cuts of the via from metal `m` to the metal above, inside an overlap of the two: Vn.a size,
-/// Vn.b1 space, the endcap enclosure (V1.c1 / Vn.c1) of both metals on every side.
+/// Cuts of the via from metal `m` to the metal above, inside an overlap of the two: that via's
+/// size and array space, the enclosure of both metals on every side (`Metal::cut_up`: Vn.a,
+/// Vn.b1, V1.c1 / Vn.c1 up to Metal5; TV1.* and TV2.* to the top metals).
 pub fn vias_up(overlap: Rect, m: Metal) -> Vec<(Layer, Rect)> {
     let layer = m.via_up().expect("no via above the top routing metal");
-    cut_array(overlap.grow(-V1_c1.max(Vn_c1)), Vn_a, Vn_b1)
+    let (a, b, enc) = m.cut_up().expect("no via above the top routing metal");
+    cut_array(overlap.grow(-enc), a, b)
         .into_iter()
         .map(|r| (layer, r))
         .collect()

@@ -57,9 +57,37 @@ pub const VIA2_4: Cut = Cut {
     height_um: 1.03,
 };
 
+pub const TOPMETAL1: Conductor = Conductor {
+    itf_name: "TopMetal1",
+    thickness_um: 2.0,
+    rpsq: 0.018,
+};
+pub const TOPMETAL2: Conductor = Conductor {
+    itf_name: "TopMetal2",
+    thickness_um: 3.0,
+    rpsq: 0.011,
+};
+/// TopVia1 (Metal5 to TopMetal1): 2.2 Ω a cut of 0.42 x 0.42 µm, through oxTopMetal1 (4.8 µm
+/// in the ITF's stack, which the ESD sizing does not use).
+pub const TOPVIA1: Cut = Cut {
+    itf_name: "TopVia1",
+    rpv: 2.2,
+    area_um2: 0.1764,
+    height_um: 4.8,
+};
+/// TopVia2 (TopMetal1 to TopMetal2): 1.1 Ω a cut of 0.9 x 0.9 µm.
+pub const TOPVIA2: Cut = Cut {
+    itf_name: "TopVia2",
+    rpv: 1.1,
+    area_um2: 0.81,
+    height_um: 1.5,
+};
+
 pub fn conductor(m: Metal) -> Conductor {
     match m {
         Metal::M1 => METAL1,
+        Metal::TM1 => TOPMETAL1,
+        Metal::TM2 => TOPMETAL2,
         _ => METAL2_5,
     }
 }
@@ -68,6 +96,8 @@ pub fn conductor(m: Metal) -> Conductor {
 pub fn via_up(m: Metal) -> Cut {
     match m {
         Metal::M1 => VIA1,
+        Metal::M5 => TOPVIA1,
+        Metal::TM1 => TOPVIA2,
         _ => VIA2_4,
     }
 }
@@ -119,7 +149,14 @@ mod tests {
                 METAL2_5.thickness_um
             );
         }
-        for v in [CONT, VIA1, VIA2_4] {
+        for c in [TOPMETAL1, TOPMETAL2] {
+            assert_eq!(
+                field(&t, "CONDUCTOR", c.itf_name, "THICKNESS"),
+                c.thickness_um
+            );
+            assert_eq!(field(&t, "CONDUCTOR", c.itf_name, "RPSQ"), c.rpsq);
+        }
+        for v in [CONT, VIA1, VIA2_4, TOPVIA1, TOPVIA2] {
             assert_eq!(field(&t, "VIA", v.itf_name, "RPV"), v.rpv);
             assert_eq!(field(&t, "VIA", v.itf_name, "AREA"), v.area_um2);
         }

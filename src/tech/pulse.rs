@@ -23,8 +23,9 @@
 //! kit's: cuts = ceil(I / 1.333 A × count). (The adiabatic law applied inside a cut would ask
 //! 2 to 4 times more, but a cut sheds its heat into the lines it joins within a few ns, so that
 //! bound is far too pessimistic; the kit's rated layout is the figure.) Via2..Via4 have Via1's
-//! size and resistance (ITF) and take Via1's count; TopVia1/TopVia2 are larger cuts and take
-//! the same count (a pessimistic reading: a larger cut carries more).
+//! size and resistance (ITF) and take Via1's count. TopVia1 and TopVia2 are larger cuts (ITF
+//! areas 0.1764 and 0.81 µm² against Via1's 0.0361): they take Via1's count scaled by area, so
+//! that no cut carries more current for its section than a Via1 of the kit's rated cell.
 
 use super::itf::{self, Conductor, Cut};
 use super::{Metal, Nm};
@@ -99,14 +100,15 @@ impl Stress {
         let unit = Stress { i_pk: 1.0, ..self }.section(c.rpsq * t, CV_AL);
         w_nm as f64 * 1e-9 * t / unit
     }
-    /// Number of cuts of a kind that carry the stress together, at the kit's rated load.
+    /// Number of cuts of a kind that carry the stress together, at the kit's rated load (per
+    /// cut section, for the vias).
     pub fn cuts(self, c: Cut) -> u32 {
         let kit = if c == itf::CONT {
-            KIT_2KV_CONTACTS
+            KIT_2KV_CONTACTS as f64
         } else {
-            KIT_2KV_VIA1
+            KIT_2KV_VIA1 as f64 * itf::VIA1.area_um2 / c.area_um2
         };
-        (self.i_pk / KIT_2KV_I * kit as f64 - 1e-9).ceil() as u32
+        (self.i_pk / KIT_2KV_I * kit - 1e-9).ceil() as u32
     }
 }
 
@@ -130,5 +132,12 @@ mod tests {
         // Half the current, half the cuts.
         assert!(s.share(0.5).cuts(itf::VIA1) <= v1 / 2 + 1);
         assert_eq!(s.i_pk_ma(), 1334);
+        // Via2..4 as Via1; the top vias by their section.
+        assert_eq!(s.cuts(itf::VIA2_4), KIT_2KV_VIA1);
+        assert_eq!(s.cuts(itf::TOPVIA1), 15);
+        assert_eq!(s.cuts(itf::TOPVIA2), 4);
+        // The thick top metals carry the pulse on narrower lines.
+        assert!(s.width_nm(Metal::TM2) < s.width_nm(Metal::TM1));
+        assert!(s.width_nm(Metal::TM1) < s.width_nm(Metal::M5));
     }
 }

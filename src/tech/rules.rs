@@ -190,6 +190,30 @@ rules! {
     LU_a: Len = 20_000;
     /// Max. distance from N+Activ in PWell to a substrate tie
     LU_b: Len = 20_000;
+    /// TopVia1 size (exact)
+    TV1_a: Len = 420;
+    /// TopVia1 space
+    TV1_b: Len = 420;
+    /// Metal5 enclosure of TopVia1
+    TV1_c: Len = 100;
+    /// TopMetal1 enclosure of TopVia1
+    TV1_d: Len = 420;
+    /// TopMetal1 width
+    TM1_a: Len = 1_640;
+    /// TopMetal1 space
+    TM1_b: Len = 1_640;
+    /// TopVia2 size (exact)
+    TV2_a: Len = 900;
+    /// TopVia2 space
+    TV2_b: Len = 1_060;
+    /// TopMetal1 enclosure of TopVia2
+    TV2_c: Len = 500;
+    /// TopMetal2 enclosure of TopVia2
+    TV2_d: Len = 500;
+    /// TopMetal2 width
+    TM2_a: Len = 2_000;
+    /// TopMetal2 space
+    TM2_b: Len = 2_000;
 }
 
 /// Electromigration limits (process spec Rev. 1.2 §2.15, p. 16; 11 years at 105 °C), in µA and
