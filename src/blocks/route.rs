@@ -46,16 +46,19 @@ pub fn cuts_for(s: Stress, m: Metal) -> u32 {
     s.cuts(itf::via_up(m)).max(MIN_PULSE_CUTS)
 }
 
-/// A direction a stack may grow in.
+/// The side a stack grows towards (where the caller knows its metal may go: along a trunk, or
+/// back over the pin it stands on).
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Axis {
-    X,
-    Y,
+pub enum Grow {
+    Right,
+    Left,
+    Up,
+    Down,
 }
 
-/// `r` grown along `along` (its right or top end moves, one cut pitch at a time) until every
-/// via level from `from` to `to` holds the cuts `s` needs; `r` itself if it already does.
-pub fn sized_for(r: Rect, from: Metal, to: Metal, s: Stress, along: Axis) -> Rect {
+/// `r` grown towards `along` (one cut pitch at a time) until every via level from `from` to
+/// `to` holds the cuts `s` needs; `r` itself if it already does.
+pub fn sized_for(r: Rect, from: Metal, to: Metal, s: Stress, along: Grow) -> Rect {
     let fits = |r: Rect| {
         let mut m = from;
         while m < to {
@@ -70,8 +73,10 @@ pub fn sized_for(r: Rect, from: Metal, to: Metal, s: Stress, along: Axis) -> Rec
     let mut r = r;
     while !fits(r) {
         r = match along {
-            Axis::X => Rect::new(r.x0, r.y0, r.x1 + step, r.y1),
-            Axis::Y => Rect::new(r.x0, r.y0, r.x1, r.y1 + step),
+            Grow::Right => Rect::new(r.x0, r.y0, r.x1 + step, r.y1),
+            Grow::Left => Rect::new(r.x0 - step, r.y0, r.x1, r.y1),
+            Grow::Up => Rect::new(r.x0, r.y0, r.x1, r.y1 + step),
+            Grow::Down => Rect::new(r.x0, r.y0 - step, r.x1, r.y1),
         };
     }
     r
@@ -107,7 +112,7 @@ impl Router {
             m = m.up().unwrap();
         }
     }
-    /// A stack that carries `s` where the caller gives a stress (`sized_for`: `r` grown along
+    /// A stack that carries `s` where the caller gives a stress (`sized_for`: `r` grown towards
     /// `along` until every level has the cuts), a plain stack over `r` otherwise. Returns the
     /// rectangle drawn.
     pub fn stack_for(
@@ -116,7 +121,7 @@ impl Router {
         r: Rect,
         (from, to): (Metal, Metal),
         s: Option<Stress>,
-        along: Axis,
+        along: Grow,
     ) -> Rect {
         let r = match s {
             Some(s) => sized_for(r, from, to, s, along),
@@ -247,7 +252,12 @@ impl Trunk {
                     Rect::new(patch.x1.min(patch.x0 + STRAP_W) - STRAP_W, y0, patch.x1, y1)
                 }
             };
-            let drawn = rt.stack_for(&net, patch, (pin.metal, Metal::M3), self.stress, Axis::X);
+            // A sized patch grows back over its pin (the pin's own metal already lies there).
+            let back = match side {
+                Side::Right => Grow::Left,
+                Side::Left => Grow::Right,
+            };
+            let drawn = rt.stack_for(&net, patch, (pin.metal, Metal::M3), self.stress, back);
             for m in [Metal::M2, Metal::M3] {
                 if m > pin.metal {
                     rt.put(&net, m.drawing(), grown.union(&drawn));
@@ -269,7 +279,7 @@ impl Trunk {
             Some(&(a, b)) => rt.put(&net, METAL3, Rect::new(tx0, a.min(y0), tx1, b.max(y1))),
             None => {
                 let land = Rect::new(tx0, y0, tx1, y1);
-                let land = rt.stack_for(&net, land, (Metal::M3, Metal::M4), self.stress, Axis::Y);
+                let land = rt.stack_for(&net, land, (Metal::M3, Metal::M4), self.stress, Grow::Up);
                 self.landed.push((land.y0, land.y1));
                 self.reach(land.y0, land.y1);
             }
@@ -346,7 +356,7 @@ mod tests {
             Metal::M1,
             Metal::M5,
             s,
-            Axis::Y,
+            Grow::Up,
         );
         assert!(r.height() > 2_000 && r.width() == 2_000, "{r:?}");
         let mut l = Layout::new("t");
@@ -370,7 +380,7 @@ mod tests {
             Metal::M1,
             Metal::TM2,
             s,
-            Axis::Y,
+            Grow::Up,
         );
         let mut l = Layout::new("t");
         stack(&mut l, r, Metal::M1, Metal::TM2);

@@ -3,7 +3,7 @@
 
 use super::{PadCell, PartSpec};
 use crate::blocks::place::{column_down, first_fit_columns, Anchor, Cells, Placed};
-use crate::blocks::route::{Axis, Router, Side, Trunk, Wire, STRAP_W, TRUNK_PITCH};
+use crate::blocks::route::{Grow, Router, Side, Trunk, Wire, STRAP_W, TRUNK_PITCH};
 use crate::geom::{Layout, Orient, Pin, Rect};
 use crate::prim::Primitive;
 use crate::tech::pulse::Stress;
@@ -85,6 +85,8 @@ impl PadCell {
     pub(super) fn draw(&self) -> Result<(Layout, Vec<Wire>), String> {
         let mut cells = Cells::new();
         let pulse = Stress::hbm(self.hbm_v as f64);
+        let pad_trunk = Stress::hbm_current(self.secondary_ma() as f64 * 1e-3);
+        let idx = |net: &str| TRUNK_NETS.iter().position(|t| *t == net).unwrap();
         // Column A: p diode mirrored (ties on top), n diode below it at `spacing`: from the n
         // diode's outer NWell edge (its box) to the p diode's outer p+ ring.
         let p_part =
@@ -125,6 +127,9 @@ impl PadCell {
                 .enumerate()
                 .map(|(i, net)| Trunk::new(net, ch0 + i as Nm * TRUNK_PITCH))
                 .collect();
+            // The PAD trunk carries the secondary stage's pulse (PAD to CORE through the series
+            // resistor): its stacks are sized for it, so none is a single via.
+            trunks[idx("PAD")].stress = Some(pad_trunk);
             for (part, (_, _, conn)) in placed.iter().zip(&column) {
                 part.draw(&mut rt.l);
                 for pin in one_pin_per_place(part.pins(), conn) {
@@ -140,7 +145,6 @@ impl PadCell {
         for part in [&p_part, &n_part, &c_part] {
             part.draw(&mut rt.l);
         }
-        let idx = |net: &str| TRUNK_NETS.iter().position(|t| *t == net).unwrap();
         // Clamp gate: up to Metal5 on its stub, across to the first channel's NGATE trunk.
         let g = c_part.pin("G", Metal::M2)?.rect;
         let first = &mut channels[0];
@@ -164,15 +168,27 @@ impl PadCell {
         let cell_top = Rect::new(0, top_bar.y0, x_end, top_bar.y1);
         let cell_bot = Rect::new(0, bot_bar.y0, x_end, bot_bar.y1);
         for (net, bar) in [("VDD", cell_top), ("VSS", cell_bot)] {
-            rt.stack_for(net, bar, (Metal::M4, Metal::M5), Some(pulse), Axis::X);
+            rt.stack_for(net, bar, (Metal::M4, Metal::M5), Some(pulse), Grow::Right);
         }
         // Column A: p diode ties up into the VDD bar (to Metal4: the bar's own Via4 array
         // joins Metal5).
         let tie_top = Rect::new(tie_p.x0, tie_p.y0.max(cell_top.y0), tie_p.x1, tie_p.y1);
-        rt.stack_for("VDD", tie_top, (Metal::M2, Metal::M4), Some(pulse), Axis::X);
+        rt.stack_for(
+            "VDD",
+            tie_top,
+            (Metal::M2, Metal::M4),
+            Some(pulse),
+            Grow::Right,
+        );
         // n diode ties down to the VSS bar: stack to Metal4 and a Metal4 strap.
         let tie_n = n_part.pin("A", Metal::M2)?.rect;
-        rt.stack_for("VSS", tie_n, (Metal::M2, Metal::M4), Some(pulse), Axis::X);
+        rt.stack_for(
+            "VSS",
+            tie_n,
+            (Metal::M2, Metal::M4),
+            Some(pulse),
+            Grow::Right,
+        );
         rt.put(
             "VSS",
             METAL4,
@@ -182,8 +198,8 @@ impl PadCell {
         let jp = p_part.pin("A", Metal::M2)?.rect;
         let jn = n_part.pin("K", Metal::M2)?.rect;
         let pad_bus = Rect::new(jp.x0.max(jn.x0), jn.y0, jp.x1.min(jn.x1), jp.y1);
-        rt.stack_for("PAD", jp, (Metal::M2, Metal::M3), Some(pulse), Axis::X);
-        rt.stack_for("PAD", jn, (Metal::M2, Metal::M3), Some(pulse), Axis::X);
+        rt.stack_for("PAD", jp, (Metal::M2, Metal::M3), Some(pulse), Grow::Right);
+        rt.stack_for("PAD", jn, (Metal::M2, Metal::M3), Some(pulse), Grow::Right);
         rt.put("PAD", METAL3, pad_bus);
         let between = Rect::new(pad_bus.x0, jn.y1, pad_bus.x1, jp.y0);
         let plate = if between.height() >= STRAP_W {
@@ -191,7 +207,13 @@ impl PadCell {
         } else {
             pad_bus
         };
-        let plate = rt.stack_for("PAD", plate, (Metal::M3, Metal::M5), Some(pulse), Axis::X);
+        let plate = rt.stack_for(
+            "PAD",
+            plate,
+            (Metal::M3, Metal::M5),
+            Some(pulse),
+            Grow::Right,
+        );
         rt.l.pin("PAD", Metal::M5, plate);
         // Metal5 from the plate to the first channel's PAD trunk (Via4 down onto it).
         let pad_trunk = &mut channels[0][idx("PAD")];
@@ -205,7 +227,7 @@ impl PadCell {
             land,
             (Metal::M4, Metal::M5),
             pad_trunk.stress,
-            Axis::Y,
+            Grow::Up,
         );
         pad_trunk.reach(land.y0, land.y1);
         // Outer rings of column A: the p diode's substrate ring (VSS) down a Metal3 strap in the

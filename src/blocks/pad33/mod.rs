@@ -153,7 +153,7 @@ impl PadCell {
     pub fn primary_n(&self) -> FingerDiode {
         self.diode(DiodePolarity::NPlusInPSub, self.primary, self.i_pulse_ma())
     }
-    fn secondary_ma(&self) -> u32 {
+    pub(super) fn secondary_ma(&self) -> u32 {
         (V_PAD_STRESS / self.series_ohm() * 1000.0).ceil() as u32
     }
     pub fn secondary_p(&self) -> FingerDiode {
