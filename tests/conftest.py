@@ -67,10 +67,27 @@ def sweep(olguard):
 
 
 @pytest.fixture(scope="session")
-def drc_report(presets, drc_faults, sweep):
-    """One full-deck DRC run over every preset, every planted fault and the random sweep:
-    {cell: {rule: count}}."""
-    gds = [v[2] for v in presets.values()] + list(drc_faults.values()) + list(sweep)
+def abutment_sheets(olguard):
+    """Primitives abutted in pairs at the blocks' rule-derived gap (src/blocks/place.rs), and the
+    same pairs 100 nm closer (the planted fault): two GDS paths, written by a Rust test."""
+    d = OUT / "abutment"
+    d.mkdir(parents=True, exist_ok=True)
+    out = []
+    for name, tight in (("abutment_sheet.gds", None), ("abutment_sheet_tight.gds", "100")):
+        env = dict(os.environ, OLGUARD_ABUT_GDS=str(d / name))
+        if tight:
+            env["OLGUARD_ABUT_TIGHT"] = tight
+        subprocess.run(["cargo", "test", "--release", "--quiet", "--test", "abutment", "abutment_sheet",
+                        "--", "--ignored", "--exact"], cwd=ROOT, env=env, check=True, capture_output=True)
+        out.append(d / name)
+    return out
+
+
+@pytest.fixture(scope="session")
+def drc_report(presets, drc_faults, sweep, abutment_sheets):
+    """One full-deck DRC run over every preset, every planted fault, the random sweep and the
+    abutment sheets: {cell: {rule: count}}."""
+    gds = [v[2] for v in presets.values()] + list(drc_faults.values()) + list(sweep) + abutment_sheets
     js = OUT / "drc.json"
     r = kit_python("drc.py", OUT / "drc_run", *gds, "--json", js)
     print(r.stdout)

@@ -78,6 +78,15 @@ def test_a_violation_inside_a_subcell_counts_against_its_top_cell(drc_report, dr
     assert "Act.b" in rules
 
 
+def test_parts_abutted_at_the_rule_derived_gap_are_drc_clean(drc_report):
+    """The blocks' placement (src/blocks/place.rs: min_gap) sets parts beside each other at the
+    distance the kit's space rules ask for what faces: 11 primitives in every pair, side and
+    turn (605 pairs) are clean; 100 nm closer they are not."""
+    print(f"ABUTMENT_SHEET: {drc_report['ABUTMENT_SHEET'] or 'CLEAN'}; 100 nm closer: {drc_report['ABUTMENT_SHEET_TIGHT']}")
+    assert drc_report["ABUTMENT_SHEET"] == {}
+    assert drc_report["ABUTMENT_SHEET_TIGHT"] != {}
+
+
 def test_planted_short_hv_gate_fails_drc(drc_report, drc_faults):
     cell = drc_faults["nmos_gate_below_gat_a3"].stem
     rules = drc_report[cell]

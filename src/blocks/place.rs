@@ -99,6 +99,14 @@ impl Edge {
     }
 }
 
+/// Whether the NWells of two neighbouring parts are one net (they may then lie NW.b apart, or
+/// merge) or not (NW.b1, the PWell between wells of different nets).
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Wells {
+    OneNet,
+    Apart,
+}
+
 /// A distance between two parts and the rule that sets it.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Gap {
@@ -193,8 +201,8 @@ impl Placed {
 
     /// The part abutted on the `edge` side of `other` at the smallest distance the kit's rules
     /// allow between what the two draw along their facing sides (`min_gap`).
-    pub fn abutted(self, other: &Placed, edge: Edge) -> (Placed, Gap) {
-        let g = min_gap(other, edge, &self);
+    pub fn abutted(self, other: &Placed, edge: Edge, wells: Wells) -> (Placed, Gap) {
+        let g = min_gap(other, edge, &self, wells);
         (self.beside(other, edge, g.nm), g)
     }
 
@@ -286,10 +294,12 @@ impl Placed {
 /// space the rule asks for given the wider of the two shapes' widths, the rule's name).
 /// Conservative where the deck distinguishes what the generators do not track: Activ to NWell
 /// takes the larger of NW.d (n+) and NW.f (p+ tie); every Metal1 and Metal2..5 pair takes the
-/// wide-line space when either shape is wide (M1.e/f, Mn.e/f), as if their run were long.
+/// wide-line space when either shape is wide (M1.e/f, Mn.e/f), as if their run were long. Two
+/// NWells take NW.b or NW.b1 by `Wells` (in `min_gap`); NW.b1 also keeps NBL.d, the deck's
+/// buried layer lying NW.b1 + 1 µm from the other well.
 type SpaceRule = (Layer, Layer, fn(Nm) -> Nm, &'static str);
+const _: () = assert!(NW_b1 + 1_000 >= NBL_d);
 const SPACE_RULES: &[SpaceRule] = &[
-    (NWELL, NWELL, |_| NW_b, "NW.b"),
     (NWELL, ACTIV, |_| NW_d.max(NW_f), "NW.d/NW.f"),
     (ACTIV, ACTIV, |_| Act_b, "Act.b"),
     (PSD, PSD, |_| pSD_b, "pSD.b"),
@@ -309,12 +319,16 @@ const SPACE_RULES: &[SpaceRule] = &[
 /// The smallest distance between `a`'s `edge` and the facing edge of `b` (placed on that side
 /// of `a`): the largest of every space rule less how far inside each box its shapes on the
 /// rule's layers stop, and never less than the grid.
-pub fn min_gap(a: &Placed, edge: Edge, b: &Placed) -> Gap {
+pub fn min_gap(a: &Placed, edge: Edge, b: &Placed, wells: Wells) -> Gap {
     let mut best = Gap {
         nm: 0,
         rule: "abutment",
     };
-    for &(la, lb, space, rule) in SPACE_RULES {
+    let well: SpaceRule = match wells {
+        Wells::OneNet => (NWELL, NWELL, |_| NW_b, "NW.b"),
+        Wells::Apart => (NWELL, NWELL, |_| NW_b1, "NW.b1"),
+    };
+    for &(la, lb, space, rule) in SPACE_RULES.iter().chain([&well]) {
         for (x, y) in [(la, lb), (lb, la)] {
             let (Some((da, wa)), Some((db, wb))) = (a.inset(edge, x), b.inset(edge.opposite(), y))
             else {
@@ -438,16 +452,19 @@ mod tests {
     #[test]
     fn abutment_takes_the_rule_of_what_faces() {
         let mut cells = Cells::new();
-        // Two p+ diodes in NWell: their wells face each other (NW.b).
+        // Two p+ diodes in NWell: their wells face each other (NW.b1, or NW.b for one net).
         let d = FingerDiode::new(DiodePolarity::PPlusInNWell, 1, 1_000, 4_000, 500);
         let a = Placed::new(&mut cells, &d, Orient::R0);
-        let (b, g) = Placed::new(&mut cells, &d, Orient::R0).abutted(&a, Edge::Right);
-        assert_eq!(g.rule, "NW.b");
+        let (b, g) = Placed::new(&mut cells, &d, Orient::R0).abutted(&a, Edge::Right, Wells::Apart);
+        assert_eq!(g.rule, "NW.b1");
         assert_eq!(b.bbox().x0 - a.bbox().x1, g.nm);
-        assert!(g.nm >= NW_b - 2 * a.inset(Edge::Right, NWELL).unwrap().0);
+        assert!(g.nm >= NW_b1 - 2 * a.inset(Edge::Right, NWELL).unwrap().0);
+        let (_, g1) =
+            Placed::new(&mut cells, &d, Orient::R0).abutted(&a, Edge::Right, Wells::OneNet);
+        assert!(g1.nm < g.nm, "{g1:?}");
         // An NMOS array (p+ ring outermost) beside the NWell: NW.d/NW.f less the ring's inset.
         let n = MosArray::plain(MosModel::HvNmos, 2, 2_000, 450, 1);
-        let (c, g) = Placed::new(&mut cells, &n, Orient::R0).abutted(&a, Edge::Left);
+        let (c, g) = Placed::new(&mut cells, &n, Orient::R0).abutted(&a, Edge::Left, Wells::Apart);
         assert_eq!(a.bbox().x0 - c.bbox().x1, g.nm);
         assert!(g.nm > 0, "{g:?}");
     }

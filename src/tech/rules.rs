@@ -190,6 +190,11 @@ rules! {
     LU_a: Len = 20_000;
     /// Max. distance from N+Activ in PWell to a substrate tie
     LU_b: Len = 20_000;
+    /// PWell width between NWell regions of different nets
+    NW_b1: Len = 1_800;
+    /// PWell width between nBuLay (the deck grows it under NWell wider than 3 µm, 1 µm inside
+    /// the well's edge) and NWell of a different net
+    NBL_d: Len = 2_200;
     /// TopVia1 size (exact)
     TV1_a: Len = 420;
     /// TopVia1 space
