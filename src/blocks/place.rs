@@ -12,14 +12,18 @@
 use crate::geom::{Layout, Orient, Pin, Rect};
 use crate::prim::Primitive;
 use crate::tech::*;
-use std::collections::hash_map::DefaultHasher;
 use std::hash::{Hash, Hasher};
 use std::sync::Arc;
 
 /// The cells of one block's parts: one per distinct drawing, shared by every placement of it.
+///
+/// A cell is named after its primitive and a hash of what it draws (`nmos_nf2_w2_l0p45_1f0c9a3e`):
+/// a primitive's name does not spell every field that changes its drawing (a diode's pulse
+/// current widens its bars), and a chip that merges two blocks' GDS must not find two different
+/// cells under one name; the same drawing in two blocks keeps one name.
 #[derive(Default)]
 pub struct Cells {
-    cells: Vec<(u64, Arc<Layout>)>,
+    cells: Vec<Arc<Layout>>,
 }
 
 impl Cells {
@@ -27,38 +31,44 @@ impl Cells {
         Cells::default()
     }
 
-    /// The cell of `layout` without its pins. A drawing seen before gives the same cell; a new
-    /// drawing under a name already taken (a primitive whose name omits a field that changes
-    /// nothing but labels, or a sub-layout) gets the name with a suffix.
+    /// The cell of `layout` without its pins; a drawing seen before gives the same cell.
     pub fn intern(&mut self, layout: &Layout) -> Arc<Layout> {
         let unlabelled = Layout {
             pins: vec![],
             ..layout.clone()
         };
-        let fp = fingerprint(&unlabelled);
-        if let Some((_, c)) = self
-            .cells
-            .iter()
-            .find(|(f, c)| *f == fp && c.name == unlabelled.name)
-        {
+        let name = format!(
+            "{}_{:08x}",
+            unlabelled.name,
+            fingerprint(&unlabelled) as u32
+        );
+        if let Some(c) = self.cells.iter().find(|c| c.name == name) {
             return c.clone();
         }
-        let taken = |n: &str| self.cells.iter().any(|(_, c)| c.name == n);
-        let mut name = unlabelled.name.clone();
-        let mut k = 1;
-        while taken(&name) {
-            k += 1;
-            name = format!("{}_v{k}", unlabelled.name);
-        }
         let cell = Arc::new(Layout { name, ..unlabelled });
-        self.cells.push((fp, cell.clone()));
+        self.cells.push(cell.clone());
         cell
+    }
+}
+
+/// FNV-1a, 64 bit: a hash that stays the same across builds and Rust releases (cell names
+/// depend on it).
+struct Fnv(u64);
+
+impl Hasher for Fnv {
+    fn finish(&self) -> u64 {
+        self.0
+    }
+    fn write(&mut self, bytes: &[u8]) {
+        for b in bytes {
+            self.0 = (self.0 ^ *b as u64).wrapping_mul(0x0100_0000_01b3);
+        }
     }
 }
 
 /// A hash of everything a cell draws (not its name or pins).
 fn fingerprint(l: &Layout) -> u64 {
-    let mut h = DefaultHasher::new();
+    let mut h = Fnv(0xcbf2_9ce4_8422_2325);
     l.shapes.hash(&mut h);
     l.polys.hash(&mut h);
     l.texts.hash(&mut h);
@@ -418,11 +428,14 @@ mod tests {
         assert!(Arc::ptr_eq(&a.cell, &b.cell));
         assert!(a.cell.pins.is_empty(), "the cell carries no labels");
         assert!(!a.pins().is_empty(), "the placement keeps them");
-        // Another drawing under the same name gets its own.
+        // Another drawing under the same primitive name gets a name of its own; the same drawing
+        // in another block's cells keeps its name.
         let mut other = m.layout();
         other.rect(METAL1, Rect::new(0, 0, 500, 500));
         let c = cells.intern(&other);
         assert_ne!(c.name, a.cell.name);
+        assert!(a.cell.name.starts_with(&m.cell_name()));
+        assert_eq!(Cells::new().intern(&m.layout()).name, a.cell.name);
     }
 
     #[test]
