@@ -9,6 +9,11 @@ the extracted netlist is printed beside a failure; a 'PASS' without the comparat
 "Netlists match" (KLayout failed before comparing) counts as an error. Exits 1 unless every
 cell matches.
 
+Hierarchy: the blocks place their primitives as sub-cells by reference. The kit's deck (flat
+mode, its default) flattens the layout itself and matches them as they are (pad33 and ref8 PASS
+with sizes), so this driver passes the GDS unchanged. The sub-cells carry no labels, so no
+primitive's port name becomes a net of the block.
+
 Diode sizes: the kit's deck compares a diode's area A and perimeter P within 1 % a device
 (class EnDiode in rule_decks/custom_devices.lvs: EqualDeviceParameters on A and P, relative
 tolerance 0.01). A diode whose drawing drifted by less than 1 % would still pass here; the geometry test

@@ -3,8 +3,10 @@
 //! a corner of its box, set beside another part at a distance the kit's rules give, and packed
 //! into rows and columns.
 //!
-//! A block draws a part with `Placed::new(&mut cells, &prim, orient)`, moves it with `at` (or
-//! `beside`, which also derives the distance), and adds it to its layout with `draw`; every
+//! A block draws a part with `Placed::new(&mut cells, &prim, orient)`, moves it with `at` (a box
+//! corner to a point), `beside` (next to another part at a given gap) or `abutted` (next to it at
+//! the gap `min_gap` derives from the kit's space rules and names), and adds it to its layout
+//! with `draw`; every
 //! part of one drawing (the same primitive with the same parameters) becomes one GDS structure
 //! however often it is placed. The structure carries no labels: the block labels its own ports,
 //! and the kit's LVS, which flattens, would otherwise see a primitive's port names as nets.
