@@ -168,7 +168,7 @@ fn main() -> ExitCode {
         }
         Cmd::Gen(a) => gen(a),
         Cmd::Hand => {
-            serde_json::to_string_pretty(&olguard::hand::basis::annotate(olguard::hand::report()))
+            serde_json::to_string_pretty(&olguard::blocks::basis::annotate(olguard::hand::report()))
                 .map(|s| print(&s))
                 .map_err(|e| format!("hand report: {e}"))
         }

@@ -1,8 +1,11 @@
 //! Blocks: cells composed only of primitives plus routing, each one struct in one file.
 
+pub mod basis;
 pub mod pad33;
+pub mod place;
 pub mod ref8;
 pub mod route;
+pub mod sizes;
 
 use crate::params::{Param, ParamError};
 use crate::prim::Primitive;
@@ -70,4 +73,27 @@ pub(crate) fn part_error(
         param,
         ..e
     }
+}
+
+/// `table`'s parameter `from`, renamed `key`, defaulting to the signed-off cell's value.
+pub(crate) const fn part(key: &'static str, table: &[Param], from: &str) -> Param {
+    let mut i = 0;
+    while i < table.len() {
+        let (a, b) = (table[i].key.as_bytes(), from.as_bytes());
+        let mut same = a.len() == b.len();
+        let mut j = 0;
+        while same && j < a.len() {
+            same = a[j] == b[j];
+            j += 1;
+        }
+        if same {
+            return Param {
+                key,
+                default: crate::params::Default::Derived,
+                ..table[i]
+            };
+        }
+        i += 1;
+    }
+    panic!("no such parameter in the part's table");
 }

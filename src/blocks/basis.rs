@@ -5,8 +5,8 @@
 //! section goes its basis: the starting point, with the signed-off cell's own value where the
 //! cell has a counterpart; the signed-off cell itself; or a model constant.
 
-use super::reference::rppd_resistance;
-use crate::blocks::{PadCell, RefBlock};
+use super::{PadCell, RefBlock};
+use crate::hand::reference::rppd_resistance;
 use serde_json::{json, Map, Value};
 
 const START: &str = "starting point (release-1 plan, src/hand choice)";
@@ -174,7 +174,7 @@ mod tests {
 
     #[test]
     fn every_figure_has_a_basis_and_the_resized_ones_name_the_cell() {
-        let r = annotate(super::super::report());
+        let r = annotate(crate::hand::report());
         for (name, section) in r.as_object().unwrap() {
             let s = section.as_object().unwrap();
             let basis = s["basis"].as_object().unwrap();
