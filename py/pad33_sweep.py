@@ -42,19 +42,36 @@ def point(params, tag):
         _, area = olguard_sim.gen("pad33", d, params=d / "p.json")
     except Exception as e:  # refused by the generator's own checks
         return {"area": None, "why": str(getattr(e, "stderr", e)).strip().splitlines()[-1]}
-    rows = pad33.hbm(d / "pad33.spice", short=True, tag=f"sweep_{tag}")
+    # every mode at the process corners of the signed-off cell's recorded HBM worst sets
+    # (spec/worst.csv), schematic and extracted
+    rows = pad33.hbm(d / "pad33.spice", _corners("schematic"), tag=f"sweep_{tag}")
     w = max(rows, key=lambda r: r["v_gate"])
-    res = {"area": area, "sch": w["v_gate"], "sch_at": f"{w['mode']} {w['corner']} {w['temp']} C"}
+    res = {"area": area, "sch": w["v_gate"], "sch_at": _at(w)}
     if w["v_gate"] < 3.3:
         pex = pad33.extract(d / "pad33.gds", d / "pad33.cdl", d / "pex")
-        xr = pad33.hbm(pex, modes=("PS", "ND"), tag=f"sweep_{tag}_pex", tstop="100n", corners_only=(("ss", -40),))
+        xr = pad33.hbm(pex, _corners("extracted"), tag=f"sweep_{tag}_pex", tstop="100n")
         xw = max(xr, key=lambda r: r["v_gate"])
-        res.update(pex=xw["v_gate"], pex_at=f"{xw['mode']} ss -40 C")
+        res.update(pex=xw["v_gate"], pex_at=_at(xw))
     return res
 
 
+def _corners(view):
+    import worstcase
+
+    procs = []
+    for _, c in worstcase.worst_sets("pad33").get(("hbm_gate_peak", view, ""), []):
+        pc = {k: c[k] for k in ("mos", "res", "temp")}
+        if pc not in procs:
+            procs.append(pc)
+    return [{"mode": m, **pc} for pc in procs or [{"mos": "ss", "res": "wcs", "temp": -40}] for m in pad33.MODES]
+
+
+def _at(r):
+    return f"{r['mode']} {r['mos']}/{r['res']} {r['temp']} C"
+
+
 def main(out_md):
-    lines = ["| point | parameters | area µm² | worst gate stress, schematic (V) | where | extracted, PS/ND ss -40 °C (V) | verdict (limit 3.3 V, margin 0.3 V) |",
+    lines = ["| point | parameters | area µm² | worst gate stress, schematic (V) | where | extracted, every mode at the recorded worst corners (V) | verdict (limit 3.3 V, margin 0.3 V) |",
              "|---|---|---|---|---|---|---|"]
     results = []
     for k, (params, what) in enumerate(POINTS):

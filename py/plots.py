@@ -71,19 +71,24 @@ def _block(cell):
 
 
 def pad33_hbm(out):
-    """HBM 2 kV in PS, NS, PD, ND at ss / -40 °C on the SPICE view: pad, core, rail and the victim's
+    """HBM 2 kV in PS, NS, PD, ND at the worst HBM corner spec/worst.csv records, on the SPICE view: pad, core, rail and the victim's
     gate stress over the first 200 ns (pad33.hbm, sim/pad33/hbm.sp writes wave.txt)."""
     d, _ = _block("pad33")
-    corner = (("ss", -40),)
-    rows = pad33.hbm(d / "pad33.spice", tag="plots", corners_only=corner, tstop="200n")
-    if any(not (pad33.OUT / "hbm" / "plots" / f"{m}_ss_-40" / "wave.txt").exists() for m in pad33.MODES):
+    # the process corner and temperature of the recorded worst HBM figure (spec/worst.csv)
+    import worstcase
+
+    w = next((r for r in worstcase.read_worst() if r["key"] == "hbm_gate_peak" and r["view"] == "schematic"), None)
+    at = worstcase.parse_corner(w["corner"]) if w else {"mos": "ss", "res": "wcs", "temp": -40}
+    corners = [{"mode": m, "mos": at["mos"], "res": at["res"], "temp": at["temp"]} for m in pad33.MODES]
+    rows = pad33.hbm(d / "pad33.spice", corners, tag="plots", tstop="200n")
+    if any(not (r["dir"] / "wave.txt").exists() for r in rows):
         # a result reused from before the deck wrote its waveform: run again
-        for m in pad33.MODES:
-            (pad33.OUT / "hbm" / "plots" / f"{m}_ss_-40" / "hbm.key").unlink(missing_ok=True)
-        rows = pad33.hbm(d / "pad33.spice", tag="plots", corners_only=corner, tstop="200n")
+        for r in rows:
+            (r["dir"] / "hbm.key").unlink(missing_ok=True)
+        rows = pad33.hbm(d / "pad33.spice", corners, tag="plots", tstop="200n")
     fig, axs = plt.subplots(2, 2, figsize=SIZE, sharex=True)
     for ax, r in zip(axs.flat, rows):
-        t, (vpad, vcore, vdd, vss, _) = _wave(pad33.OUT / "hbm" / "plots" / f"{r['mode']}_ss_-40" / "wave.txt", 5)
+        t, (vpad, vcore, vdd, vss, _) = _wave(r["dir"] / "wave.txt", 5)
         keep = t <= 200e-9
         t, vpad, vcore, vdd, vss = (x[keep] for x in (t, vpad, vcore, vdd, vss))
         gate = np.maximum(abs(vcore - vdd), abs(vcore - vss))
