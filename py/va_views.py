@@ -32,7 +32,8 @@ VA = ROOT / "va"
 OPENVAF = os.environ.get("OPENVAF", "openvaf")
 
 # The kit's model sections of each corner the views carry (index = the view's `corner`). pad33:
-# as py/pad33.CORNERS (ss = slow MOS, high rppd, dio_ss). ref8: as py/ref8 HIGH and LOW, the
+# ss = slow MOS with high rppd, ff = fast MOS with low rppd (the diode corner moves only the
+# Schottky). ref8: as py/ref8 HIGH and LOW, the
 # corners of the highest and the lowest branch current (ff MOS with low rppd and hbt_wcs; ss MOS
 # with high rppd and hbt_bcs).
 CORNERS = ("tt", "ff", "ss")
