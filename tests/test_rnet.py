@@ -54,3 +54,18 @@ def test_reduced_mesh_gives_the_same_voltages_at_kept_nodes():
         print(f"{k}: full mesh {full[k] * 1e3:.9f} mV, reduced {red[k] * 1e3:.9f} mV")
         assert abs(full[k] - red[k]) < 1e-12 + 1e-9 * abs(full[k])
     assert any(t[0] == "Xdev" for t in out), "a device line was lost"
+
+
+def test_floating_wiring_is_tied_to_the_net_it_couples_to_most():
+    """verify/pex.py float_ties: a piece of metal with no DC path to a port or a device terminal
+    (here two nodes joined by a resistor, coupled to VDD and more strongly to OUT) gets one tie to
+    OUT; wiring that reaches a device terminal or a port gets none."""
+    import pex
+
+    toks = [["Rw1", "m4a", "m4b", "10"], ["Cc1", "m4a", "VDD", "1f"], ["Cc2", "m4b", "OUT", "3f"],
+            ["Rw2", "OUT", "n1", "5"], ["XM1", "n1", "g", "VSS", "VSS", "sg13_hv_nmos", "w=1u", "l=1u"],
+            ["Cg", "g", "VSS", "2f"], ["Rport", "VDD", "x", "1"]]
+    ties, report = pex.float_ties(toks, {"VDD", "VSS", "OUT"})
+    print("\n".join(report))
+    assert ties == [["Rtie_0", "m4a", "OUT", "1e+12"]]
+    assert len(report) == 1 and "2 node(s)" in report[0]
