@@ -31,7 +31,14 @@ plots: setup
 
 .PHONY: setup main test test-rust test-py sweep fuzz clean
 
-setup: $(BIN) $(VENV)/.done
+setup: $(BIN) $(VENV)/.done sysdeps
+
+# Debian packages the checks use that a fresh machine of the project's kind lacks: xvfb (the
+# xschem GUI test runs xschem under Xvfb). Installed only where missing (CI and sessions run as
+# root; elsewhere install it by hand).
+.PHONY: sysdeps
+sysdeps:
+	@command -v xvfb-run >/dev/null || { apt-get update -qq && apt-get install -y -qq xvfb >/dev/null; }
 
 $(BIN): Cargo.toml $(shell find src -name '*.rs')
 	cargo build --release

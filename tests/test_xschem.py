@@ -14,7 +14,6 @@ import shutil
 import subprocess
 
 import olguard_sim
-import pytest
 from conftest import OUT, ROOT
 
 XSCHEMRC = ROOT / "xschem" / "xschemrc"
@@ -93,8 +92,7 @@ def test_bench_opens_in_the_gui_with_both_symbols_drawn(xschem_views, tmp_path):
     region as PNG (docs/img/xschem_symbols.png is this picture), and both symbols are found and
     drawn: pixels of the symbol colour inside each instance's box."""
     xvfb = shutil.which("xvfb-run")
-    if not xvfb:
-        pytest.skip("xvfb-run not installed (Debian package xvfb)")
+    assert xvfb, "xvfb-run not installed (Debian package xvfb): `make setup` installs it"
     png = tmp_path / "shot.png"
     script = tmp_path / "shot.tcl"
     # The two instances' region: pad33 at (0, 0), ref8 at (600, 0) in tb_olguard.sch.

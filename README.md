@@ -34,7 +34,7 @@ set-up, one runs the main job and one passes the tests (`main` and `test` also r
 themselves when it is missing):
 
 ```
-make setup      # cargo build --release; Python venv `venv/` with requirements.txt
+make setup      # cargo build --release; Python venv `venv/` with requirements.txt; xvfb (apt) if missing
 make pex-venv   # klayout-pex in its own Python 3.12 venv `kpex/` (requirements-pex.txt)
 make main       # every primitive (min, max) and both blocks: DRC, LVS, rings; every bench of both
                 # blocks at every corner, schematic and extracted; area table; sign-off table

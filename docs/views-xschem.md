@@ -41,8 +41,8 @@ the views' `.subckt` lines and simulates the netlist in ngspice. If `OLGUARD_VIE
 xschem still exits 0 but writes no `.include` (it prints `has_included_subcircuit: pad33: no
 matching .subckt found in spice_sym_def`), and ngspice then stops on an unknown subcircuit.
 
-The same test opens the bench in the GUI under Xvfb (Debian package `xvfb`; the GUI test is
-skipped, saying so, where `xvfb-run` is missing), exports the two instances' region as PNG
+The same test opens the bench in the GUI under Xvfb (Debian package `xvfb`, which `make setup`
+installs where it is missing; the test fails without it), exports the two instances' region as PNG
 (`xschem print png FILE 1500 500 -180 -140 770 140`, the picture above) and checks that both
 symbols are drawn there. It also netlists with `PDK=sky130A` in the environment and requires the
 kit's ihp-sg13g2 models (the xschemrc's job).
