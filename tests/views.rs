@@ -88,3 +88,74 @@ fn presets_and_blocks_do_not_mix() {
     let e = generate("pad33", Source::Json(r#"{"clamp_nf": 3.5}"#), false).unwrap_err();
     assert!(e.starts_with("parameter `pad33.clamp_nf`"), "{e}");
 }
+
+/// Every block's GDS is hierarchical (issue 17 item 2): the top structure holds the routing and
+/// references only, every primitive is a structure of its own, each distinct drawing once (its
+/// name is its primitive and a hash of its drawing), and every structure a reference names exists.
+#[test]
+fn every_block_gds_places_its_primitives_by_reference() {
+    use gds21::{GdsElement, GdsLibrary};
+    use std::collections::HashSet;
+    for e in olguard::blocks::REGISTRY {
+        let v = generate(e.name, Source::Default, false).unwrap();
+        let lib = GdsLibrary::from_bytes(&v.gds).unwrap();
+        let names: Vec<&str> = lib.structs.iter().map(|s| s.name.as_str()).collect();
+        let unique: HashSet<&str> = names.iter().copied().collect();
+        assert_eq!(unique.len(), names.len(), "{}: a structure twice", e.name);
+        let top = lib.structs.iter().find(|s| s.name == v.cell).unwrap();
+        let refs: Vec<&str> = top
+            .elems
+            .iter()
+            .filter_map(|el| match el {
+                GdsElement::GdsStructRef(r) => Some(r.name.as_str()),
+                GdsElement::GdsArrayRef(r) => Some(r.name.as_str()),
+                _ => None,
+            })
+            .collect();
+        assert!(
+            refs.len() >= 3,
+            "{}: {} references in the top cell",
+            e.name,
+            refs.len()
+        );
+        for r in &refs {
+            assert!(unique.contains(r), "{}: reference to missing {r}", e.name);
+        }
+        // every structure but the top is placed somewhere (a primitive may hold sub-cells of
+        // its own: the npn array's device core), and each placed in the top is one primitive
+        let placed: HashSet<&str> = lib
+            .structs
+            .iter()
+            .flat_map(|s| s.elems.iter())
+            .filter_map(|el| match el {
+                GdsElement::GdsStructRef(r) => Some(r.name.as_str()),
+                GdsElement::GdsArrayRef(r) => Some(r.name.as_str()),
+                _ => None,
+            })
+            .collect();
+        for s in &lib.structs {
+            if s.name != v.cell {
+                assert!(
+                    placed.contains(s.name.as_str()),
+                    "{}: {} unplaced",
+                    e.name,
+                    s.name
+                );
+            }
+        }
+        for r in &refs {
+            let prim = r.split('_').next().unwrap();
+            assert!(
+                REGISTRY.iter().any(|p| p.name == prim),
+                "{}: sub-cell {r} is no primitive",
+                e.name
+            );
+        }
+        println!(
+            "{}: {} structures, {} references in the top cell",
+            e.name,
+            lib.structs.len(),
+            refs.len()
+        );
+    }
+}
