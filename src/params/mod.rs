@@ -37,6 +37,8 @@ use crate::tech::{fmt_um, um_to_nm, Nm, GRID};
 use serde_json::Value;
 use std::fmt;
 
+mod json;
+
 /// Largest cell edge the flow is meant for: 2 mm (the pad cell is about 0.1 mm; a whole
 /// 1.5 mm pad frame fits). Every length parameter is capped here, and so is the drawn cell.
 pub const MAX_EDGE: Nm = 2_000_000;
@@ -77,67 +79,7 @@ fn err(param: &str, rule: impl Into<String>, msg: impl Into<String>) -> ParamErr
     }
 }
 
-/// Reads a parameter file's text as JSON, refusing a key that appears twice in one object
-/// (serde_json would keep the last silently).
-pub fn parse_json(text: &str) -> Result<Value, String> {
-    serde_json::from_str::<Strict>(text)
-        .map(|s| s.0)
-        .map_err(|e| format!("parameter file: {e}"))
-}
-
-/// A JSON value read without duplicate keys.
-struct Strict(Value);
-
-impl<'de> serde::Deserialize<'de> for Strict {
-    fn deserialize<D: serde::Deserializer<'de>>(d: D) -> Result<Strict, D::Error> {
-        d.deserialize_any(StrictVisitor)
-    }
-}
-
-struct StrictVisitor;
-
-impl<'de> serde::de::Visitor<'de> for StrictVisitor {
-    type Value = Strict;
-    fn expecting(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        f.write_str("a JSON value")
-    }
-    fn visit_bool<E>(self, b: bool) -> Result<Strict, E> {
-        Ok(Strict(Value::Bool(b)))
-    }
-    fn visit_i64<E>(self, n: i64) -> Result<Strict, E> {
-        Ok(Strict(n.into()))
-    }
-    fn visit_u64<E>(self, n: u64) -> Result<Strict, E> {
-        Ok(Strict(n.into()))
-    }
-    fn visit_f64<E>(self, x: f64) -> Result<Strict, E> {
-        Ok(Strict(x.into()))
-    }
-    fn visit_str<E>(self, s: &str) -> Result<Strict, E> {
-        Ok(Strict(s.into()))
-    }
-    fn visit_unit<E>(self) -> Result<Strict, E> {
-        Ok(Strict(Value::Null))
-    }
-    fn visit_seq<A: serde::de::SeqAccess<'de>>(self, mut a: A) -> Result<Strict, A::Error> {
-        let mut v = vec![];
-        while let Some(Strict(x)) = a.next_element()? {
-            v.push(x);
-        }
-        Ok(Strict(Value::Array(v)))
-    }
-    fn visit_map<A: serde::de::MapAccess<'de>>(self, mut a: A) -> Result<Strict, A::Error> {
-        let mut m = serde_json::Map::new();
-        while let Some(k) = a.next_key::<String>()? {
-            if m.contains_key(&k) {
-                return Err(serde::de::Error::custom(format!("key `{k}` appears twice")));
-            }
-            let Strict(x) = a.next_value()?;
-            m.insert(k, x);
-        }
-        Ok(Strict(Value::Object(m)))
-    }
-}
+pub use json::parse_json;
 
 /// What a parameter is, with its bounds (lengths in nm).
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -546,101 +488,4 @@ pub fn with_defaults(table: &[Param], flat: &[(&'static str, Default)], who: &st
 }
 
 #[cfg(test)]
-mod tests {
-    use super::*;
-    use serde_json::json;
-
-    const T: &[Param] = &[
-        Param::count("n", 1, 16, "sixteen at most"),
-        Param::len_max("l", 10_000, "ten µm at most"),
-        Param::counts("r", 1, 8, (2, 4), "eight at most"),
-        Param::flag("c"),
-        Param::real("i", 0.0, 10.0, "ten at most").or(Default::Real(0.0)),
-        Param::len("g").or(Default::Derived),
-    ];
-
-    fn refused(v: Value) -> ParamError {
-        Params::parse(T, &v).unwrap_err()
-    }
-
-    #[test]
-    fn a_good_set_reads_with_defaults() {
-        let p = Params::parse(T, &json!({"n": 3, "l": 1.5, "r": [1, 8]})).unwrap();
-        assert_eq!(p.count("n"), 3);
-        assert_eq!(p.len("l"), 1_500);
-        assert_eq!(p.counts("r"), vec![1, 8]);
-        assert!(!p.flag("c"));
-        assert_eq!(p.real("i"), 0.0);
-        assert_eq!(p.opt_len("g"), None);
-    }
-
-    #[test]
-    fn every_kind_of_bad_value_is_refused_with_key_value_bound_and_reason() {
-        let base = json!({"n": 3, "l": 1.5, "r": [1, 8]});
-        let with = |k: &str, v: Value| {
-            let mut b = base.clone();
-            b[k] = v;
-            b
-        };
-        let e = refused(with("n", json!("2")));
-        assert_eq!(e.param, "n");
-        assert!(e.to_string().contains("\"2\""), "{e}");
-        let e = refused(with("c", json!("yes")));
-        assert_eq!(e.param, "c");
-        let e = refused(with("r", json!([1, 8, 2.5])));
-        assert_eq!(e.param, "r[2]");
-        assert!(e.msg.contains("not an integer"), "{e}");
-        let e = refused(with("l", json!(1e12)));
-        assert!(
-            e.msg.contains("above the maximum 10") && e.msg.contains("ten µm"),
-            "{e}"
-        );
-        let e = refused(with("l", json!(-1.0)));
-        assert!(e.msg.contains("below the minimum"), "{e}");
-        let e = refused(with("n", json!(1e30)));
-        assert!(e.msg.contains("above the maximum 16"), "{e}");
-        let e = refused(with("n", json!(u64::MAX)));
-        assert!(e.msg.contains("above the maximum 16"), "{e}");
-        let e = refused(with("n", json!(2.5)));
-        assert!(e.msg.contains("not an integer"), "{e}");
-        let e = refused(with("lenght", json!(1.0)));
-        assert_eq!(e.param, "lenght");
-        assert!(e.msg.contains("unknown"), "{e}");
-        let e = refused(json!({"l": 1.5, "r": [1, 8]}));
-        assert_eq!(e.param, "n");
-        assert!(e.msg.contains("missing"), "{e}");
-        let e = refused(json!([1, 2]));
-        assert_eq!(e.rule, "parameter file");
-        let e = refused(with("r", json!([1])));
-        assert_eq!(e.param, "r");
-        let e = refused(with("l", json!(1.0001)));
-        assert!(e.rule.contains("grid"), "{e}");
-    }
-
-    #[test]
-    fn a_key_given_twice_is_refused() {
-        let e = parse_json(r#"{"l": 1.0, "l": 1e12}"#).unwrap_err();
-        assert!(e.contains("`l` appears twice"), "{e}");
-        assert_eq!(
-            parse_json(r#"{"r": [1, 2.5], "c": true}"#).unwrap(),
-            json!({"r": [1, 2.5], "c": true})
-        );
-        assert!(parse_json("1e400").is_err());
-        assert!(parse_json(&"[".repeat(100_000)).is_err());
-    }
-
-    #[test]
-    fn net_names_are_plain_identifiers() {
-        const N: &[Param] = &[Param::net("net").or_net("VSS")];
-        assert_eq!(Params::parse(N, &json!({})).unwrap().net("net"), "VSS");
-        for bad in [
-            json!(""),
-            json!("a b"),
-            json!("1x"),
-            json!(7),
-            json!("x".repeat(33)),
-        ] {
-            assert!(Params::parse(N, &json!({ "net": bad })).is_err(), "{bad}");
-        }
-    }
-}
+mod tests;

@@ -90,7 +90,7 @@ name, a missing, repeated or surplus argument, a preset of the wrong kind), whic
 argument. A block's keys are refused by the block's name (`parameter `pad33.primary_w` ...`),
 with the internal part and its parameter as a second line of detail.
 Every parameter has a kind (length in µm on the 5 nm grid, count, number, flag, net name, list
-of counts), a floor and a ceiling with its reason (`olguard params NAME`; src/params.rs). Unknown
+of counts), a floor and a ceiling with its reason (`olguard params NAME`; src/params/). Unknown
 or repeated keys, wrong types (`"rows": "2"`), fractions where counts are meant, values off the
 grid or out of bounds, and parameters that break a design rule are refused with the parameter,
 the value and the bound or rule, exit 1. Every length stops at 2 mm (the largest cell edge the
@@ -159,7 +159,7 @@ src/tech      layers and rules (constants named after the kit's rules: Cnt_a is 
 src/geom      rectangles, a Layout of shapes/pins/labels and placed sub-cells (turned or mirrored), area
 src/netlist   subcircuits with sized devices; CDL and SPICE writers
 src/io        GDS (gds21), LEF (lef21)
-src/params.rs parameter tables: kinds, bounds and reasons, read before anything is drawn
+src/params/    parameter tables: kinds, bounds and reasons, read before anything is drawn (json.rs: the reader)
 src/cli.rs    what `olguard gen` does, in memory (the property test calls the same)
 src/prim      one file per primitive; REGISTRY lists them for the CLI
 src/hand      hand analysis (imports tech and prim only; tests/floors.rs holds every floor)
