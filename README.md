@@ -159,7 +159,7 @@ src/tech      layers and rules (constants named after the kit's rules: Cnt_a is 
 src/geom      rectangles, a Layout of shapes/pins/labels and placed sub-cells (turned or mirrored), area
 src/netlist   subcircuits with sized devices; CDL and SPICE writers
 src/io        GDS (gds21), LEF (lef21)
-src/params/    parameter tables: kinds, bounds and reasons, read before anything is drawn (json.rs: the reader)
+src/params/   parameter tables: kinds, bounds and reasons, read before anything is drawn (json.rs: the reader)
 src/cli.rs    what `olguard gen` does, in memory (the property test calls the same)
 src/prim      one file per primitive; REGISTRY lists them for the CLI
 src/hand      hand analysis (imports tech and prim only; tests/floors.rs holds every floor)
