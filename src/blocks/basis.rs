@@ -114,6 +114,10 @@ const CONSTANTS: &[(&str, &str)] = &[
     ("taps", "nwell_rsh_assumed"),
     ("latchup", "assumptions"),
     ("latchup", "bv_nwell_pwell"),
+    ("pulse", "js001_2kv_ipk_max"),
+    ("pulse", "kit_diode_a_per_um"),
+    ("pulse", "kit_clamp_a_per_um"),
+    ("pulse", "kit_diode_bv"),
 ];
 
 /// Four significant digits, without a tail of zeros.

@@ -3,6 +3,7 @@
 //! SI units throughout (A, V, Ω, F, m, K) unless a name says otherwise.
 
 pub mod esd;
+pub mod measured;
 pub mod pad;
 pub mod reference;
 pub mod taps;
@@ -143,6 +144,13 @@ pub fn report() -> Value {
             "area_um2": area_um2, "resistor_area_um2": res_area,
         },
         "latchup": latchup,
+        // The kit figures the ESD benches hold their measured peaks against (tech::pulse).
+        "pulse": {
+            "js001_2kv_ipk_max": crate::tech::pulse::JS001_2KV_IPK_MAX,
+            "kit_diode_a_per_um": crate::tech::pulse::KIT_DIODE_A_PER_UM,
+            "kit_clamp_a_per_um": crate::tech::pulse::KIT_CLAMP_A_PER_UM,
+            "kit_diode_bv": crate::tech::pulse::KIT_DIODE_BV,
+        },
         "taps": {
             // The planned primary n+ diode at the minimum finger-to-tie gap (0.22 µm, 0.3 µm ties).
             "primary_substrate_r": taps::finger_diode_substrate_r(pad.diode_fingers, PRIMARY_W_UM, PRIMARY_L_UM, 0.22, 0.3),

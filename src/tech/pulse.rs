@@ -41,6 +41,26 @@ pub const CV_AL: f64 = 2.43e6;
 pub const KIT_2KV_I: f64 = 2000.0 / 1500.0;
 pub const KIT_2KV_CONTACTS: u32 = 231;
 pub const KIT_2KV_VIA1: u32 = 72;
+/// Top of the JS-001 short-circuit window at 2 kV (1.20-1.48 A as JS-001's table is usually
+/// quoted; tester makers state 1.33 A ± 10 %): the HBM bench's charge voltage is calibrated for
+/// this peak into a short (py/pad33.py, hbm_calibration), and the TLP bench forces it.
+pub const JS001_2KV_IPK_MAX: f64 = 1.48;
+/// The kit's rated 2 kV diode junction: diodevdd_2kv / diodevss_2kv (sg13g2_esd.lib) carry the
+/// 2 kV pulse through DEV_P = 58.08 µm of junction perimeter (27.78 x 1.26 µm).
+pub const KIT_2KV_JUNCTION_P_UM: f64 = 58.08;
+/// Peak current per µm of junction perimeter the kit rates its ESD diode for (A/µm): the figure
+/// a primary diode's measured peak current density is held against (1.333 A / 58.08 µm).
+pub const KIT_DIODE_A_PER_UM: f64 = KIT_2KV_I / KIT_2KV_JUNCTION_P_UM;
+/// The kit's own rail clamp: sg13g2_Clamp_N43N43D4R of sg13g2_IOPadVdd (sg13g2_io.spi), 172
+/// fingers of sg13_hv_nmos 4.4/0.6 µm, for the same 2 kV pulse.
+pub const KIT_CLAMP_W_UM: f64 = 172.0 * 4.4;
+/// Peak current per µm of clamp width the kit's rail clamp carries at 2 kV (A/µm): the figure
+/// the rail clamp's measured peak current density is held against (1.333 A / 756.8 µm).
+pub const KIT_CLAMP_A_PER_UM: f64 = KIT_2KV_I / KIT_CLAMP_W_UM;
+/// Breakdown of the kit's forward ESD diode cards (sg13g2_esd.lib: diodevss_mod bv 11.28 V,
+/// diodevdd_mod 11.81 V): the lower one bounds the reverse voltage across the primary diode
+/// that should not conduct (the n+ card's 11.3 V, issue 14).
+pub const KIT_DIODE_BV: f64 = 11.28;
 /// Where the cut counts come from, for error messages and reports.
 pub const KIT_FIGURE: &str =
     "kit diodevdd_2kv: 231 contacts and 72 Via1 for 1.33 A; ITF metal figures, 200 K adiabatic";
