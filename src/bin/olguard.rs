@@ -55,7 +55,12 @@ enum Cmd {
         blocks: bool,
     },
     /// Print the hand-analysis figures as JSON, each with its source
-    Hand,
+    Hand {
+        /// Instead: the latch-up rows of a drawn cell's tap geometry, as verify/latchup_geom.py
+        /// reads it from the GDS (JSON)
+        #[arg(long, value_name = "FILE.json")]
+        latchup_geom: Option<PathBuf>,
+    },
     /// Print a primitive's or block's parameter table (kind, bounds, default, reason)
     Params {
         /// A primitive (`olguard list`) or a block (`olguard list --blocks`)
@@ -148,6 +153,19 @@ fn gen(a: GenArgs) -> Result<(), String> {
     Ok(())
 }
 
+/// `olguard hand --latchup-geom FILE`: the latch-up rows of a measured geometry.
+fn latchup_geom(path: &std::path::Path) -> Result<(), String> {
+    use olguard::hand::measured::{report, MeasuredGeom};
+    let text = std::fs::read_to_string(path)
+        .map_err(|e| format!("reading --latchup-geom {}: {e}", path.display()))?;
+    let v: serde_json::Value = serde_json::from_str(&text)
+        .map_err(|e| format!("--latchup-geom {}: {e}", path.display()))?;
+    let m = MeasuredGeom::from_json(&v)?;
+    serde_json::to_string_pretty(&report(&m))
+        .map(|s| print(&s))
+        .map_err(|e| format!("latch-up report: {e}"))
+}
+
 fn main() -> ExitCode {
     let result = match Cli::parse().cmd {
         Cmd::List { blocks: false } => {
@@ -167,11 +185,14 @@ fn main() -> ExitCode {
             Ok(())
         }
         Cmd::Gen(a) => gen(a),
-        Cmd::Hand => {
+        Cmd::Hand { latchup_geom: None } => {
             serde_json::to_string_pretty(&olguard::blocks::basis::annotate(olguard::hand::report()))
                 .map(|s| print(&s))
                 .map_err(|e| format!("hand report: {e}"))
         }
+        Cmd::Hand {
+            latchup_geom: Some(path),
+        } => latchup_geom(&path),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

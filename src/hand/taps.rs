@@ -226,6 +226,10 @@ pub struct DiodeTaps {
     pub ring_gap_um: f64,
     /// Outer ring of the opposite tie type.
     pub outer_ring: bool,
+    /// Measured on a drawn cell (hand::measured): the distance from the finger array to the
+    /// nearest tie beside each of its long sides and beyond each of its ends (µm; infinite: no
+    /// tie there), in place of a ring at `ring_gap_um` all round.
+    pub sides_um: Option<[f64; 4]>,
 }
 
 fn um(nm: Nm) -> f64 {
@@ -245,6 +249,7 @@ impl DiodeTaps {
             teeth: true,
             ring_gap_um: um(d.gap),
             outer_ring: d.outer_ring,
+            sides_um: None,
         }
     }
 
@@ -344,8 +349,45 @@ impl DiodeTaps {
             (1.0, self.array_w_um(), self.ring_gap_um)
         };
         let d_end = self.ring_gap_um;
-        let g = blocks * (2.0 * l / (b / 2.0 + d_side) + 2.0 * b / (l / 2.0 + d_end)) / rsh;
+        let g = match self.sides_um {
+            None => blocks * (2.0 * l / (b / 2.0 + d_side) + 2.0 * b / (l / 2.0 + d_end)),
+            // Measured: the teeth between the fingers as drawn, each outer side and each end to
+            // its own nearest tie, none where there is none.
+            Some([s0, s1, e0, e1]) => {
+                let side = |d: f64| {
+                    if d.is_finite() {
+                        l / (b / 2.0 + d)
+                    } else {
+                        0.0
+                    }
+                };
+                let end = |d: f64| {
+                    if d.is_finite() {
+                        b / (l / 2.0 + d)
+                    } else {
+                        0.0
+                    }
+                };
+                let inner = if self.teeth {
+                    2.0 * (blocks - 1.0) * l / (b / 2.0 + self.gap_um)
+                } else {
+                    0.0
+                };
+                inner + side(s0) + side(s1) + blocks * (end(e0) + end(e1))
+            }
+        } / rsh;
+        if g <= 0.0 {
+            return R_OPEN;
+        }
         1.0 / g + contacts_r(self.tie_contacts())
+    }
+
+    /// Distance to the nearest tie around the array (µm): the ring's, or the nearest measured.
+    pub fn nearest_tie_um(&self) -> f64 {
+        match self.sides_um {
+            Some(s) => s.iter().copied().fold(f64::INFINITY, f64::min),
+            None => self.ring_gap_um,
+        }
     }
 }
 
@@ -370,8 +412,11 @@ pub fn substrate_tie_r(n: &DiodeTaps, pwell_rsh: f64) -> f64 {
     let (blocks, b, d) = if n.teeth {
         (n.fingers as f64, n.w_um, n.gap_um)
     } else {
-        (1.0, n.array_w_um(), n.ring_gap_um)
+        (1.0, n.array_w_um(), n.nearest_tie_um())
     };
+    if !d.is_finite() || sheet >= R_OPEN {
+        return R_OPEN;
+    }
     let c = (b / 2.0 + d + n.tap_w_um / 2.0) * 1e-6;
     let bulk =
         strip_pair_r(SUB_RHO_OHM_M, n.l_um * 1e-6, b * 1e-6, n.tap_w_um * 1e-6, c) / (2.0 * blocks);
@@ -466,10 +511,12 @@ impl LatchupGeom {
     /// n+ diode's outer NWell ring, which cuts the pwell, is ignored (conservative: the real
     /// path then runs through the 50 Ω·cm bulk under it, tens of kΩ).
     pub fn link_r(&self, pwell_rsh: f64) -> f64 {
-        let d = (self.p.boundary_um() - self.p.inner_boundary_um())
-            + self.spacing_um
-            + self.n.boundary_um();
-        pwell_rsh * d / self.n.l_um.min(self.p.l_um)
+        pwell_rsh * self.link_um() / self.n.l_um.min(self.p.l_um)
+    }
+
+    /// Rlink's length: the p+ diode's NWell edge to the n+ diode's outermost finger, µm.
+    pub fn link_um(&self) -> f64 {
+        (self.p.boundary_um() - self.p.inner_boundary_um()) + self.spacing_um + self.n.boundary_um()
     }
 }
 
@@ -529,20 +576,33 @@ impl LatchupRow {
 
 /// The lumped circuit's figures for one geometry under one set of assumptions.
 pub fn latchup_row(g: &LatchupGeom, a: &LatchupAssume) -> LatchupRow {
-    let w = g.npn_base_um();
+    row_from(&g.n, &g.p, g.spacing_um, g.npn_base_um(), g.link_um(), a)
+}
+
+/// The lumped circuit's figures from the two diodes' taps, the spacing, the npn's base and the
+/// pwell link's length (µm): from the fields (`latchup_row`) or measured on a drawn cell
+/// (`hand::measured`).
+pub fn row_from(
+    n: &DiodeTaps,
+    p: &DiodeTaps,
+    spacing_um: f64,
+    npn_base_um: f64,
+    link_um: f64,
+    a: &LatchupAssume,
+) -> LatchupRow {
     LatchupRow {
-        spacing_um: g.spacing_um,
-        rw: well_tie_r(&g.p, a.nwell_rsh),
-        rsub: substrate_tie_r(&g.n, a.pwell_rsh),
-        rlink: g.link_r(a.pwell_rsh),
-        router: outer_ring_r(&g.p, a.pwell_rsh),
+        spacing_um,
+        rw: well_tie_r(p, a.nwell_rsh),
+        rsub: substrate_tie_r(n, a.pwell_rsh),
+        rlink: a.pwell_rsh * link_um / n.l_um.min(p.l_um),
+        router: outer_ring_r(p, a.pwell_rsh),
         beta_pnp: a.beta_pnp,
-        beta_npn: lateral_beta(w, a.beta_npn_ref, a.beta_npn_max),
-        npn_base_um: w,
-        escape: if g.n.outer_ring { a.escape } else { 1.0 },
+        beta_npn: lateral_beta(npn_base_um, a.beta_npn_ref, a.beta_npn_max),
+        npn_base_um,
+        escape: if n.outer_ring { a.escape } else { 1.0 },
         pnp_ikf_per_um2: PNP_IKF_PER_UM2 * a.pnp_ikf_scale,
-        area_p_um2: g.p.fingers as f64 * g.p.w_um * g.p.l_um,
-        area_n_um2: g.n.fingers as f64 * g.n.w_um * g.n.l_um,
+        area_p_um2: p.fingers as f64 * p.w_um * p.l_um,
+        area_n_um2: n.fingers as f64 * n.w_um * n.l_um,
     }
 }
 

@@ -15,7 +15,7 @@ It proves itself on two blocks that sit side by side on a mixed-signal chip (doc
 
 Sign-off is a worst-case search (py/worstcase.py, py/signoff.py). `make main` runs every bench of
 every block over its whole condition space (MOS tt/ss/ff/sf/fs, the HBT, RES corners, -40/27/125 °C,
-3.0/3.3/3.6 V, every HBM mode, ...) on the generated SPICE view and its modelling variants, then
+3.0/3.3/3.6 V, every HBM and TLP mode, ...) on the generated SPICE view and its modelling variants, then
 the klayout-pex extraction at the schematic's worst corners, Monte Carlo mismatch at the worst
 corners; it writes spec/worst.csv: per row, view and side the worst figure, its corner, margin
 and the *worst set* (the corners within 5 % of the row's band of the worst). The test suite's
@@ -78,6 +78,7 @@ klayout in the extraction venv. All are served; none stands in for another.
 olguard list                                        # one primitive name a line
 olguard list --blocks                               # one block name a line (pad33, ref8)
 olguard hand                                        # hand-analysis figures (JSON)
+olguard hand --latchup-geom GEOM.json               # latch-up rows of a drawn cell's tap geometry (verify/latchup_geom.py)
 olguard gen NAME --preset min|max --out DIR         # DIR/CELL.gds .cdl .spice .lef; prints "CELL AREA_um2"
 olguard gen BLOCK --preset default --out DIR        # a block's signed-off cell
 olguard gen NAME --params FILE.json --out DIR       # any legal parameter set (lengths in µm)
