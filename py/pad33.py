@@ -27,7 +27,24 @@ def hand():
 
 
 # ---------------------------------------------------------------------------------------------
-# Bench 4: pnpn latch-up from the tap geometry (src/hand/taps.rs, sim/pad33/latchup.sp)
+# Bench 4: pnpn latch-up from the tap geometry read back from the drawn cell
+# (verify/latchup_geom.py, src/hand/measured.rs, sim/pad33/latchup.sp)
+
+PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+
+
+def latchup_geom(gds):
+    """The latch-up rows of a drawn cell: verify/latchup_geom.py (KLayout) measures the primary
+    diodes' taps, outer rings and the path's distances on the GDS, `olguard hand --latchup-geom`
+    computes the lumped circuit's elements from them (nominal and pessimistic assumptions over the
+    spacing sweep and the drawn spacing)."""
+    gds = Path(gds)
+    out = gds.with_name(gds.stem + "_latchup_geom.json")
+    subprocess.run([PYTHON_EXE, str(olguard_sim.ROOT / "verify" / "latchup_geom.py"), str(gds), str(out)],
+                   capture_output=True, text=True, check=True)
+    r = subprocess.run([str(olguard_sim.OLGUARD), "hand", "--latchup-geom", str(out)], capture_output=True, text=True,
+                       check=True)
+    return json.loads(r.stdout)
 
 
 def _latchup_run(row, temp, tag):
@@ -41,36 +58,56 @@ def _latchup_run(row, temp, tag):
     r = olguard_sim.run(deck)
     return {"spacing_um": row["spacing_um"], "temp": temp, "v_hold": r["v_hold"],
             "latched_3v3": r["latched_3v3"], "latch_free_13v": r["latch_free_13v"],
-            "beta_npn": row["beta_npn"], "rw": row["rw"], "rsub": row["rsub"]}
+            "beta_npn": row["beta_npn"], "rw": row["rw"], "rsub": row["rsub"], "rlink": row["rlink"],
+            "router": row["router"], "npn_base_um": row["npn_base_um"]}
 
 
-def latchup_space():
-    """Every spacing of the sweep, nominal and pessimistic assumptions, 27 and 125 °C."""
-    lu = hand()["latchup"]
+def _cell_gds():
+    olguard_sim.gen("pad33", CELL_DIR, preset="default")
+    return CELL_DIR / "pad33.gds"
+
+
+def latchup_space(gds=None):
+    """Every spacing of the sweep (the drawn cell's edges' rule minimum to 10 µm, and its drawn
+    spacing), nominal and pessimistic assumptions, 27 and 125 °C."""
+    lu = latchup_geom(gds or _cell_gds())
     return [{"spacing": r["spacing_um"], "assume": kind, "temp": t}
             for kind in ("nominal", "pessimistic") for r in lu[kind] for t in (27, 125)]
 
 
-def latchup(corners):
-    """Holding voltage at each corner dict (spacing in µm, assume nominal|pessimistic, temp)."""
-    lu = hand()["latchup"]
+def latchup(corners, gds=None, tag="cell"):
+    """Holding voltage at each corner dict (spacing in µm, assume nominal|pessimistic, temp), from
+    the geometry measured on `gds` (default: the signed-off cell)."""
+    lu = latchup_geom(gds or _cell_gds())
     rows = []
     for c in corners:
-        row = next(r for r in lu[c["assume"]] if abs(r["spacing_um"] - float(c["spacing"])) < 1e-9)
-        res = _latchup_run(row, c["temp"], f"{c['assume']}_{row['spacing_um']}_{c['temp']}")
+        row = next(r for r in lu[c["assume"]] if abs(r["spacing_um"] - float(c["spacing"])) < 1e-6)
+        res = _latchup_run(row, c["temp"], f"{tag}_{c['assume']}_{row['spacing_um']}_{c['temp']}")
         rows.append({**c, **res})
     return rows
 
 
-def latchup_fault(spacing_um=None):
-    """Planted fault: ties moved 20 µm away and no outer rings (taps::latchup_table_taps_moved),
-    at the cell's spacing, at the corner the row is signed off at (pessimistic, 125 °C)."""
-    lu = hand()["latchup"]
-    s = lu["cell_spacing_um"] if spacing_um is None else spacing_um
-    row = next(r for r in lu["taps_moved_20um_no_outer"] if r["spacing_um"] == s)
-    res = _latchup_run(row, 125, f"fault_taps_moved_{s}")
-    res["assume"] = "pessimistic, taps moved 20 um, no outer rings"
-    return res
+def taps_away_gds(out_dir=None):
+    """The planted fault "taps moved away", in the layout: the signed-off cell with its primary
+    diodes' teeth, tie rings and outer rings removed (verify/latchup_geom.py --taps-away)."""
+    d = Path(out_dir or OUT / "faults" / "taps_away")
+    d.mkdir(parents=True, exist_ok=True)
+    gds = d / "pad33.gds"
+    subprocess.run([PYTHON_EXE, str(olguard_sim.ROOT / "verify" / "latchup_geom.py"), "--taps-away", str(_cell_gds()), str(gds)],
+                   capture_output=True, text=True, check=True)
+    return gds
+
+
+def latchup_fault():
+    """The planted fault at nominal assumptions, 27 and 125 °C, over its spacing sweep: its
+    lowest holding voltage (a figure under 3.3 V: caught), with the geometry the reader measured."""
+    gds = taps_away_gds()
+    corners = [c for c in latchup_space(gds) if c["assume"] == "nominal"]
+    rows = latchup(corners, gds=gds, tag="fault_taps_away")
+    worst = min(rows, key=lambda r: r["v_hold"])
+    worst["rows"] = rows
+    worst["geometry"] = latchup_geom(gds)
+    return worst
 
 
 # ---------------------------------------------------------------------------------------------
@@ -134,20 +171,92 @@ def hbm_space():
     return [{"mode": m, **c, "cards": "forward"} for m in MODES for c in process_corners()]
 
 
-def hbm(dut, corners, vzap=2000, tag="sch", tstop="300n"):
+def hbm(dut, corners, vzap=None, tag="sch", tstop="300n", probe=True):
     """HBM at each corner dict (mode, mos, res, temp; other fields ignored): rows with the worst
     |VGS| (= |VGB|: each victim's body is on its source) of the victim inverter at CORE, over the
     first `tstop` of the pulse: the gate peak falls within its first 20 ns in every mode, and by
     300 ns the current is down to 13 % of its peak (τ 150 ns) and the gate stress under 1.6 V (a
-    1 µs run of the signed-off cell)."""
+    1 µs run of the signed-off cell). The tester is charged to `vzap` (default: the calibrated
+    charge voltage, hbm_calibration); each row also carries the peak reverse voltage across the
+    primary diode that should not conduct and the ESD devices' peak current densities
+    (esd_probe)."""
+    vzap = hbm_calibration()["v_charge"] if vzap is None else vzap
+    esd = esd_probe(dut) if probe else {"ESD_SAVE": "", "ESD_MEAS": ""}
     jobs = []
     for c in corners:
         pol, gnd, flt = MODES[c["mode"]]
         run_dir = OUT / "hbm" / tag / _tag({k: c[k] for k in ("mode", "mos", "res", "temp")})
         jobs.append(olguard_sim.render(
             "pad33/hbm.sp", run_dir, DUT=Path(dut).absolute(), TEMP=c["temp"], VZAP=pol * vzap, GND=gnd,
-            FLOAT=MODES[c["mode"]][2], TSTOP=tstop, WAVE=run_dir / "wave.txt", **models(c)))
-    return [{**c, "dir": Path(d).parent, **r} for c, d, r in zip(corners, jobs, run_many(jobs))]
+            FLOAT=flt, TSTOP=tstop, WAVE=run_dir / "wave.txt", **esd, **models(c)))
+    return [{**c, "dir": Path(d).parent, "vzap": vzap, **r} for c, d, r in zip(corners, jobs, run_many(jobs))]
+
+
+def _short_dut():
+    """A DUT that is a short: PAD, CORE and VDD on VSS through 1 mΩ each (the calibration's load)."""
+    f = OUT / "hbm_cal" / "short.spice"
+    f.parent.mkdir(parents=True, exist_ok=True)
+    text = ".subckt pad33 PAD CORE VDD VSS\nRpad PAD VSS 1m\nRcore CORE VSS 1m\nRvdd VDD VSS 1m\n.ends pad33\n"
+    if not f.exists() or f.read_text() != text:
+        f.write_text(text)
+    return f
+
+
+def ipk_target(hbm_v=2000):
+    """The short-circuit peak the sign-off sets the tester to: the top of the JS-001 window at
+    2 kV (tech::pulse::JS001_2KV_IPK_MAX, 1.48 A), scaled with the HBM rating."""
+    return hand()["pulse"]["js001_2kv_ipk_max"] * hbm_v / 2000
+
+
+_CAL = {}
+
+
+def hbm_calibration(hbm_v=2000):
+    """The tester of sim/pad33/hbm.sp calibrated into a short: its peak current at the nominal
+    charge voltage (`hbm_v`), the charge voltage that gives `ipk_target` (the network is linear, so
+    the peak scales with the charge), and the peak into the short at that voltage, run again to
+    prove it. Printed; every HBM figure is taken at `v_charge`."""
+    if hbm_v in _CAL:
+        return _CAL[hbm_v]
+    short = _short_dut()
+    c = {"mode": "PS", **TYP}
+    nominal = hbm(short, [c], vzap=hbm_v, tag=f"cal_{hbm_v}", probe=False)[0]["ipk"]
+    target = ipk_target(hbm_v)
+    v_charge = float(round(hbm_v * target / nominal))
+    at = hbm(short, [c], vzap=v_charge, tag=f"cal_{hbm_v}_at", probe=False)[0]["ipk"]
+    cal = {"hbm_v": hbm_v, "ipk_short_nominal": nominal, "target": target, "v_charge": v_charge, "ipk_short": at}
+    print(f"HBM tester calibration (sim/pad33/hbm.sp into a short, tt 27 C): {hbm_v} V gives {nominal:.4f} A; "
+          f"charged to {v_charge:.0f} V it gives {at:.4f} A (target {target:.3f} A, top of the JS-001 window)")
+    _CAL[hbm_v] = cal
+    return cal
+
+
+# ---------------------------------------------------------------------------------------------
+# Bench 5: 100 ns square current pulse (TLP-style), sim/pad33/tlp.sp
+
+TLP_WIDTH = 100e-9
+TLP_EDGES = (1e-9, 10e-9)
+
+
+def tlp_space():
+    return [{"mode": m, **c, "edge": e} for m in MODES for c in process_corners() for e in TLP_EDGES]
+
+
+def tlp(dut, corners, tag="sch", ipk=None):
+    """A 100 ns square pulse of `ipk` (default: the HBM bench's calibration target, 1.48 A) forced
+    into PAD at each corner dict (mode, mos, res, temp, edge): the same figures as hbm()."""
+    ipk = ipk_target() if ipk is None else ipk
+    esd = esd_probe(dut)
+    jobs = []
+    for c in corners:
+        pol, gnd, flt = MODES[c["mode"]]
+        e = float(c["edge"])
+        run_dir = OUT / "tlp" / tag / _tag({k: c[k] for k in ("mode", "mos", "res", "temp", "edge")})
+        jobs.append(olguard_sim.render(
+            "pad33/tlp.sp", run_dir, DUT=Path(dut).absolute(), TEMP=c["temp"], IPK=f"{ipk:g}",
+            IPK_SIGNED=f"{pol * ipk:g}", EDGE=f"{e:g}", WIDTH=f"{TLP_WIDTH:g}", GND=gnd, FLOAT=flt,
+            TSTOP=f"{1e-9 + 2 * e + TLP_WIDTH + 30e-9:g}", **esd, **models(c)))
+    return [{**c, "ipk_forced": ipk, **r} for c, r in zip(corners, run_many(jobs))]
 
 
 def lvs_card_dut(spice, cdl, out):
@@ -192,25 +301,72 @@ def clamp_probe(dut):
     """ngspice lines that save the rail clamp's channel current and sum it into `iclamp`: the one
     XMC0 of the SPICE view, or every finger of the clamp's size in an extracted netlist (kpex
     writes one device a finger; the wrapper adds the Xpex level)."""
-    text = Path(dut).read_text()
-    m = re.search(r"^XMC0 \S+ \S+ \S+ \S+ sg13_hv_nmos w=([0-9.]+)u l=([0-9.]+)u ng=(\d+)", text, re.M)
-    if m:
-        devs = ["n.xdut.xmc0.nsg13_hv_nmos"]
-    else:
-        view = olguard_sim.ROOT / "build" / "pad33_view_for_probe"
-        cell, _ = olguard_sim.gen("pad33", view, preset="default")
-        m = re.search(r"^XMC0 \S+ \S+ \S+ \S+ sg13_hv_nmos w=([0-9.]+)u l=([0-9.]+)u ng=(\d+)",
-                      (view / f"{cell}.spice").read_text(), re.M)
-        wf, l = float(m.group(1)) / int(m.group(3)), float(m.group(2))
-        devs = []
-        for line in re.findall(r"^X\S+ (?:\S+ ){4}sg13_hv_nmos .*$", text, re.M):
-            p = dict(re.findall(r"(\w+)=([0-9.e+-]+)", line))
-            if abs(float(p["w"]) * 1e6 - wf) < 1e-6 and abs(float(p["l"]) * 1e6 - l) < 1e-6:
-                devs.append(f"n.xdut.xpex.{line.split()[0].lower()}.nsg13_hv_nmos")
-        assert len(devs) == int(m.group(3)), f"{len(devs)} clamp fingers found in {dut}, {m.group(3)} drawn"
+    devs, _ = _clamp_devices(dut)
     save = "save " + " ".join(f"@{d}[ids]" for d in devs)
     let = ["let iclamp = 0 * time"] + [f"let iclamp = iclamp + @{d}[ids]" for d in devs]
     return {"CLAMP_SAVE": save, "CLAMP_LET": "\n".join(let)}
+
+
+def _clamp_devices(dut):
+    """The rail clamp's channel devices in `dut` (ngspice instance paths) and its width (µm): the
+    one XMC0 of the SPICE view, or every finger of the clamp's size in an extracted netlist."""
+    text = Path(dut).read_text()
+    pat = r"^XMC0 \S+ \S+ \S+ \S+ sg13_hv_nmos w=([0-9.]+)u l=([0-9.]+)u ng=(\d+)"
+    m = re.search(pat, text, re.M)
+    if m:
+        return ["n.xdut.xmc0.nsg13_hv_nmos"], float(m.group(1))
+    view = olguard_sim.ROOT / "build" / "pad33_view_for_probe"
+    cell, _ = olguard_sim.gen("pad33", view, preset="default")
+    m = re.search(pat, (view / f"{cell}.spice").read_text(), re.M)
+    wf, l = float(m.group(1)) / int(m.group(3)), float(m.group(2))
+    devs = []
+    for line in re.findall(r"^X\S+ (?:\S+ ){4}sg13_hv_nmos .*$", text, re.M):
+        p = dict(re.findall(r"(\w+)=([0-9.e+-]+)", line))
+        if abs(float(p["w"]) * 1e6 - wf) < 1e-6 and abs(float(p["l"]) * 1e6 - l) < 1e-6:
+            devs.append(f"n.xdut.xpex.{line.split()[0].lower()}.nsg13_hv_nmos")
+    assert len(devs) == int(m.group(3)), f"{len(devs)} clamp fingers found in {dut}, {m.group(3)} drawn"
+    return devs, wf * len(devs)
+
+
+def primary_diodes(dut):
+    """The primary diodes of `dut`: {'p': [(instance path, pj µm)], 'n': [...]}, every diode on a
+    forward ESD card with a terminal on PAD (the SPICE view's DP0/DN0; the extraction's fingers)."""
+    text = Path(dut).read_text()
+    prefix = "xdut.xpex" if re.search(r"^\.subckt pad33_pex\b", text, re.M | re.I) else "xdut"
+    out = {"p": [], "n": []}
+    for name, a, k, card, pj in re.findall(r"^(D\S+) (\S+) (\S+) (diodev\w+_mod) area=\S+ pj=([0-9.eE+-]+)", text, re.M):
+        on_pad = [x.split(".")[0].upper() == "PAD" for x in (a, k)]
+        if card == "diodevdd_mod" and on_pad[0]:
+            out["p"].append((f"d.{prefix}.{name.lower()}", float(pj)))
+        elif card == "diodevss_mod" and on_pad[1]:
+            out["n"].append((f"d.{prefix}.{name.lower()}", float(pj)))
+    assert out["p"] and out["n"], f"no primary diodes found in {dut}"
+    return out
+
+
+def esd_probe(dut):
+    """ngspice lines (ESD_SAVE before the transient, ESD_MEAS after it) for the figures every
+    stress bench prints beside the gate stress: the peak reverse voltage across the primary diode
+    that should not conduct (n+ diode: PAD above VSS; p+ diode: PAD below VDD), and the peak
+    current density of the ESD devices: each primary diode polarity's current over its junction
+    perimeter (mA/µm; the kit's figure: tech::pulse::KIT_DIODE_A_PER_UM), the rail clamp's
+    channel current over its width (mA/µm; tech::pulse::KIT_CLAMP_A_PER_UM)."""
+    diodes = primary_diodes(dut)
+    cdevs, cw = _clamp_devices(dut)
+    save = ["save " + " ".join(f"@{d}[id]" for pol in diodes.values() for d, _ in pol),
+            "save " + " ".join(f"@{d}[ids]" for d in cdevs)]
+    meas = ["let vrn = v(pad) - v(vss)", "let vrp = v(vdd) - v(pad)", "let vrev = (vrn + vrp + abs(vrn - vrp)) / 2",
+            "meas tran vrev_pk max vrev", "echo RESULT v_rev=$&vrev_pk"]
+    for pol, devs in diodes.items():
+        pj = sum(p for _, p in devs)
+        meas.append(f"let id{pol} = 0 * time")
+        meas += [f"let id{pol} = id{pol} + @{d}[id]" for d, _ in devs]
+        meas += [f"let jd{pol} = abs(id{pol}) * 1e3 / {pj:g}", f"meas tran jd{pol}_pk max jd{pol}",
+                 f"echo RESULT j_diode_{pol}=$&jd{pol}_pk"]
+    meas.append("let ic = 0 * time")
+    meas += [f"let ic = ic + @{d}[ids]" for d in cdevs]
+    meas += [f"let jc = abs(ic) * 1e3 / {cw:g}", "meas tran jc_pk max jc", "echo RESULT j_clamp=$&jc_pk"]
+    return {"ESD_SAVE": "\n".join(save), "ESD_MEAS": "\n".join(meas)}
 
 
 def overshoot(dut, corners, tag="sch"):
@@ -349,13 +505,26 @@ def figures(view, plan=None, gds=None, cdl=None, spice=None):
             worst = sorted(hb_rows, key=lambda r: -r["v_gate"])[:4]
             half = [{**{k: r[k] for k in ("mode", "mos", "res", "temp")}, "cards": "half"} for r in worst]
             hb_rows += [dict(r, cards="half") for r in hbm(duts["half"], half, tag="half")]
+    cal = hbm_calibration()
+    tester = f"tester {cal['v_charge']:.0f} V: {cal['ipk_short']:.3f} A into a short"
     for r in hb_rows:
         c = {k: r[k] for k in ("mode", "mos", "res", "temp")}
         if view == "schematic":
             c["cards"] = r.get("cards", "forward")
-        out.append(Figure("hbm_gate_peak", r["v_gate"], view, "hbm", c,
-                          f"{r['mode']} {r['mos']}/{r['res']} {r['temp']} C{ext}, tester Ipk {r['ipk']:.3f} A",
-                          extra={"ipk": r["ipk"], "v_pad": r.get("v_pad")}))
+        where = f"{r['mode']} {r['mos']}/{r['res']} {r['temp']} C{ext}, {tester}, {r['ipk']:.3f} A into the pad"
+        extra = {"ipk": r["ipk"], "ipk_short": cal["ipk_short"], "v_charge": cal["v_charge"], "v_pad": r.get("v_pad")}
+        out.append(Figure("hbm_gate_peak", r["v_gate"], view, "hbm", c, where, extra=extra))
+        out += _esd_figures(r, view, "hbm", c, where, densities=c.get("cards", "forward") == "forward")
+
+    tl = _pick(plan, "tlp", tlp_space)
+    if tl:
+        keys = ("mode", "mos", "res", "temp", "edge")
+        for r in tlp(duts["forward"], _dedupe([{k: c[k] for k in keys} for c in tl]), tag="pex" if view == "extracted" else "sch"):
+            c = {k: r[k] for k in keys}
+            where = (f"{r['mode']} {r['mos']}/{r['res']} {r['temp']} C{ext}, {r['ipk_forced']:.2f} A for 100 ns, "
+                     f"{float(r['edge']) * 1e9:g} ns edges")
+            out.append(Figure("tlp_gate_peak", r["v_gate"], view, "tlp", c, where, extra={"v_pad": r.get("v_pad")}))
+            out += _esd_figures(r, view, "tlp", c, where)
 
     ov = _pick(plan, "overshoot", overshoot_space)
     if ov:
@@ -391,6 +560,20 @@ def figures(view, plan=None, gds=None, cdl=None, spice=None):
     return out
 
 
+def _esd_figures(r, view, bench, c, where, densities=True):
+    """The stress benches' figures beside the gate stress: the peak reverse voltage across the
+    primary diode that should not conduct, and (on the drawn junction, so not for the half-card
+    modelling variant) the primary diodes' and the rail clamp's peak current densities."""
+    from worstcase import Figure
+
+    out = [Figure("esd_pad_peak", r["v_rev"], view, bench, c, where)]
+    if densities:
+        pol = "p" if r["j_diode_p"] >= r["j_diode_n"] else "n"
+        out.append(Figure("esd_diode_density", r[f"j_diode_{pol}"], view, bench, c, f"{pol}+ diode, {where}"))
+        out.append(Figure("esd_clamp_density", r["j_clamp"], view, bench, c, where))
+    return out
+
+
 def _dedupe(corners):
     out = []
     for c in corners:
@@ -407,3 +590,76 @@ def kit_cell_size(macro, lef=None):
     if not m:
         raise KeyError(f"{macro} not in {lef}")
     return float(m.group(1)), float(m.group(2))
+
+
+# ---------------------------------------------------------------------------------------------
+# The flow's own figures in the documents (sim/pad33/LATCHUP.md, docs/pad33.md, the datasheet):
+# written from the full search, never typed by hand.
+
+LATCHUP_MD = olguard_sim.ROOT / "sim" / "pad33" / "LATCHUP.md"
+PAD33_MD = olguard_sim.ROOT / "docs" / "pad33.md"
+
+
+def _latchup_text():
+    lu = latchup_geom(_cell_gds())
+    fault = latchup_fault()
+    g = lambda d: (f"{d['fingers']} fingers {d['w_um']:g} x {d['l_um']:g} um, teeth {'yes' if d['teeth'] else 'no'}"
+                   f"{' (gap %.2f um)' % d['gap_um'] if d['teeth'] else ''}, nearest tie beside/beyond the array "
+                   f"{', '.join('-' if x is None else f'{x:.2f}' for x in d['sides_um'])} um, outer ring "
+                   f"{'yes' if d['outer_ring'] else 'no'}")
+    rows = {(r["spacing_um"], k): r for k in ("nominal", "pessimistic") for r in lu[k]}
+    holds = latchup([{"spacing": s, "assume": k, "temp": t} for (s, k) in rows for t in (27, 125)])
+    out = [f"Measured on the drawn cell (verify/latchup_geom.py on `olguard gen pad33 --preset default`), "
+           f"computed by `olguard hand --latchup-geom` (src/hand/measured.rs), simulated by sim/pad33/latchup.sp:",
+           "", f"- n+ diode: {g(lu['n'])}", f"- p+ diode: {g(lu['p'])}",
+           f"- drawn spacing {lu['cell_spacing_um']:g} um (rule minimum of its edges {lu['min_spacing_um']:g} um); "
+           f"npn base (n+ finger to the nearest NWell) {lu['npn_base_um']:.2f} um; pwell link (p+ diode's NWell to "
+           f"the nearest n+ finger) {lu['link_um']:.2f} um", "",
+           "| spacing um | assumptions | Rw ohm | Rsub ohm | Rlink ohm | Router ohm | beta npn | V_hold 27 C | V_hold 125 C |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for (s, k), r in rows.items():
+        v = {h["temp"]: h["v_hold"] for h in holds if h["spacing"] == s and h["assume"] == k}
+        out.append(f"| {s:g} | {k} | {r['rw']:.1f} | {r['rsub']:.1f} | {r['rlink']:.0f} | "
+                   f"{'open' if r['router'] >= 1e8 else '%.1f' % r['router']} | {r['beta_npn']:.2f} | "
+                   f"{v[27]:.2f} | {v[125]:.2f} |")
+    fg = fault["geometry"]
+    out += ["", f"Planted fault \"taps moved away\" (in the layout: verify/latchup_geom.py --taps-away removes the primary "
+            f"diodes' teeth, tie rings and outer rings; the wells are then tied only by the next part's ties): the reader "
+            f"measures n+ diode {g(fg['n'])}; p+ diode {g(fg['p'])}; drawn spacing {fg['cell_spacing_um']:g} um. "
+            f"At nominal assumptions its lowest holding voltage is **{fault['v_hold']:.2f} V** at spacing "
+            f"{fault['spacing_um']:g} um, {fault['temp']} C (Rsub {fault['rsub']:.0f} ohm, Rw "
+            f"{'open' if fault['rw'] >= 1e8 else '%.0f ohm' % fault['rw']}, beta npn {fault['beta_npn']:.1f}): "
+            f"caught (limit > 3.3 V). At its own drawn spacing the npn base is {fg['npn_base_um']:.1f} um and it holds "
+            f"{min(r['v_hold'] for r in fault['rows'] if abs(r['spacing_um'] - fg['cell_spacing_um']) < 1e-6):.2f} V."]
+    return "\n".join(out)
+
+
+def _rows_text(figs):
+    import olguard_spec
+    import worstcase
+
+    spec = {k: r for k, r in olguard_spec.table().items() if r["block"] == "pad33"}
+    cal = hbm_calibration()
+    out = [f"HBM tester calibration (the bench's own network into a short, tt 27 C): {cal['hbm_v']} V gives "
+           f"{cal['ipk_short_nominal']:.3f} A; the sign-off charges it to **{cal['v_charge']:.0f} V**, "
+           f"{cal['ipk_short']:.3f} A into a short (the top of the JS-001 2 kV window, 1.48 A). "
+           f"TLP: {ipk_target():.2f} A for 100 ns, 1 ns and 10 ns edges.", "",
+           "| row | limit | view | worst | where | margin |", "|---|---|---|---|---|---|"]
+    for r in worstcase.search([f for f in figs if f.key in spec], spec):
+        f = r["worst"]
+        out.append(f"| {r['key']} | {olguard_spec.limit_text(r['row'])} | {r['view']} | {f.value:.4g} {r['row']['unit']} | "
+                   f"{f.label} | {r['margin']:+.3g} ({100 * r['margin'] / worstcase.band(r['row']):+.0f} %) |")
+    return "\n".join(out)
+
+
+def write_docs(figs):
+    """The flow-written sections: LATCHUP.md `flow`, docs/pad33.md `flow`, the datasheet's `pad33`."""
+    import datasheet
+
+    lu = _latchup_text()
+    rows = _rows_text(figs)
+    _, area = olguard_sim.gen("pad33", CELL_DIR, preset="default")
+    head = f"Written by `make main` (py/pad33.py write_docs) from the full search; cell area {area:,.0f} um2."
+    datasheet.replace_section("flow", head + "\n\n" + lu, LATCHUP_MD)
+    datasheet.replace_section("flow", head + "\n\n" + rows + "\n\nLatch-up:\n\n" + lu, PAD33_MD)
+    datasheet.replace_section("pad33", head + "\n\n" + rows)

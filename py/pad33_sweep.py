@@ -3,10 +3,13 @@
     python py/pad33_sweep.py OUT.md
 
 Each point is the signed-off cell with a few sizes changed (clamp fingers and rows, local
-clamps): the cell is generated (or refused by its own sizing checks), its four HBM modes run at
-the short corners (schematic), and, when the schematic passes, PS and ND at ss / -40 °C on its
-extraction (R + CC). Writes a markdown table, smallest area first, and the same points as JSON
-beside it (OUT.json: read by py/plots.py for the area-against-gate-stress figure).
+clamps, primary diodes, driver, series R): the cell is generated (or refused by its own sizing
+checks), its four HBM modes run at the corners of the recorded HBM worst sets (tester at 1.48 A
+into a short), the 100 ns square pulse of 1.48 A at the recorded TLP worst sets, the peak pad
+voltage across the diode that should not conduct and the cell's own capacitance (schematic); and,
+when the schematic's HBM passes, the HBM and TLP on its extraction (R + CC). Writes a markdown
+table, smallest area first, and the same points as JSON beside it (OUT.json: read by py/plots.py
+for the area-against-gate-stress figure).
 """
 import json
 import sys
@@ -28,6 +31,10 @@ POINTS = [
     ({"clamp_nf": 80, "local": False, "local_p": False}, "smaller rail clamp, no local clamps"),
     ({"clamp_nf": 80, "clamp_rows": 1, "local_p_nf": 8}, "smaller rail clamp in one row"),
     ({"clamp_nf": 50}, "rail clamp of 50 fingers"),
+    ({"primary_l": 22.5}, "primary diodes 1.5 x longer"),
+    ({"drv_p_nf": 30}, "driver PMOS twice as wide"),
+    ({"drv_p_nf": 30, "primary_l": 22.5}, "driver PMOS twice, primary diodes 1.5 x"),
+    ({"series_l": 32}, "series resistor twice as long"),
 ]
 # The pick: the smallest cell whose extracted gate stress keeps 0.3 V (9 %) under the 3.3 V limit
 # at the worst corner, for what the extraction leaves out (well and substrate resistance).
@@ -46,12 +53,20 @@ def point(params, tag):
     # (spec/worst.csv), schematic and extracted
     rows = pad33.hbm(d / "pad33.spice", _corners("schematic"), tag=f"sweep_{tag}")
     w = max(rows, key=lambda r: r["v_gate"])
-    res = {"area": area, "sch": w["v_gate"], "sch_at": _at(w)}
+    tl = pad33.tlp(d / "pad33.spice", _tlp_corners("schematic"), tag=f"sweep_{tag}")
+    tw = max(tl, key=lambda r: r["v_gate"])
+    cap = pad33.leak_cap(d / "pad33.spice", [{"mos": "ss", "res": "typ", "temp": 125, "vdd": pad33.LEAK_VDD}],
+                         tag=f"sweep_{tag}")[0]
+    res = {"area": area, "sch": w["v_gate"], "sch_at": _at(w), "tlp": tw["v_gate"], "tlp_at": _at(tw),
+           "pad": max(r["v_rev"] for r in rows + tl), "cap": max(cap["cap_0v"], cap["cap_1v65"]) * 1e15}
     if w["v_gate"] < 3.3:
         pex = pad33.extract(d / "pad33.gds", d / "pad33.cdl", d / "pex")
         xr = pad33.hbm(pex, _corners("extracted"), tag=f"sweep_{tag}_pex", tstop="100n")
         xw = max(xr, key=lambda r: r["v_gate"])
-        res.update(pex=xw["v_gate"], pex_at=_at(xw))
+        xt = pad33.tlp(pex, _tlp_corners("extracted"), tag=f"sweep_{tag}_pex")
+        xtw = max(xt, key=lambda r: r["v_gate"])
+        res.update(pex=xw["v_gate"], pex_at=_at(xw), pex_tlp=xtw["v_gate"], pex_tlp_at=_at(xtw),
+                   pex_pad=max(r["v_rev"] for r in xr + xt))
     return res
 
 
@@ -66,13 +81,24 @@ def _corners(view):
     return [{"mode": m, **pc} for pc in procs or [{"mos": "ss", "res": "wcs", "temp": -40}] for m in pad33.MODES]
 
 
+def _tlp_corners(view):
+    import worstcase
+
+    out = []
+    for _, c in worstcase.worst_sets("pad33").get(("tlp_gate_peak", view, ""), []):
+        c = {k: c[k] for k in ("mode", "mos", "res", "temp", "edge")}
+        if c not in out:
+            out.append(c)
+    return out or [{"mode": m, "mos": "ss", "res": "bcs", "temp": 125, "edge": 1e-9} for m in pad33.MODES]
+
+
 def _at(r):
     return f"{r['mode']} {r['mos']}/{r['res']} {r['temp']} C"
 
 
 def main(out_md):
-    lines = ["| point | parameters | area µm² | worst gate stress, schematic (V) | where | extracted, every mode at the recorded worst corners (V) | verdict (limit 3.3 V, margin 0.3 V) |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| point | parameters | area µm² | HBM gate, schematic (V) | where | TLP gate, schematic (V) | where | pad peak (V) | capacitance, schematic (fF) | extracted HBM / TLP / pad (V) | verdict (HBM and TLP < 3.3 V, HBM margin 0.3 V) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     results = []
     for k, (params, what) in enumerate(POINTS):
         r = point(params, f"p{k}")
@@ -83,10 +109,13 @@ def main(out_md):
         if r["area"] is None:
             lines.append(f"| {what} | `{json.dumps(params)}` | refused | - | {r['why']} | - | refused |")
             continue
-        pex = f"{r['pex']:.3f}" if "pex" in r else "not run"
+        pex = f"{r['pex']:.3f} / {r['pex_tlp']:.3f} / {r['pex_pad']:.2f}" if "pex" in r else "not run"
         worst = max(r["sch"], r.get("pex", 0))
-        verdict = "meets with margin" if worst <= 3.3 - MARGIN_V else "meets, thin" if worst < 3.3 else "fails"
-        lines.append(f"| {what} | `{json.dumps(params)}` | {r['area']:.0f} | {r['sch']:.3f} | {r['sch_at']} | {pex} | {verdict} |")
+        tlp = max(r["tlp"], r.get("pex_tlp", 0))
+        verdict = ("fails (TLP)" if tlp >= 3.3 else "meets with margin" if worst <= 3.3 - MARGIN_V
+                   else "meets, thin" if worst < 3.3 else "fails")
+        lines.append(f"| {what} | `{json.dumps(params)}` | {r['area']:.0f} | {r['sch']:.3f} | {r['sch_at']} | {r['tlp']:.3f} | "
+                     f"{r['tlp_at']} | {r['pad']:.2f} | {r['cap']:.0f} | {pex} | {verdict} |")
     Path(out_md).write_text("\n".join(lines) + "\n")
     points = [{"what": what, "params": params, "signed_off": params == {}, "limit_v": 3.3, "margin_v": MARGIN_V, **r}
               for params, what, r in results]

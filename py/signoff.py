@@ -104,6 +104,10 @@ def main(argv):
             with open(worstcase.WORST, "a", newline="") as f:
                 csv.DictWriter(f, worstcase.WORST_FIELDS, lineterminator="\n").writerows(keep)
         print(f"spec/worst.csv written: {len(results)} rows from {len(figs)} figures")
+        for block in blocks:  # a block's own documents quote the search's figures
+            mod = _module(block)
+            if hasattr(mod, "write_docs"):
+                mod.write_docs([f for f in figs if olguard_spec.table()[f.key]["block"] == block])
     spec = {k: r for k, r in olguard_spec.table().items() if r["block"] in blocks}
     rows, unmeasured = table(figs, spec)
     md = markdown(rows, unmeasured)

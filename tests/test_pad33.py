@@ -122,11 +122,49 @@ def sch_figs(cell):
 _hold = worstcase.holds_all
 
 
+def test_hbm_tester_is_calibrated_to_the_top_of_the_js001_window():
+    """The bench's own tester network into a short: the charge voltage that gives 1.48 A (the top
+    of the JS-001 2 kV window, tech::pulse::JS001_2KV_IPK_MAX), run again at that voltage."""
+    cal = pad33.hbm_calibration()
+    assert abs(cal["target"] - 1.48) < 1e-9
+    assert abs(cal["ipk_short"] - 1.48) < 0.005 * 1.48, cal
+    assert 1.15 < cal["ipk_short_nominal"] < 1.3 and cal["v_charge"] > 2000
+
+
 def test_hbm_gate_stress_at_the_recorded_worst_corners(sch_figs):
     """Worst |VGS| (= |VGB|: each victim's body is on its source) of the victim inverter, with the
-    forward ESD cards and the pessimistic variant (cards at half the drawn junction)."""
+    forward ESD cards and the pessimistic variant (cards at half the drawn junction); the tester's
+    calibrated short-circuit peak and charge voltage beside every figure."""
     assert _hold(sch_figs, "hbm_gate_peak")
-    assert min(f.extra["ipk"] for f in sch_figs if f.key == "hbm_gate_peak") > 1.2, "the tester did not deliver a 2 kV pulse"
+    cal = pad33.hbm_calibration()
+    hb = [f for f in sch_figs if f.key == "hbm_gate_peak"]
+    assert hb and all(f.extra["ipk_short"] == cal["ipk_short"] and f"{cal['v_charge']:.0f} V" in f.label for f in hb)
+    assert min(f.extra["ipk"] for f in hb) > 1.35, "the tester did not deliver the calibrated pulse"
+
+
+def test_tlp_gate_stress_at_the_recorded_worst_corners(sch_figs):
+    """100 ns square pulse of 1.48 A, 1 ns and 10 ns edges, four modes (project row)."""
+    assert _hold(sch_figs, "tlp_gate_peak")
+
+
+def test_pad_voltage_and_esd_current_densities(sch_figs):
+    """Peak reverse voltage across the primary diode that should not conduct, and the peak current
+    density of the primary diodes and the rail clamp, from both stress benches."""
+    ok = True
+    for key in ("esd_pad_peak", "esd_diode_density", "esd_clamp_density"):
+        ok &= _hold(sch_figs, key)
+        assert {f.bench for f in sch_figs if f.key == key} <= {"hbm", "tlp"}
+    assert ok
+
+
+def test_esd_limits_are_the_kit_figures_named_in_code():
+    """The spec rows' limits are tech::pulse's kit figures (`olguard hand`, section pulse)."""
+    k = pad33.hand()["pulse"]
+    t = olguard_spec.table()
+    for key, fig, scale in (("esd_diode_density", "kit_diode_a_per_um", 1e3), ("esd_clamp_density", "kit_clamp_a_per_um", 1e3),
+                            ("esd_pad_peak", "kit_diode_bv", 1)):
+        print(f"{key}: limit {t[key]['limit']} {t[key]['unit']}, tech::pulse {fig} = {k[fig] * scale:.4g}")
+        assert abs(float(t[key]["limit"]) - k[fig] * scale) <= 1e-3 * k[fig] * scale
 
 
 def test_overshoot_train_does_not_turn_the_clamp_on(sch_figs):
@@ -158,19 +196,39 @@ def test_latchup_holding_voltage_over_spacing(sch_figs):
     assert _hold(sch_figs, "pnpn_holding_voltage")
 
 
+def test_latchup_geometry_read_from_the_gds_is_the_drawn_one(cell):
+    """The reader (verify/latchup_geom.py) on the signed-off cell: the shunts it measures are the
+    ones the fields give (src/hand/taps.rs); the npn's base too. The link is measured."""
+    lu, fields = pad33.latchup_geom(cell[0]), pad33.hand()["latchup"]
+    print({k: lu[k] for k in ("cell_spacing_um", "npn_base_um", "link_um", "n", "p")})
+    assert lu["cell_spacing_um"] == fields["cell_spacing_um"]
+    for kind in ("nominal", "pessimistic"):
+        for r in fields[kind]:
+            m = next(x for x in lu[kind] if abs(x["spacing_um"] - r["spacing_um"]) < 1e-6)
+            for k in ("rw", "rsub", "router", "beta_npn"):
+                assert abs(m[k] - r[k]) <= 0.01 * abs(r[k]), (kind, r["spacing_um"], k, m[k], r[k])
+
+
 # ---------------------------------------------------------------------------------------------
 # Planted faults proven by the benches
 
 
 def test_planted_taps_moved_away_drops_the_holding_voltage():
+    """Planted in the layout: the primary diodes' teeth, tie rings and outer rings removed from the
+    GDS; the geometry read back from it latches under 3.3 V at nominal assumptions."""
     r = pad33.latchup_fault()
-    ok = olguard_spec.check("pnpn_holding_voltage", r["v_hold"], f"FAULT: {r['assume']}, spacing {r['spacing_um']} um")
-    assert not ok, "the latch-up check passed a cell whose taps were moved away"
+    g = r["geometry"]
+    print(f"fault geometry: n {g['n']}, p {g['p']}, spacing {g['cell_spacing_um']} um, npn base {g['npn_base_um']} um")
+    assert not g["n"]["teeth"] and not g["n"]["outer_ring"] and not g["p"]["outer_ring"]
+    ok = olguard_spec.check("pnpn_holding_voltage", r["v_hold"],
+                            f"FAULT taps moved away: nominal, spacing {r['spacing_um']} um, {r['temp']} C")
+    assert r["assume"] == "nominal" and not ok, "the latch-up check passed a cell whose taps were moved away"
 
 
 def test_planted_primary_fingers_cut_to_one_is_caught(olguard, tmp_path, sch_figs):
     """One primary finger instead of two: the pulse check refuses the cell, naming the current the
-    finger's strip can carry beside the HBM peak the bench measured."""
+    finger's strip can carry beside the HBM peak the bench measured; and generated anyway
+    (--unchecked), the HBM and TLP benches catch it by the diode's current density."""
     pf = tmp_path / "p.json"
     pf.write_text(json.dumps({"primary_fingers": 1}))
     r = subprocess.run([olguard, "gen", "pad33", "--params", pf, "--out", tmp_path / "out"], capture_output=True, text=True)
@@ -180,6 +238,16 @@ def test_planted_primary_fingers_cut_to_one_is_caught(olguard, tmp_path, sch_fig
     ipk = max(f.extra["ipk"] for f in sch_figs if f.key == "hbm_gate_peak")
     print(f"one finger carries {m.group(1)} A; the HBM bench drives {ipk:.3f} A through it (needed {m.group(2)} A)")
     assert float(m.group(1)) < ipk
+    d = OUT / "pad33_faults" / "one_finger"
+    olguard_sim.gen("pad33", d, params=pf, unchecked=True)
+    corners = [{"mode": m, **pad33.TYP} for m in ("PS", "NS")]
+    caught = []
+    for bench, rows in (("hbm", pad33.hbm(d / "pad33.spice", corners, tag="fault_one_finger")),
+                        ("tlp", pad33.tlp(d / "pad33.spice", [dict(c, edge=1e-9) for c in corners], tag="fault_one_finger"))):
+        for r in rows:
+            j = max(r["j_diode_p"], r["j_diode_n"])
+            caught.append(not olguard_spec.check("esd_diode_density", j, f"FAULT one primary finger: {bench} {r['mode']} tt 27 C"))
+    assert all(caught), "a bench passed the diode current density of a cell with one primary finger"
 
 
 # ---------------------------------------------------------------------------------------------
@@ -204,7 +272,8 @@ def test_extracted_hbm_at_the_recorded_worst_corners(ext_figs):
 
 def test_extracted_overshoot_leakage_and_capacitance(ext_figs):
     ok = True
-    for key in ("overshoot_clamp_current", "pad_leakage", "pad_capacitance"):
+    for key in ("overshoot_clamp_current", "pad_leakage", "pad_capacitance", "tlp_gate_peak", "esd_pad_peak",
+                "esd_diode_density", "esd_clamp_density"):
         ok &= _hold(ext_figs, key)
     assert ok
 

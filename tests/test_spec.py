@@ -8,7 +8,8 @@ import olguard_spec
 
 BRIEF_ROWS = ["branch_current", "branch_mismatch_3sigma", "tempco", "line_sensitivity", "quiescent_current",
               "startup_time", "pad_leakage", "pad_capacitance", "reference_area"]
-PAD_ROWS = ["hbm_gate_peak", "overshoot_clamp_current", "pnpn_holding_voltage", "npn_vce"]
+PAD_ROWS = ["hbm_gate_peak", "overshoot_clamp_current", "pnpn_holding_voltage", "npn_vce", "tlp_gate_peak", "esd_pad_peak",
+            "esd_diode_density", "esd_clamp_density"]
 
 
 def test_every_row_is_present_with_brief_figure():

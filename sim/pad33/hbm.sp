@@ -5,7 +5,9 @@
 * series L 7.5 µH, stray Cs 1 pF across R+L and Ct 10 pF at the DUT pin: the parasitics commonly
 * used to reproduce the JS-001 short-circuit waveform; this network gives Ipk 1.21 A at 17.9 ns
 * into a short at 2 kV (sim/hand/hbm_short.sp, tests/test_hand.py). Cs is charged with C (ic)
-* so that the pulse starts from the stored charge, not from an ideal step.
+* so that the pulse starts from the stored charge, not from an ideal step. The sign-off charges
+* it to the voltage that gives the top of the JS-001 window (1.48 A) into a short: this same deck
+* with a shorted DUT calibrates it (py/pad33.py, hbm_calibration).
 * The floating rail is tied to the tester ground through 1 GΩ only: no decoupling on it (a
 * pessimistic floating rail).
 *
@@ -42,10 +44,12 @@ Vgnd @GND@ 0 0
 Rfloat @FLOAT@ 0 1G
 
 .control
+save all
+@ESD_SAVE@
 tran 0.05n @TSTOP@ uic
 let ipad = i(Lhbm)
 let iabs = abs(ipad)
-let vpadabs = abs(v(pad))
+let vpadabs = abs(v(pad) - v(@GND@))
 let vgsp = abs(v(core) - v(vdd))
 let vgsn = abs(v(core) - v(vss))
 let vrail = abs(v(vdd) - v(vss))
@@ -62,6 +66,7 @@ echo RESULT vgs_n=$&vgsn_pk
 echo RESULT v_gate=$&vgate_pk
 echo RESULT v_rail=$&vrail_pk
 echo RESULT v_pad=$&vpad_pk
+@ESD_MEAS@
 wrdata @WAVE@ v(pad) v(core) v(vdd) v(vss) ipad
 .endc
 .end
