@@ -36,8 +36,9 @@ the kit's ITF current figures taken adiabatically for the 150 ns pulse (`tech::p
   with a pessimistic variant: HBM with the cards at **half** the drawn junction (twice the series
   resistance), leakage and capacitance with the LVS cards themselves.
 - **HBM tester** (sim/pad33/hbm.sp): 100 pF, 1.5 kΩ (ANSI/ESDA/JEDEC JS-001 network), 7.5 µH
-  series, 1 pF across R + L, 10 pF at the pin: 1.22 A peak at 17.9 ns into a short at 2 kV
-  (sim/hand/hbm_short.sp). The floating rail has no decoupling (1 GΩ to the tester ground).
+  series, 1 pF across R + L, 10 pF at the pin; calibrated into a short and charged for 1.48 A
+  peak, the top of the JS-001 window (figures in the flow section below). The floating rail has
+  no decoupling (1 GΩ to the tester ground).
 - **Victim**: an HV CMOS inverter at CORE, sg13_hv_pmos 4/0.5 µm and sg13_hv_nmos 2/0.6 µm. The
   figure is the worst |VGS| of either device; each body is on its source, so |VGB| = |VGS|.
   Limit: 3.3 V (process spec §2.4/2.5, VGS max of the HV devices).
@@ -52,39 +53,77 @@ the kit's ITF current figures taken adiabatically for the 150 ns pulse (`tech::p
   tests/test_rnet.py checks the voltages against a direct solve), without which an HBM transient
   of the extraction did not finish in 10 min. Wells and substrate carry no resistance in kpex.
 
-## Results (the table `make signoff` prints is in docs/datasheet.md)
+## Figures of the last full search (written by the flow)
 
-Worst over the corners of the short form (tests/test_pad33.py); `make main` runs every corner.
+Every row over its whole condition space on the SPICE view (and its modelling variants), then
+on the extraction at the schematic's worst sets (py/worstcase.py, spec/worst.csv); the section
+below is written by `make main` (py/pad33.py write_docs), the sign-off table is in
+docs/datasheet.md.
 
-| row | limit | schematic | pessimistic card | extracted |
-|---|---|---|---|---|
-| HBM gate stress, 2 kV, four modes | < 3.3 V | 2.52 V (PS, ss, -40 °C); every corner (`make main`): 2.68 V (ND, ss, 125 °C) | 2.55 V (ND, ss, -40 °C) | 2.83 V (PS, ss, -40 °C) |
-| rail clamp current, overshoot train | < 1 µA | 0.51 µA (ff, 125 °C, VDD 3.6 V) | | 0.57 µA |
-| pad leakage, 125 °C | < 50 nA | 6.6 nA (pad 0 V, ff) | 9.1 nA (LVS cards) | 6.6 nA |
-| pad capacitance | < 300 fF | 168 fF (1.65 V, tt) | 171 fF (LVS cards) | 255 fF (0 V, ff, 125 °C) |
-| pnpn holding voltage | > 3.3 V | no latched state up to the 13.5 V avalanche at every spacing (0.24 to 10 µm) | 1.94 V with the taps moved away (planted fault) | |
+- **HBM** (sim/pad33/hbm.sp): the tester is calibrated with the bench's own network into a
+  short and charged to the voltage that gives the top of the JS-001 2 kV window (1.48 A); the
+  calibration and the short-circuit peak are printed beside every HBM figure.
+- **TLP** (sim/pad33/tlp.sp): a 100 ns square pulse of 1.48 A with 1 ns and 10 ns edges, four
+  modes, every corner.
+- **Peak pad voltage** across the primary diode that should not conduct, held against the kit
+  ESD card's breakdown (11.28 V, `tech::pulse::KIT_DIODE_BV`), and the **peak current density**
+  of the primary diodes (per µm of junction perimeter, against the kit's rated 2 kV diode,
+  `KIT_DIODE_A_PER_UM`) and of the rail clamp (per µm of width, against the kit's rail clamp,
+  `KIT_CLAMP_A_PER_UM`), from both stress benches.
+- **Capacitance** of the cell alone (pad at 0 V and 1.65 V, no victim); the victim's Miller
+  share is printed as a note by tests/test_pad33.py.
+- **Latch-up** from the geometry read back from the GDS (sim/pad33/LATCHUP.md).
 
-- **HBM in the four modes** (ss, -40 °C, schematic): PS 2.52, NS 0.96, PD 1.01, ND 2.49 V. The
-  victim PMOS has its source on VDD, so in PS and ND the rail voltage itself (2.7 V schematic,
-  3.6-3.7 V extracted) stands across its oxide unless CORE follows the rail: the PMOS local clamp
-  (gate TRIG, low while the trigger fires) ties CORE to VDD, the NMOS one (gate NGATE) to VSS, and
-  CORE settles between them.
-- **Extraction moves the HBM figure up by 0.3-0.45 V**: the clamp's wiring (bars, rails, vias)
-  raises the rail voltage during the pulse from 2.7 V to 3.6-3.7 V, as the notes' first try did
-  (clamp Ron 0.245 -> 0.527 Ω). Capacitance grows by the wiring's 100 fF (PAD and CORE nets).
-- **Overshoot train** (sim/pad33/overshoot.sp): the pad driven 2 V beyond each rail through 50 Ω,
-  200 ps edges, widths 10 ns, 100 ns, 1 µs, 10 µs, VDD 3.0/3.3/3.6 V through 1 nH + 1 Ω bond wires
-  with 100 pF of die across the rails. The clamp's current is its subthreshold leakage (0.40 µA at
-  ff/125 °C/3.6 V) plus what the rail's ringing couples onto its gate: 0.51 µA worst.
-- **Supply ramp** 0 -> 3.6 V in 1 µs (sim/pad33/ramp.sp): the clamp conducts up to 0.77 A during
-  the ramp (it sees an ESD edge) and lets go 1.5-2.7 µs after the ramp ends (limit stated: 10 µs),
-  then leaks 0.3 nA (tt) to 0.40 µA (ff, 125 °C).
-- **Latch-up** (sim/pad33/latchup.sp, method in sim/pad33/LATCHUP.md): lumped pnpn from the
-  drawn tap geometry (src/hand/taps.rs). The vertical pnp (kit pnpMPA, β 1.1) does not depend on
-  the spacing; the lateral npn's base is set by the n+ diode's own outer NWell ring (2.58 µm,
-  β 6.0 nominal) and so does not either, while without outer rings it runs across the spacing
-  (β ∝ 1/W²). No latched state up to the NWell/pwell avalanche (13.5 V) at any of the six
-  spacings (0.24, 0.5, 1, 2, 5, 10 µm), nominal and pessimistic assumptions, 27 and 125 °C.
+<!-- flow:begin -->
+Written by `make main` (py/pad33.py write_docs) from the full search; cell area 14,067 um2.
+
+HBM tester calibration (the bench's own network into a short, tt 27 C): 2000 V gives 1.221 A; the sign-off charges it to **2424 V**, 1.480 A into a short (the top of the JS-001 2 kV window, 1.48 A). TLP: 1.48 A for 100 ns, 1 ns and 10 ns edges.
+
+| row | limit | view | worst | where | margin |
+|---|---|---|---|---|---|
+| pad_leakage | < 50 nA | schematic | 13.14 nA | pad 0 / 3.3 V, ff/bcs 125 C VDD 3.6 V, lvs cards | +36.9 (+74 %) |
+| pad_leakage | < 50 nA | extracted | 13.13 nA | pad 0 / 3.3 V, ff/bcs 125 C VDD 3.6 V, forward cards EXTRACTED | +36.9 (+74 %) |
+| pad_capacitance | < 300 fF | schematic | 144.1 fF | pad 0 / 1.65 V, cell alone, ss/typ 125 C VDD 3.6 V, lvs cards | +156 (+52 %) |
+| pad_capacitance | < 300 fF | extracted | 256.6 fF | pad 0 / 1.65 V, cell alone, ss/bcs 125 C VDD 3.6 V, forward cards EXTRACTED | +43.4 (+14 %) |
+| hbm_gate_peak | < 3.3 V | schematic | 3.031 V | ND ss/bcs 125 C, tester 2424 V: 1.480 A into a short, 1.472 A into the pad | +0.269 (+8 %) |
+| hbm_gate_peak | < 3.3 V | extracted | 3.149 V | PS ss/bcs 125 C EXTRACTED, tester 2424 V: 1.480 A into a short, 1.473 A into the pad | +0.151 (+5 %) |
+| overshoot_clamp_current | < 1 uA | schematic | 0.5135 uA | ff/wcs 125 C VDD 3.6 V, width 1e-08 s | +0.486 (+49 %) |
+| overshoot_clamp_current | < 1 uA | extracted | 0.5731 uA | ff/wcs 125 C VDD 3.6 V, width 1e-08 s EXTRACTED | +0.427 (+43 %) |
+| pnpn_holding_voltage | > 3.3 V | layout | 13.53 V | spacing 0.24 um, nominal, 125 C | +10.2 (+310 %) |
+| tlp_gate_peak | < 3.3 V | schematic | 3.886 V | PS ss/bcs 125 C, 1.48 A for 100 ns, 1 ns edges | -0.586 (-18 %) |
+| tlp_gate_peak | < 3.3 V | extracted | 4.395 V | PS ss/bcs 125 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | -1.1 (-33 %) |
+| esd_pad_peak | < 11.28 V | schematic | 13.46 V | ND ss/wcs 125 C, tester 2424 V: 1.480 A into a short, 1.472 A into the pad | -2.18 (-19 %) |
+| esd_pad_peak | < 11.28 V | extracted | 13.55 V | PS ss/wcs 125 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | -2.27 (-20 %) |
+| esd_diode_density | < 22.96 mA/um | schematic | 22.21 mA/um | n+ diode, ND fs/wcs 27 C, 1.48 A for 100 ns, 1 ns edges | +0.754 (+3 %) |
+| esd_diode_density | < 22.96 mA/um | extracted | 22.44 mA/um | n+ diode, ND fs/wcs 27 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | +0.521 (+2 %) |
+| esd_clamp_density | < 1.762 mA/um | schematic | 0.4431 mA/um | ND fs/wcs 27 C, 1.48 A for 100 ns, 1 ns edges | +1.32 (+75 %) |
+| esd_clamp_density | < 1.762 mA/um | extracted | 0.4473 mA/um | ND fs/wcs -40 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | +1.31 (+75 %) |
+
+Latch-up:
+
+Measured on the drawn cell (verify/latchup_geom.py on `olguard gen pad33 --preset default`), computed by `olguard hand --latchup-geom` (src/hand/measured.rs), simulated by sim/pad33/latchup.sp:
+
+- n+ diode: 2 fingers 2 x 15 um, teeth yes (gap 0.24 um), nearest tie beside/beyond the array 0.24, 0.24, 0.24, 0.24 um, outer ring yes
+- p+ diode: 2 fingers 2 x 15 um, teeth yes (gap 0.24 um), nearest tie beside/beyond the array 0.24, 0.24, 0.24, 0.24 um, outer ring yes
+- drawn spacing 1 um (rule minimum of its edges 0.24 um); npn base (n+ finger to the nearest NWell) 2.58 um; pwell link (p+ diode's NWell to the nearest n+ finger) 18.18 um
+
+| spacing um | assumptions | Rw ohm | Rsub ohm | Rlink ohm | Router ohm | beta npn | V_hold 27 C | V_hold 125 C |
+|---|---|---|---|---|---|---|---|---|
+| 0.24 | nominal | 20.3 | 20.3 | 1161 | 21.4 | 6.00 | 13.54 | 13.53 |
+| 0.5 | nominal | 20.3 | 20.3 | 1179 | 21.4 | 6.00 | 13.54 | 13.53 |
+| 1 | nominal | 20.3 | 20.3 | 1212 | 21.4 | 6.00 | 13.54 | 13.53 |
+| 2 | nominal | 20.3 | 20.3 | 1279 | 21.4 | 6.00 | 13.54 | 13.53 |
+| 5 | nominal | 20.3 | 20.3 | 1479 | 21.4 | 6.00 | 13.54 | 13.53 |
+| 10 | nominal | 20.3 | 20.3 | 1812 | 21.4 | 6.00 | 13.54 | 13.53 |
+| 0.24 | pessimistic | 60.8 | 60.3 | 3484 | 64.1 | 59.95 | 13.54 | 13.53 |
+| 0.5 | pessimistic | 60.8 | 60.3 | 3536 | 64.1 | 59.95 | 13.54 | 13.53 |
+| 1 | pessimistic | 60.8 | 60.3 | 3636 | 64.1 | 59.95 | 13.54 | 13.53 |
+| 2 | pessimistic | 60.8 | 60.3 | 3836 | 64.1 | 59.95 | 13.54 | 13.53 |
+| 5 | pessimistic | 60.8 | 60.3 | 4436 | 64.1 | 59.95 | 13.54 | 13.53 |
+| 10 | pessimistic | 60.8 | 60.3 | 5436 | 64.1 | 59.95 | 13.54 | 13.53 |
+
+Planted fault "taps moved away" (in the layout: verify/latchup_geom.py --taps-away removes the primary diodes' teeth, tie rings and outer rings; the wells are then tied only by the next part's ties): the reader measures n+ diode 2 fingers 2 x 15 um, teeth no, nearest tie beside/beyond the array -, 6.59, -, - um, outer ring no; p+ diode 2 fingers 2 x 15 um, teeth no, nearest tie beside/beyond the array -, -, -, - um, outer ring no; drawn spacing 18.18 um. At nominal assumptions its lowest holding voltage is **1.19 V** at spacing 0.24 um, 125 C (Rsub 644 ohm, Rw open, beta npn 100.0): caught (limit > 3.3 V). At its own drawn spacing the npn base is 18.2 um and it holds 13.82 V.
+<!-- flow:end -->
 
 ## Least area: the design space (make pad33-sweep)
 
@@ -120,8 +159,8 @@ leave 0.13-0.30 V after extraction.
 
 | fault | check | result |
 |---|---|---|
-| primary diode fingers cut to one | the generator's pulse check (ITF figures) | refused: one finger's strip carries 0.694 A, the bench drives 1.218 A (1.334 A needed at 2 kV). The HBM gate figure alone would not catch it (2.64 V: the secondary stage holds the gate); the pad voltage rises from 9.4 to 13.2 V. |
-| taps moved 20 µm away, no outer rings | latch-up bench | holding voltage 1.94 V < 3.3 V |
+| primary diode fingers cut to one | the generator's pulse check (ITF figures), and the HBM and TLP benches' diode current density (`esd_diode_density`) on the cell generated with `--unchecked` | refused by the generator; generated anyway, its one finger carries twice the kit's rated current per µm of junction (tests/test_pad33.py prints the figure) |
+| taps moved away (the primary diodes' teeth, tie rings and outer rings removed from the GDS) | latch-up bench on the geometry read back from the layout, nominal assumptions | latches under 3.3 V (sim/pad33/LATCHUP.md, written by the flow) |
 | pad shorted to VDD in the layout (Metal5) | kit LVS | FAIL |
 | a net opened in the layout (every Via4 removed) | kit LVS | FAIL |
 | well spacing cut (`spacing` 0.1 µm, --unchecked) | kit DRC, full deck | NW.f |

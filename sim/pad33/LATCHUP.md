@@ -4,20 +4,15 @@ Deck: `sim/pad33/latchup.sp`. Resistances, gains and areas: `src/hand/taps.rs` (
 filled into the deck's `@KEY@` placeholders by `py/olguard_sim.render()` with
 `LatchupRow::spice_params()` and `TEMP`). One deck run takes 0.5-2.5 s.
 
-**Result in one line.** With the pad cell's diodes drawn as `FingerDiode` draws them for the pad
-(teeth, tie ring and the outer ring of the opposite type), the lumped path has **no latched state
-at any supply up to 13 V** (the NWell/pwell avalanche) at all six spacings from the rule minimum
-(0.24 µm) to 10 µm, at 27 and 125 °C, at the nominal assumptions, at the pessimistic end of every
-assumption at once, and at every one-at-a-time variation tried: V_hold > 3.3 V holds with the
-holding figure set by the avalanche branch (13.5 V). This is not the shunts lifting a latched
-holding voltage above 3.3 V; it is the path never reaching loop gain 1 (see "Why it holds").
-Without the outer rings the margin is thin (3.34 V at the pessimistic end, 125 °C, minimum
-spacing). The planted fault "taps moved away" latches at 1.3-2.9 V.
-
-Geometry: the signed-off cell's own primary diodes (`PadCell::primary_n()`/`primary_p()`, read
-by `olguard hand` into `taps::latchup_report`): 2 fingers of 2 x 15 µm each, 2 µm ties, outer
-rings; the cell's spacing is 1 µm. tests/test_pad33.py runs the short sweep (rule minimum, the
-cell's spacing, 10 µm) and the planted fault; `make main` runs all six spacings.
+**Where the figures are.** The geometry is read back from the generated GDS
+(verify/latchup_geom.py, KLayout: the primary diodes' fingers, teeth, the nearest tie beside and
+beyond the finger array, the outer rings, the npn's base and the pwell link measured on the
+drawing), turned into the lumped circuit's elements by `olguard hand --latchup-geom`
+(src/hand/measured.rs, the same sheet and gain formulas as src/hand/taps.rs) and simulated by
+sim/pad33/latchup.sp. The tables below ("Figures") are written by the flow (`make main`,
+py/pad33.py write_docs), never by hand; the planted fault "taps moved away" is planted in the
+layout (the primary diodes' teeth, tie rings and outer rings removed from the GDS) and read back
+the same way.
 
 ## The structure and the correction to the usual picture
 
@@ -63,7 +58,11 @@ trigger.
 
 ## Geometry (µm) and the spacing
 
-`DiodeTaps::from_diode(&FingerDiode)` reads fingers, w, l, gap, tap_w, outer_ring. Spacing = the
+The sign-off reads the geometry from the drawn cell (verify/latchup_geom.py; `DiodeTaps` with
+`sides_um`, the nearest tie beside each long side and beyond each end, and the npn base and the
+link as measured: `hand::measured::MeasuredGeom`); on the signed-off cell it gives the same Rw,
+Rsub and Router as the fields (tests/test_pad33.py). `DiodeTaps::from_diode(&FingerDiode)` reads
+fingers, w, l, gap, tap_w, outer_ring (the hand report, `olguard hand`). Spacing = the
 space between the two cells' outer edges (an NWell edge, or a p+ Activ edge). `boundary_um()`
 gives the distance from the outermost finger to that edge; the unit test
 `boundaries_match_the_drawn_layout` checks it against `FingerDiode::layout()`'s bounding box for
@@ -85,13 +84,15 @@ swept 0.5-3 kΩ/sq; +0.3 %/K (assumed) in the deck.
 - `DiodeTaps::tie_sheet_r(rsh)`: each block (one finger with teeth; the whole array without)
   conducts from its centre line to the ties on its long sides, `rsh (B/2 + d)/L` per side, and to
   the ring at its ends, `rsh (L/2 + d)/B` per end, all in parallel; contacts (one column per
-  tie, as drawn) in series. Centre-line injection is conservative.
+  tie, as drawn) in series. Centre-line injection is conservative. Measured on the drawing, each
+  outer side and end takes its own distance to its nearest tie (none: no term).
 - `well_tie_r(p, nwell_rsh)` = Rw.
 - `substrate_tie_r(n, pwell_rsh)` = Rsub: the pwell sheet in parallel with the bulk spreading
   path `strip_pair_r` (two strips on a half-space, equivalent radius w/4 each:
   R = ρ/(πl)[ln(4d/a) + ln(4d/b)]); the bulk term changes Rsub by under 20 %.
 - `LatchupGeom::link_r(pwell_rsh)` = Rlink: pwell sheet from the NWell edge across the spacing
-  to the n+ fingers over the shorter finger length. The n+ diode's outer NWell ring cuts the
+  to the n+ fingers over the shorter finger length (measured: the drawn distance from the p+
+  diode's NWell to the nearest n+ finger). The n+ diode's outer NWell ring cuts the
   pwell in reality (the path then runs through 50 Ω·cm bulk under it, tens of kΩ); ignoring the
   cut is conservative.
 - `outer_ring_r(p, pwell_rsh)` = Router: pwell sheet from the NWell perimeter over the
@@ -147,142 +148,34 @@ both see a holding point; in one marginal case (3.29 V) only the I-V resolved it
 (A transient injection test was tried first and dropped: in a near-marginal path the supply
 current decays over microseconds, so a fixed observation window gave false latches.)
 
-## The table: as drawn (outer rings), nominal assumptions
+## Figures (written by the flow)
 
-| spacing µm | Rw Ω | Rsub Ω | Rlink Ω | Router Ω | β_pnp | npn base µm | β_npn | escape | V_hold 27 °C | V_hold 125 °C | trigger 27 °C (DC I-V; at 3.3 V) | trigger 125 °C |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.24 | 15.4 | 15.4 | 127 | 8.9 | 1.1 | 0.88 | 51.7 | 0.018 | none ≤ 13 V | none ≤ 13 V | no snapback ≤ 1 A | no snapback ≤ 1 A |
-| 0.50 | 15.4 | 15.4 | 140 | 8.9 | 1.1 | 0.88 | 51.7 | 0.018 | none ≤ 13 V | none ≤ 13 V | no snapback ≤ 1 A | no snapback ≤ 1 A |
-| 1.00 | 15.4 | 15.4 | 165 | 8.9 | 1.1 | 0.88 | 51.7 | 0.018 | none ≤ 13 V | none ≤ 13 V | no snapback ≤ 1 A | no snapback ≤ 1 A |
-| 2.00 | 15.4 | 15.4 | 215 | 8.9 | 1.1 | 0.88 | 51.7 | 0.018 | none ≤ 13 V | none ≤ 13 V | no snapback ≤ 1 A | no snapback ≤ 1 A |
-| 5.00 | 15.4 | 15.4 | 365 | 8.9 | 1.1 | 0.88 | 51.7 | 0.018 | none ≤ 13 V | none ≤ 13 V | no snapback ≤ 1 A | no snapback ≤ 1 A |
-| 10.00 | 15.4 | 15.4 | 615 | 8.9 | 1.1 | 0.88 | 51.7 | 0.018 | none ≤ 13 V | none ≤ 13 V | no snapback ≤ 1 A | no snapback ≤ 1 A |
+<!-- flow:begin -->
+Written by `make main` (py/pad33.py write_docs) from the full search; cell area 14,067 um2.
 
-## As drawn, pessimistic end of every assumption at once
+Measured on the drawn cell (verify/latchup_geom.py on `olguard gen pad33 --preset default`), computed by `olguard hand --latchup-geom` (src/hand/measured.rs), simulated by sim/pad33/latchup.sp:
 
-| spacing µm | Rw Ω | Rsub Ω | Rlink Ω | Router Ω | β_pnp | npn base µm | β_npn | escape | V_hold 27 °C | V_hold 125 °C | trigger 27 °C (DC I-V; at 3.3 V) | trigger 125 °C |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.24 | 46.0 | 45.8 | 381 | 26.5 | 5 | 0.88 | 200 | 0.1 | none ≤ 13 V | none ≤ 13 V | no snapback ≤ 1 A | no snapback ≤ 1 A |
-| 0.50 | 46.0 | 45.8 | 420 | 26.5 | 5 | 0.88 | 200 | 0.1 | none ≤ 13 V | none ≤ 13 V | no snapback ≤ 1 A | no snapback ≤ 1 A |
-| 1.00 | 46.0 | 45.8 | 495 | 26.5 | 5 | 0.88 | 200 | 0.1 | none ≤ 13 V | none ≤ 13 V | no snapback ≤ 1 A | no snapback ≤ 1 A |
-| 2.00 | 46.0 | 45.8 | 645 | 26.5 | 5 | 0.88 | 200 | 0.1 | none ≤ 13 V | none ≤ 13 V | no snapback ≤ 1 A | no snapback ≤ 1 A |
-| 5.00 | 46.0 | 45.8 | 1095 | 26.5 | 5 | 0.88 | 200 | 0.1 | none ≤ 13 V | none ≤ 13 V | no snapback ≤ 1 A | no snapback ≤ 1 A |
-| 10.00 | 46.0 | 45.8 | 1845 | 26.5 | 5 | 0.88 | 200 | 0.1 | none ≤ 13 V | none ≤ 13 V | no snapback ≤ 1 A | no snapback ≤ 1 A |
+- n+ diode: 2 fingers 2 x 15 um, teeth yes (gap 0.24 um), nearest tie beside/beyond the array 0.24, 0.24, 0.24, 0.24 um, outer ring yes
+- p+ diode: 2 fingers 2 x 15 um, teeth yes (gap 0.24 um), nearest tie beside/beyond the array 0.24, 0.24, 0.24, 0.24 um, outer ring yes
+- drawn spacing 1 um (rule minimum of its edges 0.24 um); npn base (n+ finger to the nearest NWell) 2.58 um; pwell link (p+ diode's NWell to the nearest n+ finger) 18.18 um
 
-"none ≤ 13 V": no latched state at any supply up to the avalanche; the path's lowest sustaining
-voltage is the avalanche branch, 13.5 V. No snapback up to 1 A in the I-V.
+| spacing um | assumptions | Rw ohm | Rsub ohm | Rlink ohm | Router ohm | beta npn | V_hold 27 C | V_hold 125 C |
+|---|---|---|---|---|---|---|---|---|
+| 0.24 | nominal | 20.3 | 20.3 | 1161 | 21.4 | 6.00 | 13.54 | 13.53 |
+| 0.5 | nominal | 20.3 | 20.3 | 1179 | 21.4 | 6.00 | 13.54 | 13.53 |
+| 1 | nominal | 20.3 | 20.3 | 1212 | 21.4 | 6.00 | 13.54 | 13.53 |
+| 2 | nominal | 20.3 | 20.3 | 1279 | 21.4 | 6.00 | 13.54 | 13.53 |
+| 5 | nominal | 20.3 | 20.3 | 1479 | 21.4 | 6.00 | 13.54 | 13.53 |
+| 10 | nominal | 20.3 | 20.3 | 1812 | 21.4 | 6.00 | 13.54 | 13.53 |
+| 0.24 | pessimistic | 60.8 | 60.3 | 3484 | 64.1 | 59.95 | 13.54 | 13.53 |
+| 0.5 | pessimistic | 60.8 | 60.3 | 3536 | 64.1 | 59.95 | 13.54 | 13.53 |
+| 1 | pessimistic | 60.8 | 60.3 | 3636 | 64.1 | 59.95 | 13.54 | 13.53 |
+| 2 | pessimistic | 60.8 | 60.3 | 3836 | 64.1 | 59.95 | 13.54 | 13.53 |
+| 5 | pessimistic | 60.8 | 60.3 | 4436 | 64.1 | 59.95 | 13.54 | 13.53 |
+| 10 | pessimistic | 60.8 | 60.3 | 5436 | 64.1 | 59.95 | 13.54 | 13.53 |
 
-### Why it holds: two independent guards
-
-Checked at 0.24 µm, 27 and 125 °C (deck run with one parameter overridden):
-
-| change | nominal | pessimistic |
-|---|---|---|
-| p+ outer ring made useless (Router open) | none ≤ 13 V | 10.56 V (27 °C), 9.17 V (125 °C) |
-| n+ outer ring made useless (esc = 1) | none ≤ 13 V | none ≤ 13 V (27 °C), 9.29 V (125 °C) |
-| both | 11.27 V (27 °C), 8.91 V (125 °C) | 8.96 V (27 °C), 7.91 V (125 °C) |
-| Router x3 / x10 (125 °C) | - | 10.72 V / 9.52 V |
-
-So either ring alone holds the nominal path off; the p+ ring (Router 9 Ω against Rlink + Rsub
-142 Ω: a majority-carrier guard taking most of the pnp's collector current before it reaches
-the n+ emitters) and the n+ ring (a minority-carrier collector) each leave V_hold > 9 V at the
-pessimistic end; and even with both made useless the room the rings take (the n+ fingers sit
-2.5 µm from the p+ diode's NWell at the minimum spacing, not 0.8 µm) keeps it at 7.9 V. The
-spacing hardly matters once the rings are drawn: Rlink grows with it (127 → 615 Ω), which only
-helps.
-
-## Without the outer rings (bare tie ring and teeth)
-
-Nominal:
-
-| spacing µm | Rw Ω | Rsub Ω | Rlink Ω | Router Ω | β_pnp | npn base µm | β_npn | escape | V_hold 27 °C | V_hold 125 °C | trigger 27 °C (DC I-V; at 3.3 V) | trigger 125 °C |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.24 | 15.4 | 15.4 | 39 | open | 1.1 | 0.78 | 65.7 | 1 | 4.56 | 3.77 | 18.5 V / 331 mA | 17.8 V / 123 mA |
-| 0.50 | 15.4 | 15.4 | 52 | open | 1.1 | 1.04 | 37 | 1 | 5.88 | 4.58 | 19.6 V / 355 mA | 18.5 V / 127 mA |
-| 1.00 | 15.4 | 15.4 | 77 | open | 1.1 | 1.54 | 16.9 | 1 | 10.56 | 6.26 | 22.5 V / 447 mA | 20.1 V / 135 mA |
-| 2.00 | 15.4 | 15.4 | 127 | open | 1.1 | 2.54 | 6.2 | 1 | none ≤ 13 V | 10.51 | no snapback ≤ 1 A | 23.8 V / 151 mA |
-| 5.00 | 15.4 | 15.4 | 277 | open | 1.1 | 5.54 | 1.3 | 1 | none ≤ 13 V | none ≤ 13 V | no snapback ≤ 1 A | no snapback ≤ 1 A |
-| 10.00 | 15.4 | 15.4 | 527 | open | 1.1 | 10.54 | 0.36 | 1 | none ≤ 13 V | none ≤ 13 V | no snapback ≤ 1 A | no snapback ≤ 1 A |
-
-Pessimistic:
-
-| spacing µm | Rw Ω | Rsub Ω | Rlink Ω | Router Ω | β_pnp | npn base µm | β_npn | escape | V_hold 27 °C | V_hold 125 °C | trigger 27 °C (DC I-V; at 3.3 V) | trigger 125 °C |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.24 | 46.0 | 45.8 | 117 | open | 5 | 0.78 | 200 | 1 | 3.68 | 3.34 | 17.9 V / 40.3 mA | 17.3 V / 25.4 mA |
-| 0.50 | 46.0 | 45.8 | 156 | open | 5 | 1.04 | 200 | 1 | 4.47 | 4.02 | 18.6 V / 41.2 mA | 18.0 V / 25.7 mA |
-| 1.00 | 46.0 | 45.8 | 231 | open | 5 | 1.54 | 169 | 1 | 5.97 | 5.32 | 20.1 V / 41.7 mA | 19.3 V / 26.3 mA |
-| 2.00 | 46.0 | 45.8 | 381 | open | 5 | 2.54 | 62 | 1 | 9.07 | 7.95 | 23.2 V / 43.2 mA | 21.9 V / 26.9 mA |
-| 5.00 | 46.0 | 45.8 | 831 | open | 5 | 5.54 | 13 | 1 | none ≤ 13 V | none ≤ 13 V | 33.1 V / 45.7 mA | 29.9 V / 27.9 mA |
-| 10.00 | 46.0 | 45.8 | 1581 | open | 5 | 10.54 | 3.6 | 1 | none ≤ 13 V | none ≤ 13 V | no snapback ≤ 1 A | no snapback ≤ 1 A |
-
-Here the shunts do the work: holding voltages of 3.3-4.6 V at the minimum spacing come from the
-loop gain reaching 1 only at 50-440 mA, where the pnp's knee and the series drops lift the
-voltage. At the pessimistic end and 125 °C the margin is 0.04 V at 0.24 µm (3.34 V); from
-0.5 µm up it is above 4.0 V. The lateral npn's gain falls from 66 (0.78 µm) to 0.36 (10.5 µm) nominal, and the
-path is latch-free from 2 µm (27 °C) / 5 µm (125 °C) on.
-
-## One assumption at a time (worst over the six spacings and 27/125 °C)
-
-| assumption set (others nominal) | as drawn (outer rings) | no outer rings | fault: taps 20 µm away, outer rings gone | fault: taps 20 µm away, outer rings kept |
-|---|---|---|---|---|
-| nominal | none ≤ 13 V | 3.77 V (s=0.24 µm, 125 °C) | 1.44 V (s=0.24 µm, 125 °C); ≤ 3.3 V in 9 of 12 | none ≤ 13 V |
-| pessimistic | none ≤ 13 V | 3.34 V (s=0.24 µm, 125 °C) | 1.34 V (s=0.24 µm, 125 °C); ≤ 3.3 V in 12 of 12 | 1.77 V (s=0.24 µm, 125 °C); ≤ 3.3 V in 7 of 12 |
-| optimistic | none ≤ 13 V | 7.00 V (s=0.24 µm, 125 °C) | 1.74 V (s=0.24 µm, 125 °C); ≤ 3.3 V in 3 of 12 | none ≤ 13 V |
-| rsh=500 | none ≤ 13 V | 4.24 V (s=0.24 µm, 125 °C) | 1.48 V (s=0.24 µm, 125 °C); ≤ 3.3 V in 8 of 12 | none ≤ 13 V |
-| rsh=2000 | none ≤ 13 V | 3.54 V (s=0.24 µm, 125 °C) | 1.41 V (s=0.24 µm, 125 °C); ≤ 3.3 V in 9 of 12 | none ≤ 13 V |
-| rsh=3000 | none ≤ 13 V | 3.45 V (s=0.24 µm, 125 °C) | 1.39 V (s=0.24 µm, 125 °C); ≤ 3.3 V in 9 of 12 | none ≤ 13 V |
-| bn_ref=3 | none ≤ 13 V | 3.89 V (s=0.24 µm, 125 °C) | 1.55 V (s=0.24 µm, 125 °C); ≤ 3.3 V in 5 of 12 | none ≤ 13 V |
-| bn_ref=30 | none ≤ 13 V | 3.73 V (s=0.24 µm, 125 °C) | 1.42 V (s=0.24 µm, 125 °C); ≤ 3.3 V in 9 of 12 | none ≤ 13 V |
-| bn_ref=100 | none ≤ 13 V | 3.73 V (s=0.24 µm, 125 °C) | 1.41 V (s=0.24 µm, 125 °C); ≤ 3.3 V in 11 of 12 | none ≤ 13 V |
-| bp=0.5 | none ≤ 13 V | 3.99 V (s=0.24 µm, 125 °C) | 1.48 V (s=0.24 µm, 125 °C); ≤ 3.3 V in 6 of 12 | none ≤ 13 V |
-| bp=2.5 | none ≤ 13 V | 3.65 V (s=0.24 µm, 125 °C) | 1.43 V (s=0.24 µm, 125 °C); ≤ 3.3 V in 9 of 12 | none ≤ 13 V |
-| bp=5 | none ≤ 13 V | 3.60 V (s=0.24 µm, 125 °C) | 1.42 V (s=0.24 µm, 125 °C); ≤ 3.3 V in 9 of 12 | none ≤ 13 V |
-| esc=0.005 | none ≤ 13 V | 3.77 V (s=0.24 µm, 125 °C) | 1.44 V (s=0.24 µm, 125 °C); ≤ 3.3 V in 9 of 12 | none ≤ 13 V |
-| esc=0.05 | none ≤ 13 V | 3.77 V (s=0.24 µm, 125 °C) | 1.44 V (s=0.24 µm, 125 °C); ≤ 3.3 V in 9 of 12 | none ≤ 13 V |
-| esc=0.1 | none ≤ 13 V | 3.77 V (s=0.24 µm, 125 °C) | 1.44 V (s=0.24 µm, 125 °C); ≤ 3.3 V in 9 of 12 | none ≤ 13 V |
-| esc=0.3 | none ≤ 13 V | 3.77 V (s=0.24 µm, 125 °C) | 1.44 V (s=0.24 µm, 125 °C); ≤ 3.3 V in 9 of 12 | none ≤ 13 V |
-| esc=1 | none ≤ 13 V | 3.77 V (s=0.24 µm, 125 °C) | 1.44 V (s=0.24 µm, 125 °C); ≤ 3.3 V in 9 of 12 | none ≤ 13 V |
-| ikf_x3 | none ≤ 13 V | 3.65 V (s=0.24 µm, 125 °C) | 1.44 V (s=0.24 µm, 125 °C); ≤ 3.3 V in 9 of 12 | none ≤ 13 V |
-| ikf_x10 | none ≤ 13 V | 3.60 V (s=0.24 µm, 125 °C) | 1.44 V (s=0.24 µm, 125 °C); ≤ 3.3 V in 9 of 12 | none ≤ 13 V |
-
-Every variation leaves the as-drawn cell latch-free. The escape fraction does not change the
-bare and fault columns (no n+ outer ring there).
-
-## Planted fault: taps moved away
-
-Fault: teeth removed, the tie rings 20 µm from the fingers (Rw, Rsub from that geometry: 475 Ω
-and 469 Ω nominal, 30x the drawn), the outer rings gone, the fingers where they were (so the
-room the outer rings took joins the finger-to-NWell distance). Nominal:
-
-| spacing µm | Rw Ω | Rsub Ω | Rlink Ω | Router Ω | β_pnp | npn base µm | β_npn | escape | V_hold 27 °C | V_hold 125 °C | trigger 27 °C (DC I-V; at 3.3 V) | trigger 125 °C |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.24 | 475.0 | 468.6 | 127 | open | 1.1 | 2.54 | 6.2 | 1 | 1.62 | 1.44 | 15.7 V / 5.43 mA; latches at 3.3 V from 2 mA | 15.3 V / 2.48 mA; latches at 3.3 V from 1.2 mA |
-| 0.50 | 475.0 | 468.6 | 140 | open | 1.1 | 2.80 | 5.1 | 1 | 1.69 | 1.48 | 15.7 V / 5.82 mA; latches at 3.3 V from 2.1 mA | 15.4 V / 2.51 mA; latches at 3.3 V from 1.2 mA |
-| 1.00 | 475.0 | 468.6 | 165 | open | 1.1 | 3.30 | 3.67 | 1 | 1.87 | 1.55 | 15.8 V / 6.68 mA; latches at 3.3 V from 2.2 mA | 15.4 V / 2.66 mA; latches at 3.3 V from 1.2 mA |
-| 2.00 | 475.0 | 468.6 | 215 | open | 1.1 | 4.30 | 2.16 | 1 | 2.63 | 1.72 | 16.3 V / 9.44 mA; latches at 3.3 V from 2.5 mA | 15.5 V / 2.99 mA; latches at 3.3 V from 1.3 mA |
-| 5.00 | 475.0 | 468.6 | 365 | open | 1.1 | 7.30 | 0.751 | 1 | none ≤ 13 V | 2.79 | no snapback ≤ 1 A | 16.3 V / 4.62 mA; latches at 3.3 V from 1.7 mA |
-| 10.00 | 475.0 | 468.6 | 615 | open | 1.1 | 12.30 | 0.264 | 1 | none ≤ 13 V | none ≤ 13 V | no snapback ≤ 1 A | no snapback ≤ 1 A |
-
-Pessimistic:
-
-| spacing µm | Rw Ω | Rsub Ω | Rlink Ω | Router Ω | β_pnp | npn base µm | β_npn | escape | V_hold 27 °C | V_hold 125 °C | trigger 27 °C (DC I-V; at 3.3 V) | trigger 125 °C |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.24 | 1425.1 | 1368.4 | 381 | open | 5 | 2.54 | 62 | 1 | 1.44 | 1.34 | 15.5 V / 1.07 mA; latches at 3.3 V from 0.59 mA | 15.2 V / 0.638 mA; latches at 3.3 V from 0.36 mA |
-| 0.50 | 1425.1 | 1368.4 | 420 | open | 5 | 2.80 | 51 | 1 | 1.46 | 1.36 | 15.5 V / 1.07 mA; latches at 3.3 V from 0.59 mA | 15.2 V / 0.638 mA; latches at 3.3 V from 0.36 mA |
-| 1.00 | 1425.1 | 1368.4 | 495 | open | 5 | 3.30 | 36.7 | 1 | 1.51 | 1.40 | 15.6 V / 1.08 mA; latches at 3.3 V from 0.59 mA | 15.2 V / 0.646 mA; latches at 3.3 V from 0.36 mA |
-| 2.00 | 1425.1 | 1368.4 | 645 | open | 5 | 4.30 | 21.6 | 1 | 1.62 | 1.48 | 15.7 V / 1.12 mA; latches at 3.3 V from 0.6 mA | 15.3 V / 0.653 mA; latches at 3.3 V from 0.37 mA |
-| 5.00 | 1425.1 | 1368.4 | 1095 | open | 5 | 7.30 | 7.51 | 1 | 2.00 | 1.75 | 16.0 V / 1.26 mA; latches at 3.3 V from 0.64 mA | 15.5 V / 0.692 mA; latches at 3.3 V from 0.38 mA |
-| 10.00 | 1425.1 | 1368.4 | 1845 | open | 5 | 12.30 | 2.64 | 1 | 2.91 | 2.29 | 16.8 V / 1.51 mA; latches at 3.3 V from 0.76 mA | 16.0 V / 0.776 mA; latches at 3.3 V from 0.41 mA |
-
-The holding voltage falls to 1.4-2.8 V (nominal) wherever the lateral npn still has gain above
-about 1: spacings up to 2 µm at 27 °C and 5 µm at 125 °C; at 5 µm (27 °C) and 10 µm the faulted
-path no longer latches at nominal, so the planted-fault test must sit at the cell's spacing and
-hold if that spacing is at most 2 µm (the least-area cell will use the minimum). Distances: 20 µm
-puts the finger centre beyond LU.a/LU.b (20 µm), which DRC also flags; at 5 and 10 µm (legal
-under LU) the nominal fault still latches at 1.65-3.22 V for spacings ≤ 1 µm, so the bench
-catches what the LU rule lets through. Moving only the teeth and inner rings while keeping the
-outer rings is **not** caught at nominal (the outer rings alone hold the path off); at the
-pessimistic end it latches at 1.8-2.8 V for spacings ≤ 0.5 µm (27 °C) and ≤ 5 µm (125 °C).
+Planted fault "taps moved away" (in the layout: verify/latchup_geom.py --taps-away removes the primary diodes' teeth, tie rings and outer rings; the wells are then tied only by the next part's ties): the reader measures n+ diode 2 fingers 2 x 15 um, teeth no, nearest tie beside/beyond the array -, 6.59, -, - um, outer ring no; p+ diode 2 fingers 2 x 15 um, teeth no, nearest tie beside/beyond the array -, -, -, - um, outer ring no; drawn spacing 18.18 um. At nominal assumptions its lowest holding voltage is **1.19 V** at spacing 0.24 um, 125 C (Rsub 644 ohm, Rw open, beta npn 100.0): caught (limit > 3.3 V). At its own drawn spacing the npn base is 18.2 um and it holds 13.82 V.
+<!-- flow:end -->
 
 ## What the model leaves out, and the caveats
 
@@ -292,26 +185,21 @@ pessimistic end it latches at 1.8-2.8 V for spacings ≤ 0.5 µm (27 °C) and �
 - Single-transistor snapback: Dbv models avalanche but not multiplication in a BJT. The npn
   from the n+ fingers (PAD) to the n+ outer ring (VDD) is an open-or-shunted-base transistor
   whose sustaining voltage lies between BVCEO and 13.5 V: `bvceo_estimate(13.54, β, n)` gives
-  5.0 V at β = 52 and 3.6 V at β = 200 with n = 4 (2.3 V with n = 3); its base is shunted by
-  Rsub (15-46 Ω), which holds it well above BVCEO. It is a VDD-PAD path, not the pnpn, and the
+  about 5 V at β = 50 and 3.6 V at β = 200 with n = 4; its base is shunted by Rsub, which holds
+  it well above BVCEO. It is a VDD-PAD path, not the pnpn, and the
   HBM/overshoot benches see it; not modelled here.
 - The lumped Rlink/Router/Rsub network is a resistor model of a 3-D flow; the pwell continuity
   assumption and centre-line injection are conservative, the sheet values are assumptions.
 - The npn gain scale is an assumption (swept 30x); the pnp gain is a kit measurement on a
   smaller device (swept 4.5x up).
-- No layout-extracted resistances: the geometry comes from the primitive's fields, checked
-  against its drawn bounding box.
+- Well and pwell resistances are the sheet model over distances measured on the drawing, not a
+  3-D extraction (kpex carries no well resistance).
 
 ## Reproduce
 
 ```
-cargo test --release hand::taps                      # 11 unit tests
-cargo test --release hand::taps::latchup_tests::print_table -- --ignored --nocapture
-#   one JSON line "LATCHUP_JSON [...]": every row's spice_params for every assumption set,
-#   with and without outer rings, and the faults at 5/10/20 µm
+cd py && ../venv/bin/python -c 'import pad33; print(pad33.latchup_geom(pad33._cell_gds()))'
+cargo test --release hand::measured hand::taps
 ```
-then, per row, `render("pad33/latchup.sp", dir, TEMP=27 or 125, **params)` and `run(deck)` from
-`py/olguard_sim.py`. One deck: about 0.5 s when it latches, 2 s when latch-free (125 supply
-levels x 1601 base points); the 2508 runs above took about 27 min on 8 cores. A CI short form
-needs only the as-drawn nominal at the minimum spacing (27 and 125 °C), the pessimistic set at
-the minimum spacing (125 °C) and the planted fault (about 6 s).
+then, per row, `pad33.latchup([...corner dicts...])` (py/pad33.py). One deck: about 0.5 s when
+it latches, 2 s when latch-free (125 supply levels x 1601 base points).
