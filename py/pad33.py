@@ -309,23 +309,20 @@ def clamp_probe(dut):
 
 def _clamp_devices(dut):
     """The rail clamp's channel devices in `dut` (ngspice instance paths) and its width (µm): the
-    one XMC0 of the SPICE view, or every finger of the clamp's size in an extracted netlist."""
+    one XMC0 of the SPICE view, or, in an extracted netlist (one device a finger, the wrapper's
+    Xpex level), every HV NMOS finger between VDD and VSS (the rail clamp is the only one: the
+    trigger capacitor has VSS on both sides, the local clamp and the driver CORE or NGATE)."""
     text = Path(dut).read_text()
-    pat = r"^XMC0 \S+ \S+ \S+ \S+ sg13_hv_nmos w=([0-9.]+)u l=([0-9.]+)u ng=(\d+)"
-    m = re.search(pat, text, re.M)
+    m = re.search(r"^XMC0 \S+ \S+ \S+ \S+ sg13_hv_nmos w=([0-9.]+)u l=([0-9.]+)u ng=(\d+)", text, re.M)
     if m:
         return ["n.xdut.xmc0.nsg13_hv_nmos"], float(m.group(1))
-    view = olguard_sim.ROOT / "build" / "pad33_view_for_probe"
-    cell, _ = olguard_sim.gen("pad33", view, preset="default")
-    m = re.search(pat, (view / f"{cell}.spice").read_text(), re.M)
-    wf, l = float(m.group(1)) / int(m.group(3)), float(m.group(2))
-    devs = []
-    for line in re.findall(r"^X\S+ (?:\S+ ){4}sg13_hv_nmos .*$", text, re.M):
-        p = dict(re.findall(r"(\w+)=([0-9.e+-]+)", line))
-        if abs(float(p["w"]) * 1e6 - wf) < 1e-6 and abs(float(p["l"]) * 1e6 - l) < 1e-6:
-            devs.append(f"n.xdut.xpex.{line.split()[0].lower()}.nsg13_hv_nmos")
-    assert len(devs) == int(m.group(3)), f"{len(devs)} clamp fingers found in {dut}, {m.group(3)} drawn"
-    return devs, wf * len(devs)
+    devs, width = [], 0.0
+    for name, d, s_, w in re.findall(r"^(X\S+) (\S+) \S+ (\S+) \S+ sg13_hv_nmos w=([0-9.eE+-]+)", text, re.M):
+        if {d.split(".")[0], s_.split(".")[0]} == {"VDD", "VSS"}:
+            devs.append(f"n.xdut.xpex.{name.lower()}.nsg13_hv_nmos")
+            width += float(w) * 1e6
+    assert devs, f"no rail clamp finger found in {dut}"
+    return devs, width
 
 
 def primary_diodes(dut):
@@ -593,73 +590,15 @@ def kit_cell_size(macro, lef=None):
 
 
 # ---------------------------------------------------------------------------------------------
-# The flow's own figures in the documents (sim/pad33/LATCHUP.md, docs/pad33.md, the datasheet):
-# written from the full search, never typed by hand.
+# The flow's own figures in the documents (py/pad33_docs.py)
 
 LATCHUP_MD = olguard_sim.ROOT / "sim" / "pad33" / "LATCHUP.md"
 PAD33_MD = olguard_sim.ROOT / "docs" / "pad33.md"
 
 
-def _latchup_text():
-    lu = latchup_geom(_cell_gds())
-    fault = latchup_fault()
-    g = lambda d: (f"{d['fingers']} fingers {d['w_um']:g} x {d['l_um']:g} um, teeth {'yes' if d['teeth'] else 'no'}"
-                   f"{' (gap %.2f um)' % d['gap_um'] if d['teeth'] else ''}, nearest tie beside/beyond the array "
-                   f"{', '.join('-' if x is None else f'{x:.2f}' for x in d['sides_um'])} um, outer ring "
-                   f"{'yes' if d['outer_ring'] else 'no'}")
-    rows = {(r["spacing_um"], k): r for k in ("nominal", "pessimistic") for r in lu[k]}
-    holds = latchup([{"spacing": s, "assume": k, "temp": t} for (s, k) in rows for t in (27, 125)])
-    out = [f"Measured on the drawn cell (verify/latchup_geom.py on `olguard gen pad33 --preset default`), "
-           f"computed by `olguard hand --latchup-geom` (src/hand/measured.rs), simulated by sim/pad33/latchup.sp:",
-           "", f"- n+ diode: {g(lu['n'])}", f"- p+ diode: {g(lu['p'])}",
-           f"- drawn spacing {lu['cell_spacing_um']:g} um (rule minimum of its edges {lu['min_spacing_um']:g} um); "
-           f"npn base (n+ finger to the nearest NWell) {lu['npn_base_um']:.2f} um; pwell link (p+ diode's NWell to "
-           f"the nearest n+ finger) {lu['link_um']:.2f} um", "",
-           "| spacing um | assumptions | Rw ohm | Rsub ohm | Rlink ohm | Router ohm | beta npn | V_hold 27 C | V_hold 125 C |",
-           "|---|---|---|---|---|---|---|---|---|"]
-    for (s, k), r in rows.items():
-        v = {h["temp"]: h["v_hold"] for h in holds if h["spacing"] == s and h["assume"] == k}
-        out.append(f"| {s:g} | {k} | {r['rw']:.1f} | {r['rsub']:.1f} | {r['rlink']:.0f} | "
-                   f"{'open' if r['router'] >= 1e8 else '%.1f' % r['router']} | {r['beta_npn']:.2f} | "
-                   f"{v[27]:.2f} | {v[125]:.2f} |")
-    fg = fault["geometry"]
-    out += ["", f"Planted fault \"taps moved away\" (in the layout: verify/latchup_geom.py --taps-away removes the primary "
-            f"diodes' teeth, tie rings and outer rings; the wells are then tied only by the next part's ties): the reader "
-            f"measures n+ diode {g(fg['n'])}; p+ diode {g(fg['p'])}; drawn spacing {fg['cell_spacing_um']:g} um. "
-            f"At nominal assumptions its lowest holding voltage is **{fault['v_hold']:.2f} V** at spacing "
-            f"{fault['spacing_um']:g} um, {fault['temp']} C (Rsub {fault['rsub']:.0f} ohm, Rw "
-            f"{'open' if fault['rw'] >= 1e8 else '%.0f ohm' % fault['rw']}, beta npn {fault['beta_npn']:.1f}): "
-            f"caught (limit > 3.3 V). At its own drawn spacing the npn base is {fg['npn_base_um']:.1f} um and it holds "
-            f"{min(r['v_hold'] for r in fault['rows'] if abs(r['spacing_um'] - fg['cell_spacing_um']) < 1e-6):.2f} V."]
-    return "\n".join(out)
-
-
-def _rows_text(figs):
-    import olguard_spec
-    import worstcase
-
-    spec = {k: r for k, r in olguard_spec.table().items() if r["block"] == "pad33"}
-    cal = hbm_calibration()
-    out = [f"HBM tester calibration (the bench's own network into a short, tt 27 C): {cal['hbm_v']} V gives "
-           f"{cal['ipk_short_nominal']:.3f} A; the sign-off charges it to **{cal['v_charge']:.0f} V**, "
-           f"{cal['ipk_short']:.3f} A into a short (the top of the JS-001 2 kV window, 1.48 A). "
-           f"TLP: {ipk_target():.2f} A for 100 ns, 1 ns and 10 ns edges.", "",
-           "| row | limit | view | worst | where | margin |", "|---|---|---|---|---|---|"]
-    for r in worstcase.search([f for f in figs if f.key in spec], spec):
-        f = r["worst"]
-        out.append(f"| {r['key']} | {olguard_spec.limit_text(r['row'])} | {r['view']} | {f.value:.4g} {r['row']['unit']} | "
-                   f"{f.label} | {r['margin']:+.3g} ({100 * r['margin'] / worstcase.band(r['row']):+.0f} %) |")
-    return "\n".join(out)
-
-
 def write_docs(figs):
-    """The flow-written sections: LATCHUP.md `flow`, docs/pad33.md `flow`, the datasheet's `pad33`."""
-    import datasheet
+    """sim/pad33/LATCHUP.md, docs/pad33.md and the datasheet's flow-written sections
+    (py/signoff.py calls it after the full search)."""
+    import pad33_docs
 
-    lu = _latchup_text()
-    rows = _rows_text(figs)
-    _, area = olguard_sim.gen("pad33", CELL_DIR, preset="default")
-    head = f"Written by `make main` (py/pad33.py write_docs) from the full search; cell area {area:,.0f} um2."
-    datasheet.replace_section("flow", head + "\n\n" + lu, LATCHUP_MD)
-    datasheet.replace_section("flow", head + "\n\n" + rows + "\n\nLatch-up:\n\n" + lu, PAD33_MD)
-    datasheet.replace_section("pad33", head + "\n\n" + rows)
+    pad33_docs.write(figs)
