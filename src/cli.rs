@@ -16,6 +16,8 @@ pub enum Source<'a> {
     Preset(Preset),
     /// A block's signed-off cell (`--preset default`).
     Default,
+    /// One of a block's other signed-off cells (`--preset hbm1k`: pad33 at another HBM rating).
+    Named(&'a str),
     /// The text of a JSON parameter file (lengths in µm).
     Json(&'a str),
 }
@@ -71,8 +73,15 @@ pub fn source_fits(name: &str, src: Source) -> Result<(), String> {
         (Some(_), Source::Preset(_)) => Err(format!(
             "{name} is a block: it takes --preset default (its signed-off cell) or --params"
         )),
-        (None, Source::Default) => Err(format!(
+        (None, Source::Default | Source::Named(_)) => Err(format!(
             "{name} is a primitive: it takes --preset min or max, or --params"
+        )),
+        (Some(b), Source::Named(p)) if !b.presets.contains(&p) => Err(format!(
+            "{name} has no preset {p}: it takes --preset default{}, or --params",
+            b.presets
+                .iter()
+                .map(|n| format!(", {n}"))
+                .collect::<String>()
         )),
         _ => Ok(()),
     }
@@ -87,12 +96,15 @@ pub fn build(name: &str, src: Source) -> Result<Box<dyn Primitive>, String> {
     let json = |text: &str| crate::params::parse_json(text);
     match (crate::blocks::entry(name), src) {
         (Some(b), Source::Json(text)) => (b.from_json)(&json(text)?).map_err(|e| refusal(name, e)),
+        (Some(b), Source::Named(p)) => {
+            (b.preset)(p).ok_or_else(|| format!("{name} has no preset {p}"))
+        }
         (Some(b), _) => Ok((b.default)()),
         (None, Source::Json(text)) => {
             prim::from_json(name, &json(text)?).map_err(|e| refusal(name, e))
         }
         (None, Source::Preset(p)) => prim::preset(name, p),
-        (None, Source::Default) => unreachable!("source_fits refuses it"),
+        (None, Source::Default | Source::Named(_)) => unreachable!("source_fits refuses it"),
     }
 }
 

@@ -88,6 +88,14 @@ fn usage_errors_exit_2_and_name_the_argument() {
         ),
         (&["gen", "pad33", "--preset", "max", "--out", o], "--preset"),
         (
+            &["gen", "ref8", "--preset", "hbm1k", "--out", o],
+            "--preset",
+        ),
+        (
+            &["gen", "nmos", "--preset", "hbm4k", "--out", o],
+            "--preset",
+        ),
+        (
             &["gen", "nmos", "--preset", "default", "--out", o],
             "--preset",
         ),

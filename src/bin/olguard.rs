@@ -77,7 +77,8 @@ struct GenArgs {
     /// A primitive (`olguard list`) or a block (`olguard list --blocks`)
     #[arg(value_parser = generator)]
     name: String,
-    /// A primitive's smallest or largest legal set (min, max), or a block's signed-off cell (default)
+    /// A primitive's smallest or largest legal set (min, max), or a block's signed-off cell (default;
+    /// pad33 also hbm1k and hbm4k, its cells for 1 kV and 4 kV HBM)
     #[arg(long, value_enum)]
     preset: Option<PresetArg>,
     /// A JSON object of parameters (lengths in µm; `olguard params NAME` lists them)
@@ -96,6 +97,10 @@ enum PresetArg {
     Min,
     Max,
     Default,
+    /// pad33 signed off for 1 kV HBM
+    Hbm1k,
+    /// pad33 signed off for 4 kV HBM
+    Hbm4k,
 }
 
 /// clap's check of a generator name, with the user's way out in the message.
@@ -134,6 +139,8 @@ fn gen(a: GenArgs) -> Result<(), String> {
         (Some(PresetArg::Min), _) => Source::Preset(Preset::Min),
         (Some(PresetArg::Max), _) => Source::Preset(Preset::Max),
         (Some(PresetArg::Default), _) => Source::Default,
+        (Some(PresetArg::Hbm1k), _) => Source::Named("hbm1k"),
+        (Some(PresetArg::Hbm4k), _) => Source::Named("hbm4k"),
         (None, Some(path)) => {
             text = std::fs::read_to_string(path)
                 .map_err(|e| format!("reading --params {}: {e}", path.display()))?;

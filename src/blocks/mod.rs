@@ -21,6 +21,9 @@ pub struct Entry {
     pub params: fn() -> Vec<Param>,
     pub default: fn() -> Box<dyn Primitive>,
     pub from_json: fn(&Value) -> Result<Box<dyn Primitive>, ParamError>,
+    /// Its other signed-off cells by name (`--preset NAME`), beside `default`.
+    pub presets: &'static [&'static str],
+    pub preset: fn(&str) -> Option<Box<dyn Primitive>>,
 }
 
 /// Every block, in the order `olguard list --blocks` prints them.
@@ -30,12 +33,16 @@ pub const REGISTRY: &[Entry] = &[
         params: PadCell::params,
         default: || Box::new(PadCell::default_cell()),
         from_json: |v| Ok(Box::new(PadCell::from_json(v)?)),
+        presets: &["hbm1k", "hbm4k"],
+        preset: |n| PadCell::preset(n).map(|c| Box::new(c) as Box<dyn Primitive>),
     },
     Entry {
         name: "ref8",
         params: RefBlock::params,
         default: || Box::new(RefBlock::default_cell()),
         from_json: |v| Ok(Box::new(RefBlock::from_json(v)?)),
+        presets: &[],
+        preset: |_| None,
     },
 ];
 

@@ -156,6 +156,41 @@ impl PadCell {
         }
     }
 
+    /// The cell at another HBM rating (`--preset hbm1k|hbm4k`): the default's circuit with its
+    /// ESD path scaled to the pulse: primary diode fingers in proportion to the rating (the
+    /// diodes' peak current per µm of junction stays at the 2 kV cell's, under the kit's rated
+    /// figure, tech::pulse::KIT_DIODE_A_PER_UM), the rail clamp with it (1 kV: 80 fingers in
+    /// each of the two rows, the smallest the floorplan holds; in one row it is too weak, 3.7 V
+    /// of gate stress at 0.74 A, schematic; 4 kV: twice the default's width, in four rows), every
+    /// metal and cut sized by `hbm_v`.
+    pub fn preset(name: &str) -> Option<PadCell> {
+        let d = PadCell::default_cell();
+        match name {
+            "hbm1k" => Some(PadCell {
+                hbm_v: 1000,
+                primary: DiodeSize {
+                    fingers: 1,
+                    ..d.primary
+                },
+                clamp: ClampSize { nf: 80, ..d.clamp },
+                ..d
+            }),
+            "hbm4k" => Some(PadCell {
+                hbm_v: 4000,
+                primary: DiodeSize {
+                    fingers: 2 * d.primary.fingers,
+                    ..d.primary
+                },
+                clamp: ClampSize {
+                    rows: 2 * d.clamp.rows,
+                    ..d.clamp
+                },
+                ..d
+            }),
+            _ => None,
+        }
+    }
+
     pub(super) fn stress(&self) -> Stress {
         Stress::hbm(self.hbm_v as f64)
     }
@@ -398,6 +433,20 @@ mod tests {
         let (n, p) = crate::hand::pad::SIGNED_OFF.primaries();
         assert_eq!((c.primary_n(), c.primary_p()), (n, p));
         assert_eq!(c.spacing, crate::hand::pad::SIGNED_OFF.spacing);
+    }
+
+    #[test]
+    fn hbm_presets_are_legal_and_scale_the_esd_path() {
+        let d = PadCell::default_cell();
+        for (name, v) in [("hbm1k", 1000), ("hbm4k", 4000)] {
+            let c = PadCell::preset(name).unwrap();
+            c.check().unwrap();
+            assert_eq!(c.hbm_v, v);
+            // the primary diodes' junction in proportion to the rating
+            assert_eq!(c.primary.fingers * d.hbm_v, d.primary.fingers * v);
+            assert_eq!(c.schematic().ports, d.schematic().ports);
+        }
+        assert!(PadCell::preset("hbm8k").is_none());
     }
 
     #[test]
