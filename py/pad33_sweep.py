@@ -20,20 +20,18 @@ import pad33
 
 POINTS = [
     ({}, "signed-off cell"),
-    ({"local_p_nf": 8}, "release-2 first pick: PMOS local clamp of 8 fingers"),
     ({"clamp_nf": 140, "local_p_nf": 8}, "bigger rail clamp"),
-    ({"local_nf": 4}, "smaller NMOS local clamp"),
-    ({"local_p_nf": 24, "local_nf": 12}, "bigger local clamps"),
     ({"clamp_nf": 90, "local_p_nf": 20, "local_nf": 10}, "smaller rail clamp, bigger local clamps"),
-    ({"clamp_nf": 80, "local_p_nf": 24, "local_nf": 12}, "smaller rail clamp, 1.5 x the local clamps"),
-    ({"clamp_nf": 80, "local_nf": 16}, "smaller rail clamp, twice the local clamps"),
     ({"clamp_nf": 80, "local_p_nf": 8}, "smaller rail clamp"),
-    ({"clamp_nf": 80, "local": False, "local_p": False}, "smaller rail clamp, no local clamps"),
-    ({"clamp_nf": 80, "clamp_rows": 1, "local_p_nf": 8}, "smaller rail clamp in one row"),
-    ({"clamp_nf": 50}, "rail clamp of 50 fingers"),
+    ({"clamp_nf": 54}, "rail clamp of 54 fingers"),
     ({"primary_l": 22.5}, "primary diodes 1.5 x longer"),
     ({"drv_p_nf": 30}, "driver PMOS twice as wide"),
-    ({"drv_p_nf": 30, "primary_l": 22.5}, "driver PMOS twice, primary diodes 1.5 x"),
+    ({"drv_p_nf": 45}, "driver PMOS three times as wide"),
+    ({"local_p_nf": 32}, "PMOS local clamp twice as wide"),
+    ({"drv_p_nf": 45, "local_p_nf": 32}, "driver PMOS x3, PMOS local clamp x2"),
+    ({"drv_p_nf": 45, "local_p_nf": 32, "primary_l": 22.5}, "driver PMOS x3, PMOS local clamp x2, primary diodes x1.5"),
+    ({"clamp_nf": 140, "drv_p_nf": 30}, "bigger rail clamp, driver PMOS x2"),
+    ({"trig_c_nf": 3}, "half the trigger capacitor"),
     ({"series_l": 32}, "series resistor twice as long"),
 ]
 # The pick: the smallest cell whose extracted gate stress keeps 0.3 V (9 %) under the 3.3 V limit
@@ -59,11 +57,12 @@ def point(params, tag):
                          tag=f"sweep_{tag}")[0]
     res = {"area": area, "sch": w["v_gate"], "sch_at": _at(w), "tlp": tw["v_gate"], "tlp_at": _at(tw),
            "pad": max(r["v_rev"] for r in rows + tl), "cap": max(cap["cap_0v"], cap["cap_1v65"]) * 1e15}
-    if w["v_gate"] < 3.3:
+    # extracted only for the candidates: HBM inside the 3.0 V target and TLP near its limit
+    if w["v_gate"] < 3.0 and tw["v_gate"] < 3.45:
         pex = pad33.extract(d / "pad33.gds", d / "pad33.cdl", d / "pex")
         xr = pad33.hbm(pex, _corners("extracted"), tag=f"sweep_{tag}_pex", tstop="100n")
         xw = max(xr, key=lambda r: r["v_gate"])
-        xt = pad33.tlp(pex, _tlp_corners("extracted"), tag=f"sweep_{tag}_pex")
+        xt = pad33.tlp(pex, _tlp_corners("extracted")[:4], tag=f"sweep_{tag}_pex")
         xtw = max(xt, key=lambda r: r["v_gate"])
         res.update(pex=xw["v_gate"], pex_at=_at(xw), pex_tlp=xtw["v_gate"], pex_tlp_at=_at(xtw),
                    pex_pad=max(r["v_rev"] for r in xr + xt))
@@ -71,14 +70,26 @@ def point(params, tag):
 
 
 def _corners(view):
+    """Schematic: every mode at the process corners of the recorded HBM worst set; extracted: the
+    recorded worst set itself (its modes), and PS and ND at its first process corner."""
     import worstcase
 
+    recorded = [{k: c[k] for k in ("mode", "mos", "res", "temp")}
+                for _, c in worstcase.worst_sets("pad33").get(("hbm_gate_peak", view, ""), [])]
     procs = []
-    for _, c in worstcase.worst_sets("pad33").get(("hbm_gate_peak", view, ""), []):
+    for c in recorded:
         pc = {k: c[k] for k in ("mos", "res", "temp")}
         if pc not in procs:
             procs.append(pc)
-    return [{"mode": m, **pc} for pc in procs or [{"mos": "ss", "res": "wcs", "temp": -40}] for m in pad33.MODES]
+    procs = procs or [{"mos": "ss", "res": "bcs", "temp": 125}]
+    if view == "schematic":
+        return [{"mode": m, **pc} for pc in procs for m in pad33.MODES]
+    out = list(recorded)
+    for m in ("PS", "ND"):
+        c = {"mode": m, **procs[0]}
+        if c not in out:
+            out.append(c)
+    return out
 
 
 def _tlp_corners(view):

@@ -32,6 +32,18 @@ MOS tt/ss/ff with the matching rppd corner; -40/27/125 °C. Diodes: the kit's fo
 scaled to the drawn junction (LVS sees dantenna/dpantenna), with a pessimistic variant beside
 every figure that depends on the card.
 
+Area against HBM rating (`olguard gen pad33 --preset hbm1k|default|hbm4k`):
+
+<!-- presets:begin -->
+Written by py/pad33_presets.py: each preset generated, full-deck DRC and LVS, and its benches at the default's recorded worst sets (spec/worst.csv), schematic / extracted (R + CC); the tester calibrated into a short to the top of the JS-001 window scaled with the rating, the square pulse at that current.
+
+| preset | HBM | area um2 | DRC / LVS | tester | hbm_gate_peak (< 3.3 V) sch / ext | tlp_gate_peak (< 3.3 V) sch / ext | esd_pad_peak (< 11.28 V) sch / ext | esd_diode_density (< 22.96 mA/um) sch / ext | esd_clamp_density (< 1.762 mA/um) sch / ext | pad_leakage (< 50 nA) sch / ext | pad_capacitance (< 300 fF) sch / ext |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `--preset hbm1k` | 1 kV | 11,276 | clean / PASS | 1212 V, 0.74 A into a short | 2.5 / 2.97 | 3.22 / 4.02 **over** | 11 / 13.2 **over** | 22.1 / 22.6 | 0.292 / 0.299 | 13.1 / 13.1 | 96.8 / 177 |
+| `--preset default` | 2 kV | 14,067 | clean / PASS | 2424 V, 1.48 A into a short | 2.98 / 3.15 | 3.89 / 4.4 **over** | 12.1 / 13.6 **over** | 22.2 / 22.4 | 0.443 / 0.447 | 13.1 / 13.1 | 142 / 257 |
+| `--preset hbm4k` | 4 kV | 21,878 | clean / PASS | 4847 V, 2.96 A into a short | 2.96 / 3.49 **over** | 4.31 / 4.75 **over** | 12.6 / 13.8 **over** | 22.1 / 21.9 | 0.44 / 0.438 | 13.1 / 13.1 | 233 / 392 **over** |
+<!-- presets:end -->
+
 <!-- pad33:begin -->
 Written by `make main` (py/pad33.py write_docs) from the full search; cell area 14,067 um2.
 

@@ -23,7 +23,7 @@
 | driver TRIG -> NGATE | HV PMOS 15 x 10/0.40, HV NMOS 2 x 5/0.45 µm | |
 | rail clamp VDD -> VSS | `ClampMos`, 2 rows x 106 fingers of 16/0.45 µm | 3392 µm |
 
-Every metal, via and contact on the ESD path is sized in code for the 2 kV HBM peak (1.33 A) from
+Every metal, via and contact on the ESD path is sized in code for the 2 kV HBM peak at V/R (1.33 A; the top of the JS-001 window, 1.48 A, which the benches now apply, is the second generation's sizing: it needs three primary fingers of 10 µm instead of two of 15 µm, 14,553 µm² in this floorplan) from
 the kit's ITF current figures taken adiabatically for the 150 ns pulse (`tech::pulse`,
 `tech::itf`); the clamp's gates are fed by Metal1 buses over every poly strap, not from a strap end.
 
@@ -42,9 +42,9 @@ the kit's ITF current figures taken adiabatically for the 150 ns pulse (`tech::p
 - **Victim**: an HV CMOS inverter at CORE, sg13_hv_pmos 4/0.5 µm and sg13_hv_nmos 2/0.6 µm. The
   figure is the worst |VGS| of either device; each body is on its source, so |VGB| = |VGS|.
   Limit: 3.3 V (process spec §2.4/2.5, VGS max of the HV devices).
-- **Corners**: MOS tt/ss/ff with the rppd corner that goes with it (ss with res_wcs, ff with
-  res_bcs) and the diode corner of the same name (it moves only the Schottky), at -40/27/125 °C.
-  The test suite runs tt/27, ss/-40 and ff/125; `make main` every combination.
+- **Corners**: MOS tt/ss/ff/sf/fs, every rppd corner (typ/wcs/bcs), -40/27/125 °C, and per bench
+  its mode, supply, edge or width; the kit's diode corners move only the Schottky, so dio_tt.
+  `make main` runs every combination (py/worstcase.py); the test suite reruns the recorded worst sets.
 - **Extraction**: klayout-pex 2.5D, R and CC separately, merged (verify/pex.py --combine R+CC):
   the ESD path's wiring resistance in full, coupling capacitance lumped per net pair at the net's
   port node. RC does not finish on a cell with a clamp of this size (> 26 min in the notes); R and
@@ -125,35 +125,87 @@ Measured on the drawn cell (verify/latchup_geom.py on `olguard gen pad33 --prese
 Planted fault "taps moved away" (in the layout: verify/latchup_geom.py --taps-away removes the primary diodes' teeth, tie rings and outer rings; the wells are then tied only by the next part's ties): the reader measures n+ diode 2 fingers 2 x 15 um, teeth no, nearest tie beside/beyond the array -, 6.59, -, - um, outer ring no; p+ diode 2 fingers 2 x 15 um, teeth no, nearest tie beside/beyond the array -, -, -, - um, outer ring no; drawn spacing 18.18 um. At nominal assumptions its lowest holding voltage is **1.19 V** at spacing 0.24 um, 125 C (Rsub 644 ohm, Rw open, beta npn 100.0): caught (limit > 3.3 V). At its own drawn spacing the npn base is 18.2 um and it holds 13.82 V.
 <!-- flow:end -->
 
+## Area against HBM rating (`--preset hbm1k|hbm4k`)
+
+`olguard gen pad33 --preset hbm1k` and `--preset hbm4k` draw the same circuit with its ESD path
+scaled to the rating (`PadCell::preset`): primary fingers in proportion (the diodes' current per
+µm of junction stays at the 2 kV cell's), the rail clamp with it (1 kV: 2 x 80 fingers, the
+smallest clamp today's floorplan holds: in one row, 9,745 µm², it was too weak, 3.70 V of gate
+stress at 0.74 A on the schematic; 4 kV: four rows), every metal and cut sized by `hbm_v`. Each is checked and simulated as below (py/pad33_presets.py).
+
+<!-- presets:begin -->
+Written by py/pad33_presets.py: each preset generated, full-deck DRC and LVS, and its benches at the default's recorded worst sets (spec/worst.csv), schematic / extracted (R + CC); the tester calibrated into a short to the top of the JS-001 window scaled with the rating, the square pulse at that current.
+
+| preset | HBM | area um2 | DRC / LVS | tester | hbm_gate_peak (< 3.3 V) sch / ext | tlp_gate_peak (< 3.3 V) sch / ext | esd_pad_peak (< 11.28 V) sch / ext | esd_diode_density (< 22.96 mA/um) sch / ext | esd_clamp_density (< 1.762 mA/um) sch / ext | pad_leakage (< 50 nA) sch / ext | pad_capacitance (< 300 fF) sch / ext |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `--preset hbm1k` | 1 kV | 11,276 | clean / PASS | 1212 V, 0.74 A into a short | 2.5 / 2.97 | 3.22 / 4.02 **over** | 11 / 13.2 **over** | 22.1 / 22.6 | 0.292 / 0.299 | 13.1 / 13.1 | 96.8 / 177 |
+| `--preset default` | 2 kV | 14,067 | clean / PASS | 2424 V, 1.48 A into a short | 2.98 / 3.15 | 3.89 / 4.4 **over** | 12.1 / 13.6 **over** | 22.2 / 22.4 | 0.443 / 0.447 | 13.1 / 13.1 | 142 / 257 |
+| `--preset hbm4k` | 4 kV | 21,878 | clean / PASS | 4847 V, 2.96 A into a short | 2.96 / 3.49 **over** | 4.31 / 4.75 **over** | 12.6 / 13.8 **over** | 22.1 / 21.9 | 0.44 / 0.438 | 13.1 / 13.1 | 233 / 392 **over** |
+<!-- presets:end -->
+
 ## Least area: the design space (make pad33-sweep)
 
-Area against worst gate stress, schematic (four modes, short corners) and extracted (PS and ND at
-ss/-40 °C). The pick is the smallest cell whose extracted stress keeps 0.3 V (9 %) under the
-3.3 V limit, for what the extraction leaves out (well and substrate resistance).
+Each point is the signed-off cell with a few sizes changed, run with the issue-13 benches: HBM with
+the tester calibrated to 1.48 A into a short (every mode at the process corners of the recorded
+HBM worst set), the 100 ns square pulse of 1.48 A at the recorded TLP worst set, the peak pad
+voltage across the diode that should not conduct, and the cell's own capacitance (ss/typ
+125 °C), schematic; extracted (R + CC: HBM at the recorded worst set and PS/ND, TLP at the
+recorded worst set) for the candidates only (schematic HBM under 3.0 V and TLP under 3.45 V).
 
-(The table as `make pad33-sweep` wrote it, smallest area first.)
+(The table as `make pad33-sweep` wrote it on 2026-12-16, smallest area first.)
 
-| point | parameters | area µm² | worst gate stress, schematic (V) | where | extracted, PS/ND ss -40 °C (V) | verdict (limit 3.3 V, margin 0.3 V) |
-|---|---|---|---|---|---|---|
-| rail clamp of 50 fingers | `{"clamp_nf": 50}` | refused | - | olguard: parameter `clamp.nf` breaks floorplan: the columns beside the clamp (67.98 and 40.56 µm) must fit between its bars (41.97 µm): more clamp fingers per row, or smaller devices | - | refused |
-| smaller rail clamp in one row | `{"clamp_nf": 80, "clamp_rows": 1, "local_p_nf": 8}` | 11129 | 4.614 | ND ss -40 C | not run | fails |
-| smaller rail clamp, no local clamps | `{"clamp_nf": 80, "local": false, "local_p": false}` | 12392 | 4.253 | PS ss -40 C | not run | fails |
-| smaller rail clamp | `{"clamp_nf": 80, "local_p_nf": 8}` | 12865 | 2.999 | ND ss -40 C | 3.426 | fails |
-| smaller rail clamp, 1.5 x the local clamps | `{"clamp_nf": 80, "local_p_nf": 24, "local_nf": 12}` | 13378 | 2.835 | ND ss -40 C | 3.066 | meets, thin |
-| smaller rail clamp, twice the local clamps | `{"clamp_nf": 80, "local_nf": 16}` | 13442 | 2.963 | ND ss -40 C | 3.166 | meets, thin |
-| smaller rail clamp, bigger local clamps | `{"clamp_nf": 90, "local_p_nf": 20, "local_nf": 10}` | 13618 | 2.684 | ND ss -40 C | 3.004 | meets, thin |
-| signed-off cell | `{}` | 14067 | 2.520 | PS ss -40 C | 2.834 | meets with margin |
-| release-2 first pick: PMOS local clamp of 8 fingers | `{"local_p_nf": 8}` | 14067 | 2.584 | ND ss -40 C | 3.039 | meets, thin |
-| smaller NMOS local clamp | `{"local_nf": 4}` | 14067 | 2.629 | PS ss -40 C | 3.108 | meets, thin |
-| bigger local clamps | `{"local_p_nf": 24, "local_nf": 12}` | 14067 | 2.538 | PS ss -40 C | 2.989 | meets with margin |
-| bigger rail clamp | `{"clamp_nf": 140, "local_p_nf": 8}` | 16977 | 2.372 | PS ss -40 C | 2.935 | meets with margin |
+| point | parameters | area µm² | HBM gate, schematic (V) | where | TLP gate, schematic (V) | where | pad peak (V) | capacitance, schematic (fF) | extracted HBM / TLP / pad (V) | verdict (HBM and TLP < 3.3 V, HBM margin 0.3 V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| rail clamp of 54 fingers | `{"clamp_nf": 54}` | refused | - | olguard: parameter `pad33.primary_l` breaks floorplan: the columns beside the clamp (67.98 and 40.56 µm) must fit between its bars (45.29 µm): more clamp fingers per row (clamp_nf), shorter primary diodes (primary_l) or smaller devices | - | refused |
+| smaller rail clamp | `{"clamp_nf": 80, "local_p_nf": 8}` | 12865 | 3.717 | ND ss/bcs 125 C | 3.735 | PS ss/wcs 125 C | 12.44 | 131 | not run | fails (TLP) |
+| smaller rail clamp, bigger local clamps | `{"clamp_nf": 90, "local_p_nf": 20, "local_nf": 10}` | 13618 | 3.155 | ND ss/bcs 125 C | 3.877 | PS ss/bcs 125 C | 12.31 | 152 | not run | fails (TLP) |
+| signed-off cell | `{}` | 14067 | 2.981 | ND ss/bcs 125 C | 3.886 | PS ss/bcs 125 C | 12.10 | 142 | not run | fails (TLP) |
+| primary diodes 1.5 x longer | `{"primary_l": 22.5}` | 14067 | 2.930 | ND ss/bcs 125 C | 3.933 | PS ss/bcs 125 C | 9.78 | 188 | not run | fails (TLP) |
+| PMOS local clamp twice as wide | `{"local_p_nf": 32}` | 14151 | 2.983 | PS ss/bcs 125 C | 4.321 | PS ss/bcs 125 C | 12.13 | 164 | not run | fails (TLP) |
+| half the trigger capacitor | `{"trig_c_nf": 3}` | 14151 | 3.081 | ND ss/bcs 125 C | 4.033 | PS ss/bcs 125 C | 12.17 | 142 | not run | fails (TLP) |
+| driver PMOS twice as wide | `{"drv_p_nf": 30}` | 15337 | 3.053 | ND ss/bcs 125 C | 3.115 | PS ss/bcs 125 C | 11.87 | 142 | not run | meets, thin |
+| series resistor twice as long | `{"series_l": 32}` | 15467 | 2.879 | ND ss/bcs 125 C | 3.800 | PS ss/bcs 125 C | 12.12 | 146 | not run | fails (TLP) |
+| driver PMOS three times as wide | `{"drv_p_nf": 45}` | 16607 | 3.109 | ND ss/bcs 125 C | 2.800 | PS ss/wcs 125 C | 11.79 | 142 | not run | meets, thin |
+| driver PMOS x3, PMOS local clamp x2 | `{"drv_p_nf": 45, "local_p_nf": 32}` | 16607 | 2.733 | ND ss/bcs 125 C | 3.310 | PS ss/bcs 125 C | 11.79 | 164 | 3.703 / 5.216 / 13.64 | fails (TLP) |
+| driver PMOS x3, PMOS local clamp x2, primary diodes x1.5 | `{"drv_p_nf": 45, "local_p_nf": 32, "primary_l": 22.5}` | 16607 | 2.665 | ND ss/bcs 125 C | 3.388 | PS ss/bcs 125 C | 9.47 | 210 | 3.738 / 5.242 / 12.86 | fails (TLP) |
+| bigger rail clamp | `{"clamp_nf": 140, "local_p_nf": 8}` | 16977 | 2.817 | ND ss/bcs 125 C | 3.344 | PS ss/bcs 125 C | 11.79 | 131 | 3.569 / 4.645 / 13.55 | fails (TLP) |
+| bigger rail clamp, driver PMOS x2 | `{"clamp_nf": 140, "drv_p_nf": 30}` | 17831 | 2.703 | ND ss/bcs 125 C | 3.140 | PS ss/bcs 125 C | 11.45 | 142 | 3.589 / 5.263 / 13.50 | fails (TLP) |
 
-Why the signed-off point wins: the gate stress after extraction is set by the rail voltage during
-the pulse, which the clamp's wiring, not its channel, dominates (140 fingers instead of 106 buy
-0.1 V for 2,900 µm²), and by how well CORE follows the rail the victim's source sits on. The
-PMOS local clamp does the latter at no area: 16 fingers fit the column the 8-finger one left
-(3.04 -> 2.83 V extracted). Smaller rail clamps with bigger local clamps save 3-5 % of area but
-leave 0.13-0.30 V after extraction.
+What the points say (issue 14):
+
+- **The 1 ns edge of the square pulse sets the gate stress, not the HBM.** In PS and ND the peak
+  falls within 0.4 ns of the edge's start, before the RC-triggered clamp's gate is up: the
+  floating rail rises to 4.5 V. Only the trigger's drive moves it: driver PMOS x2 / x3 take the
+  schematic TLP figure from 3.89 to 3.12 / 2.80 V (+1,270 / +2,540 µm² in this floorplan, which
+  stacks the driver in a column of its own). Bigger local clamps, a longer series resistor or half
+  the trigger capacitor make it worse (more capacitance at CORE or a slower trigger).
+- **The extracted view is 0.5-1.9 V worse than the schematic, and worse the bigger the cell.**
+  The default's extraction adds 0.17 V (HBM) and 0.51 V (TLP); the bigger rail clamp (140
+  fingers) and the three-times driver, each better on the schematic, come out at 3.57-3.74 V
+  (HBM) and 4.6-5.3 V (TLP) extracted: the wiring of the ESD path and of NGATE grows with the
+  floorplan's trunks and bars. This is issue 14's diagnosis measured: no size of the present
+  floorplan meets the TLP row extracted; the path's resistance has to come down first.
+- **Where the extracted path's resistance is.** TopMetal1 and TopMetal2 stacked over both cell
+  bars (tried: M4 to TM2 over the bars, full-deck DRC clean, LVS pass) move the extracted figures
+  by under 0.02 V (HBM PS ss/bcs 125 °C 3.149 -> 3.143 V, TLP 4.395 -> 4.376 V): the bars are not
+  where the drop is. Probed on the default's extraction at that corner (HBM): the rail at the
+  ports peaks at 4.12 V (schematic 3.28 V), at the worst-fed clamp finger 3.86 V, and during the
+  edge up to 1.28 V stand between the VDD port and the farthest drain node, 0.70 V between the
+  farthest source node and VSS. The resistance is in the clamp's own rails and columns
+  (`ClampMos`, Metal1-Metal3 fed from one end) and its gate feed: the second generation has to
+  feed the clamp from both ends or by a mesh inside the primitive, not only thicken the rails.
+- **Pad voltage against capacitance.** At 1.48 A the kit's forward card drops about 8 V across the
+  60 µm² primary diode; with the rail in PS the pad reaches 12.1 V (schematic), above the card's
+  11.28 V breakdown. Primary diodes 1.5 x longer bring it to 9.8 V at no area, but the cell's
+  capacitance rises from 142 to 188 fF (schematic; the default's extraction adds about 115 fF of
+  wiring: 256 fF), over the 240 fF target and near the 300 fF limit. Both can only meet with a
+  lower rail voltage in PS (the low-impedance path) and less wiring capacitance on PAD (a compact
+  floorplan), not with diode size alone.
+- **Area.** The smallest cells this floorplan draws are 12,865 µm² (80-finger clamp; the floorplan
+  refuses 54 fingers: the columns beside the clamp must fit between its bars), and they fail the
+  HBM row at 1.48 A (3.72 V). Under 9,000 µm² needs the second-generation floorplan: the clamp
+  beside the diodes, fed from both ends on TopMetal rails, the trigger and driver in one dense
+  row, no per-column trunk channels.
 
 ## Planted faults (tests/test_pad33.py), each caught by the check named
 
