@@ -81,6 +81,7 @@ olguard hand                                        # hand-analysis figures (JSO
 olguard hand --latchup-geom GEOM.json               # latch-up rows of a drawn cell's tap geometry (verify/latchup_geom.py)
 olguard gen NAME --preset min|max --out DIR         # DIR/CELL.gds .cdl .spice .lef; prints "CELL AREA_um2"
 olguard gen BLOCK --preset default --out DIR        # a block's signed-off cell
+olguard gen pad33 --preset hbm1k|hbm4k --out DIR    # pad33 for 1 kV / 4 kV HBM (docs/pad33.md: area against rating)
 olguard gen NAME --params FILE.json --out DIR       # any legal parameter set (lengths in µm)
 olguard params NAME                                 # its parameter table: kind, bounds, default, reason
 olguard --help | olguard gen --help | olguard --version
