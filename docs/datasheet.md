@@ -114,34 +114,44 @@ branch-current row (10 µA ± 15 %).
 ## Sign-off table
 
 <!-- signoff:begin -->
-Measured by `make signoff FULL=1` (every corner).
+Measured by `make signoff` (short form: each row at the worst set spec/worst.csv records). OPEN: outside its limit and listed in spec/open.csv.
 
-| row | brief figure | limit | measured worst | where (corner, temperature, supply) | margin | view | figures | verdict |
-|---|---|---|---|---|---|---|---|---|
-| branch_current | 10 µA per branch | 10 uA ± 15 % | 11.28 uA | ff/wcs/bcs 27 C 3.6 V, Vout 1.2 V | +0.2241 uA | schematic | 812 | PASS |
-| branch_current | 10 µA per branch | 10 uA ± 15 % | 11.19 uA | EXTRACTED RC, ff/wcs/bcs -40 C 3.6 V, Vout 1.2 V | +0.3111 uA | extracted | 12 | PASS |
-| branch_mismatch_3sigma | under 2 % | < 2 % | 1.082 % | branch 5 vs nominal, mirror stages, 40 runs seed 8, tt/typ/typ 27 C 3.3 V | +0.918 % | schematic | 2 | PASS |
-| branch_mismatch_3sigma | under 2 % | < 2 % | 0.4103 % | EXTRACTED RC, branch 6 vs mean of eight, all devices, 20 runs seed 8 | +1.59 % | extracted | 1 | PASS |
-| tempco | under 300 ppm/°C from -40 to 125 °C | < 300 ppm/K | 81.43 ppm/K | box -40..125 C, ss/bcs/wcs -40..125 C 3.3 V | +218.6 ppm/K | schematic | 45 | PASS |
-| tempco | under 300 ppm/°C from -40 to 125 °C | < 300 ppm/K | 86.89 ppm/K | EXTRACTED RC, box -40..125 C, ss/bcs/wcs -40..125 C 3.0 V | +213.1 ppm/K | extracted | 3 | PASS |
-| line_sensitivity | under 1 %/V | < 1 %/V | 0.9196 %/V | 3.0..3.6 V, ss/typ/bcs -40 C 3.0..3.6 V | +0.08038 %/V | schematic | 45 | PASS |
-| line_sensitivity | under 1 %/V | < 1 %/V | 0.7118 %/V | EXTRACTED RC, DC 3.0..3.6 V, worst of 8, ff/wcs/bcs -40 C 3.3 V | +0.2882 %/V | extracted | 3 | PASS |
-| quiescent_current | under 60 µA | < 60 uA | 24.93 uA | ff/wcs/bcs -40 C 3.6 V | +35.07 uA | schematic | 405 | PASS |
-| quiescent_current | under 60 µA | < 60 uA | 24.8 uA | EXTRACTED RC, ff/wcs/bcs -40 C 3.6 V | +35.2 uA | extracted | 5 | PASS |
-| startup_time | under 10 µs | < 10 us | 9.015 us | ramp 1 us, fs/wcs/bcs -40 C 3.0 V | +0.985 us | schematic | 810 | PASS |
-| startup_time | under 10 µs | < 10 us | 4.499 us | EXTRACTED RC, ramp 1 us, tt/typ/typ 27 C 3.3 V | +5.501 us | extracted | 1 | PASS |
-| pad_leakage | under 50 nA | < 50 nA | 13.14 nA | pad 0 / 3.3 V, ff 125 C VDD 3.6 V, LVS cards | +36.86 nA | schematic | 6 | PASS |
-| pad_leakage | under 50 nA | < 50 nA | 13.13 nA | ff 125 C, EXTRACTED | +36.87 nA | extracted | 1 | PASS |
-| pad_capacitance | under 300 fF | < 300 fF | 184 fF | pad 0 / 1.65 V, ss 27 C VDD 3.6 V, LVS cards | +116 fF | schematic | 18 | PASS |
-| pad_capacitance | under 300 fF | < 300 fF | 294.1 fF | tt 27 C, EXTRACTED | +5.948 fF | extracted | 3 | PASS |
-| reference_area | under 0.02 mm² | < 0.02 mm2 | 0.01818 mm2 | layout, olguard gen ref8 --preset default | +0.001819 mm2 | layout | 1 | PASS |
-| hbm_gate_peak | under the kit's oxide limit | < 3.3 V | 2.679 V | ND ss 125 C, schematic, forward ESD cards | +0.6207 V | schematic | 44 | PASS |
-| hbm_gate_peak | under the kit's oxide limit | < 3.3 V | 2.834 V | PS ss -40 C, EXTRACTED | +0.4663 V | extracted | 4 | PASS |
-| overshoot_clamp_current | clamp must not turn on | < 1 uA | 0.5119 uA | ff 125 C VDD 3.6 V, width 1e-08 s | +0.4881 uA | schematic | 108 | PASS |
-| overshoot_clamp_current | clamp must not turn on | < 1 uA | 0.5724 uA | ff 125 C VDD 3.6 V, width 1e-08 s, EXTRACTED | +0.4276 uA | extracted | 2 | PASS |
-| pnpn_holding_voltage | above the pad supply | > 3.3 V | 13.53 V | spacing 0.24 um, nominal, 125 C | +10.23 V | layout | 18 | PASS |
-| npn_vce | below breakdown near 1.6 V | < 1.6 V | 0.789 V | during start-up, ff/wcs/bcs -40 C 3.6 V | +0.811 V | schematic | 1260 | PASS |
-| npn_vce | below breakdown near 1.6 V | < 1.6 V | 0.7893 V | EXTRACTED RC, DC ff/wcs/bcs -40 C 3.6 V | +0.8107 V | extracted | 9 | PASS |
+| row | block | brief figure | limit | measured worst | where | margin | view | figures | worst set | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| branch_current (high) | ref8 | 10 µA per branch | 10 uA ± 15 % | 11.79 uA | highest branch of 40 runs, 40 runs seed 8, ff/wcs/bcs 27 C 3.6 V (40 runs seed 8) | -0.2863 uA | schematic | 10 | 1 | OPEN |
+| branch_current (low) | ref8 | 10 µA per branch | 10 uA ± 15 % | 8.061 uA | lowest branch of 40 runs, 40 runs seed 8, ss/bcs/wcs 125 C 3 V (40 runs seed 8) | -0.4394 uA | schematic | 2 | 1 | OPEN |
+| branch_current (high) | ref8 | 10 µA per branch | 10 uA ± 15 % | 11.72 uA | highest branch of 20 runs, EXTRACTED RC, 20 runs seed 8, ff/wcs/bcs 27 C 3.6 V (20 runs seed 8) | -0.2158 uA | extracted | 10 | 1 | OPEN |
+| branch_current (low) | ref8 | 10 µA per branch | 10 uA ± 15 % | 8.413 uA | lowest branch of 20 runs, EXTRACTED RC, 20 runs seed 8, ss/bcs/wcs 125 C 3 V (20 runs seed 8) | -0.08732 uA | extracted | 2 | 1 | OPEN |
+| branch_mismatch_3sigma | ref8 | under 2 % | < 2 % | 0.3903 % | branch 3 vs mean of eight, 40 runs seed 8, ff/wcs/bcs 27 C 3.6 V (40 runs seed 8) | +1.61 % | schematic | 2 | 2 | PASS |
+| branch_mismatch_3sigma | ref8 | under 2 % | < 2 % | 0.3958 % | branch 6 vs mean of eight, EXTRACTED RC, 20 runs seed 8, ff/wcs/bcs 27 C 3.6 V (20 runs seed 8) | +1.604 % | extracted | 2 | 2 | PASS |
+| tempco | ref8 | under 300 ppm/°C from -40 to 125 °C | < 300 ppm/K | 81.64 ppm/K | box -40..125 C, ss/bcs/wcs -40..125 C 3.6 V | +218.4 ppm/K | schematic | 5 | 4 | PASS |
+| tempco | ref8 | under 300 ppm/°C from -40 to 125 °C | < 300 ppm/K | 88.59 ppm/K | EXTRACTED RC, box -40..125 C, ss/bcs/wcs -40..125 C 3.6 V | +211.4 ppm/K | extracted | 5 | 4 | PASS |
+| line_sensitivity | ref8 | under 1 %/V | < 1 %/V | 0.943 %/V | 3.0..3.6 V, ss/wcs/bcs 27 C 3.0..3.6 V | +0.05702 %/V | schematic | 4 | 4 | PASS |
+| line_sensitivity | ref8 | under 1 %/V | < 1 %/V | 0.9372 %/V | EXTRACTED RC, 3.0..3.6 V, ss/wcs/bcs 27 C 3.0..3.6 V | +0.06277 %/V | extracted | 4 | 4 | PASS |
+| quiescent_current | ref8 | under 60 µA | < 60 uA | 24.93 uA | ff/wcs/bcs -40 C 3.6 V | +35.07 uA | schematic | 4 | 4 | PASS |
+| quiescent_current | ref8 | under 60 µA | < 60 uA | 24.8 uA | EXTRACTED RC, ff/wcs/bcs -40 C 3.6 V | +35.2 uA | extracted | 4 | 4 | PASS |
+| startup_time | ref8 | under 10 µs | < 10 us | 9.015 us | ramp 1 us, fs/wcs/bcs -40 C 3 V | +0.985 us | schematic | 6 | 4 | PASS |
+| startup_time | ref8 | under 10 µs | < 10 us | 7.194 us | EXTRACTED RC, ramp 1 us, fs/wcs/bcs -40 C 3 V | +2.806 us | extracted | 5 | 3 | PASS |
+| pad_leakage | pad33 | under 50 nA | < 50 nA | 13.14 nA | pad 0 / 3.3 V, ff/bcs 125 C VDD 3.6 V, lvs cards | +36.86 nA | schematic | 8 | 4 | PASS |
+| pad_leakage | pad33 | under 50 nA | < 50 nA | 13.13 nA | pad 0 / 3.3 V, ff/bcs 125 C VDD 3.6 V, forward cards EXTRACTED | +36.87 nA | extracted | 7 | 3 | PASS |
+| pad_capacitance | pad33 | under 300 fF | < 300 fF | 144.1 fF | pad 0 / 1.65 V, cell alone, ss/typ 125 C VDD 3.6 V, lvs cards | +155.9 fF | schematic | 8 | 4 | PASS |
+| pad_capacitance | pad33 | under 300 fF | < 300 fF | 256.6 fF | pad 0 / 1.65 V, cell alone, ss/bcs 125 C VDD 3.6 V, forward cards EXTRACTED | +43.38 fF | extracted | 7 | 4 | PASS |
+| reference_area | ref8 | under 0.02 mm² | < 0.02 mm2 | 0.01818 mm2 | olguard gen ref8 --preset default | +0.001819 mm2 | layout | 1 | 1 | PASS |
+| hbm_gate_peak | pad33 | under the kit's oxide limit | < 3.3 V | 3.031 V | ND ss/bcs 125 C, tester 2424 V: 1.480 A into a short, 1.472 A into the pad | +0.2688 V | schematic | 5 | 4 | PASS |
+| hbm_gate_peak | pad33 | under the kit's oxide limit | < 3.3 V | 3.149 V | PS ss/bcs 125 C EXTRACTED, tester 2424 V: 1.480 A into a short, 1.473 A into the pad | +0.1508 V | extracted | 4 | 4 | PASS |
+| overshoot_clamp_current | pad33 | clamp must not turn on | < 1 uA | 0.5135 uA | ff/wcs 125 C VDD 3.6 V, width 1e-08 s | +0.4865 uA | schematic | 4 | 4 | PASS |
+| overshoot_clamp_current | pad33 | clamp must not turn on | < 1 uA | 0.5731 uA | ff/wcs 125 C VDD 3.6 V, width 1e-08 s EXTRACTED | +0.4269 uA | extracted | 4 | 4 | PASS |
+| pnpn_holding_voltage | pad33 | above the pad supply | > 3.3 V | 13.53 V | spacing 0.24 um, nominal, 125 C | +10.23 V | layout | 4 | 4 | PASS |
+| npn_vce | ref8 | below breakdown near 1.6 V | < 1.6 V | 0.789 V | during start-up, ff/wcs/bcs -40 C 3.6 V | +0.811 V | schematic | 15 | 4 | PASS |
+| npn_vce | ref8 | below breakdown near 1.6 V | < 1.6 V | 0.7893 V | EXTRACTED RC, during start-up, ff/wcs/bcs -40 C 3.6 V | +0.8107 V | extracted | 14 | 4 | PASS |
+| tlp_gate_peak | pad33 | project row | < 3.3 V | 3.886 V | PS ss/bcs 125 C, 1.48 A for 100 ns, 1 ns edges | -0.5864 V | schematic | 8 | 3 | OPEN |
+| tlp_gate_peak | pad33 | project row | < 3.3 V | 4.395 V | PS ss/bcs 125 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | -1.095 V | extracted | 10 | 4 | OPEN |
+| esd_pad_peak | pad33 | project row | < 11.28 V | 13.46 V | ND ss/wcs 125 C, tester 2424 V: 1.480 A into a short, 1.472 A into the pad | -2.182 V | schematic | 13 | 4 | OPEN |
+| esd_pad_peak | pad33 | project row | < 11.28 V | 13.55 V | PS ss/wcs 125 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | -2.271 V | extracted | 14 | 4 | OPEN |
+| esd_diode_density | pad33 | project row | < 22.96 mA/um | 22.21 mA/um | n+ diode, ND fs/wcs 27 C, 1.48 A for 100 ns, 1 ns edges | +0.754 mA/um | schematic | 9 | 4 | PASS |
+| esd_diode_density | pad33 | project row | < 22.96 mA/um | 22.44 mA/um | n+ diode, ND fs/wcs 27 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | +0.5214 mA/um | extracted | 14 | 4 | PASS |
+| esd_clamp_density | pad33 | project row | < 1.762 mA/um | 0.4431 mA/um | ND fs/wcs 27 C, 1.48 A for 100 ns, 1 ns edges | +1.319 mA/um | schematic | 9 | 4 | PASS |
+| esd_clamp_density | pad33 | project row | < 1.762 mA/um | 0.4473 mA/um | ND fs/wcs -40 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | +1.315 mA/um | extracted | 14 | 4 | PASS |
 <!-- signoff:end -->
 
 ## Area beside the kit's sg13g2_io cells (peers, not a pass mark)
