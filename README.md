@@ -61,10 +61,12 @@ full DRC deck and LVS (the test suite runs one set per primitive).
 `PDK_ROOT=/opt/pdk` and `PYTHON_EXE=/opt/eda/bin/python3` (the kit's Python with `klayout`, which
 runs the DRC/LVS drivers) unless they are set.
 
-Wall time of `bash .ci/run` from a fresh clone pinned to 2 cores: 21 min 39 s (pytest 18 min 43 s,
-223 tests: every primitive preset through the full DRC deck and LVS, both blocks' sign-off,
-the short form of every bench on the schematic and extracted views, the sign-off table, the
-views). `make main` (every corner) takes 14 min 29 s on 6 cores. One DRC run covers every preset
+Wall time of `bash .ci/run` from a fresh clone pinned to 2 cores: 34 min 59 s (pytest 31 min 20 s,
+255 tests: every primitive preset through the full DRC deck and LVS, both blocks' sign-off,
+the short form of every bench on the schematic and extracted views, pad33's TLP and planted
+faults, the sign-off table, the views; measured on a shared, loaded machine). `make main`
+(every corner) took 14 min 29 s on 6 cores before pad33's TLP bench; pad33's full search alone
+(`signoff.py --full --blocks pad33`) takes 23 min 25 s on 4 cores. One DRC run covers every preset
 and planted fault together (a tile of all cells); LVS and the benches run one process a core;
 a bench whose deck and netlists are unchanged is read back instead of rerun.
 
