@@ -140,12 +140,31 @@ def process_corners():
 MODES = {"PS": (+1, "vss", "vdd"), "NS": (-1, "vss", "vdd"), "PD": (+1, "vdd", "vss"), "ND": (-1, "vdd", "vss")}
 
 
-def run_many(jobs):
-    """Runs (deck) jobs in parallel, one ngspice a core; results in job order."""
+# The operating-point check every bench of the cell makes before it reports (issue 13): the
+# currents into the cell's four ports add up to this share of the largest port current (ngspice
+# converges each node to reltol 1e-3; a node without a DC path or a solution reached with gmin
+# shunts still in breaks it by far more), and a transient reached its end.
+KCL_TOL = 5e-3
+
+
+def trusted(r, deck, kcl=True):
+    """`r` (a bench's RESULT values) if its operating point holds, else RuntimeError naming the
+    deck: `kcl` present and finite (ngspice prints nan, which the RESULT reader does not take) and
+    within KCL_TOL (benches with ammeters at the cell's ports: HBM, TLP, leak_cap), and `done` (the
+    share of the transient run) at its end."""
+    kcl, done = (r.get("kcl") if kcl else 0.0), r.get("done", 1.0)
+    if kcl is None or not abs(kcl) <= KCL_TOL or not done >= 0.999:
+        raise RuntimeError(f"pad33 bench {deck}: operating point not trusted (KCL residual {kcl}, run to {done} of its end)")
+    return r
+
+
+def run_many(jobs, kcl=True):
+    """Runs (deck) jobs in parallel, one ngspice a core; results in job order, each checked
+    (trusted) before any figure is read from it."""
     from concurrent.futures import ThreadPoolExecutor
 
     with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
-        return list(pool.map(olguard_sim.run, jobs))
+        return [trusted(r, d, kcl) for d, r in zip(jobs, pool.map(olguard_sim.run, jobs))]
 
 
 def pessimistic_dut(dut, out, factor=0.5):
@@ -379,7 +398,7 @@ def overshoot(dut, corners, tag="sch"):
         jobs.append(olguard_sim.render(
             "pad33/overshoot.sp", run_dir, DUT=Path(dut).absolute(), TEMP=c["temp"], VDD=c["vdd"], OV=OVERSHOOT_V,
             WIDTH=w, T0=t0, T1=t1, TSTOP=t1 + w + 1e-6, TMAX=min(w / 20, 50e-9), **probe, **models(c)))
-    return [{**c, **r} for c, r in zip(corners, run_many(jobs))]
+    return [{**c, **r} for c, r in zip(corners, run_many(jobs, kcl=False))]
 
 
 def ramp(dut, corners, tag="sch", vdd=3.6, t_ramp=1e-6, t_stop=30e-6):
@@ -392,7 +411,7 @@ def ramp(dut, corners, tag="sch", vdd=3.6, t_ramp=1e-6, t_stop=30e-6):
         jobs.append(olguard_sim.render(
             "pad33/ramp.sp", run_dir, DUT=Path(dut).absolute(), TEMP=c["temp"], VDD=vdd, TRAMP=t_ramp, TSTOP=t_stop,
             TEND=t_stop * 0.995, **probe, **models(c)))
-    return [{**c, "vdd": vdd, **r} for c, r in zip(corners, run_many(jobs))]
+    return [{**c, "vdd": vdd, **r} for c, r in zip(corners, run_many(jobs, kcl=False))]
 
 
 # ---------------------------------------------------------------------------------------------

@@ -192,6 +192,21 @@ def test_leakage_and_capacitance_of_the_cell_alone(sch_figs, cell):
           f"and {(with_v['cap_0v'] - alone['cap_0v']) * 1e15:.1f} fF at 0 V (tt 27 C)")
 
 
+def test_benches_check_their_own_operating_point(cell, tmp_path):
+    """Planted fault: the SPICE view with a path from PAD to the simulator's ground inside the
+    cell (1 MOhm; a node the extraction might tie to a global net). The leakage bench's KCL over
+    the cell's four ports refuses to report; so do HBM and TLP (their ammeters are the same)."""
+    text = cell[2].read_text()
+    bad = tmp_path / "pad33_leak_to_ground.spice"
+    i = text.upper().rindex(".ENDS")
+    bad.write_text(text[:i] + "Rplanted PAD 0 1meg\n" + text[i:])
+    c = pad33.TYP | {"vdd": pad33.LEAK_VDD}
+    good = pad33.leak_cap(cell[2], [c], tag="opcheck_good")[0]
+    print(f"signed-off cell: KCL residual {good['kcl']:.2e} (limit {pad33.KCL_TOL})")
+    with pytest.raises(RuntimeError, match="operating point not trusted"):
+        pad33.leak_cap(bad, [c], tag="opcheck_planted")
+
+
 def test_latchup_holding_voltage_over_spacing(sch_figs):
     assert _hold(sch_figs, "pnpn_holding_voltage")
 

@@ -33,7 +33,13 @@ Ct zap 0 10p
 * the cell).
 Rprobe zap pad 1m
 
-XDUT pad core vdd vss pad33
+* Ammeters at the cell's four ports: the bench checks its own operating point (the currents into
+* the cell add up; py/pad33.py run_many) before it reports a figure.
+VAPAD pad dut_pad 0
+VACORE core dut_core 0
+VAVDD vdd dut_vdd 0
+VAVSS vss dut_vss 0
+XDUT dut_pad dut_core dut_vdd dut_vss pad33
 * Victim inverter
 XMPV out core vdd vdd sg13_hv_pmos w=4u l=0.5u
 XMNV out core vss vss sg13_hv_nmos w=2u l=0.6u
@@ -68,5 +74,12 @@ echo RESULT v_rail=$&vrail_pk
 echo RESULT v_pad=$&vpad_pk
 @ESD_MEAS@
 wrdata @WAVE@ v(pad) v(core) v(vdd) v(vss) ipad
+* operating-point check: KCL over the cell's ports (largest residual over the run, relative to
+* the largest port current) and the transient's end reached (ngspice may abort one early)
+let kcl_sum = abs(i(VAPAD) + i(VACORE) + i(VAVDD) + i(VAVSS))
+let kcl_ref = abs(i(VAPAD)) + abs(i(VACORE)) + abs(i(VAVDD)) + abs(i(VAVSS))
+let kcl = vecmax(kcl_sum) / vecmax(kcl_ref)
+let done = time[length(time) - 1] / @TSTOP@
+echo RESULT kcl=$&kcl done=$&done
 .endc
 .end

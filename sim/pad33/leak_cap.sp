@@ -8,11 +8,20 @@
 .lib cornerRES.lib @RES@
 .lib cornerDIO.lib @DIO@
 .include @DUT@
-.option klu
+* Tolerances for nA: the extracted view has thousands of nodes, each converged to abstol; at
+* ngspice's default (1 pA a node, reltol 1e-3) their sum put 1.6 nA of false current into the pad
+* at 3.3 V (ss 125 C), which the KCL check below caught.
+.option klu abstol=1e-15 reltol=1e-6 vntol=1e-9
 .temp @TEMP@
 
 Vdd vdd 0 @VDD@
-XDUT pad core vdd 0 pad33
+* Ammeters at the cell's four ports: the bench checks its own operating point (the currents into
+* the cell add up; py/pad33.py run_many) before it reports a figure.
+VAPAD pad dut_pad 0
+VACORE core dut_core 0
+VAVDD vdd dut_vdd 0
+VAVSS 0 dut_vss 0
+XDUT dut_pad dut_core dut_vdd dut_vss pad33
 @VICTIM@XMPV out core vdd vdd sg13_hv_pmos w=4u l=0.5u
 @VICTIM@XMNV out core 0 0 sg13_hv_nmos w=2u l=0.6u
 @VICTIM@Cout out 0 10f
@@ -20,13 +29,25 @@ Vpad pad 0 dc 0 ac 1
 
 .control
 op
+* operating-point check: KCL over the cell's ports, relative to the largest port current
+let kcl_n = abs(i(VAPAD) + i(VACORE) + i(VAVDD) + i(VAVSS))
+let kcl_d = abs(i(VAPAD)) + abs(i(VACORE)) + abs(i(VAVDD)) + abs(i(VAVSS))
+let kcl0 = kcl_n / kcl_d
+set kcl0s = $&kcl0
 let ilk0 = abs(i(Vpad))
 set leak0 = $&ilk0
 alter Vpad dc = 3.3
 op
+* operating-point check: KCL over the cell's ports, relative to the largest port current
+let kcl_n = abs(i(VAPAD) + i(VACORE) + i(VAVDD) + i(VAVSS))
+let kcl_d = abs(i(VAPAD)) + abs(i(VACORE)) + abs(i(VAVDD)) + abs(i(VAVSS))
+let kcl1 = kcl_n / kcl_d
 let ilk33 = abs(i(Vpad))
 echo RESULT leak_0v=$leak0
 echo RESULT leak_3v3=$&ilk33
+let kcl0 = $kcl0s
+let kcl = kcl0 + (kcl1 - kcl0) * (kcl1 gt kcl0)
+echo RESULT kcl=$&kcl
 alter Vpad dc = 0
 ac lin 1 1meg 1meg
 let cp0 = real(abs(imag(i(Vpad)))/(2*pi*1e6))

@@ -54,5 +54,11 @@ echo RESULT v_ngate=$&v_ngate_max
 echo RESULT v_pad_max=$&v_pad_max
 echo RESULT v_pad_min=$&v_pad_min
 echo RESULT v_rail_max=$&v_rail_max
+* the bench's own check (py/pad33.py trusted): the transient reached its end (ngspice may abort
+* one early). The cell's DC operating point at these supplies and corners is checked by the KCL of
+* its four ports in the leak_cap bench; ammeters at the ports here made the extracted run ten times
+* slower (the solver converges their branch currents to abstol at every step).
+let done = time[length(time) - 1] / @TSTOP@
+echo RESULT done=$&done
 .endc
 .end

@@ -40,5 +40,11 @@ let t_release = t_off - @TRAMP@
 echo RESULT i_peak=$&i_peak
 echo RESULT i_final=$&i_final
 echo RESULT t_release=$&t_release
+* the bench's own check (py/pad33.py trusted): the transient reached its end (ngspice may abort
+* one early). The cell's DC operating point at these supplies and corners is checked by the KCL of
+* its four ports in the leak_cap bench; ammeters at the ports here made the extracted run ten times
+* slower (the solver converges their branch currents to abstol at every step).
+let done = time[length(time) - 1] / @TSTOP@
+echo RESULT done=$&done
 .endc
 .end
