@@ -55,7 +55,12 @@ enum Cmd {
         blocks: bool,
     },
     /// Print the hand-analysis figures as JSON, each with its source
-    Hand,
+    Hand {
+        /// Instead: the latch-up rows of a drawn cell's tap geometry, as verify/latchup_geom.py
+        /// reads it from the GDS (JSON)
+        #[arg(long, value_name = "FILE.json")]
+        latchup_geom: Option<PathBuf>,
+    },
     /// Print a primitive's or block's parameter table (kind, bounds, default, reason)
     Params {
         /// A primitive (`olguard list`) or a block (`olguard list --blocks`)
@@ -72,7 +77,8 @@ struct GenArgs {
     /// A primitive (`olguard list`) or a block (`olguard list --blocks`)
     #[arg(value_parser = generator)]
     name: String,
-    /// A primitive's smallest or largest legal set (min, max), or a block's signed-off cell (default)
+    /// A primitive's smallest or largest legal set (min, max), or a block's signed-off cell (default;
+    /// pad33 also hbm1k and hbm4k, its cells for 1 kV and 4 kV HBM)
     #[arg(long, value_enum)]
     preset: Option<PresetArg>,
     /// A JSON object of parameters (lengths in µm; `olguard params NAME` lists them)
@@ -91,6 +97,10 @@ enum PresetArg {
     Min,
     Max,
     Default,
+    /// pad33 signed off for 1 kV HBM
+    Hbm1k,
+    /// pad33 signed off for 4 kV HBM
+    Hbm4k,
 }
 
 /// clap's check of a generator name, with the user's way out in the message.
@@ -129,6 +139,8 @@ fn gen(a: GenArgs) -> Result<(), String> {
         (Some(PresetArg::Min), _) => Source::Preset(Preset::Min),
         (Some(PresetArg::Max), _) => Source::Preset(Preset::Max),
         (Some(PresetArg::Default), _) => Source::Default,
+        (Some(PresetArg::Hbm1k), _) => Source::Named("hbm1k"),
+        (Some(PresetArg::Hbm4k), _) => Source::Named("hbm4k"),
         (None, Some(path)) => {
             text = std::fs::read_to_string(path)
                 .map_err(|e| format!("reading --params {}: {e}", path.display()))?;
@@ -146,6 +158,19 @@ fn gen(a: GenArgs) -> Result<(), String> {
     cli::write(&v, &a.out)?;
     print(&format!("{} {:.3}", v.cell, v.area_um2));
     Ok(())
+}
+
+/// `olguard hand --latchup-geom FILE`: the latch-up rows of a measured geometry.
+fn latchup_geom(path: &std::path::Path) -> Result<(), String> {
+    use olguard::hand::measured::{report, MeasuredGeom};
+    let text = std::fs::read_to_string(path)
+        .map_err(|e| format!("reading --latchup-geom {}: {e}", path.display()))?;
+    let v: serde_json::Value = serde_json::from_str(&text)
+        .map_err(|e| format!("--latchup-geom {}: {e}", path.display()))?;
+    let m = MeasuredGeom::from_json(&v)?;
+    serde_json::to_string_pretty(&report(&m))
+        .map(|s| print(&s))
+        .map_err(|e| format!("latch-up report: {e}"))
 }
 
 fn main() -> ExitCode {
@@ -167,11 +192,14 @@ fn main() -> ExitCode {
             Ok(())
         }
         Cmd::Gen(a) => gen(a),
-        Cmd::Hand => {
+        Cmd::Hand { latchup_geom: None } => {
             serde_json::to_string_pretty(&olguard::blocks::basis::annotate(olguard::hand::report()))
                 .map(|s| print(&s))
                 .map_err(|e| format!("hand report: {e}"))
         }
+        Cmd::Hand {
+            latchup_geom: Some(path),
+        } => latchup_geom(&path),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

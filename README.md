@@ -15,7 +15,7 @@ It proves itself on two blocks that sit side by side on a mixed-signal chip (doc
 
 Sign-off is a worst-case search (py/worstcase.py, py/signoff.py). `make main` runs every bench of
 every block over its whole condition space (MOS tt/ss/ff/sf/fs, the HBT, RES corners, -40/27/125 °C,
-3.0/3.3/3.6 V, every HBM mode, ...) on the generated SPICE view and its modelling variants, then
+3.0/3.3/3.6 V, every HBM and TLP mode, ...) on the generated SPICE view and its modelling variants, then
 the klayout-pex extraction at the schematic's worst corners, Monte Carlo mismatch at the worst
 corners; it writes spec/worst.csv: per row, view and side the worst figure, its corner, margin
 and the *worst set* (the corners within 5 % of the row's band of the worst). The test suite's
@@ -61,10 +61,12 @@ full DRC deck and LVS (the test suite runs one set per primitive).
 `PDK_ROOT=/opt/pdk` and `PYTHON_EXE=/opt/eda/bin/python3` (the kit's Python with `klayout`, which
 runs the DRC/LVS drivers) unless they are set.
 
-Wall time of `bash .ci/run` from a fresh clone pinned to 2 cores: 21 min 39 s (pytest 18 min 43 s,
-223 tests: every primitive preset through the full DRC deck and LVS, both blocks' sign-off,
-the short form of every bench on the schematic and extracted views, the sign-off table, the
-views). `make main` (every corner) takes 14 min 29 s on 6 cores. One DRC run covers every preset
+Wall time of `bash .ci/run` from a fresh clone pinned to 2 cores: 34 min 59 s (pytest 31 min 20 s,
+255 tests: every primitive preset through the full DRC deck and LVS, both blocks' sign-off,
+the short form of every bench on the schematic and extracted views, pad33's TLP and planted
+faults, the sign-off table, the views; measured on a shared, loaded machine). `make main`
+(every corner) took 14 min 29 s on 6 cores before pad33's TLP bench; pad33's full search alone
+(`signoff.py --full --blocks pad33`) takes 23 min 25 s on 4 cores. One DRC run covers every preset
 and planted fault together (a tile of all cells); LVS and the benches run one process a core;
 a bench whose deck and netlists are unchanged is read back instead of rerun.
 
@@ -78,8 +80,10 @@ klayout in the extraction venv. All are served; none stands in for another.
 olguard list                                        # one primitive name a line
 olguard list --blocks                               # one block name a line (pad33, ref8)
 olguard hand                                        # hand-analysis figures (JSON)
+olguard hand --latchup-geom GEOM.json               # latch-up rows of a drawn cell's tap geometry (verify/latchup_geom.py)
 olguard gen NAME --preset min|max --out DIR         # DIR/CELL.gds .cdl .spice .lef; prints "CELL AREA_um2"
 olguard gen BLOCK --preset default --out DIR        # a block's signed-off cell
+olguard gen pad33 --preset hbm1k|hbm4k --out DIR    # pad33 for 1 kV / 4 kV HBM (docs/pad33.md: area against rating)
 olguard gen NAME --params FILE.json --out DIR       # any legal parameter set (lengths in µm)
 olguard params NAME                                 # its parameter table: kind, bounds, default, reason
 olguard --help | olguard gen --help | olguard --version
