@@ -144,8 +144,12 @@ pub fn annotate(mut report: Value) -> Value {
         let Some(fig) = section.as_object_mut() else {
             continue;
         };
-        // The latch-up figures are computed from the signed-off pad's own diodes.
-        let default = if name == "latchup" { CELL } else { START };
+        // The latch-up figures are computed from the signed-off pad's own diodes. So are the clamp feed's: pad33's own rail clamp (src/prim/clamp_mos/feed.rs).
+        let default = if name == "latchup" || name == "clamp_feed" {
+            CELL
+        } else {
+            START
+        };
         let mut basis = Map::new();
         for key in fig.keys() {
             let text = if CONSTANTS.contains(&(name.as_str(), key.as_str())) {

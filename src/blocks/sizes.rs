@@ -84,6 +84,8 @@ pub struct ClampSize {
     pub wf: Nm,
     pub l: Nm,
     pub rows: u32,
+    /// Rails stacked to Metal5 under a TopMetal1 strap mesh (`ClampMos::strap_mesh`).
+    pub strap_mesh: bool,
 }
 
 #[cfg(test)]

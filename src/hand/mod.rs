@@ -101,7 +101,17 @@ pub fn report() -> Value {
     let (n, p) = cell.primaries();
     let mut latchup = taps::latchup_report(&n, &p);
     latchup["cell_spacing_um"] = json!(cell.spacing as f64 / 1000.0);
+    // The IR drop along pad33's rail clamp at the pulse (src/prim/clamp_mos/feed.rs): its rails
+    // as drawn today (Metal2 + Metal3, fed from one end) and with the strap mesh, at the tester's
+    // 1.48 A (the whole pulse through the clamp: the bound).
+    let clamp = pad::signed_off_clamp(false);
+    let drop = clamp.feed_drop_at(crate::tech::pulse::JS001_2KV_IPK_MAX);
     json!({
+        "clamp_feed": {
+            "i_rail": drop.i_rail, "rail_plain_v": drop.rail_plain, "rail_mesh_v": drop.rail_mesh,
+            "column_v": drop.column, "total_plain_v": drop.total(false), "total_mesh_v": drop.total(true),
+            "strap_w_um": clamp.strap_w().map(|w| w as f64 / 1000.0),
+        },
         "esd": {
             "hbm_v": HBM_V, "hbm_r": hbm.r, "hbm_c": hbm.c, "hbm_l": hbm.l,
             "i_peak": pad.i_peak, "t_peak": hbm.peak_time(),

@@ -3,7 +3,7 @@
 //! `blocks::pad33` builds its default cell from `SIGNED_OFF`, so the report and the cell cannot
 //! drift apart, and hand/ never reads a block.
 
-use crate::prim::{DiodePolarity, FingerDiode};
+use crate::prim::{ClampMos, DiodePolarity, FingerDiode};
 use crate::tech::pulse::Stress;
 use crate::tech::Nm;
 
@@ -28,6 +28,23 @@ pub const SIGNED_OFF: PadInputs = PadInputs {
     tap_w: 2_000,
     spacing: 1_000,
 };
+
+/// The signed-off pad33's rail clamp: fingers a row, finger width, gate length, rows
+/// (`blocks::pad33` builds its default cell's clamp from these).
+pub const SIGNED_OFF_CLAMP: (u32, Nm, Nm, u32) = (106, 16_000, 450, 2);
+
+/// That clamp as drawn, sized for the signed-off cell's pulse, with or without the strap mesh.
+pub fn signed_off_clamp(strap_mesh: bool) -> ClampMos {
+    let (nf, wf, l, rows) = SIGNED_OFF_CLAMP;
+    ClampMos {
+        nf,
+        wf,
+        l,
+        rows,
+        i_pulse_ma: SIGNED_OFF.i_pulse_ma(),
+        strap_mesh,
+    }
+}
 
 impl PadInputs {
     /// The pulse the primary diodes carry (mA).

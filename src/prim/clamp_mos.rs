@@ -19,6 +19,10 @@
 //!
 //! Every width and cut count on the current path is sized for `i_pulse_ma` by
 //! `tech::pulse` (kit ITF figures); `check` refuses a clamp whose columns cannot carry it.
+//!
+//! `strap_mesh` stacks every rail up to Metal5 and, where the rail pitch holds one, lays a
+//! TopMetal1 strap as wide as the pitch allows over it, stitched all along (`feed.rs`, which also
+//! computes the IR drop along the rails and columns with and without it).
 
 use super::draw::{contacts, cut_array, cuts_bound, vias1, vias_up, CONTACT_STRIP_W};
 use super::guard_ring::ring_shapes_bound;
@@ -43,7 +47,13 @@ pub struct ClampMos {
     pub rows: u32,
     /// Peak HBM current the clamp conducts (mA); sizes rails, bars and cut counts.
     pub i_pulse_ma: u32,
+    /// Metal4 + Metal5 over every rail and a TopMetal1 strap where the pitch holds one, cut
+    /// down all along (`feed.rs`).
+    pub strap_mesh: bool,
 }
+
+mod feed;
+pub use feed::FeedDrop;
 
 /// Narrowest finger whose column still holds one Via1 with its endcaps.
 pub const MIN_WF_CLAMP: Nm = V1_a + 2 * V1_c1 + 2 * (Cnt_c - M1_c1);
@@ -77,6 +87,7 @@ impl ClampMos {
                 l: min_l(MosModel::HvNmos).0,
                 rows: 1,
                 i_pulse_ma: 0,
+                strap_mesh: false,
             },
             // 2 kV clamp: 4 rows of 40 fingers of 16 µm (2560 µm) at L = 0.45 µm.
             Preset::Max => ClampMos {
@@ -85,6 +96,7 @@ impl ClampMos {
                 l: min_l(MosModel::HvNmos).0,
                 rows: 4,
                 i_pulse_ma: 1_334,
+                strap_mesh: false,
             },
         }
     }
@@ -107,6 +119,7 @@ impl ClampMos {
         )
         .or(Default::Count(1)),
         super::I_PULSE_MA,
+        Param::flag("strap_mesh"),
     ];
 
     pub fn from_json(v: &Value) -> Result<ClampMos, ParamError> {
@@ -117,6 +130,7 @@ impl ClampMos {
             l: p.len("l"),
             rows: p.count("rows"),
             i_pulse_ma: p.count("i_pulse_ma"),
+            strap_mesh: p.flag("strap_mesh"),
         })
     }
 
@@ -310,12 +324,13 @@ impl ClampMos {
 impl Primitive for ClampMos {
     fn cell_name(&self) -> String {
         format!(
-            "nclamp_nf{}_w{}_l{}_r{}_i{}",
+            "nclamp_nf{}_w{}_l{}_r{}_i{}{}",
             self.nf,
             name_um(self.wf),
             name_um(self.l),
             self.rows,
-            self.i_pulse_ma
+            self.i_pulse_ma,
+            if self.strap_mesh { "_m" } else { "" }
         )
     }
 
@@ -386,7 +401,8 @@ impl Primitive for ClampMos {
             "count",
             "an even finger count (sources at both ends of every row)",
         )?;
-        require(self.rows >= 1, "rows", "count", "at least one row")
+        require(self.rows >= 1, "rows", "count", "at least one row")?;
+        self.check_mesh_drawable()
     }
 
     fn shapes_bound(&self) -> u64 {
@@ -415,7 +431,7 @@ impl Primitive for ClampMos {
             + 4
             + cuts_bound(SPINE_W, SPINE_W)
             + ring_shapes_bound(x1 - x0, h, CONTACT_STRIP_W);
-        rows * row + (rows + 1) * (rail + tie) + cell
+        rows * row + (rows + 1) * (rail + tie) + cell + self.mesh_shapes_bound()
     }
 
     fn layout(&self) -> Layout {
@@ -504,6 +520,7 @@ impl Primitive for ClampMos {
             )
         });
         l.rects(METAL1, spines);
+        self.draw_mesh(&mut l);
         // Source rails also come down to Metal1 under the source bar, for the ring strap.
         let mut straps = vec![];
         for (_, r0, r1) in rails.iter().filter(|r| r.0 == "S") {

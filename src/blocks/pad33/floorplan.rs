@@ -3,8 +3,9 @@
 
 use super::{PadCell, PartSpec};
 use crate::blocks::place::{column_down, first_fit_columns, Anchor, Cells, Placed};
-use crate::blocks::route::{Grow, Router, Side, Trunk, Wire, STRAP_W, TRUNK_PITCH};
+use crate::blocks::route::{cuts_for, Grow, Router, Side, Trunk, Wire, STRAP_W, TRUNK_PITCH};
 use crate::geom::{Layout, Orient, Pin, Rect};
+use crate::prim::draw::vias_up;
 use crate::prim::Primitive;
 use crate::tech::pulse::Stress;
 use crate::tech::*;
@@ -220,7 +221,34 @@ impl PadCell {
         let (tx0, tx1) = pad_trunk.x();
         let yc = (plate.y0 + plate.y1) / 2;
         let pad_strap = Rect::new(plate.x0, yc - STRAP_W / 2, tx1, yc + STRAP_W / 2);
-        rt.put("PAD", METAL5, pad_strap);
+        if self.clamp.strap_mesh {
+            // The clamp's strap mesh holds Metal5 and TopMetal1 over its array: PAD crosses it
+            // on TopMetal2, down to Metal5 on the plate and over the trunk.
+            // A square land on each end that holds the pulse's TopVia1 and TopVia2 cuts.
+            let mut h = TM2_a.max(pulse.width_nm(Metal::TM2));
+            h += h % 10;
+            let holds = |h: Nm| {
+                let r = Rect::new(0, 0, h, h);
+                [Metal::M5, Metal::TM1]
+                    .iter()
+                    .all(|&m| vias_up(r, m).len() as u32 >= cuts_for(pulse, m))
+            };
+            while !holds(h) {
+                h += 2 * GRID;
+            }
+            let y0 = yc - h / 2;
+            let ends = [plate.x0, tx0].map(|x| {
+                let r = Rect::new(x, y0, x + h, y0 + h);
+                rt.stack_for("PAD", r, (Metal::M5, Metal::TM2), Some(pulse), Grow::Right)
+            });
+            rt.put(
+                "PAD",
+                TOPMETAL2,
+                Rect::new(ends[0].x0, y0, ends[1].x1, y0 + h),
+            );
+        } else {
+            rt.put("PAD", METAL5, pad_strap);
+        }
         let land = Rect::new(tx0, pad_strap.y0, tx1, pad_strap.y1);
         let land = rt.stack_for(
             "PAD",

@@ -144,10 +144,11 @@ impl PadCell {
             drv_p: MosSize::folded(15, 10_000, 400),
             drv_n: MosSize::folded(2, 5_000, 450),
             clamp: ClampSize {
-                nf: 106,
-                wf: 16_000,
-                l: 450,
-                rows: 2,
+                nf: crate::hand::pad::SIGNED_OFF_CLAMP.0,
+                wf: crate::hand::pad::SIGNED_OFF_CLAMP.1,
+                l: crate::hand::pad::SIGNED_OFF_CLAMP.2,
+                rows: crate::hand::pad::SIGNED_OFF_CLAMP.3,
+                strap_mesh: false,
             },
             local: Some(MosSize::folded(8, 5_000, 450)),
             // 16 fingers: the extracted ND/PS gate stress falls from 3.04 to 2.83 V at no area
@@ -258,6 +259,7 @@ impl PadCell {
             l: self.clamp.l,
             rows: self.clamp.rows,
             i_pulse_ma: self.i_pulse_ma(),
+            strap_mesh: self.clamp.strap_mesh,
         }
     }
 
@@ -421,6 +423,14 @@ impl Primitive for PadCell {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn the_hand_clamp_is_the_cells_clamp() {
+        assert_eq!(
+            crate::hand::pad::signed_off_clamp(false),
+            PadCell::default_cell().rail_clamp()
+        );
+    }
 
     #[test]
     fn default_cell_is_legal() {

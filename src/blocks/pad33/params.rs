@@ -49,6 +49,7 @@ impl PadCell {
         part("clamp_wf", ClampMos::PARAMS, "wf"),
         part("clamp_l", ClampMos::PARAMS, "l"),
         part("clamp_rows", ClampMos::PARAMS, "rows"),
+        part("clamp_mesh", ClampMos::PARAMS, "strap_mesh"),
         Param::flag("local").or(ParamDefault::Derived),
         part("local_nf", MosArray::PARAMS, "nf"),
         part("local_wf", MosArray::PARAMS, "wf"),
@@ -121,6 +122,7 @@ impl PadCell {
             ("clamp_wf", len(self.clamp.wf)),
             ("clamp_l", len(self.clamp.l)),
             ("clamp_rows", c(self.clamp.rows)),
+            ("clamp_mesh", ParamDefault::Flag(self.clamp.strap_mesh)),
             ("local", ParamDefault::Flag(self.local.is_some())),
         ]);
         v.extend(mos(["local_nf", "local_wf", "local_l"], local));
@@ -174,6 +176,7 @@ impl PadCell {
                 wf: p.len("clamp_wf"),
                 l: p.len("clamp_l"),
                 rows: p.count("clamp_rows"),
+                strap_mesh: p.flag("clamp_mesh"),
             },
             local: p.flag("local").then(|| mos("local")),
             local_p: p.flag("local_p").then(|| mos("local_p")),
