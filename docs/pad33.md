@@ -194,6 +194,34 @@ What the points say (issue 14):
   farthest source node and VSS. The resistance is in the clamp's own rails and columns
   (`ClampMos`, Metal1-Metal3 fed from one end) and its gate feed: the second generation has to
   feed the clamp from both ends or by a mesh inside the primitive, not only thicken the rails.
+- **A strap mesh on the rail clamp (`clamp_mesh`, measured 2026-12-16, not the default).**
+  `ClampMos::strap_mesh` (src/prim/clamp_mos/feed.rs) stacks every rail of the clamp to Metal5
+  (Metal4 from its bar to its far end, Metal5 over the array, Via3 and Via4 all along) and lays
+  a TopMetal1 strap over each rail as wide as the rail pitch allows (18.32 µm in pad33's clamp;
+  drain and source straps side by side, TM1.b apart, never crossing), TopVia1 all along; PAD then
+  crosses the clamp on TopMetal2 instead of Metal5. Same area (14,067 µm²), full-deck DRC clean,
+  LVS PASS. Hand figure (`olguard hand`, `clamp_feed`: the worst finger's drop along its rail
+  and column at 1.48 A, ITF sheet and cut resistances): 1.047 V as drawn today, 0.167 V meshed.
+  Measured on the R + CC extraction at the recorded worst sets (py/pad33.py `extract`, `hbm`
+  with tstop 100 ns, `tlp`), today's cell rerun beside it:
+
+  | extracted, 1.48 A | today | clamp_mesh |
+  |---|---|---|
+  | HBM gate, PS ss/bcs 125 °C (V) | 3.149 | 3.132 |
+  | HBM gate, ND ss/bcs / typ / wcs 125 °C (V) | 3.118 / 3.081 / 3.050 | 2.958 / 2.920 / 2.889 |
+  | HBM rail at the ports, PS / ND ss/bcs (V) | 4.12 / 4.18 | 4.04 / 4.09 |
+  | TLP gate, PS ss/bcs, ss/typ, sf/bcs, ss/wcs 125 °C, 1 ns edge (V) | 4.395 / 4.355 / 4.350 / 4.330 | 4.342 / 4.304 / 4.279 / 4.263 |
+  | TLP rail at the ports, PS ss/bcs (V) | 6.51 | 6.09 |
+  | HBM pad peak, PS ss/bcs (V) | 12.53 | 12.36 |
+  | capacitance at PAD, ss/typ 125 °C, 0 V / 1.65 V (fF) | 256.6 / 235.4 | 263.5 / 242.3 |
+
+  The mesh takes 0.88 V (hand) out of the clamp's rails, but the gate stress moves by only
+  0.02-0.16 V and the rail at the ports by 0.08 V (HBM) and 0.42 V (TLP): with the rails meshed the
+  rail voltage is the clamp's own on-voltage at the gate its trigger gives it, and the TLP row (1 ns
+  edge) stays 1.04 V over its limit, set by how fast NGATE rises (the driver and NGATE's wiring,
+  not changed here: the gate is fed from both row ends through the spines, the spines from one
+  stub). The PAD strap on TopMetal2 over the meshed clamp adds 7 fF at PAD. Not better at every
+  row (capacitance), so the default stays; the next lever is NGATE's drive and feed.
 - **Pad voltage against capacitance.** At 1.48 A the kit's forward card drops about 8 V across the
   60 µm² primary diode; with the rail in PS the pad reaches 12.1 V (schematic), above the card's
   11.28 V breakdown. Primary diodes 1.5 x longer bring it to 9.8 V at no area, but the cell's
