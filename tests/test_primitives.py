@@ -209,3 +209,34 @@ def test_random_legal_parameters_are_drc_clean_and_match(drc_report, sweep, tmp_
     report = json.loads(js.read_text())
     print(f"LVS: {report}")
     assert report and all(v == "PASS" for v in report.values())
+
+
+def test_clamp_strap_mesh_at_min_and_max_sizes_is_drc_clean_and_matches(olguard):
+    """The rail clamp's strap mesh (`strap_mesh`, src/prim/clamp_mos/feed.rs) on, at the sizes of
+    both presets (at min the rail pitch holds no TopMetal1 strap: Metal4 + Metal5 only): full-deck
+    DRC clean, LVS PASS, the same area as without it, and the mesh drawn (TopMetal1 at max)."""
+    import olguard_sim
+
+    d = OUT / "clamp_mesh"
+    d.mkdir(parents=True, exist_ok=True)
+    gds = []
+    for p in ("min", "max"):
+        plain, area = olguard_sim.gen("nclamp", d / "plain", preset=p)
+        m = re.match(r"nclamp_nf(\d+)_w([\dp]+)_l([\dp]+)_r(\d+)_i(\d+)$", plain)
+        num = lambda s: float(s.replace("p", "."))
+        params = {"nf": int(m[1]), "wf": num(m[2]), "l": num(m[3]), "rows": int(m[4]), "i_pulse_ma": int(m[5]),
+                  "strap_mesh": True}
+        (d / f"{p}.json").write_text(json.dumps(params))
+        cell, mesh_area = olguard_sim.gen("nclamp", d, params=d / f"{p}.json")
+        assert cell == plain + "_m" and mesh_area == area
+        gds.append(d / f"{cell}.gds")
+    js_drc, js_lvs = d / "drc.json", d / "lvs.json"
+    r = kit_python("drc.py", d / "drc_run", *gds, "--json", js_drc)
+    print(r.stdout)
+    drc = json.loads(js_drc.read_text())
+    r = kit_python("lvs.py", d / "lvs_run", *gds, "--json", js_lvs)
+    print(r.stdout)
+    lvs = json.loads(js_lvs.read_text())
+    for g in gds:
+        assert drc[g.stem] == {}, drc[g.stem]
+        assert lvs[g.stem] == "PASS"
