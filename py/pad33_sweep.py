@@ -7,7 +7,8 @@ clamps, primary diodes, driver, series R): the cell is generated (or refused by 
 checks), its four HBM modes run at the corners of the recorded HBM worst sets (tester at 1.48 A
 into a short), the 100 ns square pulse of 1.48 A at the recorded TLP worst sets, the peak pad
 voltage across the diode that should not conduct and the cell's own capacitance (schematic); and,
-when the schematic's HBM passes, the HBM and TLP on its extraction (R + CC). Writes a markdown
+when the schematic's HBM passes (or the point changes the layout only: `clamp_mesh`), the HBM and
+TLP on its extraction (R + CC). Writes a markdown
 table, smallest area first, and the same points as JSON beside it (OUT.json: read by py/plots.py
 for the area-against-gate-stress figure).
 """
@@ -33,7 +34,11 @@ POINTS = [
     ({"clamp_nf": 140, "drv_p_nf": 30}, "bigger rail clamp, driver PMOS x2"),
     ({"trig_c_nf": 3}, "half the trigger capacitor"),
     ({"series_l": 32}, "series resistor twice as long"),
+    ({"clamp_mesh": True}, "rail clamp strap mesh (layout only)"),
 ]
+# Keys that change the layout only (the schematic is the signed-off cell's): their points are
+# extracted whatever the schematic gives, since only the extraction sees them.
+LAYOUT_ONLY = {"clamp_mesh"}
 # The pick: the smallest cell whose extracted gate stress keeps 0.3 V (9 %) under the 3.3 V limit
 # at the worst corner, for what the extraction leaves out (well and substrate resistance).
 MARGIN_V = 0.3
@@ -58,7 +63,7 @@ def point(params, tag):
     res = {"area": area, "sch": w["v_gate"], "sch_at": _at(w), "tlp": tw["v_gate"], "tlp_at": _at(tw),
            "pad": max(r["v_rev"] for r in rows + tl), "cap": max(cap["cap_0v"], cap["cap_1v65"]) * 1e15}
     # extracted only for the candidates: HBM inside the 3.0 V target and TLP near its limit
-    if w["v_gate"] < 3.0 and tw["v_gate"] < 3.45:
+    if (w["v_gate"] < 3.0 and tw["v_gate"] < 3.45) or LAYOUT_ONLY & set(params):
         pex = pad33.extract(d / "pad33.gds", d / "pad33.cdl", d / "pex")
         xr = pad33.hbm(pex, _corners("extracted"), tag=f"sweep_{tag}_pex", tstop="100n")
         xw = max(xr, key=lambda r: r["v_gate"])
