@@ -138,7 +138,7 @@ Primitives (release 1):
 | nmos, pmos | `MosArray` (HV finger array, 1 or 2 rows, tracks sized from the DC current) | nf, wf, l, dummies, track_w, rows, i_dc_ua |
 | nmirror, pmirror | `Mirror` (reference + outputs, centroid-symmetric, optional cascode, 1 or 2 rows) | ratios, wf, l, cascode, rows |
 | npair, ppair | `CcPair` (ABBA, or AB/BA on two rows) | reps, wf, l, rows |
-| nclamp | `ClampMos` (HV NMOS ESD rail clamp sized for the HBM pulse) | nf (even), wf, l, rows, i_pulse_ma |
+| nclamp | `ClampMos` (HV NMOS ESD rail clamp sized for the HBM pulse) | nf (even), wf, l, rows, i_pulse_ma, strap_mesh (rails to Metal5 under TopMetal1 straps; pad33 key `clamp_mesh`) |
 
 Blocks (src/blocks, `olguard list --blocks`) go through the same entry: `--preset default` is
 the signed-off cell, `--params` takes flat keys over its parts' sizes, each optional with the
