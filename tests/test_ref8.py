@@ -20,7 +20,8 @@ def sch_figs():
 
 
 @pytest.mark.parametrize("key", ["branch_current", "quiescent_current", "npn_vce", "tempco", "line_sensitivity",
-                                 "startup_time", "branch_mismatch_3sigma"])
+                                 "startup_time", "branch_mismatch_3sigma", "brownout_recovery",
+                                 "neighbour_disturbance", "compliance_headroom"])
 def test_row_at_its_recorded_worst_set(sch_figs, key):
     assert worstcase.holds_all(sch_figs, key)
 
@@ -49,3 +50,25 @@ def test_planted_fault_mis_sized_mirror_is_flagged():
     # still inside 10 uA +-15 %, so only the median check can see it
     assert all(8.5e-6 < i < 11.5e-6 for i in r["i"])
     assert r["median_dev_pct"] > ref8.MEDIAN_TOL_PCT
+
+
+def test_a_bench_refuses_an_operating_point_it_cannot_trust():
+    """Every bench checks its own operating point before it reports (ref8.trusted): a NaN (the
+    RESULT reader drops it: a missing key) or currents into the block that do not add up to its
+    supply current raise instead of giving a figure."""
+    good = {"kcl": 2e-9, "i1": 1e-5}
+    assert ref8.trusted(good, ("i1",), "planted") is good
+    for bad in ({"kcl": 2e-9}, {"kcl": 0.02, "i1": 1e-5}, {"i1": 1e-5}):
+        with pytest.raises(RuntimeError, match="not trusted"):
+            ref8.trusted(bad, ("i1",), "planted")
+
+
+def test_matched_units_are_separate_instances_in_the_simulation_view():
+    """One mismatch draw per matched unit: no device line of the generated SPICE view carries an
+    m= other than 1 (Q2's eight units are eight instances)."""
+    text = ref8.generated_dut().read_text()
+    mult = [l for l in text.splitlines() if l.startswith("X") and " m=" in l and " m=1" not in l]
+    q2 = [l for l in text.splitlines() if l.split()[:1] and l.split()[0].startswith("XQ") and " Q2N Q2N " in l]
+    print(f"{len(q2)} Q2 units; multiplied lines: {mult}")
+    assert not mult
+    assert len(q2) == 8
