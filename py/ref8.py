@@ -133,12 +133,17 @@ def _run(bench, tag, dut=None, **kw):
     return olguard_sim.run(deck)
 
 
-def trusted(r, keys, what, tol=1e-3):
+KCL_TOL = 5e-3  # five times ngspice's reltol (1e-3): a DC sweep's points converge to about 1e-3
+
+
+def trusted(r, keys, what, tol=KCL_TOL):
     """The bench's own check of its operating point before it reports: every figure in `keys` a
     number (ngspice prints nan, which the RESULT reader does not take, so a NaN is a missing key),
     and the currents into the block adding up (`kcl`: supply current less ground and output
-    currents, relative to the supply current) to `tol` (the solver's gmin shunts to ground leave
-    a few 1e-6 of it at 125 C; a false solution after gmin stepping breaks one or both)."""
+    currents, relative to the supply current) to `tol`. A plain op lands at 1e-12 of it; the points
+    of a temperature sweep at up to 1e-3 (each converges to reltol, and the supply current is the
+    sum of many); a node left without a DC path, or a solution the solver reached with its gmin
+    shunts still in, breaks it by far more."""
     bad = [k for k in ("kcl", *keys) if k not in r or r[k] != r[k]]
     if bad or abs(r["kcl"]) > tol:
         raise RuntimeError(f"ref8 {what}: operating point not trusted (missing/NaN {bad}, KCL residual {r.get('kcl')})")

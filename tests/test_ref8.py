@@ -2,6 +2,8 @@
 row, the brief's figure and its corner. Short form: each row at the worst set the last full search
 recorded (spec/worst.csv), ref8.MC_N fixed-seed Monte Carlo runs. The DUT is ref8.DUT: the generated view of the signed-off block (REF8_DUT=schematic
 for the designer's hand netlist, extracted for the RC extraction; any netlist path also works)."""
+import statistics
+
 import pytest
 
 import ref8
@@ -72,3 +74,28 @@ def test_matched_units_are_separate_instances_in_the_simulation_view():
     print(f"{len(q2)} Q2 units; multiplied lines: {mult}")
     assert not mult
     assert len(q2) == 8
+
+
+def test_hand_core_mismatch_matches_monte_carlo(olguard):
+    """src/hand/mismatch.rs (`olguard hand`, section core_mismatch) against a 64-run fixed-seed
+    Monte Carlo of the generated view at typical: the core's σ (the mean of the eight branches
+    against nominal: every branch moves with it) and the branch-to-branch σ (each branch against
+    the run's mean: the mirror unit pair's σ times sqrt(7/16))."""
+    import json
+    import math
+    import subprocess
+
+    hand = json.loads(subprocess.run([olguard, "hand"], capture_output=True, text=True, check=True).stdout)["core_mismatch"]
+    nom, runs = ref8.monte_carlo_runs(n=64, seed=ref8.MC_SEED, corner=ref8.TYP)
+    n0 = sum(nom) / 8
+    core = [sum(r) / 8 / n0 - 1 for r in runs]
+    b2b = [i / (sum(r) / 8) - 1 for r in runs for i in r]
+    s_core = statistics.stdev(core)
+    s_b2b = statistics.stdev(b2b)
+    h_b2b = hand["sigma_branch_unit"] * math.sqrt(7 / 16)
+    print(f"core sigma: hand {hand['sigma_core'] * 100:.3f} % (npn {hand['sigma_npn'] * 100:.3f}, pair "
+          f"{hand['sigma_mn_pair'] * 100:.3f}, feed {hand['sigma_feed'] * 100:.3f}, R {hand['sigma_resistors'] * 100:.3f}), "
+          f"Monte Carlo {s_core * 100:.3f} % (64 runs seed {ref8.MC_SEED}, typical)")
+    print(f"branch-to-branch sigma: hand {h_b2b * 100:.3f} %, Monte Carlo {s_b2b * 100:.3f} %")
+    assert 0.7 < s_core / hand["sigma_core"] < 1.4
+    assert 0.6 < s_b2b / h_b2b < 1.7

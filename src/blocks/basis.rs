@@ -140,8 +140,13 @@ pub fn annotate(mut report: Value) -> Value {
         let Some(fig) = section.as_object_mut() else {
             continue;
         };
-        // The latch-up figures are computed from the signed-off pad's own diodes.
-        let default = if name == "latchup" { CELL } else { START };
+        // The latch-up figures are computed from the signed-off pad's own diodes, the core
+        // mismatch budget from the signed-off ref8 (hand::mismatch::signed_off).
+        let default = if name == "latchup" || name == "core_mismatch" {
+            CELL
+        } else {
+            START
+        };
         let mut basis = Map::new();
         for key in fig.keys() {
             let text = if CONSTANTS.contains(&(name.as_str(), key.as_str())) {
