@@ -136,17 +136,21 @@ def _run(bench, tag, dut=None, **kw):
 KCL_TOL = 5e-3  # five times ngspice's reltol (1e-3): a DC sweep's points converge to about 1e-3
 
 
-def trusted(r, keys, what, tol=KCL_TOL):
+def trusted(r, keys, what, tol=KCL_TOL, tstop=None):
     """The bench's own check of its operating point before it reports: every figure in `keys` a
     number (ngspice prints nan, which the RESULT reader does not take, so a NaN is a missing key),
     and the currents into the block adding up (`kcl`: supply current less ground and output
     currents, relative to the supply current) to `tol`. A plain op lands at 1e-12 of it; the points
     of a temperature sweep at up to 1e-3 (each converges to reltol, and the supply current is the
     sum of many); a node left without a DC path, or a solution the solver reached with its gmin
-    shunts still in, breaks it by far more."""
+    shunts still in, breaks it by far more. A transient (`tstop` given) must also have reached its
+    end (`tend`): ngspice aborts on "timestep too small" and the last point is no final value, so
+    such a run is marked `aborted` and its caller reports the whole window (a failing figure,
+    labelled so), never the last point."""
     bad = [k for k in ("kcl", *keys) if k not in r or r[k] != r[k]]
     if bad or abs(r["kcl"]) > tol:
         raise RuntimeError(f"ref8 {what}: operating point not trusted (missing/NaN {bad}, KCL residual {r.get('kcl')})")
+    r["aborted"] = tstop is not None and not r.get("tend", 0) >= 0.999 * tstop
     return r
 
 
@@ -257,7 +261,8 @@ def startup(short=True, cases=None, dut=None, method=STARTUP_METHOD):
         else:
             kw.update(tstop=tr + 30e-6, tstep=1e-7)
         tag = _tag(*c, "tr", f"{tr:g}", *(() if meth == "trap" else (meth,)))
-        r = trusted(_run("startup", tag, dut, **kw), ("t_settle_us", "vce_max", "ifin_min"), f"startup at {c} ramp {tr:g}")
+        r = trusted(_run("startup", tag, dut, **kw), ("t_settle_us", "vce_max", "ifin_min"), f"startup at {c} ramp {tr:g}",
+                    tstop=kw["tstop"])
         row = _corner(c)
         row["ramp_s"] = tr
         row["method"] = meth
@@ -265,6 +270,8 @@ def startup(short=True, cases=None, dut=None, method=STARTUP_METHOD):
         row.update(r)
         # the figure: from t = 0 for the 1 us ramp; from the end of the ramp for slow ramps
         row["t_startup_us"] = r["t_settle_us"] if tr < 1e-5 else r["t_after_ramp_us"]
+        if r["lost"] or r["aborted"]:  # zero state kept, or the run did not finish: the whole window
+            row["t_startup_us"] = kw["tstop"] * 1e6
         return row
 
     return _pmap(one, cs)
@@ -315,7 +322,19 @@ def monte_carlo(n=40, seed=8, corner=TYP, core=True, dut=None):
     return rows
 
 
-# planted fault ------------------------------------------------------------------------------
+# planted faults -----------------------------------------------------------------------------
+def without_startup(dut=None):
+    """A copy of the DUT with the start-up's injection device (XMS1*) removed."""
+    src = Path(dut or DUT)
+    out = OUT / "dut" / f"{src.stem}_fault_nostartup.sp"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lines = src.read_text().splitlines()
+    kept = [l for l in lines if not l.upper().startswith("XMS1")]
+    assert len(kept) < len(lines), f"no XMS1 in {src}"
+    out.write_text("\n".join(kept) + "\n")
+    return out
+
+
 def faulty_dut(device="XMP5", factor=1.10, dut=None):
     """A copy of the DUT with one mirror output (main and cascode of branch IOUT4) 10 % wide."""
     src = Path(dut or DUT)
@@ -477,7 +496,8 @@ def _deterministic(view, pick, ext):
         cases = [(_t(c), float(c["ramp"]), c.get("method", STARTUP_METHOD)) for c in st]
         for c, r in zip(st, startup(cases=cases)):
             out.append(Figure("startup_time", r["t_startup_us"], view, "startup", c,
-                              f"{ext}ramp {r['ramp_s'] * 1e6:g} us, {r['method']}, {_c(r)}"))
+                              f"{ext}ramp {r['ramp_s'] * 1e6:g} us, {r['method']}, {_c(r)}"
+                              + (" (transient aborted: timestep too small)" if r["aborted"] else "")))
             out.append(Figure("npn_vce", r["vce_max"], view, "startup", c, f"{ext}during start-up, {_c(r)}"))
     out += ref8_robust.deterministic(view, pick, ext)
     return out

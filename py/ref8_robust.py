@@ -55,7 +55,7 @@ def brownout(corners, dut=None):
         tag = ref8._tag(c["mos"], c["hbt"], c["res"], c["temp"], c["vdd"], "dip", c["dip"], c["method"])
         r = ref8._run("brownout", tag, dut, mos=c["mos"], hbt=c["hbt"], res=c["res"], temp=c["temp"], vdd=c["vdd"],
                       vdip=c["dip"], rload=f"{RLOAD:g}", method=c["method"], tstep=BROWNOUT_TSTEP)
-        return ref8.trusted(r, ("t_recover_us", "ipre_min", "lost"), f"brown-out at {c}")
+        return ref8.trusted(r, ("t_recover_us", "ipre_min", "lost"), f"brown-out at {c}", tstop=85.2e-6)
 
     return ref8._pmap(one, corners)
 
@@ -65,7 +65,7 @@ def neighbour(corners, dut=None):
         tag = ref8._tag(c["mos"], c["hbt"], c["res"], c["temp"], c["vdd"], c["rail"], c["method"])
         r = ref8._run("neighbour", tag, dut, mos=c["mos"], hbt=c["hbt"], res=c["res"], temp=c["temp"], vdd=c["vdd"],
                       vstep=c["vdd"] if c["rail"] == "vdd" else 0, method=c["method"])
-        return ref8.trusted(r, ("other_dev_pct",), f"neighbour at {c}")
+        return ref8.trusted(r, ("other_dev_pct",), f"neighbour at {c}", tstop=12e-6)
 
     return ref8._pmap(one, corners)
 
@@ -92,9 +92,9 @@ def mc_startup_runs(c, n, seed, dut=None):
     out = []
     for j in range(n):
         run = {k[:-len(f"_r{j}")]: v for k, v in r.items() if k.endswith(f"_r{j}")}
-        ref8.trusted(run, ("ts", "ta", "lost"), f"Monte Carlo start-up run {j} at {c}")
+        ref8.trusted(run, ("ts", "ta", "lost"), f"Monte Carlo start-up run {j} at {c}", tstop=tstop)
         t = run["ts"] if tr < 1e-5 else run["ta"]
-        out.append(tstop * 1e6 if run["lost"] else t)
+        out.append(tstop * 1e6 if run["lost"] or run["aborted"] else t)
     return out
 
 
@@ -127,13 +127,18 @@ def deterministic(view, pick, ext, dut=None):
     out = []
     cs = pick("brownout")
     for c, r in zip(cs, brownout(cs, dut)):
+        if r["aborted"]:
+            r["t_recover_us"] = 60.0  # the whole window after the dip
         out.append(Figure("brownout_recovery", r["t_recover_us"], view, "brownout", c,
                           f"{ext}dip to {c['dip']:g} V for 20 us, loads {RLOAD / 1e3:g} kOhm, {c['method']}, {_c(c)}"
-                          + (" (state lost)" if r["lost"] else "")))
+                          + (" (state lost)" if r["lost"] else "") + (" (transient aborted)" if r["aborted"] else "")))
     cs = pick("neighbour")
     for c, r in zip(cs, neighbour(cs, dut)):
+        if r["aborted"]:
+            r["other_dev_pct"] = 100.0
         out.append(Figure("neighbour_disturbance", r["other_dev_pct"], view, "neighbour", c,
-                          f"{ext}IOUT1 stepped {ref8.VOUT} V -> {c['rail'].upper()} in 10 ns, {c['method']}, {_c(c)}"))
+                          f"{ext}IOUT1 stepped {ref8.VOUT} V -> {c['rail'].upper()} in 10 ns, {c['method']}, {_c(c)}"
+                          + (" (transient aborted)" if r["aborted"] else "")))
     cs = pick("compliance")
     for c, r in zip(cs, compliance(cs, dut)):
         out.append(Figure("compliance_headroom", r["headroom_v"], view, "compliance", c,

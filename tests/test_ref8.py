@@ -99,3 +99,27 @@ def test_hand_core_mismatch_matches_monte_carlo(olguard):
     print(f"branch-to-branch sigma: hand {h_b2b * 100:.3f} %, Monte Carlo {s_b2b * 100:.3f} %")
     assert 0.7 < s_core / hand["sigma_core"] < 1.4
     assert 0.6 < s_b2b / h_b2b < 1.7
+
+
+ZERO_STATE = [(ref8.TYP, 1e-6), (ref8.TYP, 1e-3), (("ss", "bcs", "wcs", 125, 3.0), 1e-6), (("fs", "wcs", "bcs", -40, 3.0), 1e-6)]
+
+
+def test_zero_state_benches_start_and_fail_without_the_start_up_device():
+    """Zero-state benches: the supply ramps from 0 V with every node at 0 (1 us and 1 ms ramps,
+    typical and the extreme corners) and the start-up row's check must pass; with the start-up's
+    injection device removed (planted fault) the same benches must fail it (the core stays in its
+    zero state), and so must the brown-out bench."""
+    import olguard_spec
+    import ref8_robust
+
+    good = ref8.startup(cases=ZERO_STATE)
+    bad = ref8.startup(cases=ZERO_STATE, dut=ref8.without_startup())
+    for g, b in zip(good, bad):
+        print(f"zero state [{_c(g)}, ramp {g['ramp_s']:g} s]: start-up {g['t_startup_us']:.2f} us; without MS1 "
+              f"{b['t_startup_us']:.1f} us (final {b['ifin_min'] * 1e6:.4f} uA, lost {b['lost']:g})")
+        assert olguard_spec.check("startup_time", g["t_startup_us"], f"zero state, {_c(g)}")
+        assert b["lost"] and not olguard_spec.check("startup_time", b["t_startup_us"], "planted fault: no start-up")
+    c = dict(ref8._d(ref8.TYP), dip=1.0, method="trap")
+    (bo,) = ref8_robust.brownout([c], dut=ref8.without_startup())
+    print(f"brown-out without MS1: recovery {bo['t_recover_us']:.1f} us, lost {bo['lost']:g}")
+    assert not olguard_spec.check("brownout_recovery", bo["t_recover_us"], "planted fault: no start-up")

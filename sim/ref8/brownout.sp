@@ -94,6 +94,7 @@ end
 let va = vecmax(v(x1.a))
 let vb = vecmax(v(x1.q2n))
 let vce = va + (vb - va) * (vb gt va)
-echo RESULT t_recover_us=$&tr ipre_min=$&ipm lost=$&lost vce_max=$&vce
+let tend = time[n]
+echo RESULT tend=$&tend t_recover_us=$&tr ipre_min=$&ipm lost=$&lost vce_max=$&vce
 .endc
 .end

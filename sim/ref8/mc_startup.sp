@@ -61,6 +61,8 @@ dowhile run < nmc
     let lost = 1
   end
   let kcl = (-i(VDD)[n] - i(VSS)[n] - i(V1)[n] - i(V2)[n] - i(V3)[n] - i(V4)[n] - i(V5)[n] - i(V6)[n] - i(V7)[n] - i(V8)[n]) / (-i(VDD)[n])
+  let tend = time[n]
+  set tendv = "$&tend"
   set tsv = "$&ts"
   set tav = "$&ta"
   set lostv = "$&lost"
@@ -68,7 +70,7 @@ dowhile run < nmc
   set dt = $curplot
   setplot $scratch
   destroy $dt
-  echo RESULT ts_r$&run=$tsv ta_r$&run=$tav lost_r$&run=$lostv kcl_r$&run=$kclv
+  echo RESULT tend_r$&run=$tendv ts_r$&run=$tsv ta_r$&run=$tav lost_r$&run=$lostv kcl_r$&run=$kclv
   reset
   let run = run + 1
 end

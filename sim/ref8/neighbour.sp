@@ -42,6 +42,7 @@ let dk = vecmax(abs(i(V8)/i(V8)[0] - 1))
 let d = d + (dk - d) * (dk gt d)
 let dpct = d*100
 let ds = vecmax(abs(i(V1)/i(V1)[0] - 1))*100
-echo RESULT other_dev_pct=$&dpct self_dev_pct=$&ds
+let tend = time[length(time) - 1]
+echo RESULT tend=$&tend other_dev_pct=$&dpct self_dev_pct=$&ds
 .endc
 .end

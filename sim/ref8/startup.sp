@@ -56,7 +56,8 @@ let lost = ifin lt 5e-6
 * the bench's own operating-point check: KCL at the end of the run
 let kclv = (-i(VDD) - i(VSS) - i(V1) - i(V2) - i(V3) - i(V4) - i(V5) - i(V6) - i(V7) - i(V8)) / (-i(VDD))
 let kcl = kclv[n]
-echo RESULT kcl=$&kcl t_settle_us=$&ts t_after_ramp_us=$&ta ifin_min=$&ifin vce_max=$&vce lost=$&lost
+let tend = time[n]
+echo RESULT tend=$&tend kcl=$&kcl t_settle_us=$&ts t_after_ramp_us=$&ta ifin_min=$&ifin vce_max=$&vce lost=$&lost
 * waveform for the datasheet figure (py/plots.py), after the RESULT line; changes no figure
 wrdata startup_wave.txt i(V1) v(x1.a) v(x1.q2n) v(vdd)
 .endc
