@@ -147,7 +147,7 @@ local_nf/wf/l).
 one interleaved rppd array with a dummy at each end, the cascoded pmirror in four rows,
 MN1/MN2, start-up): 18 181 µm² (301.3 x 60.35 µm) at `--preset default`, IOUT pins on the top edge (Metal4), VDD and VSS on Metal5 rails. Its keys
 (`olguard params ref8`): npn_n/rows/dummies, r1/r2a/r2b/rb_units, r_w, r_l, r_dummies, branches,
-mirror_wf/l/rows (rows: 4 only), core_nf/wf/l/rows, ms1/ms2/ms3_wf/l, gap. The benches run on its generated
+mirror_wf/l/rows (rows: 4 only), core_nf/wf/l/rows, ms1/ms2/ms3_wf/l, ms3_nf, gap. The benches run on its generated
 SPICE view (py/ref8.py; `REF8_DUT=schematic` for the designer's hand netlist, `extracted` for the RC
 extraction); tests/test_ref8*.py hold its sign-off.
 
