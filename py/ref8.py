@@ -154,6 +154,21 @@ def trusted(r, keys, what, tol=KCL_TOL, tstop=None):
     return r
 
 
+def run_tran(bench, tag, dut=None, **kw):
+    """_run() for a transient bench; a run that ngspice aborts before it writes any RESULT value
+    ("Timestep too small", at the initial point or later) returns {"aborted": True, "tend": 0}
+    instead of raising, so that its caller reports the whole window as a failing figure, labelled,
+    and the search goes on. Any other failure raises."""
+    try:
+        return _run(bench, tag, dut, **kw)
+    except RuntimeError:
+        log = run_dir(bench, tag, dut) / f"{bench}.log"
+        text = log.read_text(errors="replace") if log.exists() else ""
+        if "Timestep too small" not in text:
+            raise
+        return {"aborted": True, "tend": 0.0, "initial": "initial timepoint" in text}
+
+
 def _pmap(fn, items):
     with ThreadPoolExecutor(WORKERS) as ex:
         return list(ex.map(fn, items))
@@ -261,8 +276,11 @@ def startup(short=True, cases=None, dut=None, method=STARTUP_METHOD):
         else:
             kw.update(tstop=tr + 30e-6, tstep=1e-7)
         tag = _tag(*c, "tr", f"{tr:g}", *(() if meth == "trap" else (meth,)))
-        r = trusted(_run("startup", tag, dut, **kw), ("t_settle_us", "vce_max", "ifin_min"), f"startup at {c} ramp {tr:g}",
-                    tstop=kw["tstop"])
+        r = run_tran("startup", tag, dut, **kw)
+        if r.get("aborted"):
+            r.update(t_settle_us=kw["tstop"] * 1e6, t_after_ramp_us=kw["tstop"] * 1e6, vce_max=0.0, ifin_min=0.0, lost=1.0)
+        else:
+            r = trusted(r, ("t_settle_us", "vce_max", "ifin_min"), f"startup at {c} ramp {tr:g}", tstop=kw["tstop"])
         row = _corner(c)
         row["ramp_s"] = tr
         row["method"] = meth
@@ -498,7 +516,8 @@ def _deterministic(view, pick, ext):
             out.append(Figure("startup_time", r["t_startup_us"], view, "startup", c,
                               f"{ext}ramp {r['ramp_s'] * 1e6:g} us, {r['method']}, {_c(r)}"
                               + (" (transient aborted: timestep too small)" if r["aborted"] else "")))
-            out.append(Figure("npn_vce", r["vce_max"], view, "startup", c, f"{ext}during start-up, {_c(r)}"))
+            if not r["aborted"]:
+                out.append(Figure("npn_vce", r["vce_max"], view, "startup", c, f"{ext}during start-up, {_c(r)}"))
     out += ref8_robust.deterministic(view, pick, ext)
     return out
 

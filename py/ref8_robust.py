@@ -53,8 +53,10 @@ def _c(c):
 def brownout(corners, dut=None):
     def one(c):
         tag = ref8._tag(c["mos"], c["hbt"], c["res"], c["temp"], c["vdd"], "dip", c["dip"], c["method"])
-        r = ref8._run("brownout", tag, dut, mos=c["mos"], hbt=c["hbt"], res=c["res"], temp=c["temp"], vdd=c["vdd"],
-                      vdip=c["dip"], rload=f"{RLOAD:g}", method=c["method"], tstep=BROWNOUT_TSTEP)
+        r = ref8.run_tran("brownout", tag, dut, mos=c["mos"], hbt=c["hbt"], res=c["res"], temp=c["temp"], vdd=c["vdd"],
+                          vdip=c["dip"], rload=f"{RLOAD:g}", method=c["method"], tstep=BROWNOUT_TSTEP)
+        if r.get("aborted"):
+            return dict(r, t_recover_us=60.0, lost=1.0)
         return ref8.trusted(r, ("t_recover_us", "ipre_min", "lost"), f"brown-out at {c}", tstop=85.2e-6)
 
     return ref8._pmap(one, corners)
@@ -63,8 +65,10 @@ def brownout(corners, dut=None):
 def neighbour(corners, dut=None):
     def one(c):
         tag = ref8._tag(c["mos"], c["hbt"], c["res"], c["temp"], c["vdd"], c["rail"], c["method"])
-        r = ref8._run("neighbour", tag, dut, mos=c["mos"], hbt=c["hbt"], res=c["res"], temp=c["temp"], vdd=c["vdd"],
-                      vstep=c["vdd"] if c["rail"] == "vdd" else 0, method=c["method"])
+        r = ref8.run_tran("neighbour", tag, dut, mos=c["mos"], hbt=c["hbt"], res=c["res"], temp=c["temp"], vdd=c["vdd"],
+                          vstep=c["vdd"] if c["rail"] == "vdd" else 0, method=c["method"])
+        if r.get("aborted"):
+            return dict(r, other_dev_pct=100.0)
         return ref8.trusted(r, ("other_dev_pct",), f"neighbour at {c}", tstop=12e-6)
 
     return ref8._pmap(one, corners)
