@@ -108,7 +108,9 @@ def test_zero_state_benches_start_and_fail_without_the_start_up_device():
     """Zero-state benches: the supply ramps from 0 V with every node at 0 (1 us and 1 ms ramps,
     typical and the extreme corners) and the start-up row's check must pass; with the start-up's
     injection device removed (planted fault) the same benches must fail it (the core stays in its
-    zero state), and so must the brown-out bench."""
+    zero state), and so must the brown-out bench. (The signed-off cell's own brown-out recovery is
+    the same with and without MS1, 49 us at typical: its start-up does not fire again after a dip,
+    issue 15; spec/open.csv lists the row.)"""
     import olguard_spec
     import ref8_robust
 
