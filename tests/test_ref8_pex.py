@@ -103,7 +103,8 @@ def test_extracted_netlist_converges_in_a_plain_op_at_every_corner(ext):
     assert "floating piece" in text or "Rtie_" not in text
     cs = [(m, "typ", "typ", t, v) for m in ref8.MOS for t in ref8.TEMPS for v in ref8.VDDS]
     rows = ref8._pmap(lambda c: ref8.op_point(c, dut=ext, tag=ref8._tag("plainop165", *c), vout=1.65), cs)
-    sch = ref8._pmap(lambda c: ref8.op_point(c, tag=ref8._tag("plainop165", *c), vout=1.65), cs)
+    gen = ref8.generated_dut()  # ref8.DUT is the extraction in this module
+    sch = ref8._pmap(lambda c: ref8.op_point(c, dut=gen, tag=ref8._tag("plainop165", *c), vout=1.65), cs)
     bad = []
     for c, r, s in zip(cs, rows, sch):
         log = (ref8.run_dir("op", ref8._tag("plainop165", *c), ext) / "op.log").read_text(errors="replace").lower()
