@@ -388,11 +388,19 @@ fn an_unwritable_out_is_refused_and_nothing_is_left() {
         if !prefix.is_empty() {
             cmd.args(&prefix[1..]).arg(&bin);
         }
-        let r = cmd
-            .args(["gen", "nmos", "--preset", "min", "--out"])
-            .arg(&out)
-            .output()
-            .unwrap();
+        cmd.args(["gen", "nmos", "--preset", "min", "--out"])
+            .arg(&out);
+        // The copy of the program was just written: a child that another test thread forked
+        // meanwhile may still hold it open for writing, and exec then fails with ETXTBSY ("Text
+        // file busy") until that child has exec'd. Retry that failure only.
+        let mut r = cmd.output().unwrap();
+        for _ in 0..50 {
+            if !text(&r.stderr).contains("Text file busy") {
+                break;
+            }
+            std::thread::sleep(std::time::Duration::from_millis(100));
+            r = cmd.output().unwrap();
+        }
         let err = text(&r.stderr);
         assert_eq!(r.status.code(), Some(1), "{out:?}: {err}");
         assert!(err.contains("Permission denied"), "{err}");
