@@ -11,7 +11,9 @@
 //! finger). Where the ties were moved away but the diodes kept their places, these two stay short
 //! while the shunts grow: the geometry that latches.
 
-use super::taps::{min_spacing_um, row_from, DiodeTaps, LatchupAssume, LatchupRow};
+use super::taps::{
+    min_spacing_um, row_from, spacing_sweep_um, DiodeTaps, LatchupAssume, LatchupRow,
+};
 use serde_json::{json, Value};
 
 /// The geometry of the pnpn path as measured on a drawn cell.
@@ -116,14 +118,7 @@ impl MeasuredGeom {
     /// The spacing sweep of the drawn geometry: the rule minimum of its edges, 0.5, 1, 2, 5 and
     /// 10 µm, and the drawn spacing itself.
     pub fn spacings(&self) -> Vec<f64> {
-        let min = min_spacing_um(&self.n, &self.p);
-        let mut v = vec![min];
-        v.extend(
-            [0.5, 1.0, 2.0, 5.0, 10.0]
-                .iter()
-                .copied()
-                .filter(|s| *s > min),
-        );
+        let mut v = spacing_sweep_um(min_spacing_um(&self.n, &self.p));
         let drawn = (self.spacing_um * 1000.0).round() / 1000.0;
         if !v.iter().any(|s| (s - drawn).abs() < 1e-6) {
             v.push(drawn);

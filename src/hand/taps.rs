@@ -606,10 +606,8 @@ pub fn row_from(
     }
 }
 
-/// The spacing sweep: the rule minimum, then 0.5, 1, 2, 5 and 10 µm.
-pub fn default_spacings_um(n: &FingerDiode, p: &FingerDiode) -> Vec<f64> {
-    let g = LatchupGeom::new(n, p, 0.0);
-    let min = min_spacing_um(&g.n, &g.p);
+/// The spacing sweep from a rule minimum: the minimum, then 0.5, 1, 2, 5 and 10 µm above it.
+pub fn spacing_sweep_um(min: f64) -> Vec<f64> {
     let mut v = vec![min];
     v.extend(
         [0.5, 1.0, 2.0, 5.0, 10.0]
@@ -618,6 +616,12 @@ pub fn default_spacings_um(n: &FingerDiode, p: &FingerDiode) -> Vec<f64> {
             .filter(|s| *s > min),
     );
     v
+}
+
+/// The spacing sweep of two diodes: the rule minimum, then 0.5, 1, 2, 5 and 10 µm.
+pub fn default_spacings_um(n: &FingerDiode, p: &FingerDiode) -> Vec<f64> {
+    let g = LatchupGeom::new(n, p, 0.0);
+    spacing_sweep_um(min_spacing_um(&g.n, &g.p))
 }
 
 /// The latch-up table of two drawn diodes over `spacings_um`.
