@@ -65,8 +65,12 @@ Wall time of `bash .ci/run` from a fresh clone pinned to 2 cores: 34 min 59 s (p
 255 tests: every primitive preset through the full DRC deck and LVS, both blocks' sign-off,
 the short form of every bench on the schematic and extracted views, pad33's TLP and planted
 faults, the sign-off table, the views; measured on a shared, loaded machine). `make main`
-(every corner) took 14 min 29 s on 6 cores before pad33's TLP bench; pad33's full search alone
-(`signoff.py --full --blocks pad33`) takes 23 min 25 s on 4 cores. One DRC run covers every preset
+(every corner) took 14 min 29 s on 6 cores before the issue-13 benches; the full search now takes
+23 min 25 s for pad33 (`signoff.py --full --blocks pad33`, 3,054 figures) and about 67 min for
+ref8 (55 min schematic, 12 min extracted; its 810 start-up transients take 33 min of it and the
+brown-out bench 13), each on 4 cores of a shared machine: about three hours on 2 cores, over the
+hour issue 13 asks for (what would bring it down: one ngspice per model set for the DC benches
+instead of one per corner, the transients' time steps, the search over ramps and dips). One DRC run covers every preset
 and planted fault together (a tile of all cells); LVS and the benches run one process a core;
 a bench whose deck and netlists are unchanged is read back instead of rerun.
 
