@@ -213,7 +213,7 @@ def test_latchup_holding_voltage_over_spacing(sch_figs):
 
 def test_latchup_geometry_read_from_the_gds_is_the_drawn_one(cell):
     """The reader (verify/latchup_geom.py) on the signed-off cell: the shunts it measures are the
-    ones the fields give (src/hand/taps.rs); the npn's base too. The link is measured."""
+    ones the fields give (src/hand/latchup.rs); the npn's base too. The link is measured."""
     lu, fields = pad33.latchup_geom(cell[0]), pad33.hand()["latchup"]
     print({k: lu[k] for k in ("cell_spacing_um", "npn_base_um", "link_um", "n", "p")})
     assert lu["cell_spacing_um"] == fields["cell_spacing_um"]

@@ -1,5 +1,5 @@
 * pad33 bench 4: the parasitic pnpn VDD-to-VSS latch-up path (reference paper Fig. 2) as a
-* lumped circuit, its resistances and gains filled in from src/hand/taps.rs (LatchupRow).
+* lumped circuit, its resistances and gains filled in from src/hand/latchup.rs (LatchupRow).
 * Method and assumptions: sim/pad33/LATCHUP.md. Placeholders @KEY@ are filled by
 * py/olguard_sim.render() from LatchupRow::spice_params() plus TEMP.
 *

@@ -1,6 +1,6 @@
 //! Latch-up from the drawn cell: the tap geometry read back from a generated GDS
 //! (verify/latchup_geom.py, KLayout) instead of the primitive's fields, and the lumped pnpn's
-//! figures (`taps::LatchupRow`) computed from it. `olguard hand --latchup-geom FILE.json`.
+//! figures (`latchup::LatchupRow`) computed from it. `olguard hand --latchup-geom FILE.json`.
 //!
 //! The reader measures what the lumped circuit's elements run over, on the drawing: per primary
 //! diode the junction fingers, the ties beside them (teeth between the fingers, or none) and the
@@ -11,9 +11,8 @@
 //! finger). Where the ties were moved away but the diodes kept their places, these two stay short
 //! while the shunts grow: the geometry that latches.
 
-use super::taps::{
-    min_spacing_um, row_from, spacing_sweep_um, DiodeTaps, LatchupAssume, LatchupRow,
-};
+use super::latchup::{row_from, spacing_sweep_um, LatchupAssume, LatchupRow};
+use super::taps::{min_spacing_um, DiodeTaps};
 use serde_json::{json, Value};
 
 /// The geometry of the pnpn path as measured on a drawn cell.
@@ -158,7 +157,7 @@ pub fn report(m: &MeasuredGeom) -> Value {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::hand::taps::{latchup_row, LatchupGeom};
+    use crate::hand::latchup::{latchup_row, LatchupGeom};
 
     /// The reader's view of the signed-off cell's diodes, built from the fields: the measured
     /// path must then give the fields' rows.

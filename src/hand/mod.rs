@@ -3,6 +3,7 @@
 //! SI units throughout (A, V, Ω, F, m, K) unless a name says otherwise.
 
 pub mod esd;
+pub mod latchup;
 pub mod measured;
 pub mod mismatch;
 pub mod pad;
@@ -97,10 +98,10 @@ pub fn report() -> Value {
     let res_area = RPPD_W_UM
         * (reference::rppd_length(r.r1, RPPD_W_UM) + 2.0 * reference::rppd_length(r.r2, RPPD_W_UM));
     let area_um2 = 2.5 * (res_area + gate_area + 9.0 * 30.0);
-    // Latch-up of the pad cell's own primary diodes (src/hand/taps.rs, sim/pad33/latchup.sp).
+    // Latch-up of the pad cell's own primary diodes (src/hand/latchup.rs, sim/pad33/latchup.sp).
     let cell = pad::SIGNED_OFF;
     let (n, p) = cell.primaries();
-    let mut latchup = taps::latchup_report(&n, &p);
+    let mut latchup = latchup::latchup_report(&n, &p);
     latchup["cell_spacing_um"] = json!(cell.spacing as f64 / 1000.0);
     // The IR drop along pad33's rail clamp at the pulse (src/prim/clamp_mos/feed.rs): its rails
     // as drawn today (Metal2 + Metal3, fed from one end) and with the strap mesh, at the tester's

@@ -1,5 +1,5 @@
 //! The pad cell's own inputs to the hand analysis: the primary diodes whose latch-up the
-//! analysis tables (`taps::latchup_report`) and their spacing. They are the signed-off pad33's:
+//! analysis tables (`latchup::latchup_report`) and their spacing. They are the signed-off pad33's:
 //! `blocks::pad33` builds its default cell from `SIGNED_OFF`, so the report and the cell cannot
 //! drift apart, and hand/ never reads a block.
 

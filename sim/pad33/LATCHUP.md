@@ -1,6 +1,6 @@
 # pad33 bench 4: pnpn latch-up (reference paper Fig. 2) from the tap geometry
 
-Deck: `sim/pad33/latchup.sp`. Resistances, gains and areas: `src/hand/taps.rs` (`LatchupRow`,
+Deck: `sim/pad33/latchup.sp`. Resistances, gains and areas: `src/hand/latchup.rs` (`LatchupRow`,
 filled into the deck's `@KEY@` placeholders by `py/olguard_sim.render()` with
 `LatchupRow::spice_params()` and `TEMP`). One deck run takes 0.5-2.5 s.
 
@@ -8,7 +8,7 @@ filled into the deck's `@KEY@` placeholders by `py/olguard_sim.render()` with
 (verify/latchup_geom.py, KLayout: the primary diodes' fingers, teeth, the nearest tie beside and
 beyond the finger array, the outer rings, the npn's base and the pwell link measured on the
 drawing), turned into the lumped circuit's elements by `olguard hand --latchup-geom`
-(src/hand/measured.rs, the same sheet and gain formulas as src/hand/taps.rs) and simulated by
+(src/hand/measured.rs, the same sheet and gain formulas as src/hand/latchup.rs) and simulated by
 sim/pad33/latchup.sp. The tables below ("Figures") are written by the flow (`make main`,
 py/pad33.py write_docs), never by hand; the planted fault "taps moved away" is planted in the
 layout (the primary diodes' teeth, tie rings and outer rings removed from the GDS) and read back
@@ -70,7 +70,7 @@ both polarities, with and without outer rings. Rule minimum (`min_spacing_um`): 
 NW.f = 0.24 (both cases the pad uses), NWell to NWell NW.b = 0.62, p+ to p+ Act.b = 0.21.
 Swept: 0.24, 0.5, 1, 2, 5, 10 µm (`default_spacings_um`).
 
-## Resistances (all in `src/hand/taps.rs`)
+## Resistances (all in `src/hand/latchup.rs`, on `src/hand/taps.rs`)
 
 Figures: substrate 50 Ω·cm (RSBLK, process spec §2.13), 17 Ω per contact (§2.14), NWell sheet
 **1 kΩ/sq assumed** (`NWELL_RSH_ASSUMED`, not in the kit documents), pwell sheet **1 kΩ/sq
