@@ -34,6 +34,14 @@ def gen(name, out_dir, preset=None, params=None, unchecked=False):
     return out[0], float(out[1])
 
 
+def hand(*args):
+    """`olguard hand [args]` as a dict (the hand analysis, src/hand)."""
+    import json
+
+    out = subprocess.run([str(OLGUARD), "hand", *map(str, args)], capture_output=True, text=True, check=True).stdout
+    return json.loads(out)
+
+
 def publish(src, dst):
     """Copies src to dst (atomically, so that a reader never sees half a file) unless dst already
     holds the same bytes; returns dst."""
