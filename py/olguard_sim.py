@@ -34,6 +34,12 @@ def gen(name, out_dir, preset=None, params=None, unchecked=False):
     return out[0], float(out[1])
 
 
+# The extraction driver's files (verify/pex.py and the modules it imports): an extraction is reused
+# only while the layout, the schematic and all of these are unchanged.
+PEX_DRIVER = (ROOT / "verify" / "pex.py", ROOT / "verify" / "pex_npn.py", ROOT / "verify" / "pex_netlist.py",
+              ROOT / "verify" / "rnet.py")
+
+
 def hand(*args):
     """`olguard hand [args]` as a dict (the hand analysis, src/hand)."""
     import json

@@ -369,7 +369,7 @@ def extract(gds, cdl, out_dir, timeout=1800):
         subprocess.run(["make", "-C", str(olguard_sim.ROOT), "pex-venv"], check=True)
     out, stamp = Path(out_dir) / "pad33_pex.spice", Path(out_dir) / "stamp"
     h = hashlib.sha256()
-    for f in (gds, cdl, olguard_sim.ROOT / "verify" / "pex.py", olguard_sim.ROOT / "verify" / "rnet.py"):
+    for f in (gds, cdl, *olguard_sim.PEX_DRIVER):
         h.update(Path(f).read_bytes())
     if out.exists() and stamp.exists() and stamp.read_text() == h.hexdigest():
         return out  # the same layout through the same driver: reuse

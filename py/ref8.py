@@ -62,7 +62,7 @@ def extracted_dut(out=None, mode=PEX_MODE, timeout=PEX_TIMEOUT, gen_dir=None):
     published = published or net
     pex = ROOT / "verify/pex.py"
     h = hashlib.sha256()
-    for f in (gds, cdl, pex):
+    for f in (gds, cdl, *olguard_sim.PEX_DRIVER):
         h.update(f.read_bytes())
     key = f"{mode} {h.hexdigest()}"
     if net.exists() and stamp.exists() and stamp.read_text().splitlines()[0] == key:

@@ -178,7 +178,9 @@ src/blocks    blocks built from primitives and routing (pad33, ref8), one folder
               structure per distinct primitive, placed by reference, and the routing on top.
 spec/         the specification table (brief figure, limit, reason for a revision)
 sim/          ngspice benches, one folder per block
-verify/       DRC, LVS and ring (closed, traced to its pin) drivers around the kit's decks
+verify/       DRC, LVS and ring (closed, traced to its pin) drivers around the kit's decks;
+              extraction (pex.py with pex_npn.py: the npn put back, pex_netlist.py: devices and
+              nets against the schematic, rnet.py: exact mesh reduction); latchup_geom.py
 py/, tests/   the Python driver and the pytest checks (tests/cases: our inputs)
 ```
 Generated GDS, waveforms and run databases go to `build/` and are never committed.
