@@ -52,6 +52,15 @@ the kit's ITF current figures taken adiabatically for the 150 ns pulse (`tech::p
   resistors (verify/rnet.py, star-mesh elimination of the nodes that touch only resistors;
   tests/test_rnet.py checks the voltages against a direct solve), without which an HBM transient
   of the extraction did not finish in 10 min. Wells and substrate carry no resistance in kpex.
+- **The clamp's gate resistance in the SPICE view** (found after the last full search; not yet
+  in the figures): the SPICE view writes the rail clamp as one instance of 212 fingers, and the
+  kit's HV NMOS card (sg13g2_moshv_parm.lib: rgo 35 Ω, rshg 20) adds its gate resistance once per
+  instance, not divided by the fingers: about 36 Ω in front of the clamp's 7 pF of gate. NGATE, and the local NMOS it gates, then see the gate
+  charge late, which flatters the schematic figures during a fast edge: written as 106 instances of
+  2 fingers, TLP (1 ns edges, ss/bcs 125 °C) reads 4.555 V PS / 4.225 V ND instead of 3.886 /
+  3.437 V. The extraction has one device a finger (its gate resistance divided as drawn) and is
+  the figure the rows are held to; the SPICE writer is to write large arrays as parallel instances
+  (issue 14).
 
 ## Figures of the last full search (written by the flow)
 
