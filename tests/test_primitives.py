@@ -240,3 +240,18 @@ def test_clamp_strap_mesh_at_min_and_max_sizes_is_drc_clean_and_matches(olguard)
     for g in gds:
         assert drc[g.stem] == {}, drc[g.stem]
         assert lvs[g.stem] == "PASS"
+
+
+def test_drc_driver_reruns_a_crashed_deck_only(tmp_path):
+    """The DRC driver runs the deck again on one thread only when KLayout died on a signal (the
+    words CI printed when it did), never on a deck that ran and found violations."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("drc", ROOT / "verify" / "drc.py")
+    drc = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(drc)
+    from types import SimpleNamespace as Log
+    crashed = Log(stdout="", stderr="subprocess.CalledProcessError: Command 'klayout -b -r sg13g2_maximal.drc' "
+                  "returned non-zero exit status 11.")
+    assert drc.klayout_crashed(crashed)
+    assert drc.klayout_crashed(Log(stdout="ERROR: Signal number: 11\nAddress: 0x198", stderr=""))
+    assert not drc.klayout_crashed(Log(stdout="Total DRC violations 3", stderr="returned non-zero exit status 1."))

@@ -14,15 +14,23 @@ Density and fill rules (density.drc: M1.j/k, Mn.j/k, AFil.g*, GFil.g, TMn.c/d, .
 skipped with --no_density: the kit computes them over the whole layout extent and they only
 mean something on a finished, filled tile (the kit ships the filler macros for that step).
 
+Threads: run_drc.py runs KLayout with as many threads as the machine has cores
+(--density_thr, its default, also sets the main deck's threads). KLayout 0.30's deep mode
+crashes now and then in a worker thread on the kit's maximal table (signal 11 in
+db::local_processor_result_computation_task; KLayout issue #1907, "iHP DRC causes segfaults
+randomly"). A run that KLayout itself killed, with no report written, is run once more on one
+thread (--density_thr=1): the same deck, every rule, only slower; the retry is printed. A run
+that crashes twice fails.
+
 Prints, per cell, 'CLEAN' or each violated rule with its count; exits 1 on any violation.
 """
+import glob
 import json
 import os
+import re
 import subprocess
 import sys
 import xml.etree.ElementTree as ET
-
-import klayout.db as kdb
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 RUN_DRC = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
@@ -33,6 +41,8 @@ TILE = "OLGUARD_DRC_TILE"
 def build_tile(gds_files, out_gds):
     """One layout holding every cell, side by side; returns ({cell: box in µm}, {name of every
     cell in the tile: the top cell it belongs to})."""
+    import klayout.db as kdb  # here, so that the crash test below imports this file without KLayout
+
     tile = kdb.Layout()
     tile.dbu = 0.001
     top = tile.create_cell(TILE)
@@ -66,6 +76,22 @@ def read_lyrdb(path):
     return [(item.findtext("category").strip("'"), item.findtext("cell")) for item in root.iter("item")]
 
 
+def run_deck(tile_gds, run_dir, *extra):
+    """The kit's full deck (density and fill aside) over the tile, from a clean report set."""
+    for old in glob.glob(os.path.join(run_dir, "*.lyrdb")):
+        os.remove(old)
+    cmd = [sys.executable, RUN_DRC, f"--path={tile_gds}", f"--run_dir={run_dir}", f"--topcell={TILE}",
+           "--no_density", *extra]
+    return subprocess.run(cmd, capture_output=True, text=True)
+
+
+def klayout_crashed(log):
+    """True when a KLayout process of the run died on a signal (its handler prints 'Signal
+    number', and run_drc.py reports the exit status: 11 SIGSEGV, 6 SIGABRT, 7 SIGBUS)."""
+    text = log.stdout + log.stderr
+    return "Signal number" in text or re.search(r"returned non-zero exit status (11|6|7|-11|-6|-7|139|134)\b", text) is not None
+
+
 def main(argv):
     args = [a for a in argv if not a.startswith("--json")]
     json_out = None
@@ -76,9 +102,11 @@ def main(argv):
     os.makedirs(run_dir, exist_ok=True)
     tile_gds = os.path.join(run_dir, "tile.gds")
     boxes, owner = build_tile(gds_files, tile_gds)
-    cmd = [sys.executable, RUN_DRC, f"--path={tile_gds}", f"--run_dir={run_dir}", f"--topcell={TILE}", "--no_density"]
-    log = subprocess.run(cmd, capture_output=True, text=True)
     lyrdb = os.path.join(run_dir, f"tile_{TILE}_full.lyrdb")
+    log = run_deck(tile_gds, run_dir)
+    if not os.path.exists(lyrdb) and klayout_crashed(log):
+        print("KLayout crashed in a worker thread (see the driver's docstring); the deck runs again on one thread")
+        log = run_deck(tile_gds, run_dir, "--density_thr=1")
     if not os.path.exists(lyrdb):
         sys.stderr.write(log.stdout[-3000:] + log.stderr[-3000:])
         print(f"DRC did not produce {lyrdb}")
