@@ -133,6 +133,42 @@ def _run(bench, tag, dut=None, **kw):
     return olguard_sim.run(deck)
 
 
+KCL_TOL = 5e-3  # five times ngspice's reltol (1e-3): a DC sweep's points converge to about 1e-3
+
+
+def trusted(r, keys, what, tol=KCL_TOL, tstop=None):
+    """The bench's own check of its operating point before it reports: every figure in `keys` a
+    number (ngspice prints nan, which the RESULT reader does not take, so a NaN is a missing key),
+    and the currents into the block adding up (`kcl`: supply current less ground and output
+    currents, relative to the supply current) to `tol`. A plain op lands at 1e-12 of it; the points
+    of a temperature sweep at up to 1e-3 (each converges to reltol, and the supply current is the
+    sum of many); a node left without a DC path, or a solution the solver reached with its gmin
+    shunts still in, breaks it by far more. A transient (`tstop` given) must also have reached its
+    end (`tend`): ngspice aborts on "timestep too small" and the last point is no final value, so
+    such a run is marked `aborted` and its caller reports the whole window (a failing figure,
+    labelled so), never the last point."""
+    bad = [k for k in ("kcl", *keys) if k not in r or r[k] != r[k]]
+    if bad or abs(r["kcl"]) > tol:
+        raise RuntimeError(f"ref8 {what}: operating point not trusted (missing/NaN {bad}, KCL residual {r.get('kcl')})")
+    r["aborted"] = tstop is not None and not r.get("tend", 0) >= 0.999 * tstop
+    return r
+
+
+def run_tran(bench, tag, dut=None, **kw):
+    """_run() for a transient bench; a run that ngspice aborts before it writes any RESULT value
+    ("Timestep too small", at the initial point or later) returns {"aborted": True, "tend": 0}
+    instead of raising, so that its caller reports the whole window as a failing figure, labelled,
+    and the search goes on. Any other failure raises."""
+    try:
+        return _run(bench, tag, dut, **kw)
+    except RuntimeError:
+        log = run_dir(bench, tag, dut) / f"{bench}.log"
+        text = log.read_text(errors="replace") if log.exists() else ""
+        if "Timestep too small" not in text:
+            raise
+        return {"aborted": True, "tend": 0.0, "initial": "initial timepoint" in text}
+
+
 def _pmap(fn, items):
     with ThreadPoolExecutor(WORKERS) as ex:
         return list(ex.map(fn, items))
@@ -143,18 +179,18 @@ def _full_corners():
 
 
 # (a) DC operating point ---------------------------------------------------------------------
-def op_point(c, dut=None, tag=None):
+def op_point(c, dut=None, tag=None, vout=None):
+    """The DC operating point at corner c (outputs held at `vout`, default VOUT); raises unless
+    the bench's own check of it passes (trusted())."""
     mos, hbt, res, t, v = c
-    r = _run("op", tag or _tag(mos, hbt, res, t, v), dut, mos=mos, hbt=hbt, res=res, temp=t, vdd=v)
+    kw = {} if vout is None else {"vout": vout}
+    r = _run("op", tag or _tag(mos, hbt, res, t, v), dut, mos=mos, hbt=hbt, res=res, temp=t, vdd=v, **kw)
     row = _corner(c)
     row["i"] = [r[f"i{k}"] for k in range(1, 9)]
     # the bench checks its own operating point before it reports: every figure a number, and the
     # currents into the block adding up to 0.1 % (a false solution after gmin stepping breaks
     # one or both; the solver's own gmin shunts to ground leave a few 1e-6 of it at 125 C)
-    bad = [k for k in ("iq", "kcl", "vceq1", "vceq2", *(f"i{k}" for k in range(1, 9))) if k not in r or r[k] != r[k]]
-    if bad or abs(r["kcl"]) > 1e-3:  # ngspice's gmin shunts leave ~1e-5 at 125 C
-        raise RuntimeError(f"ref8 op at {c} on {dut or DUT}: operating point not trusted (missing/NaN {bad}, "
-                           f"KCL residual {r.get('kcl')})")
+    trusted(r, ("iq", "vceq1", "vceq2", *(f"i{k}" for k in range(1, 9))), f"op at {c} on {dut or DUT}")
     row.update(iq=r["iq"], vce_q1=r["vceq1"], vce_q2=r["vceq2"])
     med = statistics.median(row["i"])
     row["median_dev_pct"] = max(abs(i / med - 1) * 100 for i in row["i"])
@@ -173,7 +209,8 @@ def tempco(short=True, corners=None, dut=None):
 
     def one(c):
         tag = _tag(*c[:3], c[4])
-        r = _run("temp", tag, dut, mos=c[0], hbt=c[1], res=c[2], vdd=c[4])
+        r = trusted(_run("temp", tag, dut, mos=c[0], hbt=c[1], res=c[2], vdd=c[4]), ("tc_ppm", "i27", "vce_max"),
+                    f"temp at {c}")
         row = _corner(c)
         row["temp"] = "-40..125"
         row.update(tc_ppm=r["tc_ppm"], i27=r["i27"], imax=r["imax"], imin=r["imin"], vce_max=r["vce_max"])
@@ -188,7 +225,8 @@ def line(short=True, corners=None):
     cs = corners or (SHORT if short else [(m, h, r, t, 3.3) for m, h, r, t in itertools.product(MOS, HBT, RES, TEMPS)])
 
     def one(c):
-        r = _run("line", _tag(*c[:4]), mos=c[0], hbt=c[1], res=c[2], temp=c[3])
+        r = trusted(_run("line", _tag(*c[:4]), mos=c[0], hbt=c[1], res=c[2], temp=c[3]), ("line_pct_per_v",),
+                    f"line at {c}")
         row = _corner(c)
         row["vdd"] = "3.0..3.6"
         row.update(r)
@@ -203,7 +241,8 @@ def load(short=True, vstep=2.2):
     cs = base if short else [(m, "typ", r, t, 3.0) for m, r, t in itertools.product(MOS, RES, TEMPS)]
 
     def one(c):
-        r = _run("load", _tag(*c), mos=c[0], hbt=c[1], res=c[2], temp=c[3], vdd=c[4], vstep=vstep)
+        r = trusted(_run("load", _tag(*c), mos=c[0], hbt=c[1], res=c[2], temp=c[3], vdd=c[4], vstep=vstep),
+                    ("vout_hi", "other_dev_pct"), f"load at {c}")
         row = _corner(c)
         row.update(r)
         return row
@@ -212,9 +251,14 @@ def load(short=True, vstep=2.2):
 
 
 # (e) start-up -------------------------------------------------------------------------------
-def startup(short=True, cases=None, dut=None):
-    """Start-up per (corner, ramp time); `cases` overrides the list. Each row's `dir` holds the
-    transient's waveform (startup_wave.txt: t, I(IOUT1), t, V(A), t, V(Q2N), t, VDD)."""
+STARTUP_METHOD = "trap"  # ngspice's default; the full search reruns the worst set with gear
+
+
+def startup(short=True, cases=None, dut=None, method=STARTUP_METHOD):
+    """Start-up per (corner, ramp time[, method]); `cases` overrides the list. Each row's `dir`
+    holds the transient's waveform (startup_wave.txt: t, I(IOUT1), t, V(A), t, V(Q2N), t, VDD).
+    The time step is held to 5 ns (1 us ramps) and 100 ns (slow ramps): with ngspice's own step
+    the settling time read from a trapezoidal run moves by microseconds (issue 13)."""
     ramps = (1e-6, 1e-3)
     if cases:
         cs = list(cases)
@@ -225,20 +269,27 @@ def startup(short=True, cases=None, dut=None):
         cs = [(c, tr) for c in _full_corners() for tr in ramps]
 
     def one(ct):
-        c, tr = ct
-        kw = dict(mos=c[0], hbt=c[1], res=c[2], temp=c[3], vdd=c[4], tr=tr)
+        c, tr, meth = (*ct, method) if len(ct) == 2 else ct
+        kw = dict(mos=c[0], hbt=c[1], res=c[2], temp=c[3], vdd=c[4], tr=tr, method=meth)
         if tr < 1e-5:
             kw.update(tstop=30e-6, tstep=5e-9)
         else:
             kw.update(tstop=tr + 30e-6, tstep=1e-7)
-        tag = _tag(*c, "tr", f"{tr:g}")
-        r = _run("startup", tag, dut, **kw)
+        tag = _tag(*c, "tr", f"{tr:g}", *(() if meth == "trap" else (meth,)))
+        r = run_tran("startup", tag, dut, **kw)
+        if r.get("aborted"):
+            r.update(t_settle_us=kw["tstop"] * 1e6, t_after_ramp_us=kw["tstop"] * 1e6, vce_max=0.0, ifin_min=0.0, lost=1.0)
+        else:
+            r = trusted(r, ("t_settle_us", "vce_max", "ifin_min"), f"startup at {c} ramp {tr:g}", tstop=kw["tstop"])
         row = _corner(c)
         row["ramp_s"] = tr
+        row["method"] = meth
         row["dir"] = run_dir("startup", tag, dut)
         row.update(r)
         # the figure: from t = 0 for the 1 us ramp; from the end of the ramp for slow ramps
         row["t_startup_us"] = r["t_settle_us"] if tr < 1e-5 else r["t_after_ramp_us"]
+        if r["lost"] or r["aborted"]:  # zero state kept, or the run did not finish: the whole window
+            row["t_startup_us"] = kw["tstop"] * 1e6
         return row
 
     return _pmap(one, cs)
@@ -265,6 +316,9 @@ def monte_carlo_runs(n=40, seed=8, corner=TYP, core=True, dut=None):
     nom = op_point(corner, dut=d, tag=_tag("nom", *corner))["i"]
     r = _run("mc", _tag("mc", "core" if core else "mirror", n, seed, *corner), d_mc, mos=corner[0],
              hbt=corner[1], res=corner[2], temp=corner[3], vdd=corner[4], n=n, seed=seed)
+    for j in range(n):
+        trusted({k[:-len(f"_r{j}")]: v for k, v in r.items() if k.endswith(f"_r{j}")},
+                [f"i{k}" for k in range(1, 9)], f"Monte Carlo run {j} at {corner}")
     return nom, [[r[f"i{k}_r{j}"] for k in range(1, 9)] for j in range(n)]
 
 
@@ -286,7 +340,19 @@ def monte_carlo(n=40, seed=8, corner=TYP, core=True, dut=None):
     return rows
 
 
-# planted fault ------------------------------------------------------------------------------
+# planted faults -----------------------------------------------------------------------------
+def without_startup(dut=None):
+    """A copy of the DUT with the start-up's injection device (XMS1*) removed."""
+    src = Path(dut or DUT)
+    out = OUT / "dut" / f"{src.stem}_fault_nostartup.sp"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lines = src.read_text().splitlines()
+    kept = [l for l in lines if not l.upper().startswith("XMS1")]
+    assert len(kept) < len(lines), f"no XMS1 in {src}"
+    out.write_text("\n".join(kept) + "\n")
+    return out
+
+
 def faulty_dut(device="XMP5", factor=1.10, dut=None):
     """A copy of the DUT with one mirror output (main and cascode of branch IOUT4) 10 % wide."""
     src = Path(dut or DUT)
@@ -315,6 +381,7 @@ def median_check(dut=None, corner=TYP):
 # runs (MC_N) at the corners the full search (MC_N_FULL) found worst.
 MC_N, MC_SEED = 40, 8
 MC_N_FULL = 64
+MC_N_TRAN = 20  # the short form's Monte Carlo of the transient rows (start-up), 20 runs
 PEX_MC_N = 20
 KEYS = ("mos", "hbt", "res", "temp", "vdd")
 
@@ -338,7 +405,8 @@ def spaces():
         "op": full,
         "temp": [dict(_d((m, h, r, 27, v)), temp="-40..125") for m, h, r, v in itertools.product(MOS, HBT, RES, VDDS)],
         "line": [dict(_d((m, h, r, t, 3.3)), vdd="3.0..3.6") for m, h, r, t in itertools.product(MOS, HBT, RES, TEMPS)],
-        "startup": [dict(c, ramp=tr) for c in full for tr in (1e-6, 1e-3)],
+        "startup": [dict(c, ramp=tr, method=STARTUP_METHOD) for c in full for tr in (1e-6, 1e-3)],
+        **ref8_robust.spaces(),
     }
 
 
@@ -356,12 +424,21 @@ def _mc_corners(results):
     return out or [_d(TYP)]
 
 
+# The extracted view's share of the Monte Carlo and robustness benches: the RC netlist runs a
+# transient 20-40 times slower (a 1 us start-up 130 s, a brown-out 95 s on one core), so it takes
+# the first (worst-ranked) corners of the plan. Start-up with mismatch runs on the schematic view
+# only: 20 extracted runs would take 45 min of one core; the wiring's share of the start-up is the
+# extracted deterministic start-up at its worst set, the mismatch's share the schematic Monte Carlo.
+PEX_LIMIT = {"mc_startup": 0, "brownout": 2, "neighbour": 2, "compliance": 4, "mc_line": 2}
+
+
 def figures(view, plan=None):
     """Every figure of the block in `view` ('schematic': the generated SPICE view, plus the area;
     'extracted': the RC extraction) as worstcase.Figure. `plan` is {bench: [corner dicts]}
-    (worstcase.plan), or None for every bench over its whole space; Monte Carlo ('mc') runs at
-    the plan's corners, in the full search at the deterministic search's worst branch-current
-    corners."""
+    (worstcase.plan), or None for every bench over its whole space; then the full search adds,
+    after the deterministic search, the other integration method at the time-domain rows' worst
+    sets and Monte Carlo ('mc' branch current and mismatch, 'mc_startup', 'mc_line') at the worst
+    corners it found (ref8_robust.full_extra)."""
     import worstcase
     from worstcase import Figure
 
@@ -375,52 +452,73 @@ def figures(view, plan=None):
     sp = spaces()
 
     def pick(bench):
-        return sp[bench] if plan is None else plan.get(bench, [])
+        cs = sp.get(bench, []) if plan is None else plan.get(bench, [])
+        lim = PEX_LIMIT.get(bench) if view == "extracted" else None
+        return cs if lim is None else cs[:lim]
 
     old, DUT = DUT, net
     try:
-        for r in _pmap(lambda c: dict(op_point(_t(c)), corner=c), pick("op")):
-            c = r["corner"]
-            for v in (min(r["i"]), max(r["i"])):
-                out.append(Figure("branch_current", v * 1e6, view, "op", c, f"{ext}{_c(r)}, Vout {VOUT} V"))
-            out.append(Figure("quiescent_current", r["iq"] * 1e6, view, "op", c, f"{ext}{_c(r)}"))
-            out.append(Figure("npn_vce", max(r["vce_q1"], r["vce_q2"]), view, "op", c, f"{ext}DC {_c(r)}"))
-        tc = pick("temp")
-        if tc:
-            for c, r in zip(tc, tempco(corners=[_t(dict(c, temp=27)) for c in tc])):
-                out.append(Figure("tempco", r["tc_ppm"], view, "temp", c, f"{ext}box -40..125 C, {_c(r)}"))
-                out.append(Figure("npn_vce", r["vce_max"], view, "temp", c, f"{ext}temperature sweep, {_c(r)}"))
-        ln = pick("line")
-        if ln and view == "schematic":
-            vals = [r["line_pct_per_v"] for r in line(corners=[_t(dict(c, vdd=3.3)) for c in ln])]
-        elif ln:
-            # the extraction: the DC end points (the bench's step and PSRR runs take minutes each
-            # on the RC netlist and are not what the row measures)
-            pts = [_t(dict(c, vdd=v)) for c in ln for v in (3.0, 3.3, 3.6)]
-            ops = _pmap(lambda t: op_point(t, tag=_tag("pexline", *t)), pts)
-            vals = []
-            for j in range(len(ln)):
-                lo, mid, hi = (o["i"] for o in ops[3 * j:3 * j + 3])
-                vals.append(max(abs(h - l) / m / 0.6 * 100 for l, m, h in zip(lo, mid, hi)))
-        for c, v in zip(ln, vals if ln else []):
-            out.append(Figure("line_sensitivity", v, view, "line", c, f"{ext}3.0..3.6 V, {_c(dict(c, vdd='3.0..3.6'))}"))
-        st = pick("startup")
-        if st:
-            for c, r in zip(st, startup(cases=[(_t(c), float(c["ramp"])) for c in st])):
-                out.append(Figure("startup_time", r["t_startup_us"], view, "startup", c,
-                                  f"{ext}ramp {r['ramp_s'] * 1e6:g} us, {_c(r)}"))
-                out.append(Figure("npn_vce", r["vce_max"], view, "startup", c, f"{ext}during start-up, {_c(r)}"))
+        out += _deterministic(view, pick, ext)
         if plan is None:
             det = worstcase.search(out)
+            extra = ref8_robust.full_extra(det, view)
             mc_corners = _mc_corners(det)
             n = MC_N_FULL
+            more = {**extra, "mc": mc_corners}
+            out += _deterministic(view, lambda b: more.get(b, []) if b in ("startup", "brownout", "neighbour") else [],
+                                  ext)
+            out += ref8_robust.mc_figures(view, lambda b: more.get(b, []), n, n, MC_SEED, ext)
         else:
-            mc_corners = plan.get("mc", [])
+            mc_corners = pick("mc")
             n = PEX_MC_N if view == "extracted" else MC_N
+            out += ref8_robust.mc_figures(view, pick, PEX_MC_N if view == "extracted" else MC_N_TRAN, n, MC_SEED, ext)
         for c in mc_corners:
             out += _mc_figures(c, n, view, ext)
     finally:
         DUT = old
+    return out
+
+
+def _deterministic(view, pick, ext):
+    """The deterministic benches' figures at `pick(bench)` corners."""
+    from worstcase import Figure
+
+    out = []
+    for r in _pmap(lambda c: dict(op_point(_t(c)), corner=c), pick("op")):
+        c = r["corner"]
+        for v in (min(r["i"]), max(r["i"])):
+            out.append(Figure("branch_current", v * 1e6, view, "op", c, f"{ext}{_c(r)}, Vout {VOUT} V"))
+        out.append(Figure("quiescent_current", r["iq"] * 1e6, view, "op", c, f"{ext}{_c(r)}"))
+        out.append(Figure("npn_vce", max(r["vce_q1"], r["vce_q2"]), view, "op", c, f"{ext}DC {_c(r)}"))
+    tc = pick("temp")
+    if tc:
+        for c, r in zip(tc, tempco(corners=[_t(dict(c, temp=27)) for c in tc])):
+            out.append(Figure("tempco", r["tc_ppm"], view, "temp", c, f"{ext}box -40..125 C, {_c(r)}"))
+            out.append(Figure("npn_vce", r["vce_max"], view, "temp", c, f"{ext}temperature sweep, {_c(r)}"))
+    ln = pick("line")
+    if ln and view == "schematic":
+        vals = [r["line_pct_per_v"] for r in line(corners=[_t(dict(c, vdd=3.3)) for c in ln])]
+    elif ln:
+        # the extraction: the DC end points (the bench's step and PSRR runs take minutes each
+        # on the RC netlist and are not what the row measures)
+        pts = [_t(dict(c, vdd=v)) for c in ln for v in (3.0, 3.3, 3.6)]
+        ops = _pmap(lambda t: op_point(t, tag=_tag("pexline", *t)), pts)
+        vals = []
+        for j in range(len(ln)):
+            lo, mid, hi = (o["i"] for o in ops[3 * j:3 * j + 3])
+            vals.append(max(abs(h - l) / m / 0.6 * 100 for l, m, h in zip(lo, mid, hi)))
+    for c, v in zip(ln, vals if ln else []):
+        out.append(Figure("line_sensitivity", v, view, "line", c, f"{ext}3.0..3.6 V, {_c(dict(c, vdd='3.0..3.6'))}"))
+    st = pick("startup")
+    if st:
+        cases = [(_t(c), float(c["ramp"]), c.get("method", STARTUP_METHOD)) for c in st]
+        for c, r in zip(st, startup(cases=cases)):
+            out.append(Figure("startup_time", r["t_startup_us"], view, "startup", c,
+                              f"{ext}ramp {r['ramp_s'] * 1e6:g} us, {r['method']}, {_c(r)}"
+                              + (" (transient aborted: timestep too small)" if r["aborted"] else "")))
+            if not r["aborted"]:
+                out.append(Figure("npn_vce", r["vce_max"], view, "startup", c, f"{ext}during start-up, {_c(r)}"))
+    out += ref8_robust.deterministic(view, pick, ext)
     return out
 
 
@@ -441,3 +539,6 @@ def _mc_figures(c, n, view, ext):
     out.append(Figure("branch_mismatch_3sigma", b2b[k], view, "mc", c, f"branch {k + 1} vs mean of eight, {lab}",
                       runs=f"{n} runs seed {MC_SEED}"))
     return out
+
+
+import ref8_robust  # noqa: E402  (the second stage imports this module)

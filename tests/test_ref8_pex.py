@@ -84,19 +84,34 @@ def ext_figs(ext):
 
 
 @pytest.mark.parametrize("key", ["branch_current", "quiescent_current", "npn_vce", "tempco", "line_sensitivity",
-                                 "startup_time", "branch_mismatch_3sigma"])
+                                 "startup_time", "branch_mismatch_3sigma", "brownout_recovery",
+                                 "neighbour_disturbance", "compliance_headroom"])
 def test_extracted_row_at_its_recorded_worst_set(ext_figs, key):
     assert worstcase.holds_all(ext_figs, key)
 
 
 def test_extracted_netlist_converges_in_a_plain_op_at_every_corner(ext):
-    """A user's plain `.op` on build/pex/ref8_pex.spice, outputs held at 1.65 V, at every MOS corner
-    and temperature and the supply's ends: converges, no NaN, eight branches within 3 % of each
-    other, and the currents into the block add up (KCL: supply = ground + outputs)."""
+    """A user's plain `.op` on build/pex/ref8_pex.spice (sim/ref8/op.sp: no option, no nodeset, no
+    initial condition), outputs held at 1.65 V, at every MOS corner, temperature and supply
+    (3.0/3.3/3.6 V), HBT and RES typical: converges (ngspice's own gmin stepping, which the
+    generated view needs as well, is printed), no NaN, eight branches within 3 % of each other and
+    of the generated view's at the same point (a false solution lands elsewhere: issue 13 saw
+    -1.68 mA and 7.6-9.8 uA), and the currents into the block add up (KCL: supply = ground +
+    outputs). The wrapper ties every floating piece of the extraction (verify/pex.py float_ties)
+    and names it in its header."""
     text = ext.read_text()
     assert "floating piece" in text or "Rtie_" not in text
-    rows = ref8._pmap(lambda c: ref8.op_point(c, dut=ext, tag=ref8._tag("plainop", *c)),
-                      [(m, "typ", "typ", t, v) for m in ("tt", "ss", "ff") for t in (-40, 27, 125) for v in (3.0, 3.6)])
-    for r in rows:
-        print(f"{_c(r)}: {min(r['i']) * 1e6:.3f}..{max(r['i']) * 1e6:.3f} uA, spread {r['median_dev_pct']:.3f} %")
-        assert all(5e-6 < i < 15e-6 for i in r["i"]) and r["median_dev_pct"] < ref8.MEDIAN_TOL_PCT
+    cs = [(m, "typ", "typ", t, v) for m in ref8.MOS for t in ref8.TEMPS for v in ref8.VDDS]
+    rows = ref8._pmap(lambda c: ref8.op_point(c, dut=ext, tag=ref8._tag("plainop165", *c), vout=1.65), cs)
+    gen = ref8.generated_dut()  # ref8.DUT is the extraction in this module
+    sch = ref8._pmap(lambda c: ref8.op_point(c, dut=gen, tag=ref8._tag("plainop165", *c), vout=1.65), cs)
+    bad = []
+    for c, r, s in zip(cs, rows, sch):
+        log = (ref8.run_dir("op", ref8._tag("plainop165", *c), ext) / "op.log").read_text(errors="replace").lower()
+        help_ = [w for w in ("singular", "gmin stepping", "source stepping", "timestep too small") if w in log]
+        dev = max(abs(a / b - 1) for a, b in zip(r["i"], s["i"])) * 100
+        print(f"{_c(r)}: {min(r['i']) * 1e6:.3f}..{max(r['i']) * 1e6:.3f} uA, spread {r['median_dev_pct']:.3f} %, "
+              f"vs generated view {dev:.3f} %{', solver: ' + ', '.join(help_) if help_ else ''}")
+        if not all(5e-6 < i < 15e-6 for i in r["i"]) or r["median_dev_pct"] > ref8.MEDIAN_TOL_PCT or dev > 3:
+            bad.append(c)
+    assert not bad, bad

@@ -36,8 +36,8 @@ def test_every_spec_row_is_measured_and_met_or_listed(short_form):
 def test_short_form_runs_at_the_recorded_worst_sets(short_form):
     """Every (bench, corner) of every row's recorded worst set was measured in the short form, and
     the figure at the recorded worst corner is the recorded one (a stale spec/worst.csv, left from
-    before a design change, fails here: rerun `make main`). Monte Carlo figures are compared by
-    corner only: the short form runs fewer runs."""
+    before a design change, fails here: rerun `make main`). Monte Carlo figures (every `mc*` bench)
+    are compared by corner only: the short form runs fewer runs."""
     spec = olguard_spec.table()
     measured = {}
     for f in short_form:
@@ -54,7 +54,7 @@ def test_short_form_runs_at_the_recorded_worst_sets(short_form):
         for bench, c in worstcase.worst_sets().get((r["key"], r["view"], r["side"]), []):
             if (r["key"], r["view"], bench, worstcase.corner_id(c)) not in by_corner:
                 missing.append(f"{r['key']}/{r['view']} {bench}:{worstcase.corner_id(c)}")
-        if r["bench"] == "mc":
+        if r["bench"].startswith("mc"):  # every Monte Carlo bench (mc, mc_line, mc_startup)
             continue
         vals = by_corner.get((r["key"], r["view"], r["bench"], r["corner"]), [])
         tol = 0.02 * worstcase.band(spec[r["key"]])

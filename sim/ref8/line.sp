@@ -12,7 +12,8 @@
 .include @DUT@
 .temp @TEMP@
 VDD vdd 0 dc 3.3 ac 1 pwl(0 3.0 5u 3.0 6u 3.6)
-X1 vdd 0 o1 o2 o3 o4 o5 o6 o7 o8 ref8
+VSS vss 0 0
+X1 vdd vss o1 o2 o3 o4 o5 o6 o7 o8 ref8
 V1 o1 0 @VOUT@
 V2 o2 0 @VOUT@
 V3 o3 0 @VOUT@
@@ -30,8 +31,11 @@ meas dc ib6 find ib at=3.59
 let ib36 = ib[length(ib)-1]
 let line = (ib36 - ia) / ic / 0.6 * 100
 let sl = abs(deriv(ib)) / ic * 100
+* the bench's own operating-point check: KCL over the whole sweep
+let kclv = abs((-i(VDD) - i(VSS) - i(V1) - i(V2) - i(V3) - i(V4) - i(V5) - i(V6) - i(V7) - i(V8)) / (-i(VDD)))
+let kcl = vecmax(kclv)
 let slmax = vecmax(sl)
-echo RESULT line_pct_per_v=$&line line_max_slope_pct_per_v=$&slmax
+echo RESULT kcl=$&kcl line_pct_per_v=$&line line_max_slope_pct_per_v=$&slmax
 op
 let idc = i(V1)
 set idcs = "$&idc"

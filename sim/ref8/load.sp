@@ -12,7 +12,8 @@
 .include @DUT@
 .temp @TEMP@
 VDD vdd 0 @VDD@
-X1 vdd 0 o1 o2 o3 o4 o5 o6 o7 o8 ref8
+VSS vss 0 0
+X1 vdd vss o1 o2 o3 o4 o5 o6 o7 o8 ref8
 V1 o1 0 dc @VOUT@ pwl(0 @VOUT@ 2u @VOUT@ 2.01u @VSTEP@ 6u @VSTEP@ 6.01u @VOUT@)
 V2 o2 0 @VOUT@
 V3 o3 0 @VOUT@
@@ -24,6 +25,8 @@ V8 o8 0 @VOUT@
 .control
 op
 let iref = i(V1)
+let kcl = (-i(VDD) - i(VSS) - i(V1) - i(V2) - i(V3) - i(V4) - i(V5) - i(V6) - i(V7) - i(V8)) / (-i(VDD))
+echo RESULT kcl=$&kcl
 set irefs = "$&iref"
 dc V1 0 @VDD@ 0.01
 let dev = abs(i(V1)/$irefs - 1) * 100

@@ -9,7 +9,8 @@
 .include @DUT@
 .temp @TEMP@
 VDD vdd 0 @VDD@
-X1 vdd 0 o1 o2 o3 o4 o5 o6 o7 o8 ref8
+VSS vss 0 0
+X1 vdd vss o1 o2 o3 o4 o5 o6 o7 o8 ref8
 V1 o1 0 @VOUT@
 V2 o2 0 @VOUT@
 V3 o3 0 @VOUT@
@@ -53,7 +54,8 @@ dowhile run < nmc
   let c6 = {$dt}.i(V6)
   let c7 = {$dt}.i(V7)
   let c8 = {$dt}.i(V8)
-  echo RESULT i1_r$&run=$&c1 i2_r$&run=$&c2 i3_r$&run=$&c3 i4_r$&run=$&c4 i5_r$&run=$&c5 i6_r$&run=$&c6 i7_r$&run=$&c7 i8_r$&run=$&c8
+  let kcl = ({$dt}.i(VDD) + {$dt}.i(VSS) + c1 + c2 + c3 + c4 + c5 + c6 + c7 + c8) / {$dt}.i(VDD)
+  echo RESULT i1_r$&run=$&c1 i2_r$&run=$&c2 i3_r$&run=$&c3 i4_r$&run=$&c4 i5_r$&run=$&c5 i6_r$&run=$&c6 i7_r$&run=$&c7 i8_r$&run=$&c8 kcl_r$&run=$&kcl
   setplot $dt
   reset
   let run = run + 1

@@ -45,8 +45,8 @@
 *   one row, interleaved): R1 = XR1_* (3 units, B..Q2N), R2A = XR2_* (22 units, A..VSS),
 *   R2B = XR3_* (21 units, B..VSS), RB = XR4_* (8 units, PG..NB); bulk VSS.
 * npn array (npn n=8, rows 3: 3x3 common centroid, Q1 in the centre, dummy ring): Q1 = XQ1,
-*   Q2 = XQ2_1..XQ2_8 (eight Nx=1 units; the primitive's netlist writes them as one m=8 device,
-*   the same parallel devices for LVS; kept separate here so each unit gets its own mismatch draw).
+*   Q2 = XQ2_1..XQ2_8 (eight Nx=1 units, each its own instance so that each gets its own mismatch
+*   draw; the generated SPICE view writes them the same way, its CDL as one m=8 line for LVS).
 * MN1, MN2: two nmos finger arrays (nf 6, wf 8 um, l 20 um) placed side by side (their sources
 *   differ, so npair, which shares S, does not fit; see DEVICES.md).
 .subckt ref8 VDD VSS IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7 IOUT8

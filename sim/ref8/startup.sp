@@ -11,8 +11,10 @@
 .lib cornerRES.lib res_@RES@
 .include @DUT@
 .temp @TEMP@
+.option method=@METHOD@
 VDD vdd 0 pwl(0 0 @TR@ @VDD@)
-X1 vdd 0 o1 o2 o3 o4 o5 o6 o7 o8 ref8
+VSS vss 0 0
+X1 vdd vss o1 o2 o3 o4 o5 o6 o7 o8 ref8
 V1 o1 0 @VOUT@
 V2 o2 0 @VOUT@
 V3 o3 0 @VOUT@
@@ -51,7 +53,11 @@ let va = vecmax(v(x1.a))
 let vb = vecmax(v(x1.q2n))
 let vce = va + (vb - va) * (vb gt va)
 let lost = ifin lt 5e-6
-echo RESULT t_settle_us=$&ts t_after_ramp_us=$&ta ifin_min=$&ifin vce_max=$&vce lost=$&lost
+* the bench's own operating-point check: KCL at the end of the run
+let kclv = (-i(VDD) - i(VSS) - i(V1) - i(V2) - i(V3) - i(V4) - i(V5) - i(V6) - i(V7) - i(V8)) / (-i(VDD))
+let kcl = kclv[n]
+let tend = time[n]
+echo RESULT tend=$&tend kcl=$&kcl t_settle_us=$&ts t_after_ramp_us=$&ta ifin_min=$&ifin vce_max=$&vce lost=$&lost
 * waveform for the datasheet figure (py/plots.py), after the RESULT line; changes no figure
 wrdata startup_wave.txt i(V1) v(x1.a) v(x1.q2n) v(vdd)
 .endc

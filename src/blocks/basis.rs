@@ -144,8 +144,10 @@ pub fn annotate(mut report: Value) -> Value {
         let Some(fig) = section.as_object_mut() else {
             continue;
         };
-        // The latch-up figures are computed from the signed-off pad's own diodes. So are the clamp feed's: pad33's own rail clamp (src/prim/clamp_mos/feed.rs).
-        let default = if name == "latchup" || name == "clamp_feed" {
+        // The latch-up figures are computed from the signed-off pad's own diodes, the clamp feed's
+        // from pad33's own rail clamp (src/prim/clamp_mos/feed.rs), the core mismatch budget from
+        // the signed-off ref8 (hand::mismatch::signed_off).
+        let default = if name == "latchup" || name == "clamp_feed" || name == "core_mismatch" {
             CELL
         } else {
             START

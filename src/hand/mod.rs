@@ -5,6 +5,7 @@
 pub mod esd;
 pub mod latchup;
 pub mod measured;
+pub mod mismatch;
 pub mod pad;
 pub mod reference;
 pub mod taps;
@@ -154,6 +155,7 @@ pub fn report() -> Value {
             "line_sensitivity_uncascoded": reference::simple_line_sensitivity(mirror_l),
             "area_um2": area_um2, "resistor_area_um2": res_area,
         },
+        "core_mismatch": core_mismatch(&mismatch::signed_off()),
         "latchup": latchup,
         // The kit figures the ESD benches hold their measured peaks against (tech::pulse).
         "pulse": {
@@ -167,5 +169,22 @@ pub fn report() -> Value {
             "primary_substrate_r": taps::finger_diode_substrate_r(pad.diode_fingers, PRIMARY_W_UM, PRIMARY_L_UM, 0.22, 0.3),
             "sub_rho_ohm_m": taps::SUB_RHO_OHM_M, "contact_ohm": taps::CONTACT_OHM, "nwell_rsh_assumed": taps::NWELL_RSH_ASSUMED,
         }
+    })
+}
+
+/// The core's mismatch budget of the signed-off ref8 (src/hand/mismatch.rs): σ of a branch's
+/// absolute current per source (relative), and the Q1 units (Q2 = 8 Q1) that would bring the core
+/// to the issue-15 budget (`core_sigma_budget`: every branch of 64 runs within 10 µA ± 15 % with
+/// 0.3 µA to spare at nominal extremes of 9.1 and 10.9 µA, the core's extreme over 64 runs 2.4 σ).
+pub fn core_mismatch(c: &mismatch::Core) -> Value {
+    let s = c.sigma();
+    let budget = mismatch::core_budget(9.1e-6, 10.9e-6, 8.5e-6, 11.5e-6, 0.3e-6, 2.4);
+    json!({
+        "q1_units": c.q1_units, "q2_units": c.q2_units, "r1": c.r1, "r2": c.r2, "i_ptat": c.i_ptat,
+        "mn_gm_id": c.mn_gm_id, "mp_gm_id": c.mp_gm_id,
+        "sigma_npn": s.npn, "sigma_resistors": s.resistors, "sigma_mn_pair": s.mn_pair,
+        "sigma_feed": s.feed, "sigma_core": s.core, "sigma_branch_unit": s.branch_unit,
+        "sigma_total": s.total, "core_sigma_budget": budget,
+        "q1_units_for_budget": c.q1_units_for(c.q2_units / c.q1_units, budget, 32),
     })
 }

@@ -230,7 +230,10 @@ impl Device {
                 fmt_um(*w),
                 fmt_um(*l)
             ),
-            // The kit's npn13G2 model scales with Nx only (le/we are not read); m multiplies.
+            // The kit's npn13G2 model scales with Nx only (le/we are not read). `m` parallel
+            // devices are written as m instances (`XQ{name}_1` ..), never as one `m=` line: the
+            // kit's mismatch section draws one agauss() per instance, so `m=8` would give eight
+            // matched units a single draw (the CDL keeps `m=`, which LVS reads the same).
             Device::Npn {
                 name,
                 c,
@@ -239,7 +242,16 @@ impl Device {
                 sub,
                 nx,
                 m,
-            } => format!("XQ{name} {c} {b} {e} {sub} npn13G2 Nx={nx} m={m}"),
+            } => {
+                if *m <= 1 {
+                    format!("XQ{name} {c} {b} {e} {sub} npn13G2 Nx={nx} m=1")
+                } else {
+                    (1..=*m)
+                        .map(|k| format!("XQ{name}_{k} {c} {b} {e} {sub} npn13G2 Nx={nx} m=1"))
+                        .collect::<Vec<_>>()
+                        .join("\n")
+                }
+            }
             Device::Mos {
                 name,
                 d,
@@ -419,6 +431,32 @@ mod tests {
         let cdl = top.cdl();
         assert!(cdl.contains("DU1_0 N P dantenna"), "{cdl}");
         assert!(cdl.contains("RU1_1 P U1_X N rppd"), "{cdl}");
+    }
+
+    #[test]
+    fn parallel_npn_units_are_one_instance_each_in_the_spice_view() {
+        // one mismatch draw per unit: m = 8 must not become one `m=8` line
+        let mut s = Subckt::new("q", &["C", "E"]);
+        s.devices.push(Device::Npn {
+            name: "2".into(),
+            c: "C".into(),
+            b: "C".into(),
+            e: "E".into(),
+            sub: "E".into(),
+            nx: 1,
+            m: 8,
+        });
+        let sp = s.spice();
+        for k in 1..=8 {
+            assert!(
+                sp.contains(&format!("XQ2_{k} C C E E npn13G2 Nx=1 m=1\n")),
+                "{sp}"
+            );
+        }
+        assert!(!sp.contains("m=8"), "{sp}");
+        assert!(s
+            .cdl()
+            .contains("Q2 C C E E npn13G2 Nx=1 le=0.9u we=0.07u m=8"));
     }
 
     #[test]

@@ -367,6 +367,23 @@ mod tests {
     }
 
     #[test]
+    fn the_hand_core_mismatch_budget_describes_this_cell() {
+        // src/hand/mismatch.rs sizes the signed-off core by number; hold it to the cell
+        let b = RefBlock::default_cell();
+        let c = crate::hand::mismatch::signed_off();
+        let um = |nm: Nm| nm as f64 / 1e3;
+        assert_eq!((c.q1_units, c.q2_units), (1.0, b.npn_n as f64));
+        assert_eq!(
+            (c.r1_units, c.r2_units),
+            (b.r_units[0] as f64, b.r_units[1] as f64)
+        );
+        assert_eq!((c.r_w, c.r_l), (um(b.r_w), um(b.r_l)));
+        let core_w = b.core.nf as f64 * b.core.rows as f64 * um(b.core.wf);
+        assert!((c.mn_wl - core_w * um(b.core.l)).abs() < 1e-9);
+        assert!((c.mp_wl - 4.0 * um(b.mirror_wf) * um(b.mirror_l)).abs() < 1e-9);
+    }
+
+    #[test]
     fn ports_are_the_issue_s() {
         let s = RefBlock::default_cell().schematic();
         let want: Vec<String> = ["VDD", "VSS"]

@@ -69,6 +69,12 @@ impl RefBlock {
         part("ms1_l", MosArray::PARAMS, "l"),
         part("ms2_wf", MosArray::PARAMS, "wf"),
         part("ms2_l", MosArray::PARAMS, "l"),
+        Param::count(
+            "ms3_nf",
+            1,
+            16,
+            "MS3 (the start-up's current sense) in up to 16 fingers: far past a pull-down's need",
+        ),
         part("ms3_wf", MosArray::PARAMS, "wf"),
         part("ms3_l", MosArray::PARAMS, "l"),
         Param::len_max(
@@ -105,6 +111,7 @@ impl RefBlock {
             ("ms1_l", len(self.ms1.l)),
             ("ms2_wf", len(self.ms2.wf)),
             ("ms2_l", len(self.ms2.l)),
+            ("ms3_nf", c(self.ms3.nf)),
             ("ms3_wf", len(self.ms3.wf)),
             ("ms3_l", len(self.ms3.l)),
             ("gap", len(self.gap)),
@@ -155,7 +162,10 @@ impl RefBlock {
             },
             ms1: single("ms1"),
             ms2: single("ms2"),
-            ms3: single("ms3"),
+            ms3: MosSize {
+                nf: p.count("ms3_nf"),
+                ..single("ms3")
+            },
             gap: p.len("gap"),
         })
     }

@@ -65,8 +65,12 @@ Wall time of `bash .ci/run` from a fresh clone: 23 min 50 s on 8 shared cores (2
 21 min 43 s); pinned to 2 cores, 34 min 59 s (pytest 31 min 20 s, 255 tests: every primitive preset through the full DRC deck and LVS, both blocks' sign-off,
 the short form of every bench on the schematic and extracted views, pad33's TLP and planted
 faults, the sign-off table, the views; measured on a shared, loaded machine). `make main`
-(every corner) took 14 min 29 s on 6 cores before the issue-13 benches; pad33's full search with
-them (`signoff.py --full --blocks pad33`, 3,054 figures) takes 23 min 25 s on 4 cores. One DRC run covers every preset
+(every corner) took 14 min 29 s on 6 cores before the issue-13 benches; the full search now takes
+23 min 25 s for pad33 (`signoff.py --full --blocks pad33`, 3,054 figures) and about 67 min for
+ref8 (55 min schematic, 12 min extracted; its 810 start-up transients take 33 min of it and the
+brown-out bench 13), each on 4 cores of a shared machine: about three hours on 2 cores, over the
+hour issue 13 asks for (what would bring it down: one ngspice per model set for the DC benches
+instead of one per corner, the transients' time steps, the search over ramps and dips). One DRC run covers every preset
 and planted fault together (a tile of all cells); LVS and the benches run one process a core;
 a bench whose deck and netlists are unchanged is read back instead of rerun.
 
@@ -151,7 +155,7 @@ local_nf/wf/l).
 one interleaved rppd array with a dummy at each end, the cascoded pmirror in four rows,
 MN1/MN2, start-up): 18 181 µm² (301.3 x 60.35 µm) at `--preset default`, IOUT pins on the top edge (Metal4), VDD and VSS on Metal5 rails. Its keys
 (`olguard params ref8`): npn_n/rows/dummies, r1/r2a/r2b/rb_units, r_w, r_l, r_dummies, branches,
-mirror_wf/l/rows (rows: 4 only), core_nf/wf/l/rows, ms1/ms2/ms3_wf/l, gap. The benches run on its generated
+mirror_wf/l/rows (rows: 4 only), core_nf/wf/l/rows, ms1/ms2/ms3_wf/l, ms3_nf, gap. The benches run on its generated
 SPICE view (py/ref8.py; `REF8_DUT=schematic` for the designer's hand netlist, `extracted` for the RC
 extraction); tests/test_ref8*.py hold its sign-off.
 

@@ -10,7 +10,7 @@ N{r}_{k} (rppd string joints). Branches SOURCE current; compliance 0 V .. VDD - 
 | instance | device | size | C | B | E | bulk | primitive port |
 |---|---|---|---|---|---|---|---|
 | XQ1 | npn13G2 | Nx=1 | A | A | VSS | VSS | C1 B1 E1 |
-| XQ2_1..XQ2_8 | npn13G2 | Nx=1 each (8 units) | Q2N | Q2N | VSS | VSS | C2 B2 E2 (primitive writes XQ2 m=8) |
+| XQ2_1..XQ2_8 | npn13G2 | Nx=1 each (8 units) | Q2N | Q2N | VSS | VSS | C2 B2 E2 (SPICE view: eight instances, one mismatch draw each; CDL: one m=8 line) |
 
 ## 2. `rppdarr` — one interleaved rppd row (params: units = [3, 22, 21, 8], w = 2, l = 40.2, dummies = 1 or more, bulk = VSS)
 
@@ -93,3 +93,5 @@ Their offset enters the absolute current (≈ 0.9 %/mV), not the branch-to-branc
     devices; the lanes run over their fingers.
   - Floorplan: top row npn | mirror | rppd row, band below: 301.3 x 60.35 µm = 18 181 µm²
     (9 % under the 0.02 mm² row; was 19 943 µm² without dummies, 20 148 µm² with them).
+- Issue 13: the SPICE view writes Q2 as eight instances (XQQ2_1..XQQ2_8), not one m=8 device
+  (the kit's mismatch section draws once per instance); the CDL keeps m=8. No size changed.
