@@ -179,8 +179,11 @@ fn devices_follow_fields(name: &str, p: &Value, v: &Views) -> Result<(), String>
                     matches!(d, Device::Rppd { w, l, .. } if *w == nm(&p["w"]) && *l == nm(&p["l"]))
                 })
         }
-        "npn" => matches!(devs.as_slice(), [Device::Npn { m: 1, .. }, Device::Npn { m, .. }]
-            if *m as i64 == count("n")),
+        "npn" => {
+            let q1 = p.get("q1").and_then(|v| v.as_i64()).unwrap_or(1);
+            matches!(devs.as_slice(), [Device::Npn { m: m1, .. }, Device::Npn { m, .. }]
+                if *m1 as i64 == q1 && *m as i64 == count("n"))
+        }
         "nmos" | "pmos" => {
             let nf = count("nf") * rows;
             mos_w("0") == Some((nf * nm(&p["wf"]), nf))

@@ -65,8 +65,8 @@ def test_gen_prints_name_and_area_under_the_spec_row(ref8):
     area, gds = ref8
     assert gds.exists()
     assert olguard_spec.check("reference_area", area * 1e-6, "olguard gen ref8 --preset default")
-    # 18 181 µm² (301.3 x 60.35 µm) with the rppd dummies: at least 7.5 % under the row.
-    assert area < 18_500
+    # 15 822 µm² (issue 15; was 18 181 µm²): under the row by 21 %.
+    assert area < 16_000
 
 
 def test_ports_exact_and_same_order_in_cdl_and_spice(ref8):

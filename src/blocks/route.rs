@@ -151,13 +151,12 @@ impl Router {
     }
     /// A Via3 stack from a Metal3 lane onto a Metal4 drop centred on x.
     pub fn via3(&mut self, net: &str, x: Nm, lane: Rect) {
+        self.stack_at(net, x, lane, Metal::M3, Metal::M4);
+    }
+    /// A via stack `WIRE` wide centred on x over the height of `span` (a track or lane).
+    pub fn stack_at(&mut self, net: &str, x: Nm, span: Rect, from: Metal, to: Metal) {
         let x0 = snap_down(x - WIRE / 2);
-        self.stack(
-            net,
-            Rect::new(x0, lane.y0, x0 + WIRE, lane.y1),
-            Metal::M3,
-            Metal::M4,
-        );
+        self.stack(net, Rect::new(x0, span.y0, x0 + WIRE, span.y1), from, to);
     }
     /// Pairs of wires of different nets on one layer closer than `space` (`too_close`).
     pub fn too_close(&self, space: Nm) -> Vec<(&Wire, &Wire)> {

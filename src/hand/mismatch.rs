@@ -55,29 +55,29 @@ pub struct Core {
 }
 
 /// The signed-off cell's core and mirror (RefBlock::default_cell, sim/ref8/DEVICES.md; a test in
-/// src/blocks/ref8 holds the counts and sizes to the cell): npn 1:8, R1 3 and R2 22 units of rppd
-/// 2 x 40.2 µm, MN1/MN2 W 48 / L 20 µm, mirror units W 12 / L 6 µm. gm/Id: MN1/MN2 at 10 µA with
+/// src/blocks/ref8 holds the counts and sizes to the cell): npn 4:32, R1 3 and R2 25 units of rppd
+/// 1 x 18.14 µm, MN1/MN2 W 48 / L 20 µm, mirror units W 12 / L 3 µm. gm/Id: MN1/MN2 at 10 µA with
 /// W/L 2.4 sit in moderate inversion (20 /V assumed); the mirror units from the square law.
 pub fn signed_off() -> Core {
     use super::reference::{delta_vbe, hv_pmos_kp, rppd_resistance};
-    let unit = rppd_resistance(2.0, 40.2);
+    let unit = rppd_resistance(1.0, 18.14);
     let r1 = 3.0 * unit;
     let i = 10e-6;
-    let vov = (2.0 * i / (hv_pmos_kp() * 12.0 / 6.0)).sqrt();
+    let vov = (2.0 * i / (hv_pmos_kp() * 12.0 / 3.0)).sqrt();
     Core {
-        q1_units: 1.0,
-        q2_units: 8.0,
+        q1_units: 4.0,
+        q2_units: 32.0,
         r1,
-        r2: 22.0 * unit,
+        r2: 25.0 * unit,
         r1_units: 3.0,
-        r2_units: 22.0,
-        r_w: 2.0,
-        r_l: 40.2,
+        r2_units: 25.0,
+        r_w: 1.0,
+        r_l: 18.14,
         i_unit: i,
         i_ptat: delta_vbe(8.0, 27.0) / r1,
         mn_wl: 48.0 * 20.0,
         mn_gm_id: 20.0,
-        mp_wl: 12.0 * 6.0,
+        mp_wl: 12.0 * 3.0,
         mp_gm_id: 2.0 / vov,
         t_c: 27.0,
     }
@@ -174,20 +174,21 @@ mod tests {
             s.npn > 3.0 * s.mn_pair.max(s.resistors).max(s.feed),
             "{s:?}"
         );
-        assert!((0.015..0.025).contains(&s.core), "{s:?}");
+        // 4:32 (issue 15): about 1 %, half the 1:8 core's 2 %
+        assert!((0.008..0.015).contains(&s.core), "{s:?}");
     }
 
     #[test]
     fn more_units_shrink_the_npn_share_as_one_over_root_k() {
-        let a = signed_off().sigma().npn;
-        let b = Core {
-            q1_units: 4.0,
-            q2_units: 32.0,
+        let one_to_eight = Core {
+            q1_units: 1.0,
+            q2_units: 8.0,
             ..signed_off()
-        }
-        .sigma()
-        .npn;
+        };
+        let (a, b) = (one_to_eight.sigma().npn, signed_off().sigma().npn);
         assert!((a / b - 2.0).abs() < 1e-9);
-        assert_eq!(signed_off().q1_units_for(8.0, 0.011, 16), Some(4));
+        // with R2 at 25 units the 1.1 % budget of the 1:8 core asks 5 units of Q1; the cell
+        // takes 4 (a 2 x 18 grid) and its hand σ is held above
+        assert_eq!(one_to_eight.q1_units_for(8.0, 0.011, 16), Some(5));
     }
 }

@@ -1,5 +1,6 @@
-//! npn13G2 arrays for a ΔVBE pair: one unit device Q1 and `n` unit devices Q2 in one row,
-//! Q1 in the middle and n/2 of Q2 on each side (both centroids on the row's centre), with
+//! npn13G2 arrays for a ΔVBE pair: `q1` unit devices Q1 (one by default) and `n` unit devices
+//! Q2 in one row or a 2-D grid, Q1 the units nearest the grid's centre (both centroids on the
+//! centre), with
 //! `dummies` devices at each end, all inside one closed p+ substrate ring (the LVS deck finds an
 //! npn13G2 as TRANS in a hole of a ptap ring; each device keeps its own TRANS).
 //!
@@ -21,21 +22,25 @@ use std::sync::Arc;
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct NpnArray {
-    /// Number of Q2 unit devices (the ΔVBE ratio N); even, so Q1 sits at their centroid.
+    /// Number of Q2 unit devices; even, so that Q1 sits at their centroid.
     pub n: u32,
+    /// Number of Q1 unit devices (the ΔVBE ratio is n / q1): the kit draws each npn13G2
+    /// instance's area mismatch once, so Q1's VBE spread falls as 1/√q1.
+    pub q1: u32,
     /// Dummy devices at each end of every row (and, with several rows, one dummy row above and
     /// below the array when `dummies` > 0).
     pub dummies: u32,
     /// Substrate net (the ring's label).
     pub sub: String,
-    /// Rows of the array: 1 (one row, Q1 in the middle) or an odd number for a 2-D common
-    /// centroid (n + 1 devices in `rows` rows of an odd count each, Q1 in the centre: 3 x 3 for
-    /// 1:8).
+    /// Rows of the array: 1 (one row, Q1 in the middle) or more for a 2-D common centroid
+    /// (n + q1 devices in `rows` rows, Q1 the q1 units nearest the centre: 3 x 3 for 1:8,
+    /// 2 x 18 for 4:32).
     pub rows: u32,
 }
 
 /// Most Q2 units, and dummies at each end.
 const MAX_N: i64 = 32;
+const MAX_Q1: i64 = 8;
 const MAX_DUMMIES: i64 = 4;
 const MAX_ROWS: i64 = 9;
 
@@ -85,6 +90,7 @@ impl NpnArray {
         match p {
             Preset::Min => NpnArray {
                 n: 2,
+                q1: 1,
                 dummies: 0,
                 sub: "VSS".into(),
                 rows: 1,
@@ -92,6 +98,7 @@ impl NpnArray {
             // The reference's 1:8 as a 3 x 3 common centroid in a ring of dummies.
             Preset::Max => NpnArray {
                 n: 8,
+                q1: 1,
                 dummies: 1,
                 sub: "VSS".into(),
                 rows: 3,
@@ -107,6 +114,13 @@ impl NpnArray {
             MAX_N,
             "one row of 33 devices (about 0.2 mm) is the longest the flow matches",
         ),
+        Param::count(
+            "q1",
+            1,
+            MAX_Q1,
+            "Q1 in up to 8 units: past that the array outgrows any block it serves",
+        )
+        .or(Default::Count(1)),
         Param::count(
             "dummies",
             0,
@@ -128,15 +142,39 @@ impl NpnArray {
         let p = Params::parse(NpnArray::PARAMS, v)?;
         Ok(NpnArray {
             n: p.count("n"),
+            q1: p.count("q1"),
             dummies: p.count("dummies"),
             sub: p.net("sub"),
             rows: p.count("rows"),
         })
     }
 
-    /// Devices per row (odd), Q1 in the middle of the middle row.
+    /// Devices per row.
     fn cols(&self) -> u32 {
-        (self.n + 1) / self.rows.max(1)
+        (self.n + self.q1) / self.rows.max(1)
+    }
+
+    /// Q1's cells (row, column): the `q1` cells nearest the centre of the rows x cols grid
+    /// (distance in cells), or None when the nearest cells tie past `q1` (no symmetric choice).
+    fn q1_cells(&self) -> Option<Vec<(usize, usize)>> {
+        let (rows, cols) = (self.rows as usize, self.cols() as usize);
+        // twice the distance, squared: integers
+        let d2 = |r: usize, c: usize| {
+            let (dr, dc) = (
+                2 * r as i64 - (rows as i64 - 1),
+                2 * c as i64 - (cols as i64 - 1),
+            );
+            dr * dr + dc * dc
+        };
+        let mut cells: Vec<(i64, usize, usize)> = (0..rows)
+            .flat_map(|r| (0..cols).map(move |c| (d2(r, c), r, c)))
+            .collect();
+        cells.sort();
+        let k = self.q1 as usize;
+        if k == 0 || k > cells.len() || (k < cells.len() && cells[k].0 == cells[k - 1].0) {
+            return None;
+        }
+        Some(cells[..k].iter().map(|&(_, r, c)| (r, c)).collect())
     }
 
     /// Roles row by row (bottom up), left to right, dummies included.
@@ -146,6 +184,7 @@ impl NpnArray {
             self.cols() as usize,
             self.dummies as usize,
         );
+        let q1 = self.q1_cells().unwrap_or_default();
         let mut g = vec![];
         let dummy_rows = rows > 1 && d > 0;
         if dummy_rows {
@@ -154,8 +193,11 @@ impl NpnArray {
         for r in 0..rows {
             let mut v = vec![Role::Dummy; d];
             for c in 0..cols {
-                let centre = r == rows / 2 && c == cols / 2;
-                v.push(if centre { Role::Q1 } else { Role::Q2 });
+                v.push(if q1.contains(&(r, c)) {
+                    Role::Q1
+                } else {
+                    Role::Q2
+                });
             }
             v.extend(std::iter::repeat_n(Role::Dummy, d));
             g.push(v);
@@ -224,7 +266,7 @@ impl Primitive for NpnArray {
         } else {
             String::new()
         };
-        format!("npn_1x{}_d{}{grid}", self.n, self.dummies)
+        format!("npn_{}x{}_d{}{grid}", self.q1, self.n, self.dummies)
     }
 
     fn check(&self) -> Result<(), ParamError> {
@@ -241,6 +283,12 @@ impl Primitive for NpnArray {
             "at most 32 units in one row",
         )?;
         require(
+            (1..=MAX_Q1).contains(&(self.q1 as i64)),
+            "q1",
+            "count",
+            "Q1 in 1 to 8 units",
+        )?;
+        require(
             self.dummies as i64 <= MAX_DUMMIES,
             "dummies",
             "count",
@@ -252,11 +300,13 @@ impl Primitive for NpnArray {
 
     fn check_drawable(&self) -> Result<(), ParamError> {
         require(
-            self.rows % 2 == 1 && (self.n + 1).is_multiple_of(self.rows) && self.cols() % 2 == 1,
+            self.rows >= 1
+                && (self.n + self.q1).is_multiple_of(self.rows)
+                && self.q1_cells().is_some(),
             "rows",
             "common centroid",
-            "an odd row count that splits the n + 1 devices into rows of an odd count \
-             (Q1 in the centre)",
+            "a row count that splits the n + q1 devices into equal rows whose q1 cells nearest \
+             the centre are a set of their own (Q1 on the centre)",
         )
     }
 
@@ -422,7 +472,7 @@ impl Primitive for NpnArray {
             nx: 1,
             m,
         };
-        s.devices.push(q("1", "C1", "B1", "E1", 1));
+        s.devices.push(q("1", "C1", "B1", "E1", self.q1));
         s.devices.push(q("2", "C2", "B2", "E2", self.n));
         s
     }
@@ -437,6 +487,7 @@ mod tests {
         for n in [2, 4, 8, 16] {
             let a = NpnArray {
                 n,
+                q1: 1,
                 dummies: 1,
                 sub: "VSS".into(),
                 rows: 1,
@@ -450,11 +501,35 @@ mod tests {
     fn odd_ratio_is_refused() {
         let a = NpnArray {
             n: 3,
+            q1: 1,
             dummies: 1,
             sub: "VSS".into(),
             rows: 1,
         };
         assert_eq!(a.check().unwrap_err().param, "n");
+    }
+
+    #[test]
+    fn four_q1_units_take_the_centre_of_two_rows() {
+        let a = NpnArray {
+            n: 32,
+            q1: 4,
+            dummies: 1,
+            sub: "VSS".into(),
+            rows: 2,
+        };
+        a.check().unwrap();
+        let g = a.grid();
+        assert_eq!(g.len(), 4);
+        assert!(g.iter().all(|r| r.len() == 20));
+        for (r, c) in [(1, 9), (1, 10), (2, 9), (2, 10)] {
+            assert_eq!(g[r][c], Role::Q1);
+        }
+        let (q1, q2) = (a.centroid(true), a.centroid(false));
+        assert!((q1.0 - q2.0).abs() < GRID as f64 && (q1.1 - q2.1).abs() < GRID as f64);
+        // two Q1 units in a 2 x 16 grid tie with two more at the centre: refused
+        let b = NpnArray { q1: 2, n: 30, ..a };
+        assert_eq!(b.check().unwrap_err().param, "rows");
     }
 
     #[test]

@@ -30,13 +30,22 @@ impl RefBlock {
         // band's bottom and the lanes pass over their fingers.
         let mut cells = Cells::new();
         let band = vec![
-            Placed::new(&mut cells, &ms1, Orient::R0),
             Placed::new(&mut cells, &ms3, Orient::R0),
+            Placed::new(&mut cells, &ms1, Orient::R0),
             Placed::new(&mut cells, &ms2, Orient::R0),
             Placed::new(&mut cells, &mn, Orient::MirrorY),
             Placed::new(&mut cells, &mn, Orient::MirrorY),
         ];
-        let [s1, s3, s2, n1, n2]: [Placed; 5] = row(band, 0, 0, |_, _| g).try_into().unwrap();
+        // The two start-up PMOS side by side, their NWells NW.b apart, under the mirror's left
+        // end (right of the npn column), whose source track carries their VDD.
+        let npn_w = Placed::new(&mut cells, &npn, Orient::R0).bbox().width();
+        let is_p = |p: &Placed| p.cell.flattened().shapes_on(NWELL).next().is_some();
+        let band_gap = |a: &Placed, b: &Placed| match (is_p(a), is_p(b)) {
+            (true, true) => g.max(NW_b),
+            (false, true) => g.max(npn_w + g - a.bbox().x1),
+            _ => g,
+        };
+        let [s3, s1, s2, n1, n2]: [Placed; 5] = row(band, 0, 0, band_gap).try_into().unwrap();
         let band = [&s1, &s2, &s3, &n1, &n2];
         let band_top = band.iter().map(|p| p.bbox().y1).max().unwrap();
         // The top row: the npn at the left edge, unturned (the kit's LVS deck reads an
@@ -146,55 +155,57 @@ impl RefBlock {
             busy.push(snap_down((e.x0 + e.x1) / 2));
         }
 
-        // Start-up NMOS: S (VSS) down to the rail on Metal5, D and G up to their lanes.
+        // Start-up NMOS (the sink MS3): S (VSS) down to the rail on Metal5, D and G up to
+        // their lanes.
         let small = |p: &Placed| -> Result<[Nm; 3], String> {
             let t = p.track("D")?;
             let (a, b) = (t.x0 + PATCH / 2 + 100, t.x1 - PATCH / 2 - 100);
             Ok([a, (a + b) / 2, b].map(snap_down))
         };
-        for (p, d, gnet) in [(&s1, "NB", "SU"), (&s3, "SU", "NG")] {
-            let [xs, xd, xg] = small(p)?;
+        {
+            let (d, gnet) = ("SU", "NB");
+            let [xs, xd, xg] = small(&s3)?;
             if xd - xs < DROP_SP {
-                return Err("a start-up NMOS is too narrow for its three taps".into());
+                return Err("the start-up NMOS is too narrow for its three taps".into());
             }
-            let s = rt.tap("VSS", p.track("S")?, xs, Metal::M2, Metal::M5);
+            let s = rt.tap("VSS", s3.track("S")?, xs, Metal::M2, Metal::M5);
             rt.vline("VSS", METAL5, xs, 0, s.y1);
-            rt.drop_to_lane(d, xd, p.track("D")?, Metal::M2, lane_of(d));
+            rt.drop_to_lane(d, xd, s3.track("D")?, Metal::M2, lane_of(d));
             use_lane(d, xd);
-            rt.drop_to_lane(gnet, xg, p.track("G")?, Metal::M2, lane_of(gnet));
+            rt.drop_to_lane(gnet, xg, s3.track("G")?, Metal::M2, lane_of(gnet));
             use_lane(gnet, xg);
             busy.extend([xs, xd, xg]);
         }
-        // MS2: taps right of the npn's trunks; S and ring up on Metal4 to the VDD rail over
-        // the mirror's lower source track.
-        let s2t = s2.track("S")?;
+        // Start-up PMOS (the injection MS1 and the copy MS2): taps right of the npn's trunks;
+        // D and G down to their lanes, S and the ring up on Metal4 to the VDD rail over the
+        // mirror's lower source track.
         let trunks_x1 = [c2, b2, c1, b1, e1, e2].iter().map(|t| t.x1).max().unwrap();
-        let x2 = (s3.bbox().x1 + sp).max(trunks_x1 + sp);
-        let x2 = x2.max(mb.x0 + PATCH);
-        let xs2 = [x2, x2 + sp, x2 + 2 * sp, x2 + 3 * sp].map(snap_down);
-        if xs2[3] + PATCH > s2t.x1 {
-            return Err("the start-up PMOS is too short for its taps".into());
-        }
         let vdd_y = ma.track("S")?;
-        rt.drop_to_lane("SU", xs2[0], s2.track("D")?, Metal::M2, lane_of("SU"));
-        use_lane("SU", xs2[0]);
-        let gg = rt.tap("VSS", s2.track("G")?, xs2[1], Metal::M2, Metal::M5);
-        rt.vline("VSS", METAL5, xs2[1], 0, gg.y1);
-        let s = rt.tap("VDD", s2t, xs2[2], Metal::M2, Metal::M4);
-        rt.vline("VDD", METAL4, xs2[2], s.y0, vdd_y.y1);
-        let ring = ring_side(&s2, "B", 0)?;
-        let rr = rt.tap("VDD", ring, xs2[3], Metal::M1, Metal::M4);
-        rt.vline("VDD", METAL4, xs2[3], rr.y0, vdd_y.y1);
-        for x in [xs2[2], xs2[3]] {
-            let x0 = snap_down(x - WIRE / 2);
-            rt.stack(
-                "VDD",
-                Rect::new(x0, vdd_y.y0, x0 + WIRE, vdd_y.y1),
-                Metal::M4,
-                Metal::M5,
-            );
+        let mut x_from = (s3.bbox().x1 + sp).max(trunks_x1 + sp).max(mb.x0 + PATCH);
+        for (p, d, gnet) in [(&s1, "NG", "SU"), (&s2, "SU", "PG")] {
+            let (st, dt, gt) = (p.track("S")?, p.track("D")?, p.track("G")?);
+            let ring = ring_side(p, "B", 0)?;
+            // The VDD verticals end on the mirror's lowest track (its source), under the
+            // branch outputs' verticals, which start on the drain tracks above it.
+            let x0 = x_from.max(st.x0.max(dt.x0).max(gt.x0) + PATCH / 2);
+            let xs = [x0, x0 + sp, x0 + 2 * sp, x0 + 3 * sp].map(snap_down);
+            if xs[2] + PATCH / 2 > st.x1.min(dt.x1).min(gt.x1) || xs[3] + PATCH > ring.x1 {
+                return Err("a start-up PMOS is too short for its taps".into());
+            }
+            rt.drop_to_lane(d, xs[0], dt, Metal::M2, lane_of(d));
+            use_lane(d, xs[0]);
+            rt.drop_to_lane(gnet, xs[1], gt, Metal::M2, lane_of(gnet));
+            use_lane(gnet, xs[1]);
+            let s = rt.tap("VDD", st, xs[2], Metal::M2, Metal::M4);
+            rt.vline("VDD", METAL4, xs[2], s.y0, vdd_y.y1);
+            let rr = rt.tap("VDD", ring, xs[3], Metal::M1, Metal::M4);
+            rt.vline("VDD", METAL4, xs[3], rr.y0, vdd_y.y1);
+            for x in [xs[2], xs[3]] {
+                rt.stack_at("VDD", x, vdd_y, Metal::M4, Metal::M5);
+            }
+            busy.extend(xs);
+            x_from = xs[3] + sp;
         }
-        busy.extend(xs2);
 
         // MN1 and MN2: taps mirror-symmetric about the line between them where the rppd's
         // drops leave room.
@@ -235,18 +246,15 @@ impl RefBlock {
             let (pa, pb) = rpins[k];
             let (xa, xb) = (pad_x(pa), pad_x(pb));
             if *a_net == "PG" {
-                // PG: up to the lower mirror half's G track height, Metal3 west onto its end.
+                // PG: down to its lane (the start-up's copy MS2), up to the lower mirror
+                // half's G track height, Metal3 west onto its end.
+                rt.drop_to_lane("PG", xa, pa, Metal::M2, lane_of("PG"));
+                use_lane("PG", xa);
                 let t = rt.tap("PG", pa, xa, Metal::M2, Metal::M4);
                 rt.vline("PG", METAL4, xa, t.y0, ma_g.y1);
                 let x0 = snap_down(x_gt - PATCH / 2);
                 rt.put("PG", METAL3, Rect::new(x0, ma_g.y0, xa + WIRE / 2, ma_g.y1));
-                let x0 = snap_down(xa - WIRE / 2);
-                rt.stack(
-                    "PG",
-                    Rect::new(x0, ma_g.y0, x0 + WIRE, ma_g.y1),
-                    Metal::M3,
-                    Metal::M4,
-                );
+                rt.stack_at("PG", xa, ma_g, Metal::M3, Metal::M4);
             } else {
                 rt.drop_to_lane(a_net, xa, pa, Metal::M2, lane_of(a_net));
                 use_lane(a_net, xa);
@@ -268,11 +276,13 @@ impl RefBlock {
         let (ta, tb) = (ma.track("S")?, mh.track("S")?);
         let (tx0, tx1) = (ta.x0.max(tb.x0) + PATCH, ta.x1.min(tb.x1) - PATCH);
         let mut mx: Vec<Nm> = vec![x_gt];
-        let n = self.branches as Nm;
-        for b in 1..=self.branches {
-            let off = (2 * b as Nm - n - 1) * IOUT_PITCH / 2;
-            let x = xc + off;
-            if x < tx0 || x > tx1 || busy.iter().any(|&v| (v - x).abs() < sp) {
+        let iout_pitch = self.iout_pitch(&ma, &mh)?;
+        let iout_xs = self.iout_taps(&ma, &mh, mb)?;
+        // Every vertical drawn so far ends below the mirror's drain tracks, where the branch
+        // outputs' verticals start (the band's drops at their lanes, the start-up's VDD on the
+        // mirror's source track under them): only the mirror's own taps need the spacing.
+        for (b, &x) in (1..=self.branches).zip(&iout_xs) {
+            if x < tx0 || x > tx1 || (x - x_gt).abs() < sp {
                 return Err("the branch taps do not fit along the mirror".into());
             }
             let net = Self::iout(b);
@@ -285,8 +295,8 @@ impl RefBlock {
             mx.push(x);
         }
         let mut j = 0;
-        while (j + 1) * IOUT_PITCH / 2 < (tx1 - tx0) / 2 {
-            let pair = [xc - j * IOUT_PITCH, xc + j * IOUT_PITCH];
+        while (j + 1) * iout_pitch / 2 < (tx1 - tx0) / 2 {
+            let pair = [xc - j * iout_pitch, xc + j * iout_pitch];
             let clear = pair.iter().all(|&x| {
                 x >= tx0
                     && x <= tx1
@@ -386,14 +396,7 @@ impl RefBlock {
 
         // Rings: every NMOS / substrate ring up to Metal5 at two points of its bottom side,
         // those of the top row down to the VSS rail on Metal5.
-        for (p, net) in [
-            (&q, "VSS"),
-            (&s1, "B"),
-            (&s3, "B"),
-            (&n1, "B"),
-            (&n2, "B"),
-            (&r, "VSS"),
-        ] {
+        for (p, net) in [(&q, "VSS"), (&s3, "B"), (&n1, "B"), (&n2, "B"), (&r, "VSS")] {
             let rbot = ring_side(p, net, 0)?;
             let (lo, hi) = (rbot.x0 + PATCH, rbot.x1 - PATCH);
             for want in [rbot.x0 + rbot.width() / 4, rbot.x1 - rbot.width() / 4] {
@@ -415,6 +418,33 @@ impl RefBlock {
         rt.l.pin("VDD", Metal::M5, rails[0]);
         rt.l.pin("VSS", Metal::M5, rail);
         Ok((rt.l, rt.wires))
+    }
+}
+
+impl RefBlock {
+    /// The mirror's source tracks' common span, less a tap patch at each end.
+    fn tap_span(ma: &Placed, mh: &Placed) -> Result<(Nm, Nm), String> {
+        let (ta, tb) = (ma.track("S")?, mh.track("S")?);
+        Ok((ta.x0.max(tb.x0) + PATCH, ta.x1.min(tb.x1) - PATCH))
+    }
+
+    /// Pitch of the branch output taps: at most IOUT_PITCH, closer on a short mirror (a VDD
+    /// tap between neighbours keeps VSLOT to each); even, so that the pairs stay symmetric.
+    fn iout_pitch(&self, ma: &Placed, mh: &Placed) -> Result<Nm, String> {
+        let (tx0, tx1) = Self::tap_span(ma, mh)?;
+        let p = IOUT_PITCH.min(snap_down((tx1 - tx0) / self.branches as Nm / 2) * 2);
+        if p < 2 * VSLOT {
+            return Err("the branch taps do not fit along the mirror".into());
+        }
+        Ok(p)
+    }
+
+    /// x of each branch output's tap, symmetric about the mirror's centre.
+    fn iout_taps(&self, ma: &Placed, mh: &Placed, mb: Rect) -> Result<Vec<Nm>, String> {
+        let p = self.iout_pitch(ma, mh)?;
+        let xc = snap_down((mb.x0 + mb.x1) / 2);
+        let n = self.branches as Nm;
+        Ok((1..=n).map(|b| xc + (2 * b - n - 1) * p / 2).collect())
     }
 }
 

@@ -48,8 +48,9 @@ use crate::tech::*;
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct RefBlock {
-    /// Q2 units (Q1 is one unit), rows of the common centroid, dummies around it.
+    /// Q2 units, Q1 units, rows of the common centroid, dummies around it.
     pub npn_n: u32,
+    pub npn_q1: u32,
     pub npn_rows: u32,
     pub npn_dummies: u32,
     /// Unit segments of R1 (B..Q2N), R2A (A..VSS), R2B (B..VSS) and RB (PG..NB).
@@ -66,7 +67,8 @@ pub struct RefBlock {
     pub mirror_rows: u32,
     /// MN1 and MN2 (each).
     pub core: MosSize,
-    /// Start-up: MS1 (injection NMOS), MS2 (weak PMOS pull-up), MS3 (NMOS pull-down).
+    /// Start-up, a current comparator: MS1 (PMOS injection into NG, gate SU), MS2 (PMOS copy
+    /// of the mirror's unit current into SU, gate PG), MS3 (weak NMOS sink on SU, gate NB).
     pub ms1: MosSize,
     pub ms2: MosSize,
     pub ms3: MosSize,
@@ -88,45 +90,47 @@ pub(super) const RES: [(usize, &str, &str); 4] = [
 ];
 
 /// The nets of the band's lanes, bottom up.
-pub(super) const LANES: [&str; 6] = ["SU", "NB", "NG", "B", "A", "Q2N"];
+pub(super) const LANES: [&str; 7] = ["SU", "PG", "NB", "NG", "B", "A", "Q2N"];
 
 impl RefBlock {
     /// The signed-off cell: the designer's device table (sim/ref8/DEVICES.md).
     pub fn default_cell() -> RefBlock {
         RefBlock {
-            npn_n: 8,
-            npn_rows: 3,
+            npn_n: 32,
+            npn_q1: 4,
+            npn_rows: 2,
             npn_dummies: 1,
-            r_units: [3, 22, 21, 8],
-            r_w: 2_000,
-            r_l: 40_200,
+            r_units: [3, 25, 24, 8],
+            r_w: 1_000,
+            r_l: 18_140,
             r_dummies: 1,
             branches: 8,
             mirror_wf: 3_000,
-            mirror_l: 6_000,
+            mirror_l: 3_000,
             mirror_rows: 4,
             core: MosSize {
-                nf: 6,
+                nf: 3,
                 wf: 8_000,
                 l: 20_000,
-                rows: 1,
+                rows: 2,
             },
             ms1: MosSize {
                 nf: 1,
                 wf: 1_000,
-                l: 1_000,
+                l: 4_000,
                 rows: 1,
             },
+            // half a mirror unit: the comparator trips at about half the final current
             ms2: MosSize {
                 nf: 1,
-                wf: 300,
-                l: 20_000,
+                wf: 6_000,
+                l: 3_000,
                 rows: 1,
             },
             ms3: MosSize {
                 nf: 1,
-                wf: 2_000,
-                l: 1_000,
+                wf: 300,
+                l: 20_000,
                 rows: 1,
             },
             gap: 500,
@@ -136,6 +140,7 @@ impl RefBlock {
     pub fn npn(&self) -> NpnArray {
         NpnArray {
             n: self.npn_n,
+            q1: self.npn_q1,
             dummies: self.npn_dummies,
             sub: "VSS".into(),
             rows: self.npn_rows,
@@ -166,7 +171,7 @@ impl RefBlock {
         self.core.array(MosModel::HvNmos)
     }
     pub fn ms1(&self) -> MosArray {
-        self.ms1.array(MosModel::HvNmos)
+        self.ms1.array(MosModel::HvPmos)
     }
     pub fn ms2(&self) -> MosArray {
         self.ms2.array(MosModel::HvPmos)
@@ -238,17 +243,17 @@ impl RefBlock {
             (
                 "S1_".into(),
                 Box::new(self.ms1()),
-                c(&[("D", "NB"), ("G", "SU"), ("S", "VSS"), ("B", "VSS")]),
+                c(&[("D", "NG"), ("G", "SU"), ("S", "VDD"), ("B", "VDD")]),
             ),
             (
                 "S2_".into(),
                 Box::new(self.ms2()),
-                c(&[("D", "SU"), ("G", "VSS"), ("S", "VDD"), ("B", "VDD")]),
+                c(&[("D", "SU"), ("G", "PG"), ("S", "VDD"), ("B", "VDD")]),
             ),
             (
                 "S3_".into(),
                 Box::new(self.ms3()),
-                c(&[("D", "SU"), ("G", "NG"), ("S", "VSS"), ("B", "VSS")]),
+                c(&[("D", "SU"), ("G", "NB"), ("S", "VSS"), ("B", "VSS")]),
             ),
         ]
     }
@@ -361,9 +366,10 @@ mod tests {
         let b = RefBlock::default_cell();
         b.check().unwrap();
         assert!(b.r_dummies >= 1, "the rppd array keeps its dummies");
-        // 18 181 µm² (301.3 x 60.35 µm): at least 7.5 % under the 0.02 mm² row.
+        // 15 822 µm² (issue 15: npn 4:32, mirror units L 3 µm, rppd 1 x 18.14 µm, MN1/MN2 in
+        // two rows; was 18 181 µm²).
         let a = b.layout().area_um2();
-        assert!(a < 18_500.0, "{a} µm²");
+        assert!(a < 16_000.0, "{a} µm²");
     }
 
     #[test]
@@ -372,7 +378,7 @@ mod tests {
         let b = RefBlock::default_cell();
         let c = crate::hand::mismatch::signed_off();
         let um = |nm: Nm| nm as f64 / 1e3;
-        assert_eq!((c.q1_units, c.q2_units), (1.0, b.npn_n as f64));
+        assert_eq!((c.q1_units, c.q2_units), (b.npn_q1 as f64, b.npn_n as f64));
         assert_eq!(
             (c.r1_units, c.r2_units),
             (b.r_units[0] as f64, b.r_units[1] as f64)
@@ -403,17 +409,17 @@ mod tests {
                 Device::Mos { w, l, .. } => mos.push((*w, *l)),
                 Device::Npn { m, .. } => npn += m,
                 Device::Rppd { w, l, .. } => {
-                    assert_eq!((*w, *l), (2_000, 40_200));
+                    assert_eq!((*w, *l), (1_000, 18_140));
                     res += 1
                 }
                 _ => panic!("unexpected device {d:?}"),
             }
         }
-        assert_eq!((npn, res), (9, 54));
+        assert_eq!((npn, res), (36, 60));
         // 20 mirror units, MN1, MN2, three start-up devices (the mirror's dummy fingers have
         // every terminal on VDD: inert, dropped by the extractor and by the netlist).
         assert_eq!(mos.len(), 25);
-        assert_eq!(mos.iter().filter(|m| **m == (12_000, 6_000)).count(), 20);
+        assert_eq!(mos.iter().filter(|m| **m == (12_000, 3_000)).count(), 20);
         assert_eq!(mos.iter().filter(|m| **m == (48_000, 20_000)).count(), 2);
     }
 }

@@ -13,6 +13,7 @@ use serde_json::Value;
 impl RefBlock {
     pub const PARAMS: &'static [Param] = &[
         part("npn_n", NpnArray::PARAMS, "n"),
+        part("npn_q1", NpnArray::PARAMS, "q1"),
         part("npn_rows", NpnArray::PARAMS, "rows"),
         part("npn_dummies", NpnArray::PARAMS, "dummies"),
         Param::count(
@@ -90,6 +91,7 @@ impl RefBlock {
         let len = ParamDefault::Len;
         vec![
             ("npn_n", c(self.npn_n)),
+            ("npn_q1", c(self.npn_q1)),
             ("npn_rows", c(self.npn_rows)),
             ("npn_dummies", c(self.npn_dummies)),
             ("r1_units", c(self.r_units[0])),
@@ -139,6 +141,7 @@ impl RefBlock {
         };
         Ok(RefBlock {
             npn_n: p.count("npn_n"),
+            npn_q1: p.count("npn_q1"),
             npn_rows: p.count("npn_rows"),
             npn_dummies: p.count("npn_dummies"),
             r_units: [

@@ -95,3 +95,23 @@ Their offset enters the absolute current (≈ 0.9 %/mV), not the branch-to-branc
     (9 % under the 0.02 mm² row; was 19 943 µm² without dummies, 20 148 µm² with them).
 - Issue 13: the SPICE view writes Q2 as eight instances (XQQ2_1..XQQ2_8), not one m=8 device
   (the kit's mismatch section draws once per instance); the CDL keeps m=8. No size changed.
+- Issue 15 (second generation: the circuit): devices and sizes changed as follows
+  (the sections above describe the first generation).
+  - `npn`: Q1 4 units, Q2 32 (q1 = 4, n = 32, rows = 2: a 2 x 18 grid, Q1 the centre 2 x 2, a
+    dummy ring), each unit its own SPICE instance: the kit draws 10 % area sigma per instance, so
+    the npn pair's share of the common branch current's sigma halves (hand 1.96 -> 0.98 %, Monte
+    Carlo core sigma 2.1-3.0 -> 1.3-1.6 %). Ratio 8 as before.
+  - `rppdarr`: units [3, 25, 24, 8], segment w = 1 um, l = 18.14 um (about 4.7 kOhm). The
+    narrower segment (the resistors' share of the mismatch stays under 0.1 %) quarters the
+    array; R2A/R2B 25/24 retunes the CTAT share for Q1's four units (corner spread of the
+    branch current 1.253:1, smallest of 22-30 units) and l centres it on 10 uA (8.86-11.10 uA
+    over every corner).
+  - `pmirror`: unit L 3 um (W 12 um, 4 fingers): W/L 4 puts the mains in saturation
+    (compliance headroom 0.61 V at ss/wcs/bcs 125 C 3.6 V, was 0.82 V; line 0.63 %/V, was
+    0.94 %/V); branch mismatch 3 sigma about 1.0 % (Monte Carlo, 64 runs).
+  - MN1/MN2: nf 3 in 2 rows each (W 48 / L 20 um as before): the band gets no longer than the
+    top row.
+  - Start-up, a current comparator (no state on a floating gate): XMS1 PMOS 1/4 um injection
+    from VDD into NG, gate SU; XMS2 PMOS 6/3 um (half a mirror unit), gate PG, VDD -> SU; XMS3
+    NMOS 0.3/20 um sink on SU, gate NB. Start-up 1.6-3.5 us, brown-out recovery under 8 us.
+  - Area 15 822 um2 (was 18 181 um2).
