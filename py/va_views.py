@@ -240,13 +240,23 @@ VOUT = 1.2  # as py/ref8.py: branch outputs held inside the compliance range
 
 
 def ref_dc(view, points, tag="dc", vout=VOUT, corner="tt"):
-    """Rows (T, VDD, i1..i8, iq) at each (T, VDD) of points."""
-    body = "\n".join(
-        f"set temp = {t}\nalter Vdd dc = {v}\nop\n"
-        "let iq = -i(Vdd) - i(V1) - i(V2) - i(V3) - i(V4) - i(V5) - i(V6) - i(V7) - i(V8)\n"
-        f'echo "{t} {v} $&i(V1) $&i(V2) $&i(V3) $&i(V4) $&i(V5) $&i(V6) $&i(V7) $&i(V8) $&iq" >> dc.txt'
-        for t, v in points)
-    return bench("ref8", view, "ref_dc", tag, "dc.txt", corner, body=body, vout=vout)
+    """Rows (T, VDD, i1..i8, iq) at each (T, VDD) of points, one ngspice run (one plain `.op`)
+    per point: a sequence of `.op` points in one ngspice carries each point's state into the
+    next, and at tt 115 C after 110 C that state left Q1's base singular (no convergence, with
+    or without `reset`) where the same `.op` run alone converges. Each point is independent (and
+    the deck does without KLU: see sim/va/ref_dc.sp)."""
+    def one(tv):
+        t, v = tv
+        body = (f"set temp = {t}\nalter Vdd dc = {v}\nop\n"
+                "let iq = -i(Vdd) - i(V1) - i(V2) - i(V3) - i(V4) - i(V5) - i(V6) - i(V7) - i(V8)\n"
+                f'echo "{t} {v} $&i(V1) $&i(V2) $&i(V3) $&i(V4) $&i(V5) $&i(V6) $&i(V7) $&i(V8) $&iq" >> dc.txt')
+        return bench("ref8", view, "ref_dc", f"{tag}_{_tv(t)}_{_tv(v)}", "dc.txt", corner, body=body, vout=vout)
+
+    return np.vstack(pmap(one, list(points)))
+
+
+def _tv(x):
+    return f"{x:g}".replace("-", "m").replace(".", "p")
 
 
 def ref_iv(view, temp=27, vdd=3.3, vout=VOUT, corner="tt"):

@@ -32,51 +32,51 @@ module ref8(VDD, VSS, IOUT1, IOUT2, IOUT3, IOUT4, IOUT5, IOUT6, IOUT7, IOUT8);
   electrical VDD, VSS, IOUT1, IOUT2, IOUT3, IOUT4, IOUT5, IOUT6, IOUT7, IOUT8;
 
   // fitted:begin
-  // written by `make va-fit` (py/va_views.py fit); sha256 of the generated view: 5a2fd25a1da4f9b486e45044b5781c4080a004d9bf8cfdfe3e3d50b20dbc05a9
+  // written by `make va-fit` (py/va_views.py fit); sha256 of the generated view: 83d1cdfbcf83e8c7a59a6750f0ce23062813ff52a6d1ca4e30a0730e4d27133c
   // corner: 0 tt, 1 ff, 2 ss (the kit's model sections: see the header)
   parameter integer corner = 0 from [0:2];
   parameter real i0_tt = 1.0031e-05 from (0:inf);
   parameter real i0_ff = 1.1256e-05 from (0:inf);
   parameter real i0_ss = 9.0455e-06 from (0:inf);
-  parameter real tc1_tt = -3.5765e-05;
-  parameter real tc1_ff = -1.6048e-06;
-  parameter real tc1_ss = -6.3784e-05;
-  parameter real tc2_tt = -5.7275e-07;
-  parameter real tc2_ff = -5.7123e-07;
-  parameter real tc2_ss = -5.738e-07;
+  parameter real tc1_tt = -3.5723e-05;
+  parameter real tc1_ff = -1.564e-06;
+  parameter real tc1_ss = -6.3808e-05;
+  parameter real tc2_tt = -5.725e-07;
+  parameter real tc2_ff = -5.7092e-07;
+  parameter real tc2_ss = -5.7353e-07;
   parameter real lc1_tt = 0.0066012;
-  parameter real lc1_ff = 0.0066373;
-  parameter real lc1_ss = 0.006656;
+  parameter real lc1_ff = 0.0066431;
+  parameter real lc1_ss = 0.0066554;
   parameter real lc2_tt = -0.0043009;
-  parameter real lc2_ff = -0.0042895;
-  parameter real lc2_ss = -0.0043757;
+  parameter real lc2_ff = -0.0042505;
+  parameter real lc2_ss = -0.0043728;
   parameter real go_tt = 0.00039247 from [0:inf);
   parameter real go_ff = 0.00041638 from [0:inf);
   parameter real go_ss = 0.00037466 from [0:inf);
-  parameter real hsat_tt = 0.29873 from (0:inf);
-  parameter real hsat_ff = 0.31232 from (0:inf);
-  parameter real hsat_ss = 0.28813 from (0:inf);
-  parameter real hsat_tc_tt = 0.0017594;
-  parameter real hsat_tc_ff = 0.001762;
-  parameter real hsat_tc_ss = 0.0017529;
-  parameter real csat2_tt = 0.048701 from [0:inf);
-  parameter real csat2_ff = 0.042501 from [0:inf);
-  parameter real csat2_ss = 0.053983 from [0:inf);
-  parameter real csat3_tt = 0.16992 from [0:inf);
-  parameter real csat3_ff = 0.1752 from [0:inf);
-  parameter real csat3_ss = 0.166 from [0:inf);
+  parameter real hsat_tt = 0.29874 from (0:inf);
+  parameter real hsat_ff = 0.31233 from (0:inf);
+  parameter real hsat_ss = 0.28814 from (0:inf);
+  parameter real hsat_tc_tt = 0.0017595;
+  parameter real hsat_tc_ff = 0.0017621;
+  parameter real hsat_tc_ss = 0.0017528;
+  parameter real csat2_tt = 0.048739 from [0:inf);
+  parameter real csat2_ff = 0.042559 from [0:inf);
+  parameter real csat2_ss = 0.054003 from [0:inf);
+  parameter real csat3_tt = 0.1699 from [0:inf);
+  parameter real csat3_ff = 0.17516 from [0:inf);
+  parameter real csat3_ss = 0.16599 from [0:inf);
   parameter real iq0_tt = 2.1553e-05 from [0:inf);
   parameter real iq0_ff = 2.4112e-05 from [0:inf);
   parameter real iq0_ss = 1.9472e-05 from [0:inf);
-  parameter real iqt1_tt = -0.0002674;
-  parameter real iqt1_ff = -0.00022534;
-  parameter real iqt1_ss = -0.0002985;
-  parameter real iqt2_tt = 2.9977e-08;
-  parameter real iqt2_ff = -2.6165e-09;
-  parameter real iqt2_ss = 4.6853e-08;
-  parameter real iqv1_tt = 0.053298;
+  parameter real iqt1_tt = -0.00026737;
+  parameter real iqt1_ff = -0.00022527;
+  parameter real iqt1_ss = -0.00029854;
+  parameter real iqt2_tt = 3.0648e-08;
+  parameter real iqt2_ff = -2.1954e-09;
+  parameter real iqt2_ss = 4.7188e-08;
+  parameter real iqv1_tt = 0.053299;
   parameter real iqv1_ff = 0.050415;
-  parameter real iqv1_ss = 0.055566;
+  parameter real iqv1_ss = 0.055564;
   real i0, tc1, tc2, lc1, lc2, go, hsat, hsat_tc, csat2, csat3, iq0, iqt1, iqt2, iqv1;
   // fitted:end
   parameter real h0 = 2.1;
