@@ -99,6 +99,9 @@ def _dut_from_env():
 DUT = _dut_from_env()
 VOUT = 1.2  # branch outputs held here (inside the 0 .. VDD - 0.7 V compliance)
 NOMINAL = 10e-6
+# ohm: the resistor load of the benches whose supply starts from or dips to near zero (start-up,
+# brown-out): it sits at VOUT with the nominal current and follows the supply down
+RLOAD = VOUT / NOMINAL
 MEDIAN_TOL_PCT = 3.0  # each branch within 3 % of the median of the eight, at nominal
 WORKERS = len(os.sched_getaffinity(0))  # one ngspice a core this process may use
 
@@ -127,7 +130,7 @@ def run_dir(bench, tag, dut=None):
 
 def _run(bench, tag, dut=None, **kw):
     d = dut or DUT
-    subst = {"DUT": d, "VOUT": VOUT}
+    subst = {"DUT": d, "VOUT": VOUT, "RLOAD": f"{RLOAD:g}"}
     subst.update({k.upper(): v for k, v in kw.items()})
     deck = olguard_sim.render(f"ref8/{bench}.sp", run_dir(bench, tag, d), **subst)
     return olguard_sim.run(deck)
@@ -221,12 +224,16 @@ def tempco(short=True, corners=None, dut=None):
 
 
 # (c) line -----------------------------------------------------------------------------------
-def line(short=True, corners=None):
+def line(short=True, corners=None, dynamic=True):
+    """Line per corner: the DC sweep's sensitivity, and with `dynamic` the 3.0 -> 3.6 V step and the
+    PSRR (the benches' figures beside the row; the search reads the DC figure alone: 0.3 s a corner
+    against 8 s with the 25 us step at 2 ns)."""
     cs = corners or (SHORT if short else [(m, h, r, t, 3.3) for m, h, r, t in itertools.product(MOS, HBT, RES, TEMPS)])
 
     def one(c):
-        r = trusted(_run("line", _tag(*c[:4]), mos=c[0], hbt=c[1], res=c[2], temp=c[3]), ("line_pct_per_v",),
-                    f"line at {c}")
+        tag = _tag(*c[:4]) if dynamic else _tag("dc", *c[:4])
+        r = trusted(_run("line", tag, mos=c[0], hbt=c[1], res=c[2], temp=c[3], dynamic=int(dynamic)),
+                    ("line_pct_per_v",), f"line at {c}")
         row = _corner(c)
         row["vdd"] = "3.0..3.6"
         row.update(r)
@@ -254,11 +261,36 @@ def load(short=True, vstep=2.2):
 STARTUP_METHOD = "trap"  # ngspice's default; the full search reruns the worst set with gear
 
 
+# Time steps of the start-up transients (the deck's TSTEP is ngspice's largest step). A 1 us ramp:
+# 5 ns throughout (10 ns moves the settling time by up to 0.18 us, tt 27 C). A slow ramp: 1 us,
+# then 100 ns again wherever the 1 us run leaves anything to read after the ramp (SLOW_REFINE):
+# across the corners the branches settle 70-240 us before the end of a 1 ms ramp and the 1 us
+# step reads the same settling time as 100 ns to 0.03 us (sf/fs/ff/ss/tt, 1/7 of the cost).
+FAST_TSTEP, SLOW_TSTEP, SLOW_TSTEP_FINE = 5e-9, 1e-6, 1e-7
+SLOW_REFINE_US = 20.0  # a 1 us-step run that settles later than this before the ramp's end is rerun at 100 ns
+
+
+def _startup_kw(tr):
+    """tstop and tstep of a start-up transient with ramp tr (s)."""
+    if tr < 1e-5:
+        return dict(tstop=30e-6, tstep=FAST_TSTEP)
+    return dict(tstop=tr + 30e-6, tstep=SLOW_TSTEP)
+
+
+def needs_fine(r, tr):
+    """A slow-ramp run at the coarse step whose figure the coarse step could move: aborted, lost,
+    or not settled SLOW_REFINE_US before the end of the ramp."""
+    return (r.get("aborted") or r.get("lost", 0) or r.get("t_after_ramp_us", 0) > 0
+            or r.get("t_settle_us", 0) > tr * 1e6 - SLOW_REFINE_US)
+
+
 def startup(short=True, cases=None, dut=None, method=STARTUP_METHOD):
     """Start-up per (corner, ramp time[, method]); `cases` overrides the list. Each row's `dir`
     holds the transient's waveform (startup_wave.txt: t, I(IOUT1), t, V(A), t, V(Q2N), t, VDD).
-    The time step is held to 5 ns (1 us ramps) and 100 ns (slow ramps): with ngspice's own step
-    the settling time read from a trapezoidal run moves by microseconds (issue 13)."""
+    The branches drive resistor loads (RLOAD) that follow the supply. The time step: FAST_TSTEP
+    for 1 us ramps, SLOW_TSTEP for slow ramps with a rerun at SLOW_TSTEP_FINE where needs_fine():
+    with ngspice's own step the settling time read from a trapezoidal run moves by microseconds
+    (issue 13)."""
     ramps = (1e-6, 1e-3)
     if cases:
         cs = list(cases)
@@ -270,13 +302,12 @@ def startup(short=True, cases=None, dut=None, method=STARTUP_METHOD):
 
     def one(ct):
         c, tr, meth = (*ct, method) if len(ct) == 2 else ct
-        kw = dict(mos=c[0], hbt=c[1], res=c[2], temp=c[3], vdd=c[4], tr=tr, method=meth)
-        if tr < 1e-5:
-            kw.update(tstop=30e-6, tstep=5e-9)
-        else:
-            kw.update(tstop=tr + 30e-6, tstep=1e-7)
+        kw = dict(mos=c[0], hbt=c[1], res=c[2], temp=c[3], vdd=c[4], tr=tr, method=meth, **_startup_kw(tr))
         tag = _tag(*c, "tr", f"{tr:g}", *(() if meth == "trap" else (meth,)))
         r = run_tran("startup", tag, dut, **kw)
+        if tr >= 1e-5 and needs_fine(r, tr):
+            kw["tstep"], tag = SLOW_TSTEP_FINE, tag + "_fine"
+            r = run_tran("startup", tag, dut, **kw)
         if r.get("aborted"):
             r.update(t_settle_us=kw["tstop"] * 1e6, t_after_ramp_us=kw["tstop"] * 1e6, vce_max=0.0, ifin_min=0.0, lost=1.0)
         else:
@@ -284,6 +315,7 @@ def startup(short=True, cases=None, dut=None, method=STARTUP_METHOD):
         row = _corner(c)
         row["ramp_s"] = tr
         row["method"] = meth
+        row["tstep"] = kw["tstep"]
         row["dir"] = run_dir("startup", tag, dut)
         row.update(r)
         # the figure: from t = 0 for the 1 us ramp; from the end of the ramp for slow ramps
@@ -497,7 +529,7 @@ def _deterministic(view, pick, ext):
             out.append(Figure("npn_vce", r["vce_max"], view, "temp", c, f"{ext}temperature sweep, {_c(r)}"))
     ln = pick("line")
     if ln and view == "schematic":
-        vals = [r["line_pct_per_v"] for r in line(corners=[_t(dict(c, vdd=3.3)) for c in ln])]
+        vals = [r["line_pct_per_v"] for r in line(corners=[_t(dict(c, vdd=3.3)) for c in ln], dynamic=False)]
     elif ln:
         # the extraction: the DC end points (the bench's step and PSRR runs take minutes each
         # on the RC netlist and are not what the row measures)
@@ -514,7 +546,8 @@ def _deterministic(view, pick, ext):
         cases = [(_t(c), float(c["ramp"]), c.get("method", STARTUP_METHOD)) for c in st]
         for c, r in zip(st, startup(cases=cases)):
             out.append(Figure("startup_time", r["t_startup_us"], view, "startup", c,
-                              f"{ext}ramp {r['ramp_s'] * 1e6:g} us, {r['method']}, {_c(r)}"
+                              f"{ext}ramp {r['ramp_s'] * 1e6:g} us, {r['method']}, step {r['tstep'] * 1e9:g} ns, "
+                              f"loads {RLOAD / 1e3:g} kOhm, {_c(r)}"
                               + (" (transient aborted: timestep too small)" if r["aborted"] else "")))
             if not r["aborted"]:
                 out.append(Figure("npn_vce", r["vce_max"], view, "startup", c, f"{ext}during start-up, {_c(r)}"))

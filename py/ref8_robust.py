@@ -24,13 +24,16 @@ import statistics
 import ref8
 
 DIPS = (1.0, 1.4)  # V, the brown-out levels of issue 13
-RLOAD = ref8.VOUT / ref8.NOMINAL  # ohm: a resistor that sits at VOUT with the nominal current
+RLOAD = ref8.RLOAD  # ohm: a resistor that sits at VOUT with the nominal current
 RAILS = ("vdd", "vss")
 # HBT and RES move the branch current's level, not the coupling between branches: the neighbour
 # search takes the three pairs that give the current's typical and extreme levels.
 LEVELS = (("typ", "typ"), ("wcs", "bcs"), ("bcs", "wcs"))
 VDD_ENDS = (3.0, 3.6)
-BROWNOUT_TSTEP = "20n"  # the recovery is read to 20 ns against a 10 us limit
+# The brown-out's largest time step: 100 ns reads the recovery (10-60 us against a 10 us limit) as 20 ns
+# did to 0.013 us at fs/wcs/wcs 27 C, tt, ss/bcs/wcs 125 C and sf/wcs/bcs -40 C (dips 1.0 and 1.4 V),
+# in 40 % of the time
+BROWNOUT_TSTEP = "100n"
 METHODS = ("trap", "gear")
 
 
@@ -89,10 +92,13 @@ def mc_startup_runs(c, n, seed, dut=None):
     slow one); a run that lost the start (a branch under half the nominal at the end) reads the
     whole window."""
     tr = float(c["ramp"])
-    tstop, tstep = (30e-6, 5e-9) if tr < 1e-5 else (tr + 30e-6, 1e-7)
-    tag = ref8._tag("mcsu", n, seed, *ref8._t(c), "tr", f"{tr:g}", c.get("method", "trap"))
-    r = ref8._run("mc_startup", tag, dut, mos=c["mos"], hbt=c["hbt"], res=c["res"], temp=c["temp"], vdd=c["vdd"],
-                  tr=tr, tstop=tstop, tstep=tstep, n=n, seed=seed, method=c.get("method", "trap"))
+    kw = ref8._startup_kw(tr)
+    tstop = kw["tstop"]
+    r = _mc_startup(c, n, seed, dut, tr, **kw)
+    # a run missing a figure (ngspice aborted it) counts as one to refine
+    if tr >= 1e-5 and any(ref8.needs_fine(dict(t_after_ramp_us=r.get(f"ta_r{j}", 1), t_settle_us=r.get(f"ts_r{j}", 0),
+                                               lost=r.get(f"lost_r{j}", 1)), tr) for j in range(n)):
+        r = _mc_startup(c, n, seed, dut, tr, tstop=tstop, tstep=ref8.SLOW_TSTEP_FINE)
     out = []
     for j in range(n):
         run = {k[:-len(f"_r{j}")]: v for k, v in r.items() if k.endswith(f"_r{j}")}
@@ -100,6 +106,12 @@ def mc_startup_runs(c, n, seed, dut=None):
         t = run["ts"] if tr < 1e-5 else run["ta"]
         out.append(tstop * 1e6 if run["lost"] or run["aborted"] else t)
     return out
+
+
+def _mc_startup(c, n, seed, dut, tr, tstop, tstep):
+    tag = ref8._tag("mcsu", n, seed, *ref8._t(c), "tr", f"{tr:g}", c.get("method", "trap"), f"{tstep:g}")
+    return ref8._run("mc_startup", tag, dut, mos=c["mos"], hbt=c["hbt"], res=c["res"], temp=c["temp"], vdd=c["vdd"],
+                     tr=tr, tstop=tstop, tstep=tstep, n=n, seed=seed, method=c.get("method", "trap"))
 
 
 def mc_line_runs(c, n, seed, dut=None):

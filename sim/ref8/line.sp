@@ -1,6 +1,7 @@
 * ref8 bench (c): line. DC sensitivity over 3.0..3.6 V, a 3.0 -> 3.6 V step in 1 us with
 * settling, and PSRR (branch current per volt of supply ripple) from DC to 100 MHz.
-* Placeholders: @DUT@ @MOS@ @HBT@ @RES@ @TEMP@ @VOUT@. Bench-only ideal sources: supply, outputs.
+* Placeholders: @DUT@ @MOS@ @HBT@ @RES@ @TEMP@ @VOUT@ @DYNAMIC@ (1: the step and the PSRR too; 0: the
+* DC sweep alone, the line row's figure, as the full search runs it). Bench-only ideal sources: supply, outputs.
 * RESULT: line_pct_per_v ((I(3.6) - I(3.0)) / I(3.3) / 0.6 V, %), line_max_slope_pct_per_v
 * (largest local slope over the range), step_settle_us (from the start of the step until branch 1
 * stays within 1 % of its final value), step_peak_pct (largest excursion, % of final),
@@ -36,6 +37,8 @@ let kclv = abs((-i(VDD) - i(VSS) - i(V1) - i(V2) - i(V3) - i(V4) - i(V5) - i(V6)
 let kcl = vecmax(kclv)
 let slmax = vecmax(sl)
 echo RESULT kcl=$&kcl line_pct_per_v=$&line line_max_slope_pct_per_v=$&slmax
+let dynamic = @DYNAMIC@
+if dynamic > 0
 op
 let idc = i(V1)
 set idcs = "$&idc"
@@ -55,5 +58,6 @@ meas tran tlast when dev=1 cross=LAST
 meas tran pk max dev from=5u to=25u
 let ts = (tlast - 5u) * 1e6
 echo RESULT step_settle_us=$&ts step_peak_pct=$&pk
+end
 .endc
 .end

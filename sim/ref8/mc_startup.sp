@@ -2,8 +2,9 @@
 * loop) with the kit's mismatch sections; per run the supply ramps 0 -> @VDD@ in @TR@ s and the
 * figure is the time until every branch stays within 1 % of its final value (from t = 0 for a
 * fast ramp, from the end of the ramp for a slow one, as sim/ref8/startup.sp).
-* Placeholders: @DUT@ @MOS@ @HBT@ @RES@ @TEMP@ @VDD@ @VOUT@ @TR@ @TSTOP@ @TSTEP@ @N@ @SEED@ @METHOD@.
-* Bench-only ideal sources: supply and outputs.
+* Placeholders: @DUT@ @MOS@ @HBT@ @RES@ @TEMP@ @VDD@ @RLOAD@ @TR@ @TSTOP@ @TSTEP@ @N@ @SEED@ @METHOD@.
+* Bench-only ideal elements: the supply and the 0 V meters; the loads are resistors that follow the
+* supply (@RLOAD@ ohm to VSS, as sim/ref8/startup.sp states why).
 * RESULT per run r: ts_r<r> (us, from t = 0), ta_r<r> (us after the ramp), lost_r<r> (1 if
 * a branch ended below half of 10 uA), kcl_r<r> (relative KCL residual at the end of the run).
 .lib cornerMOShv.lib mos_@MOS@_mismatch
@@ -15,14 +16,22 @@
 VDD vdd 0 pwl(0 0 @TR@ @VDD@)
 VSS vss 0 0
 X1 vdd vss o1 o2 o3 o4 o5 o6 o7 o8 ref8
-V1 o1 0 @VOUT@
-V2 o2 0 @VOUT@
-V3 o3 0 @VOUT@
-V4 o4 0 @VOUT@
-V5 o5 0 @VOUT@
-V6 o6 0 @VOUT@
-V7 o7 0 @VOUT@
-V8 o8 0 @VOUT@
+V1 o1 l1 0
+V2 o2 l2 0
+V3 o3 l3 0
+V4 o4 l4 0
+V5 o5 l5 0
+V6 o6 l6 0
+V7 o7 l7 0
+V8 o8 l8 0
+RL1 l1 0 @RLOAD@
+RL2 l2 0 @RLOAD@
+RL3 l3 0 @RLOAD@
+RL4 l4 0 @RLOAD@
+RL5 l5 0 @RLOAD@
+RL6 l6 0 @RLOAD@
+RL7 l7 0 @RLOAD@
+RL8 l8 0 @RLOAD@
 .control
 setseed @SEED@
 reset

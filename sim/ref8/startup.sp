@@ -1,7 +1,12 @@
 * ref8 bench (e): start-up. Supply ramps 0 -> @VDD@ in @TR@ s; time until every branch is within
 * 1 % of its final value, proof the zero state is left (final branch current), and the largest
-* npn VCE during the ramp. Placeholders: @DUT@ @MOS@ @HBT@ @RES@ @TEMP@ @VDD@ @VOUT@ @TR@ @TSTOP@
-* @TSTEP@. Bench-only ideal sources: supply and outputs.
+* npn VCE during the ramp. Placeholders: @DUT@ @MOS@ @HBT@ @RES@ @TEMP@ @VDD@ @RLOAD@ @TR@ @TSTOP@
+* @TSTEP@. Bench-only ideal elements: the supply and the 0 V meters; the loads are plain resistors.
+* Loads follow the supply: each branch drives @RLOAD@ ohm to VSS (VOUT / 10 uA: the branch sits at
+* VOUT at its nominal current), as in sim/ref8/brownout.sp. A voltage source cannot be the load of a
+* start-up: at VDD = 0 it would hold the outputs at VOUT, above the unpowered block's VDD, and drive
+* current back into it; on the extracted view that start made ngspice abort at the initial point
+* (timestep too small) or settle, depending on kpex's node order. A resistor holds 0 V at 0 A.
 * RESULT: t_settle_us (from t = 0), t_after_ramp_us (from the end of the ramp; 0 if settled by
 * then), ifin_min (smallest final branch current, A), vce_max (V), lost (1 if a branch ended
 * below half its nominal: zero state not left). Writes startup_wave.txt (t, I(V1), t, V(A), t,
@@ -15,14 +20,22 @@
 VDD vdd 0 pwl(0 0 @TR@ @VDD@)
 VSS vss 0 0
 X1 vdd vss o1 o2 o3 o4 o5 o6 o7 o8 ref8
-V1 o1 0 @VOUT@
-V2 o2 0 @VOUT@
-V3 o3 0 @VOUT@
-V4 o4 0 @VOUT@
-V5 o5 0 @VOUT@
-V6 o6 0 @VOUT@
-V7 o7 0 @VOUT@
-V8 o8 0 @VOUT@
+V1 o1 l1 0
+V2 o2 l2 0
+V3 o3 l3 0
+V4 o4 l4 0
+V5 o5 l5 0
+V6 o6 l6 0
+V7 o7 l7 0
+V8 o8 l8 0
+RL1 l1 0 @RLOAD@
+RL2 l2 0 @RLOAD@
+RL3 l3 0 @RLOAD@
+RL4 l4 0 @RLOAD@
+RL5 l5 0 @RLOAD@
+RL6 l6 0 @RLOAD@
+RL7 l7 0 @RLOAD@
+RL8 l8 0 @RLOAD@
 .control
 tran @TSTEP@ @TSTOP@
 let n = length(time) - 1
@@ -54,8 +67,8 @@ let vb = vecmax(v(x1.q2n))
 let vce = va + (vb - va) * (vb gt va)
 let lost = ifin lt 5e-6
 * the bench's own operating-point check: KCL at the end of the run
-let kclv = (-i(VDD) - i(VSS) - i(V1) - i(V2) - i(V3) - i(V4) - i(V5) - i(V6) - i(V7) - i(V8)) / (-i(VDD))
-let kcl = kclv[n]
+* (at the last point only: at t = 0 every current is 0 with resistor loads)
+let kcl = (-i(VDD)[n] - i(VSS)[n] - i(V1)[n] - i(V2)[n] - i(V3)[n] - i(V4)[n] - i(V5)[n] - i(V6)[n] - i(V7)[n] - i(V8)[n]) / (-i(VDD)[n])
 let tend = time[n]
 echo RESULT tend=$&tend kcl=$&kcl t_settle_us=$&ts t_after_ramp_us=$&ta ifin_min=$&ifin vce_max=$&vce lost=$&lost
 * waveform for the datasheet figure (py/plots.py), after the RESULT line; changes no figure
