@@ -457,11 +457,14 @@ def _mc_corners(results):
 
 
 # The extracted view's share of the Monte Carlo and robustness benches: the RC netlist runs a
-# transient 20-40 times slower (a 1 us start-up 130 s, a brown-out 95 s on one core), so it takes
+# transient 20-40 times slower (a 1 us start-up 100 s, a neighbour step 35 s on one core), so it takes
 # the first (worst-ranked) corners of the plan. Start-up with mismatch runs on the schematic view
 # only: 20 extracted runs would take 45 min of one core; the wiring's share of the start-up is the
 # extracted deterministic start-up at its worst set, the mismatch's share the schematic Monte Carlo.
-PEX_LIMIT = {"mc_startup": 0, "brownout": 2, "neighbour": 2, "compliance": 4, "mc_line": 2}
+# The deterministic start-up (a 1 us ramp: 100 s of one core on the RC netlist) takes the first six
+# corners of the plan: the start-up row's own worst set (at most WORST_SET_MAX = 4, ranked first) and
+# the next two.
+PEX_LIMIT = {"mc_startup": 0, "startup": 6, "brownout": 2, "neighbour": 2, "compliance": 4, "mc_line": 2}
 
 
 def figures(view, plan=None):
@@ -504,8 +507,8 @@ def figures(view, plan=None):
             mc_corners = pick("mc")
             n = PEX_MC_N if view == "extracted" else MC_N
             out += ref8_robust.mc_figures(view, pick, PEX_MC_N if view == "extracted" else MC_N_TRAN, n, MC_SEED, ext)
-        for c in mc_corners:
-            out += _mc_figures(c, n, view, ext)
+        for figs in _pmap(lambda c: _mc_figures(c, n, view, ext), mc_corners):  # one ngspice a corner
+            out += figs
     finally:
         DUT = old
     return out

@@ -35,6 +35,10 @@ VDD_ENDS = (3.0, 3.6)
 # in 40 % of the time
 BROWNOUT_TSTEP = "100n"
 METHODS = ("trap", "gear")
+# The neighbour step's largest time step: 5 ns reads the other seven's deviation as 2 ns did to 0.06 points
+# of % (ff/wcs/bcs -40 C, tt, ss/bcs/wcs 125 C, both rails; the 10 ns edges get two steps and
+# ngspice's breakpoints at each edge's corners) in 40 % of the time
+NEIGHBOUR_TSTEP = "5n"
 
 
 def spaces():
@@ -69,7 +73,7 @@ def neighbour(corners, dut=None):
     def one(c):
         tag = ref8._tag(c["mos"], c["hbt"], c["res"], c["temp"], c["vdd"], c["rail"], c["method"])
         r = ref8.run_tran("neighbour", tag, dut, mos=c["mos"], hbt=c["hbt"], res=c["res"], temp=c["temp"], vdd=c["vdd"],
-                          vstep=c["vdd"] if c["rail"] == "vdd" else 0, method=c["method"])
+                          vstep=c["vdd"] if c["rail"] == "vdd" else 0, method=c["method"], tstep=NEIGHBOUR_TSTEP)
         if r.get("aborted"):
             return dict(r, other_dev_pct=100.0)
         return ref8.trusted(r, ("other_dev_pct",), f"neighbour at {c}", tstop=12e-6)

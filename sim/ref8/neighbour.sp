@@ -2,7 +2,7 @@
 * VDD or VSS) in 10 ns, held 4 us and stepped back; the figure is the largest deviation of the
 * other seven branches (held at @VOUT@ V) from their own operating-point value over the whole
 * transient, the first 100 ns included. Placeholders: @DUT@ @MOS@ @HBT@ @RES@ @TEMP@ @VDD@ @VOUT@
-* @VSTEP@ @METHOD@. Bench-only ideal sources: supply and outputs.
+* @VSTEP@ @METHOD@ @TSTEP@ (the largest time step). Bench-only ideal sources: supply and outputs.
 * RESULT: other_dev_pct (% of each branch's own value, the largest of branches 2..8), self_dev_pct,
 * kcl (relative KCL residual of the operating point the transient starts from).
 .lib cornerMOShv.lib mos_@MOS@
@@ -26,7 +26,7 @@ V8 o8 0 @VOUT@
 op
 let kcl = (-i(VDD) - i(VSS) - i(V1) - i(V2) - i(V3) - i(V4) - i(V5) - i(V6) - i(V7) - i(V8)) / (-i(VDD))
 echo RESULT kcl=$&kcl
-tran 2n 12u
+tran @TSTEP@ 12u
 let d = vecmax(abs(i(V2)/i(V2)[0] - 1))
 let dk = vecmax(abs(i(V3)/i(V3)[0] - 1))
 let d = d + (dk - d) * (dk gt d)

@@ -97,7 +97,8 @@ three-device start-up. R1, R2A, R2B and the cascode bias RB are one interleaved 
 device table: sim/ref8/DEVICES.md.
 
 Conditions: cornerMOShv tt/ss/ff/sf/fs x cornerHBT typ/bcs/wcs x cornerRES typ/bcs/wcs,
--40/27/125 °C, VDD 3.0/3.3/3.6 V; outputs held at 1.2 V; Monte Carlo with the kit's mismatch
+-40/27/125 °C, VDD 3.0/3.3/3.6 V; outputs held at 1.2 V (start-up and brown-out: 120 kΩ resistor loads,
+which follow the supply from 0 V); Monte Carlo with the kit's mismatch
 models, fixed seed. Branch mismatch is the 3σ spread of each branch against nominal with every
 mirror stage mismatched, and branch-to-branch with every device mismatched; the core's own
 mismatch (npn area 10 % σ in the kit) moves all eight branches together and is held against the
