@@ -32,51 +32,51 @@ module ref8(VDD, VSS, IOUT1, IOUT2, IOUT3, IOUT4, IOUT5, IOUT6, IOUT7, IOUT8);
   electrical VDD, VSS, IOUT1, IOUT2, IOUT3, IOUT4, IOUT5, IOUT6, IOUT7, IOUT8;
 
   // fitted:begin
-  // written by `make va-fit` (py/va_views.py fit); sha256 of the generated view: 83d1cdfbcf83e8c7a59a6750f0ce23062813ff52a6d1ca4e30a0730e4d27133c
+  // written by `make va-fit` (py/va_views.py fit); sha256 of the generated view: 423d87275d71bcaf129e096ec35b4872bcedd9d6ef775744a41661e132e8e239
   // corner: 0 tt, 1 ff, 2 ss (the kit's model sections: see the header)
   parameter integer corner = 0 from [0:2];
-  parameter real i0_tt = 1.0031e-05 from (0:inf);
-  parameter real i0_ff = 1.1256e-05 from (0:inf);
-  parameter real i0_ss = 9.0455e-06 from (0:inf);
-  parameter real tc1_tt = -3.5723e-05;
-  parameter real tc1_ff = -1.564e-06;
-  parameter real tc1_ss = -6.3808e-05;
-  parameter real tc2_tt = -5.725e-07;
-  parameter real tc2_ff = -5.7092e-07;
-  parameter real tc2_ss = -5.7353e-07;
-  parameter real lc1_tt = 0.0066012;
-  parameter real lc1_ff = 0.0066431;
-  parameter real lc1_ss = 0.0066554;
-  parameter real lc2_tt = -0.0043009;
-  parameter real lc2_ff = -0.0042505;
-  parameter real lc2_ss = -0.0043728;
-  parameter real go_tt = 0.00039247 from [0:inf);
-  parameter real go_ff = 0.00041638 from [0:inf);
-  parameter real go_ss = 0.00037466 from [0:inf);
-  parameter real hsat_tt = 0.29874 from (0:inf);
-  parameter real hsat_ff = 0.31233 from (0:inf);
-  parameter real hsat_ss = 0.28814 from (0:inf);
-  parameter real hsat_tc_tt = 0.0017595;
-  parameter real hsat_tc_ff = 0.0017621;
-  parameter real hsat_tc_ss = 0.0017528;
-  parameter real csat2_tt = 0.048739 from [0:inf);
-  parameter real csat2_ff = 0.042559 from [0:inf);
-  parameter real csat2_ss = 0.054003 from [0:inf);
-  parameter real csat3_tt = 0.1699 from [0:inf);
-  parameter real csat3_ff = 0.17516 from [0:inf);
-  parameter real csat3_ss = 0.16599 from [0:inf);
-  parameter real iq0_tt = 2.1553e-05 from [0:inf);
-  parameter real iq0_ff = 2.4112e-05 from [0:inf);
-  parameter real iq0_ss = 1.9472e-05 from [0:inf);
-  parameter real iqt1_tt = -0.00026737;
-  parameter real iqt1_ff = -0.00022527;
-  parameter real iqt1_ss = -0.00029854;
-  parameter real iqt2_tt = 3.0648e-08;
-  parameter real iqt2_ff = -2.1954e-09;
-  parameter real iqt2_ss = 4.7188e-08;
-  parameter real iqv1_tt = 0.053299;
-  parameter real iqv1_ff = 0.050415;
-  parameter real iqv1_ss = 0.055564;
+  parameter real i0_tt = 9.8732e-06 from (0:inf);
+  parameter real i0_ff = 1.1065e-05 from (0:inf);
+  parameter real i0_ss = 8.9126e-06 from (0:inf);
+  parameter real tc1_tt = 4.1288e-05;
+  parameter real tc1_ff = 7.5791e-05;
+  parameter real tc1_ss = 1.2972e-05;
+  parameter real tc2_tt = -5.4088e-07;
+  parameter real tc2_ff = -5.393e-07;
+  parameter real tc2_ss = -5.4218e-07;
+  parameter real lc1_tt = 0.0050768;
+  parameter real lc1_ff = 0.0050851;
+  parameter real lc1_ss = 0.0051162;
+  parameter real lc2_tt = -0.0021788;
+  parameter real lc2_ff = -0.0022008;
+  parameter real lc2_ss = -0.0022411;
+  parameter real go_tt = 0.00027736 from [0:inf);
+  parameter real go_ff = 0.00029941 from [0:inf);
+  parameter real go_ss = 0.0002621 from [0:inf);
+  parameter real hsat_tt = 0.20931 from (0:inf);
+  parameter real hsat_ff = 0.21834 from (0:inf);
+  parameter real hsat_ss = 0.20221 from (0:inf);
+  parameter real hsat_tc_tt = 0.0020531;
+  parameter real hsat_tc_ff = 0.0020424;
+  parameter real hsat_tc_ss = 0.0020553;
+  parameter real csat2_tt = 0.11979 from [0:inf);
+  parameter real csat2_ff = 0.11452 from [0:inf);
+  parameter real csat2_ss = 0.12423 from [0:inf);
+  parameter real csat3_tt = 0.1268 from [0:inf);
+  parameter real csat3_ff = 0.12991 from [0:inf);
+  parameter real csat3_ss = 0.12436 from [0:inf);
+  parameter real iq0_tt = 2.0833e-05 from [0:inf);
+  parameter real iq0_ff = 2.3443e-05 from [0:inf);
+  parameter real iq0_ss = 1.8718e-05 from [0:inf);
+  parameter real iqt1_tt = -5.115e-05;
+  parameter real iqt1_ff = -4.6598e-05;
+  parameter real iqt1_ss = -5.0934e-05;
+  parameter real iqt2_tt = -3.7181e-07;
+  parameter real iqt2_ff = -2.9548e-07;
+  parameter real iqt2_ss = -4.3873e-07;
+  parameter real iqv1_tt = 0.093298;
+  parameter real iqv1_ff = 0.094628;
+  parameter real iqv1_ss = 0.091136;
   real i0, tc1, tc2, lc1, lc2, go, hsat, hsat_tc, csat2, csat3, iq0, iqt1, iqt2, iqv1;
   // fitted:end
   parameter real h0 = 2.1;
