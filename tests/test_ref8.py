@@ -67,13 +67,14 @@ def test_a_bench_refuses_an_operating_point_it_cannot_trust():
 
 def test_matched_units_are_separate_instances_in_the_simulation_view():
     """One mismatch draw per matched unit: no device line of the generated SPICE view carries an
-    m= other than 1 (Q2's eight units are eight instances)."""
+    m= other than 1 (Q1's four units and Q2's 32 are as many instances)."""
     text = ref8.generated_dut().read_text()
     mult = [l for l in text.splitlines() if l.startswith("X") and " m=" in l and " m=1" not in l]
-    q2 = [l for l in text.splitlines() if l.split()[:1] and l.split()[0].startswith("XQ") and " Q2N Q2N " in l]
-    print(f"{len(q2)} Q2 units; multiplied lines: {mult}")
+    q = lambda net: [l for l in text.splitlines() if l.split()[:1] and l.split()[0].startswith("XQ") and f" {net} {net} " in l]
+    q1, q2 = q("A"), q("Q2N")
+    print(f"{len(q1)} Q1 units, {len(q2)} Q2 units; multiplied lines: {mult}")
     assert not mult
-    assert len(q2) == 8
+    assert (len(q1), len(q2)) == (4, 32)
 
 
 def test_hand_core_mismatch_matches_monte_carlo(olguard):
@@ -108,9 +109,8 @@ def test_zero_state_benches_start_and_fail_without_the_start_up_device():
     """Zero-state benches: the supply ramps from 0 V with every node at 0 (1 us and 1 ms ramps,
     typical and the extreme corners) and the start-up row's check must pass; with the start-up's
     injection device removed (planted fault) the same benches must fail it (the core stays in its
-    zero state), and so must the brown-out bench. (The signed-off cell's own brown-out recovery is
-    the same with and without MS1, 49 us at typical: its start-up does not fire again after a dip,
-    issue 15; spec/open.csv lists the row.)"""
+    zero state), and so must the brown-out bench (issue 15: the comparator's injection fires again
+    after a dip, so the cell recovers in microseconds and the faulty copy does not)."""
     import olguard_spec
     import ref8_robust
 
