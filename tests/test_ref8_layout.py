@@ -65,7 +65,7 @@ def test_gen_prints_name_and_area_under_the_spec_row(ref8):
     area, gds = ref8
     assert gds.exists()
     assert olguard_spec.check("reference_area", area * 1e-6, "olguard gen ref8 --preset default")
-    # 15 822 µm² (issue 15; was 18 181 µm²): under the row by 21 %.
+    # 15 904 µm² (issue 15; was 18 181 µm²): under the row by 20 %.
     assert area < 16_000
 
 

@@ -43,10 +43,10 @@ def test_extracted_devices_match_schematic(ext):
     for l in rows:
         print(l)
     assert rows and not any("MISMATCH" in l for l in rows)
-    # every device of the CDL: 25 MOS (as fingers), 36 npn13G2, 60 rppd
+    # every device of the CDL: 25 MOS (as fingers), 36 npn13G2, 61 rppd
     tab = {l.split(":")[0]: l for l in rows}
     assert "(36, 0.0), extracted (36, 0.0)" in tab["* devices npn13g2 0.9 0.07 1"]
-    assert "(60, 0.0), extracted (60, 0.0)" in tab["* devices rppd 1.0 18.14"]
+    assert "(61, 0.0), extracted (61, 0.0)" in tab["* devices rppd 1.0 18.27"]
 
 
 def test_extracted_dc_equals_schematic_without_wiring(ext):

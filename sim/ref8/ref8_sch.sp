@@ -11,11 +11,11 @@
 *       I_Q1 = I_Q2 -> Delta-VBE = VT ln 8 over R1 (PTAT share, ~4.4 uA)
 *       R2A (A to VSS) and R2B (B to VSS) carry VBE/R2 (CTAT share, ~5.6 uA)
 *   Unit current = Delta-VBE/R1 + VBE/R2 = 10 uA at 27 C, flat to ~60 ppm/K (box).
-*   R2B is ONE unit shorter than R2A (24 vs 25 units, 4 %): side B always draws more current
+*   R2B is TWO units shorter than R2A (24 vs 26 units, 7.7 %): side B always draws more current
 *   than side A below the operating point, so the loop gain stays above one at every state
 *   between zero and the operating point, and the only other equilibrium is the zero state,
 *   which the start-up leaves. (Without it the matched-R2 Banba core has a neutral band where
-*   the npns are off and only R2 conducts; mismatch could park it there.) The 4 % skew is
+*   the npns are off and only R2 conducts; mismatch could park it there.) The 7.7 % skew is
 *   absorbed in the R1/R2 tuning (I_Q1 > I_Q2 by ~0.25 uA).
 *   npn VCE = VBE (diode-connected): <= 0.85 V at -40 C by construction, also during start-up
 *   (both collectors are clamped by their own base-emitter junctions).
@@ -44,8 +44,8 @@
 *   see sim/ref8/load.sp); benches hold them at 1.2 V.
 * Quiescent (VDD current less the eight branches): core 2 x 10 uA + the comparator's sink (< 3 uA).
 *
-* rppd array (rppdarr units [3, 25, 24, 8], unit segment w = 1 um, l = 18.14 um, ~4.7 kOhm,
-*   one row, interleaved): R1 = XR1_* (3 units, B..Q2N), R2A = XR2_* (25 units, A..VSS),
+* rppd array (rppdarr units [3, 26, 24, 8], unit segment w = 1 um, l = 18.27 um, ~4.8 kOhm,
+*   one row, interleaved): R1 = XR1_* (3 units, B..Q2N), R2A = XR2_* (26 units, A..VSS),
 *   R2B = XR3_* (24 units, B..VSS), RB = XR4_* (8 units, PG..NB); bulk VSS.
 * npn array (npn q1=4, n=32, rows 2: 2 x 18 common centroid, Q1 the centre 2 x 2, dummy ring):
 *   Q1 = XQ1_1..XQ1_4, Q2 = XQ2_1..XQ2_32 (Nx=1 units, each its own instance so that each gets its own mismatch
@@ -91,66 +91,67 @@ XQ2_29 Q2N Q2N VSS VSS npn13G2 Nx=1
 XQ2_30 Q2N Q2N VSS VSS npn13G2 Nx=1
 XQ2_31 Q2N Q2N VSS VSS npn13G2 Nx=1
 XQ2_32 Q2N Q2N VSS VSS npn13G2 Nx=1
-XR1_0 B N1_1 VSS rppd w=1u l=18.14u
-XR1_1 N1_1 N1_2 VSS rppd w=1u l=18.14u
-XR1_2 N1_2 Q2N VSS rppd w=1u l=18.14u
-XR2_0 A N2_1 VSS rppd w=1u l=18.14u
-XR2_1 N2_1 N2_2 VSS rppd w=1u l=18.14u
-XR2_2 N2_2 N2_3 VSS rppd w=1u l=18.14u
-XR2_3 N2_3 N2_4 VSS rppd w=1u l=18.14u
-XR2_4 N2_4 N2_5 VSS rppd w=1u l=18.14u
-XR2_5 N2_5 N2_6 VSS rppd w=1u l=18.14u
-XR2_6 N2_6 N2_7 VSS rppd w=1u l=18.14u
-XR2_7 N2_7 N2_8 VSS rppd w=1u l=18.14u
-XR2_8 N2_8 N2_9 VSS rppd w=1u l=18.14u
-XR2_9 N2_9 N2_10 VSS rppd w=1u l=18.14u
-XR2_10 N2_10 N2_11 VSS rppd w=1u l=18.14u
-XR2_11 N2_11 N2_12 VSS rppd w=1u l=18.14u
-XR2_12 N2_12 N2_13 VSS rppd w=1u l=18.14u
-XR2_13 N2_13 N2_14 VSS rppd w=1u l=18.14u
-XR2_14 N2_14 N2_15 VSS rppd w=1u l=18.14u
-XR2_15 N2_15 N2_16 VSS rppd w=1u l=18.14u
-XR2_16 N2_16 N2_17 VSS rppd w=1u l=18.14u
-XR2_17 N2_17 N2_18 VSS rppd w=1u l=18.14u
-XR2_18 N2_18 N2_19 VSS rppd w=1u l=18.14u
-XR2_19 N2_19 N2_20 VSS rppd w=1u l=18.14u
-XR2_20 N2_20 N2_21 VSS rppd w=1u l=18.14u
-XR2_21 N2_21 N2_22 VSS rppd w=1u l=18.14u
-XR2_22 N2_22 N2_23 VSS rppd w=1u l=18.14u
-XR2_23 N2_23 N2_24 VSS rppd w=1u l=18.14u
-XR2_24 N2_24 VSS VSS rppd w=1u l=18.14u
-XR3_0 B N3_1 VSS rppd w=1u l=18.14u
-XR3_1 N3_1 N3_2 VSS rppd w=1u l=18.14u
-XR3_2 N3_2 N3_3 VSS rppd w=1u l=18.14u
-XR3_3 N3_3 N3_4 VSS rppd w=1u l=18.14u
-XR3_4 N3_4 N3_5 VSS rppd w=1u l=18.14u
-XR3_5 N3_5 N3_6 VSS rppd w=1u l=18.14u
-XR3_6 N3_6 N3_7 VSS rppd w=1u l=18.14u
-XR3_7 N3_7 N3_8 VSS rppd w=1u l=18.14u
-XR3_8 N3_8 N3_9 VSS rppd w=1u l=18.14u
-XR3_9 N3_9 N3_10 VSS rppd w=1u l=18.14u
-XR3_10 N3_10 N3_11 VSS rppd w=1u l=18.14u
-XR3_11 N3_11 N3_12 VSS rppd w=1u l=18.14u
-XR3_12 N3_12 N3_13 VSS rppd w=1u l=18.14u
-XR3_13 N3_13 N3_14 VSS rppd w=1u l=18.14u
-XR3_14 N3_14 N3_15 VSS rppd w=1u l=18.14u
-XR3_15 N3_15 N3_16 VSS rppd w=1u l=18.14u
-XR3_16 N3_16 N3_17 VSS rppd w=1u l=18.14u
-XR3_17 N3_17 N3_18 VSS rppd w=1u l=18.14u
-XR3_18 N3_18 N3_19 VSS rppd w=1u l=18.14u
-XR3_19 N3_19 N3_20 VSS rppd w=1u l=18.14u
-XR3_20 N3_20 N3_21 VSS rppd w=1u l=18.14u
-XR3_21 N3_21 N3_22 VSS rppd w=1u l=18.14u
-XR3_22 N3_22 N3_23 VSS rppd w=1u l=18.14u
-XR3_23 N3_23 VSS VSS rppd w=1u l=18.14u
-XR4_0 PG N4_1 VSS rppd w=1u l=18.14u
-XR4_1 N4_1 N4_2 VSS rppd w=1u l=18.14u
-XR4_2 N4_2 N4_3 VSS rppd w=1u l=18.14u
-XR4_3 N4_3 N4_4 VSS rppd w=1u l=18.14u
-XR4_4 N4_4 N4_5 VSS rppd w=1u l=18.14u
-XR4_5 N4_5 N4_6 VSS rppd w=1u l=18.14u
-XR4_6 N4_6 N4_7 VSS rppd w=1u l=18.14u
-XR4_7 N4_7 NB VSS rppd w=1u l=18.14u
+XR1_0 B N1_1 VSS rppd w=1u l=18.27u
+XR1_1 N1_1 N1_2 VSS rppd w=1u l=18.27u
+XR1_2 N1_2 Q2N VSS rppd w=1u l=18.27u
+XR2_0 A N2_1 VSS rppd w=1u l=18.27u
+XR2_1 N2_1 N2_2 VSS rppd w=1u l=18.27u
+XR2_2 N2_2 N2_3 VSS rppd w=1u l=18.27u
+XR2_3 N2_3 N2_4 VSS rppd w=1u l=18.27u
+XR2_4 N2_4 N2_5 VSS rppd w=1u l=18.27u
+XR2_5 N2_5 N2_6 VSS rppd w=1u l=18.27u
+XR2_6 N2_6 N2_7 VSS rppd w=1u l=18.27u
+XR2_7 N2_7 N2_8 VSS rppd w=1u l=18.27u
+XR2_8 N2_8 N2_9 VSS rppd w=1u l=18.27u
+XR2_9 N2_9 N2_10 VSS rppd w=1u l=18.27u
+XR2_10 N2_10 N2_11 VSS rppd w=1u l=18.27u
+XR2_11 N2_11 N2_12 VSS rppd w=1u l=18.27u
+XR2_12 N2_12 N2_13 VSS rppd w=1u l=18.27u
+XR2_13 N2_13 N2_14 VSS rppd w=1u l=18.27u
+XR2_14 N2_14 N2_15 VSS rppd w=1u l=18.27u
+XR2_15 N2_15 N2_16 VSS rppd w=1u l=18.27u
+XR2_16 N2_16 N2_17 VSS rppd w=1u l=18.27u
+XR2_17 N2_17 N2_18 VSS rppd w=1u l=18.27u
+XR2_18 N2_18 N2_19 VSS rppd w=1u l=18.27u
+XR2_19 N2_19 N2_20 VSS rppd w=1u l=18.27u
+XR2_20 N2_20 N2_21 VSS rppd w=1u l=18.27u
+XR2_21 N2_21 N2_22 VSS rppd w=1u l=18.27u
+XR2_22 N2_22 N2_23 VSS rppd w=1u l=18.27u
+XR2_23 N2_23 N2_24 VSS rppd w=1u l=18.27u
+XR2_24 N2_24 N2_25 VSS rppd w=1u l=18.27u
+XR2_25 N2_25 VSS VSS rppd w=1u l=18.27u
+XR3_0 B N3_1 VSS rppd w=1u l=18.27u
+XR3_1 N3_1 N3_2 VSS rppd w=1u l=18.27u
+XR3_2 N3_2 N3_3 VSS rppd w=1u l=18.27u
+XR3_3 N3_3 N3_4 VSS rppd w=1u l=18.27u
+XR3_4 N3_4 N3_5 VSS rppd w=1u l=18.27u
+XR3_5 N3_5 N3_6 VSS rppd w=1u l=18.27u
+XR3_6 N3_6 N3_7 VSS rppd w=1u l=18.27u
+XR3_7 N3_7 N3_8 VSS rppd w=1u l=18.27u
+XR3_8 N3_8 N3_9 VSS rppd w=1u l=18.27u
+XR3_9 N3_9 N3_10 VSS rppd w=1u l=18.27u
+XR3_10 N3_10 N3_11 VSS rppd w=1u l=18.27u
+XR3_11 N3_11 N3_12 VSS rppd w=1u l=18.27u
+XR3_12 N3_12 N3_13 VSS rppd w=1u l=18.27u
+XR3_13 N3_13 N3_14 VSS rppd w=1u l=18.27u
+XR3_14 N3_14 N3_15 VSS rppd w=1u l=18.27u
+XR3_15 N3_15 N3_16 VSS rppd w=1u l=18.27u
+XR3_16 N3_16 N3_17 VSS rppd w=1u l=18.27u
+XR3_17 N3_17 N3_18 VSS rppd w=1u l=18.27u
+XR3_18 N3_18 N3_19 VSS rppd w=1u l=18.27u
+XR3_19 N3_19 N3_20 VSS rppd w=1u l=18.27u
+XR3_20 N3_20 N3_21 VSS rppd w=1u l=18.27u
+XR3_21 N3_21 N3_22 VSS rppd w=1u l=18.27u
+XR3_22 N3_22 N3_23 VSS rppd w=1u l=18.27u
+XR3_23 N3_23 VSS VSS rppd w=1u l=18.27u
+XR4_0 PG N4_1 VSS rppd w=1u l=18.27u
+XR4_1 N4_1 N4_2 VSS rppd w=1u l=18.27u
+XR4_2 N4_2 N4_3 VSS rppd w=1u l=18.27u
+XR4_3 N4_3 N4_4 VSS rppd w=1u l=18.27u
+XR4_4 N4_4 N4_5 VSS rppd w=1u l=18.27u
+XR4_5 N4_5 N4_6 VSS rppd w=1u l=18.27u
+XR4_6 N4_6 N4_7 VSS rppd w=1u l=18.27u
+XR4_7 N4_7 NB VSS rppd w=1u l=18.27u
 XMP0 XP0 PG VDD VDD sg13_hv_pmos w=12u l=3u ng=4
 XMPC0 PG NB XP0 VDD sg13_hv_pmos w=12u l=3u ng=4
 XMP1 XP1 PG VDD VDD sg13_hv_pmos w=12u l=3u ng=4

@@ -55,12 +55,12 @@ pub struct Core {
 }
 
 /// The signed-off cell's core and mirror (RefBlock::default_cell, sim/ref8/DEVICES.md; a test in
-/// src/blocks/ref8 holds the counts and sizes to the cell): npn 4:32, R1 3 and R2 25 units of rppd
-/// 1 x 18.14 µm, MN1/MN2 W 48 / L 20 µm, mirror units W 12 / L 3 µm. gm/Id: MN1/MN2 at 10 µA with
+/// src/blocks/ref8 holds the counts and sizes to the cell): npn 4:32, R1 3 and R2 26 units of rppd
+/// 1 x 18.27 µm, MN1/MN2 W 48 / L 20 µm, mirror units W 12 / L 3 µm. gm/Id: MN1/MN2 at 10 µA with
 /// W/L 2.4 sit in moderate inversion (20 /V assumed); the mirror units from the square law.
 pub fn signed_off() -> Core {
     use super::reference::{delta_vbe, hv_pmos_kp, rppd_resistance};
-    let unit = rppd_resistance(1.0, 18.14);
+    let unit = rppd_resistance(1.0, 18.27);
     let r1 = 3.0 * unit;
     let i = 10e-6;
     let vov = (2.0 * i / (hv_pmos_kp() * 12.0 / 3.0)).sqrt();
@@ -68,11 +68,11 @@ pub fn signed_off() -> Core {
         q1_units: 4.0,
         q2_units: 32.0,
         r1,
-        r2: 25.0 * unit,
+        r2: 26.0 * unit,
         r1_units: 3.0,
-        r2_units: 25.0,
+        r2_units: 26.0,
         r_w: 1.0,
-        r_l: 18.14,
+        r_l: 18.27,
         i_unit: i,
         i_ptat: delta_vbe(8.0, 27.0) / r1,
         mn_wl: 48.0 * 20.0,
@@ -187,7 +187,7 @@ mod tests {
         };
         let (a, b) = (one_to_eight.sigma().npn, signed_off().sigma().npn);
         assert!((a / b - 2.0).abs() < 1e-9);
-        // with R2 at 25 units the 1.1 % budget of the 1:8 core asks 5 units of Q1; the cell
+        // with R2 at 26 units the 1.1 % budget of the 1:8 core asks 5 units of Q1; the cell
         // takes 4 (a 2 x 18 grid) and its hand σ is held above
         assert_eq!(one_to_eight.q1_units_for(8.0, 0.011, 16), Some(5));
     }

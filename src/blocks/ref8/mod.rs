@@ -100,9 +100,9 @@ impl RefBlock {
             npn_q1: 4,
             npn_rows: 2,
             npn_dummies: 1,
-            r_units: [3, 25, 24, 8],
+            r_units: [3, 26, 24, 8],
             r_w: 1_000,
-            r_l: 18_140,
+            r_l: 18_270,
             r_dummies: 1,
             branches: 8,
             mirror_wf: 3_000,
@@ -366,7 +366,7 @@ mod tests {
         let b = RefBlock::default_cell();
         b.check().unwrap();
         assert!(b.r_dummies >= 1, "the rppd array keeps its dummies");
-        // 15 822 µm² (issue 15: npn 4:32, mirror units L 3 µm, rppd 1 x 18.14 µm, MN1/MN2 in
+        // 15 904 µm² (issue 15: npn 4:32, mirror units L 3 µm, rppd 1 x 18.27 µm, MN1/MN2 in
         // two rows; was 18 181 µm²).
         let a = b.layout().area_um2();
         assert!(a < 16_000.0, "{a} µm²");
@@ -409,13 +409,13 @@ mod tests {
                 Device::Mos { w, l, .. } => mos.push((*w, *l)),
                 Device::Npn { m, .. } => npn += m,
                 Device::Rppd { w, l, .. } => {
-                    assert_eq!((*w, *l), (1_000, 18_140));
+                    assert_eq!((*w, *l), (1_000, 18_270));
                     res += 1
                 }
                 _ => panic!("unexpected device {d:?}"),
             }
         }
-        assert_eq!((npn, res), (36, 60));
+        assert_eq!((npn, res), (36, 61));
         // 20 mirror units, MN1, MN2, three start-up devices (the mirror's dummy fingers have
         // every terminal on VDD: inert, dropped by the extractor and by the netlist).
         assert_eq!(mos.len(), 25);

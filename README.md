@@ -11,7 +11,7 @@ It proves itself on two blocks that sit side by side on a mixed-signal chip (doc
 | block | what | pins (subckt order) | area |
 |---|---|---|---|
 | `pad33` | 3.3 V analog input-pad protection: dual finger diodes in guard rings, rppd series resistor, secondary diodes, local clamps, RC-triggered HV NMOS rail clamp (docs/pad33.md) | `PAD CORE VDD VSS` (PAD: the bond-pad node, the pad itself not included; CORE: to the protected gate) | 14,067 µm² |
-| `ref8` | ΔVBE/R + VBE/R current reference (npn13G2 4:32 in a 2 x 18 common centroid, interleaved rppd) with a cascoded PMOS mirror to eight branches that source 10 µA each, 0 V to VDD - 0.7 V, and a current-comparator start-up (sim/ref8/DEVICES.md) | `VDD VSS IOUT1 .. IOUT8` | 15,822 µm² |
+| `ref8` | ΔVBE/R + VBE/R current reference (npn13G2 4:32 in a 2 x 18 common centroid, interleaved rppd) with a cascoded PMOS mirror to eight branches that source 10 µA each, 0 V to VDD - 0.7 V, and a current-comparator start-up (sim/ref8/DEVICES.md) | `VDD VSS IOUT1 .. IOUT8` | 15,904 µm² |
 
 Sign-off is a worst-case search (py/worstcase.py, py/signoff.py). `make main` runs every bench of
 every block over its whole condition space (MOS tt/ss/ff/sf/fs, the HBT, RES corners, -40/27/125 °C,
@@ -153,8 +153,8 @@ local_nf/wf/l).
 `ref8` (src/blocks/ref8/) is the current reference with eight sourced branches,
 `.subckt ref8 VDD VSS IOUT1 .. IOUT8`, drawn from the device table sim/ref8/DEVICES.md (npn 4:32 in
 2 x 18 with a dummy ring, one interleaved rppd array with a dummy at each end, the cascoded
-pmirror in four rows, MN1/MN2 in two rows each, the start-up comparator): 15 822 µm²
-(226.8 x 69.75 µm) at `--preset default`, IOUT pins on the top edge (Metal4), VDD and VSS on Metal5 rails. Its keys
+pmirror in four rows, MN1/MN2 in two rows each, the start-up comparator): 15 904 µm²
+(228.0 x 69.75 µm) at `--preset default`, IOUT pins on the top edge (Metal4), VDD and VSS on Metal5 rails. Its keys
 (`olguard params ref8`): npn_n/q1/rows/dummies, r1/r2a/r2b/rb_units, r_w, r_l, r_dummies, branches,
 mirror_wf/l/rows (rows: 4 only), core_nf/wf/l/rows, ms1/ms2/ms3_wf/l, ms3_nf, gap. The benches run on its generated
 SPICE view (py/ref8.py; `REF8_DUT=schematic` for the designer's hand netlist, `extracted` for the RC

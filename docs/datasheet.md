@@ -88,14 +88,14 @@ HBM tester calibration (the bench's own network into a short, tt 27 C): 2000 V g
 | VSS | inout | GROUND | Metal5 | ground |
 | IOUT1..IOUT8 | inout (output) | ANALOG | Metal4, top edge | 10 µA each, **sourced** (PMOS cascode outputs), held within 1 % from 0 V up to VDD - 0.7 V (2.2-2.4 V at VDD 3.0 V) |
 
-226.8 x 69.75 µm, 15,822 µm². ΔVBE/R core (npn13G2 4:32 in a 2 x 18 common centroid with a
+228.0 x 69.75 µm, 15,904 µm². ΔVBE/R core (npn13G2 4:32 in a 2 x 18 common centroid with a
 dummy ring, every unit its own instance, R1 from B to the 32-unit emitter) with a VBE/R share
 (R2A, R2B) that flattens the temperature behaviour, a matched NMOS pair holding the two core
 nodes equal, a cascoded 10-unit PMOS mirror of W/L 12/3 µm units in saturation (reference unit
 inside the array, four rows, point-symmetric) to the eight branches, and a start-up that compares
 a half-unit copy of the mirror's current with a weak sink and injects into the core until the
 copy wins (it fires again after any brown-out: no state on a floating gate). R1, R2A, R2B and
-the cascode bias RB are one interleaved rppd array of 1/18.14 µm units. npn VCE = VBE
+the cascode bias RB are one interleaved rppd array of 1/18.27 µm units. npn VCE = VBE
 (diode-connected). Design and device table: sim/ref8/DEVICES.md.
 
 Conditions: cornerMOShv tt/ss/ff/sf/fs x cornerHBT typ/bcs/wcs x cornerRES typ/bcs/wcs,

@@ -101,11 +101,16 @@ Their offset enters the absolute current (≈ 0.9 %/mV), not the branch-to-branc
     dummy ring), each unit its own SPICE instance: the kit draws 10 % area sigma per instance, so
     the npn pair's share of the common branch current's sigma halves (hand 1.96 -> 0.98 %, Monte
     Carlo core sigma 2.1-3.0 -> 1.3-1.6 %). Ratio 8 as before.
-  - `rppdarr`: units [3, 25, 24, 8], segment w = 1 um, l = 18.14 um (about 4.7 kOhm). The
+  - `rppdarr`: units [3, 26, 24, 8], segment w = 1 um, l = 18.27 um (about 4.8 kOhm). The
     narrower segment (the resistors' share of the mismatch stays under 0.1 %) quarters the
-    array; R2A/R2B 25/24 retunes the CTAT share for Q1's four units (corner spread of the
-    branch current 1.253:1, smallest of 22-30 units) and l centres it on 10 uA (8.86-11.10 uA
-    over every corner).
+    array; R2 about 25 units retunes the CTAT share for Q1's four units (corner spread of the
+    branch current 1.2535:1, the smallest of 22-30 units), and l centres it on 10 uA
+    (8.88-11.13 uA over every corner). R2B is two units shorter than R2A (7.7 %, was 4.5 %):
+    the larger skew speeds the core's own climb from a partial state (a dip to 1.4 V leaves
+    about 2 uA at ss -40 C, above the comparator's threshold): brown-out recovery 12.2 -> 6.1 us
+    at ss/wcs/wcs -40 C 3.0 V. (R2A 26 / R2B 23 recovers in 4.0 us but a plain .op at
+    fs/bcs/wcs 125 C 3.6 V does not converge; R1 3, R2B 23 and R2A 25 would be three odd counts,
+    which the array's centre pair cannot take.)
   - `pmirror`: unit L 3 um (W 12 um, 4 fingers): W/L 4 puts the mains in saturation
     (compliance headroom 0.61 V at ss/wcs/bcs 125 C 3.6 V, was 0.82 V; line 0.63 %/V, was
     0.94 %/V); branch mismatch 3 sigma about 1.0 % (Monte Carlo, 64 runs).
@@ -114,4 +119,4 @@ Their offset enters the absolute current (≈ 0.9 %/mV), not the branch-to-branc
   - Start-up, a current comparator (no state on a floating gate): XMS1 PMOS 1/4 um injection
     from VDD into NG, gate SU; XMS2 PMOS 6/3 um (half a mirror unit), gate PG, VDD -> SU; XMS3
     NMOS 0.3/20 um sink on SU, gate NB. Start-up 1.6-3.5 us, brown-out recovery under 8 us.
-  - Area 15 822 um2 (was 18 181 um2).
+  - Area 15 904 um2, 228.0 x 69.75 um (was 18 181 um2).
