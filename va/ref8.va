@@ -32,51 +32,51 @@ module ref8(VDD, VSS, IOUT1, IOUT2, IOUT3, IOUT4, IOUT5, IOUT6, IOUT7, IOUT8);
   electrical VDD, VSS, IOUT1, IOUT2, IOUT3, IOUT4, IOUT5, IOUT6, IOUT7, IOUT8;
 
   // fitted:begin
-  // written by `make va-fit` (py/va_views.py fit); sha256 of the generated view: 423d87275d71bcaf129e096ec35b4872bcedd9d6ef775744a41661e132e8e239
+  // written by `make va-fit` (py/va_views.py fit); sha256 of the generated view: e3ee3b7cfe48bd3854f69842e62842c78d8a477712a42aa0afdc66fe12275757
   // corner: 0 tt, 1 ff, 2 ss (the kit's model sections: see the header)
   parameter integer corner = 0 from [0:2];
-  parameter real i0_tt = 9.8732e-06 from (0:inf);
-  parameter real i0_ff = 1.1065e-05 from (0:inf);
-  parameter real i0_ss = 8.9126e-06 from (0:inf);
-  parameter real tc1_tt = 4.1288e-05;
-  parameter real tc1_ff = 7.5791e-05;
-  parameter real tc1_ss = 1.2972e-05;
-  parameter real tc2_tt = -5.4088e-07;
-  parameter real tc2_ff = -5.393e-07;
-  parameter real tc2_ss = -5.4218e-07;
-  parameter real lc1_tt = 0.0050768;
-  parameter real lc1_ff = 0.0050851;
-  parameter real lc1_ss = 0.0051162;
-  parameter real lc2_tt = -0.0021788;
-  parameter real lc2_ff = -0.0022008;
-  parameter real lc2_ss = -0.0022411;
-  parameter real go_tt = 0.00027736 from [0:inf);
-  parameter real go_ff = 0.00029941 from [0:inf);
-  parameter real go_ss = 0.0002621 from [0:inf);
-  parameter real hsat_tt = 0.20931 from (0:inf);
-  parameter real hsat_ff = 0.21834 from (0:inf);
-  parameter real hsat_ss = 0.20221 from (0:inf);
-  parameter real hsat_tc_tt = 0.0020531;
-  parameter real hsat_tc_ff = 0.0020424;
-  parameter real hsat_tc_ss = 0.0020553;
-  parameter real csat2_tt = 0.11979 from [0:inf);
-  parameter real csat2_ff = 0.11452 from [0:inf);
-  parameter real csat2_ss = 0.12423 from [0:inf);
-  parameter real csat3_tt = 0.1268 from [0:inf);
-  parameter real csat3_ff = 0.12991 from [0:inf);
-  parameter real csat3_ss = 0.12436 from [0:inf);
-  parameter real iq0_tt = 2.0833e-05 from [0:inf);
-  parameter real iq0_ff = 2.3443e-05 from [0:inf);
-  parameter real iq0_ss = 1.8718e-05 from [0:inf);
-  parameter real iqt1_tt = -5.115e-05;
-  parameter real iqt1_ff = -4.6598e-05;
-  parameter real iqt1_ss = -5.0934e-05;
-  parameter real iqt2_tt = -3.7181e-07;
-  parameter real iqt2_ff = -2.9548e-07;
-  parameter real iqt2_ss = -4.3873e-07;
-  parameter real iqv1_tt = 0.093298;
-  parameter real iqv1_ff = 0.094628;
-  parameter real iqv1_ss = 0.091136;
+  parameter real i0_tt = 9.907e-06 from (0:inf);
+  parameter real i0_ff = 1.1104e-05 from (0:inf);
+  parameter real i0_ss = 8.9428e-06 from (0:inf);
+  parameter real tc1_tt = 2.569e-05;
+  parameter real tc1_ff = 6.0766e-05;
+  parameter real tc1_ss = -3.0297e-06;
+  parameter real tc2_tt = -5.7391e-07;
+  parameter real tc2_ff = -5.7392e-07;
+  parameter real tc2_ss = -5.7779e-07;
+  parameter real lc1_tt = 0.0048911;
+  parameter real lc1_ff = 0.0049049;
+  parameter real lc1_ss = 0.0049451;
+  parameter real lc2_tt = -0.0020602;
+  parameter real lc2_ff = -0.0020635;
+  parameter real lc2_ss = -0.0021811;
+  parameter real go_tt = 0.00026704 from [0:inf);
+  parameter real go_ff = 0.00028885 from [0:inf);
+  parameter real go_ss = 0.00025201 from [0:inf);
+  parameter real hsat_tt = 0.20959 from (0:inf);
+  parameter real hsat_ff = 0.21865 from (0:inf);
+  parameter real hsat_ss = 0.20245 from (0:inf);
+  parameter real hsat_tc_tt = 0.0020554;
+  parameter real hsat_tc_ff = 0.0020445;
+  parameter real hsat_tc_ss = 0.0020575;
+  parameter real csat2_tt = 0.12113 from [0:inf);
+  parameter real csat2_ff = 0.11586 from [0:inf);
+  parameter real csat2_ss = 0.12541 from [0:inf);
+  parameter real csat3_tt = 0.12654 from [0:inf);
+  parameter real csat3_ff = 0.12959 from [0:inf);
+  parameter real csat3_ss = 0.12424 from [0:inf);
+  parameter real iq0_tt = 2.0893e-05 from [0:inf);
+  parameter real iq0_ff = 2.3511e-05 from [0:inf);
+  parameter real iq0_ss = 1.8772e-05 from [0:inf);
+  parameter real iqt1_tt = -6.3569e-05;
+  parameter real iqt1_ff = -5.8159e-05;
+  parameter real iqt1_ss = -6.4036e-05;
+  parameter real iqt2_tt = -4.0632e-07;
+  parameter real iqt2_ff = -3.3354e-07;
+  parameter real iqt2_ss = -4.7596e-07;
+  parameter real iqv1_tt = 0.092559;
+  parameter real iqv1_ff = 0.093905;
+  parameter real iqv1_ss = 0.090409;
   real i0, tc1, tc2, lc1, lc2, go, hsat, hsat_tc, csat2, csat3, iq0, iqt1, iqt2, iqv1;
   // fitted:end
   parameter real h0 = 2.1;
