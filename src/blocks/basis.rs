@@ -66,7 +66,12 @@ fn signed_off() -> Vec<(&'static str, &'static str, f64, &'static str)> {
             pad.clamp.l as f64 * 1e-9,
             "pad33 clamp_l, m",
         ),
-        ("reference", "n", r.npn_n as f64, "ref8 npn_n"),
+        (
+            "reference",
+            "n",
+            r.npn_n as f64 / r.npn_q1 as f64,
+            "ref8 npn_n / npn_q1 (the emitter ratio)",
+        ),
         (
             "reference",
             "r1",
