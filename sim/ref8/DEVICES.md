@@ -99,8 +99,8 @@ Their offset enters the absolute current (≈ 0.9 %/mV), not the branch-to-branc
   (the sections above describe the first generation).
   - `npn`: Q1 4 units, Q2 32 (q1 = 4, n = 32, rows = 2: a 2 x 18 grid, Q1 the centre 2 x 2, a
     dummy ring), each unit its own SPICE instance: the kit draws 10 % area sigma per instance, so
-    the npn pair's share of the common branch current's sigma halves (hand 1.96 -> 0.98 %, Monte
-    Carlo core sigma 2.1-3.0 -> 1.3-1.6 %). Ratio 8 as before.
+    the npn pair's share of the common branch current's sigma halves (hand 1.96 -> 1.06 %; core
+    1.12 %; Monte Carlo core sigma 2.1-3.0 -> 1.5-1.7 %). Ratio 8 as before.
   - `rppdarr`: units [3, 26, 24, 8], segment w = 1 um, l = 18.27 um (about 4.8 kOhm). The
     narrower segment (the resistors' share of the mismatch stays under 0.1 %) quarters the
     array; R2 about 25 units retunes the CTAT share for Q1's four units (corner spread of the
@@ -118,5 +118,7 @@ Their offset enters the absolute current (≈ 0.9 %/mV), not the branch-to-branc
     top row.
   - Start-up, a current comparator (no state on a floating gate): XMS1 PMOS 1/4 um injection
     from VDD into NG, gate SU; XMS2 PMOS 6/3 um (half a mirror unit), gate PG, VDD -> SU; XMS3
-    NMOS 0.3/20 um sink on SU, gate NB. Start-up 1.6-3.5 us, brown-out recovery under 8 us.
+    NMOS 0.3/20 um sink on SU, gate NB. Full search: start-up 3.26 us worst (64-run MC, ss/wcs/bcs
+    125 C 3.0 V), brown-out recovery 10.36 us worst (sf/wcs/bcs 125 C 3.0 V, 1.0 V dip; open: the
+    core keeps about 1.3 uA through the dip, above the comparator threshold, and climbs back alone).
   - Area 15 904 um2, 228.0 x 69.75 um (was 18 181 um2).
