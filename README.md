@@ -66,11 +66,21 @@ Wall time of `bash .ci/run` from a fresh clone: 23 min 50 s on 8 shared cores (2
 the short form of every bench on the schematic and extracted views, pad33's TLP and planted
 faults, the sign-off table, the views; measured on a shared, loaded machine). `make main`
 (every corner) took 14 min 29 s on 6 cores before the issue-13 benches; the full search now takes
-23 min 25 s for pad33 (`signoff.py --full --blocks pad33`, 3,054 figures) and about 67 min for
-ref8 (55 min schematic, 12 min extracted; its 810 start-up transients take 33 min of it and the
-brown-out bench 13), each on 4 cores of a shared machine: about three hours on 2 cores, over the
-hour issue 13 asks for (what would bring it down: one ngspice per model set for the DC benches
-instead of one per corner, the transients' time steps, the search over ramps and dips). One DRC run covers every preset
+23 min 25 s for pad33 (`signoff.py --full --blocks pad33`, 3,054 figures, 4 cores of a shared
+machine) and 38 min 33 s for ref8 (`signoff.py --full --blocks ref8`, 4,946 figures, pinned to 2
+cores, cold: every ngspice run and the extraction redone; 26 min schematic, 13 min extraction and
+extracted view). ref8 took about 67 min on 4 cores before its benches were made cheaper at the
+same corners: the line search reads its DC sweep alone, slow start-up ramps run at a 1 us step
+(rerun at 100 ns where anything is left to read after the ramp), brown-out at 100 ns and the
+neighbour step at 5 ns (each checked against the finer step at the extreme corners: same figures to
+0.03 us / 0.013 us / 0.06 points of %), the Monte Carlo corners in parallel, the extracted
+start-up at the first six corners of its plan. ngspice time by bench (2 cores, sum of runs):
+start-up 2,180 s (814 schematic, 6 extracted), brown-out 437 s, start-up Monte Carlo 396 s,
+neighbour 328 s, op 159 s, temperature 249 s, compliance 269 s, Monte Carlo 297 s, line Monte
+Carlo 95 s, line 38 s.
+`make main` on 2 cores is therefore still over the hour issue 13 asks for (pad33's share about
+47 min on 2 cores if it scales from its 4-core figure, plus DRC/LVS and plots).
+One DRC run covers every preset
 and planted fault together (a tile of all cells); LVS and the benches run one process a core;
 a bench whose deck and netlists are unchanged is read back instead of rerun.
 
