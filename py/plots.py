@@ -265,7 +265,6 @@ def ref8_startup(out, t_max_us=10.0):
         ax.axvspan(0, 1.0, color="0.5", alpha=0.08)
     a1.text(0.5, 17, "VDD ramp", color="0.3", fontsize=7.5, ha="center")
     a1.set_ylim(-5, 20)
-    a1.text(0.03, -4.5, "(current into the block while VDD < IOUT's 1.2 V: off scale)", fontsize=6.5, color="0.3")
     a1.set_ylabel("I(IOUT1) sourced (µA)")
     a1.legend(loc="upper right")
     a2.set_ylabel("npn VCE (= VBE, V)")
@@ -274,7 +273,7 @@ def ref8_startup(out, t_max_us=10.0):
     a2.set_xlim(0, t_max_us)
     a2.legend([plt.Line2D([], [], color="k"), plt.Line2D([], [], color="k", ls="--")],
               ["Q1 (node A)", "Q2, 8 in parallel (node Q2N)"], loc="lower right")
-    a1.set_title(f"ref8: start-up, supply ramp 0 → VDD in 1 µs, IOUT held at {ref8.VOUT} V (generated view)")
+    a1.set_title(f"ref8: start-up, supply ramp 0 → VDD in 1 µs, IOUT into {ref8.RLOAD / 1e3:g} kΩ (generated view)")
     fig.tight_layout()
     return _save(fig, out)
 

@@ -119,20 +119,20 @@ Measured by `make signoff` (short form: each row at the worst set spec/worst.csv
 
 | row | block | brief figure | limit | measured worst | where | margin | view | figures | worst set | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| branch_current (high) | ref8 | 10 µA per branch | 10 uA ± 15 % | 11.79 uA | highest branch of 40 runs, 40 runs seed 8, ff/wcs/bcs 27 C 3.6 V (40 runs seed 8) | -0.2863 uA | schematic | 10 | 1 | OPEN |
-| branch_current (low) | ref8 | 10 µA per branch | 10 uA ± 15 % | 8.061 uA | lowest branch of 40 runs, 40 runs seed 8, ss/bcs/wcs 125 C 3 V (40 runs seed 8) | -0.4394 uA | schematic | 2 | 1 | OPEN |
-| branch_current (high) | ref8 | 10 µA per branch | 10 uA ± 15 % | 11.72 uA | highest branch of 20 runs, EXTRACTED RC, 20 runs seed 8, ff/wcs/bcs 27 C 3.6 V (20 runs seed 8) | -0.2158 uA | extracted | 10 | 1 | OPEN |
-| branch_current (low) | ref8 | 10 µA per branch | 10 uA ± 15 % | 8.413 uA | lowest branch of 20 runs, EXTRACTED RC, 20 runs seed 8, ss/bcs/wcs 125 C 3 V (20 runs seed 8) | -0.08732 uA | extracted | 2 | 1 | OPEN |
-| branch_mismatch_3sigma | ref8 | under 2 % | < 2 % | 0.3903 % | branch 3 vs mean of eight, 40 runs seed 8, ff/wcs/bcs 27 C 3.6 V (40 runs seed 8) | +1.61 % | schematic | 2 | 2 | PASS |
-| branch_mismatch_3sigma | ref8 | under 2 % | < 2 % | 0.3958 % | branch 6 vs mean of eight, EXTRACTED RC, 20 runs seed 8, ff/wcs/bcs 27 C 3.6 V (20 runs seed 8) | +1.604 % | extracted | 2 | 2 | PASS |
+| branch_current (high) | ref8 | 10 µA per branch | 10 uA ± 15 % | 11.71 uA | highest branch of 40 runs, 40 runs seed 8, ff/wcs/bcs 27 C 3.6 V (40 runs seed 8) | -0.2091 uA | schematic | 16 | 4 | OPEN |
+| branch_current (low) | ref8 | 10 µA per branch | 10 uA ± 15 % | 8.323 uA | lowest branch of 40 runs, 40 runs seed 8, ss/bcs/wcs 125 C 3 V (40 runs seed 8) | -0.1767 uA | schematic | 8 | 4 | OPEN |
+| branch_current (high) | ref8 | 10 µA per branch | 10 uA ± 15 % | 11.72 uA | highest branch of 20 runs, EXTRACTED RC, 20 runs seed 8, ff/wcs/bcs 27 C 3.6 V (20 runs seed 8) | -0.2158 uA | extracted | 16 | 4 | OPEN |
+| branch_current (low) | ref8 | 10 µA per branch | 10 uA ± 15 % | 8.413 uA | lowest branch of 20 runs, EXTRACTED RC, 20 runs seed 8, ss/bcs/wcs 125 C 3 V (20 runs seed 8) | -0.08732 uA | extracted | 8 | 4 | OPEN |
+| branch_mismatch_3sigma | ref8 | under 2 % | < 2 % | 0.3829 % | branch 3 vs mean of eight, 40 runs seed 8, ff/wcs/bcs 27 C 3.6 V (40 runs seed 8) | +1.617 % | schematic | 8 | 4 | PASS |
+| branch_mismatch_3sigma | ref8 | under 2 % | < 2 % | 0.3958 % | branch 6 vs mean of eight, EXTRACTED RC, 20 runs seed 8, ff/wcs/bcs 27 C 3.6 V (20 runs seed 8) | +1.604 % | extracted | 8 | 4 | PASS |
 | tempco | ref8 | under 300 ppm/°C from -40 to 125 °C | < 300 ppm/K | 81.64 ppm/K | box -40..125 C, ss/bcs/wcs -40..125 C 3.6 V | +218.4 ppm/K | schematic | 5 | 4 | PASS |
-| tempco | ref8 | under 300 ppm/°C from -40 to 125 °C | < 300 ppm/K | 88.59 ppm/K | EXTRACTED RC, box -40..125 C, ss/bcs/wcs -40..125 C 3.6 V | +211.4 ppm/K | extracted | 5 | 4 | PASS |
-| line_sensitivity | ref8 | under 1 %/V | < 1 %/V | 0.943 %/V | 3.0..3.6 V, ss/wcs/bcs 27 C 3.0..3.6 V | +0.05702 %/V | schematic | 4 | 4 | PASS |
-| line_sensitivity | ref8 | under 1 %/V | < 1 %/V | 0.9372 %/V | EXTRACTED RC, 3.0..3.6 V, ss/wcs/bcs 27 C 3.0..3.6 V | +0.06277 %/V | extracted | 4 | 4 | PASS |
+| tempco | ref8 | under 300 ppm/°C from -40 to 125 °C | < 300 ppm/K | 88.59 ppm/K | EXTRACTED RC, box -40..125 C, ss/bcs/wcs -40..125 C 3.6 V | +211.4 ppm/K | extracted | 6 | 4 | PASS |
+| line_sensitivity | ref8 | under 1 %/V | < 1 %/V | 1.046 %/V | worst branch of the worst of 40 runs seed 8 (run 27), 3.0..3.6 V, ss/wcs/bcs 125 C (40 runs seed 8) | -0.04581 %/V | schematic | 1 | 1 | OPEN |
+| line_sensitivity | ref8 | under 1 %/V | < 1 %/V | 1.049 %/V | EXTRACTED RC, worst branch of the worst of 20 runs seed 8 (run 16), 3.0..3.6 V, ss/wcs/bcs 125 C (20 runs seed 8) | -0.04947 %/V | extracted | 2 | 2 | OPEN |
 | quiescent_current | ref8 | under 60 µA | < 60 uA | 24.93 uA | ff/wcs/bcs -40 C 3.6 V | +35.07 uA | schematic | 4 | 4 | PASS |
 | quiescent_current | ref8 | under 60 µA | < 60 uA | 24.8 uA | EXTRACTED RC, ff/wcs/bcs -40 C 3.6 V | +35.2 uA | extracted | 4 | 4 | PASS |
-| startup_time | ref8 | under 10 µs | < 10 us | 9.015 us | ramp 1 us, fs/wcs/bcs -40 C 3 V | +0.985 us | schematic | 6 | 4 | PASS |
-| startup_time | ref8 | under 10 µs | < 10 us | 7.194 us | EXTRACTED RC, ramp 1 us, fs/wcs/bcs -40 C 3 V | +2.806 us | extracted | 5 | 3 | PASS |
+| startup_time | ref8 | under 10 µs | < 10 us | 6.71 us | worst of 20 runs seed 8 (run 18; median 6.25 us), ramp 1 us, gear, fs/wcs/bcs -40 C 3 V (20 runs seed 8) | +3.29 us | schematic | 6 | 4 | PASS |
+| startup_time | ref8 | under 10 µs | < 10 us | 4.723 us | EXTRACTED RC, ramp 1 us, gear, step 5 ns, loads 120 kOhm, fs/wcs/bcs -40 C 3 V | +5.277 us | extracted | 4 | 4 | PASS |
 | pad_leakage | pad33 | under 50 nA | < 50 nA | 13.14 nA | pad 0 / 3.3 V, ff/bcs 125 C VDD 3.6 V, lvs cards | +36.86 nA | schematic | 8 | 4 | PASS |
 | pad_leakage | pad33 | under 50 nA | < 50 nA | 13.13 nA | pad 0 / 3.3 V, ff/bcs 125 C VDD 3.6 V, forward cards EXTRACTED | +36.87 nA | extracted | 7 | 3 | PASS |
 | pad_capacitance | pad33 | under 300 fF | < 300 fF | 144.1 fF | pad 0 / 1.65 V, cell alone, ss/typ 125 C VDD 3.6 V, lvs cards | +155.9 fF | schematic | 8 | 4 | PASS |
@@ -143,8 +143,8 @@ Measured by `make signoff` (short form: each row at the worst set spec/worst.csv
 | overshoot_clamp_current | pad33 | clamp must not turn on | < 1 uA | 0.5135 uA | ff/wcs 125 C VDD 3.6 V, width 1e-08 s | +0.4865 uA | schematic | 4 | 4 | PASS |
 | overshoot_clamp_current | pad33 | clamp must not turn on | < 1 uA | 0.5731 uA | ff/wcs 125 C VDD 3.6 V, width 1e-08 s EXTRACTED | +0.4269 uA | extracted | 4 | 4 | PASS |
 | pnpn_holding_voltage | pad33 | above the pad supply | > 3.3 V | 13.53 V | spacing 0.24 um, nominal, 125 C | +10.23 V | layout | 4 | 4 | PASS |
-| npn_vce | ref8 | below breakdown near 1.6 V | < 1.6 V | 0.789 V | during start-up, ff/wcs/bcs -40 C 3.6 V | +0.811 V | schematic | 15 | 4 | PASS |
-| npn_vce | ref8 | below breakdown near 1.6 V | < 1.6 V | 0.7893 V | EXTRACTED RC, during start-up, ff/wcs/bcs -40 C 3.6 V | +0.8107 V | extracted | 14 | 4 | PASS |
+| npn_vce | ref8 | below breakdown near 1.6 V | < 1.6 V | 0.789 V | during start-up, ff/wcs/bcs -40 C 3.6 V | +0.811 V | schematic | 13 | 4 | PASS |
+| npn_vce | ref8 | below breakdown near 1.6 V | < 1.6 V | 0.7893 V | EXTRACTED RC, DC ff/wcs/bcs -40 C 3.6 V | +0.8107 V | extracted | 14 | 4 | PASS |
 | tlp_gate_peak | pad33 | project row | < 3.3 V | 3.886 V | PS ss/bcs 125 C, 1.48 A for 100 ns, 1 ns edges | -0.5864 V | schematic | 8 | 3 | OPEN |
 | tlp_gate_peak | pad33 | project row | < 3.3 V | 4.395 V | PS ss/bcs 125 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | -1.095 V | extracted | 10 | 4 | OPEN |
 | esd_pad_peak | pad33 | project row | < 11.28 V | 13.46 V | ND ss/wcs 125 C, tester 2424 V: 1.480 A into a short, 1.472 A into the pad | -2.182 V | schematic | 13 | 4 | OPEN |
@@ -153,6 +153,12 @@ Measured by `make signoff` (short form: each row at the worst set spec/worst.csv
 | esd_diode_density | pad33 | project row | < 22.96 mA/um | 22.44 mA/um | n+ diode, ND fs/wcs 27 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | +0.5214 mA/um | extracted | 14 | 4 | PASS |
 | esd_clamp_density | pad33 | project row | < 1.762 mA/um | 0.4431 mA/um | ND fs/bcs 27 C, 1.48 A for 100 ns, 1 ns edges | +1.319 mA/um | schematic | 9 | 4 | PASS |
 | esd_clamp_density | pad33 | project row | < 1.762 mA/um | 0.4473 mA/um | ND fs/wcs -40 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | +1.315 mA/um | extracted | 14 | 4 | PASS |
+| brownout_recovery | ref8 | project row | < 10 us | 56.36 us | dip to 1 V for 20 us, loads 120 kOhm, trap, fs/wcs/wcs 27 C 3 V | -46.36 us | schematic | 4 | 4 | OPEN |
+| brownout_recovery | ref8 | project row | < 10 us | 46.6 us | EXTRACTED RC, dip to 1 V for 20 us, loads 120 kOhm, trap, fs/wcs/wcs 27 C 3 V | -36.6 us | extracted | 2 | 2 | OPEN |
+| neighbour_disturbance | ref8 | project row | < 2 % | 10.11 % | IOUT1 stepped 1.2 V -> VDD in 10 ns, gear, ff/wcs/bcs -40 C 3.6 V | -8.105 % | schematic | 3 | 3 | OPEN |
+| neighbour_disturbance | ref8 | project row | < 2 % | 70.3 % | EXTRACTED RC, IOUT1 stepped 1.2 V -> VDD in 10 ns, gear, ff/wcs/bcs -40 C 3.6 V | -68.3 % | extracted | 1 | 1 | OPEN |
+| compliance_headroom | ref8 | project row | < 0.7 V | 0.8184 V | branch 1 within 1 % up to 2.782 V (from 0.00 V), ss/wcs/bcs 125 C 3.6 V | -0.1184 V | schematic | 4 | 4 | OPEN |
+| compliance_headroom | ref8 | project row | < 0.7 V | 0.8169 V | EXTRACTED RC, branch 1 within 1 % up to 2.783 V (from 0.00 V), ss/wcs/bcs 125 C 3.6 V | -0.1169 V | extracted | 4 | 4 | OPEN |
 <!-- signoff:end -->
 
 ## Area beside the kit's sg13g2_io cells (peers, not a pass mark)
