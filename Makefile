@@ -14,7 +14,7 @@ BIN := target/release/olguard
 help:
 	@echo "olguard flows (PDK=$(PDK), PDK_ROOT=$(PDK_ROOT)):"
 	@echo "  make setup        cargo build --release and the Python venv"
-	@echo "  make main         generate, verify and simulate everything (over an hour on 2 cores: README)"
+	@echo "  make main         generate, verify and simulate everything (about 62 min on 2 cores: README)"
 	@echo "  make test         every check: cargo fmt/clippy/test and pytest (CI: bash .ci/run)"
 	@echo "  make test-rust    cargo fmt --check, clippy -D warnings, cargo test --release"
 	@echo "  make test-py      pytest"

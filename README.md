@@ -65,21 +65,20 @@ Wall time of `bash .ci/run` from a fresh clone: 23 min 50 s on 8 shared cores (2
 21 min 43 s); pinned to 2 cores, 34 min 59 s (pytest 31 min 20 s, 255 tests: every primitive preset through the full DRC deck and LVS, both blocks' sign-off,
 the short form of every bench on the schematic and extracted views, pad33's TLP and planted
 faults, the sign-off table, the views; measured on a shared, loaded machine). `make main`
-(every corner) took 14 min 29 s on 6 cores before the issue-13 benches; the full search now takes
-23 min 25 s for pad33 (`signoff.py --full --blocks pad33`, 3,054 figures, 4 cores of a shared
-machine) and 38 min 33 s for ref8 (`signoff.py --full --blocks ref8`, 4,946 figures, pinned to 2
-cores, cold: every ngspice run and the extraction redone; 26 min schematic, 13 min extraction and
-extracted view). ref8 took about 67 min on 4 cores before its benches were made cheaper at the
-same corners: the line search reads its DC sweep alone, slow start-up ramps run at a 1 us step
-(rerun at 100 ns where anything is left to read after the ramp), brown-out at 100 ns and the
-neighbour step at 5 ns (each checked against the finer step at the extreme corners: same figures to
-0.03 us / 0.013 us / 0.06 points of %), the Monte Carlo corners in parallel, the extracted
-start-up at the first six corners of its plan. ngspice time by bench (2 cores, sum of runs):
-start-up 2,180 s (814 schematic, 6 extracted), brown-out 437 s, start-up Monte Carlo 396 s,
-neighbour 328 s, op 159 s, temperature 249 s, compliance 269 s, Monte Carlo 297 s, line Monte
-Carlo 95 s, line 38 s.
-`make main` on 2 cores is therefore still over the hour issue 13 asks for (pad33's share about
-47 min on 2 cores if it scales from its 4-core figure, plus DRC/LVS and plots).
+(every corner) took 14 min 29 s on 6 cores before the issue-13 benches. Pinned to 2 cores, cold
+(every ngspice run and both extractions redone), measured part by part: the full search of ref8
+(`signoff.py --full --blocks ref8`, 4,946 figures) 38 min 33 s (26 min schematic, 13 min extraction
+and extracted view), of pad33 (`--blocks pad33`, 3,054 figures) 18 min 5 s, and the rest of
+`make main` (DRC, LVS, rings, area table, datasheet figures) 5 min 40 s: about 62 min, just over the
+hour issue 13 asks for. ref8's search took about 67 min on 4 cores before its benches were made
+cheaper at the same corners: the line search reads its DC sweep alone, slow start-up ramps run at
+a 1 us step (rerun at 100 ns where anything is left to read after the ramp), brown-out at 100 ns
+and the neighbour step at 5 ns (each checked against the finer step at the extreme corners: same
+figures to 0.03 us / 0.013 us / 0.06 points of %), the Monte Carlo corners in parallel, the
+extracted start-up at the first six corners of its plan. ref8's ngspice time by bench (2 cores,
+sum of runs): start-up 2,180 s (814 schematic, 6 extracted), brown-out 437 s, start-up Monte Carlo
+396 s, neighbour 328 s, Monte Carlo 297 s, compliance 269 s, temperature 249 s, op 159 s, line
+Monte Carlo 95 s, line 38 s.
 One DRC run covers every preset
 and planted fault together (a tile of all cells); LVS and the benches run one process a core;
 a bench whose deck and netlists are unchanged is read back instead of rerun.
