@@ -61,7 +61,22 @@ let ta = (tl - @TR@)*1e6
 if ta < 0
   let ta = 0
 end
+* the smallest of the eight final branch currents (a branch left off shows as lost)
 let ifin = i(V1)[n]
+let ik = i(V2)[n]
+let ifin = ifin + (ik - ifin) * (ik lt ifin)
+let ik = i(V3)[n]
+let ifin = ifin + (ik - ifin) * (ik lt ifin)
+let ik = i(V4)[n]
+let ifin = ifin + (ik - ifin) * (ik lt ifin)
+let ik = i(V5)[n]
+let ifin = ifin + (ik - ifin) * (ik lt ifin)
+let ik = i(V6)[n]
+let ifin = ifin + (ik - ifin) * (ik lt ifin)
+let ik = i(V7)[n]
+let ifin = ifin + (ik - ifin) * (ik lt ifin)
+let ik = i(V8)[n]
+let ifin = ifin + (ik - ifin) * (ik lt ifin)
 let va = vecmax(v(x1.a))
 let vb = vecmax(v(x1.q2n))
 let vce = va + (vb - va) * (vb gt va)
