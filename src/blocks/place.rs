@@ -400,9 +400,26 @@ pub fn first_fit_columns<T>(
     avail: Nm,
     gap: Nm,
 ) -> Vec<Vec<T>> {
+    first_fit_after(vec![], items, height, avail, gap)
+}
+
+/// `first_fit_columns` after a first column that holds `first` (in their order, at the top):
+/// the items the caller wants beside a neighbour (a driver beside the gate it drives); the rest
+/// fill its remaining height and further columns, first-fit decreasing.
+pub fn first_fit_after<T>(
+    first: Vec<T>,
+    items: Vec<T>,
+    height: impl Fn(&T) -> Nm,
+    avail: Nm,
+    gap: Nm,
+) -> Vec<Vec<T>> {
     let mut items: Vec<(Nm, T)> = items.into_iter().map(|t| (height(&t), t)).collect();
     items.sort_by_key(|(h, _)| std::cmp::Reverse(*h));
     let mut cols: Vec<(Nm, Vec<T>)> = vec![];
+    if !first.is_empty() {
+        let used = first.iter().map(|t| height(t) + gap).sum();
+        cols.push((used, first));
+    }
     for (h, t) in items {
         match cols.iter_mut().find(|(used, _)| used + h <= avail) {
             Some((used, c)) => {

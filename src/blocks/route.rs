@@ -202,6 +202,9 @@ pub struct Trunk {
     landed: Vec<(Nm, Nm)>,
     /// The pulse the trunk carries, if it is on an ESD path: its stacks are sized for it.
     pub stress: Option<Stress>,
+    /// The way a sized landing stack grows along the trunk (up unless the caller knows the
+    /// trunk's other end is clear).
+    pub grow: Grow,
 }
 
 impl Trunk {
@@ -212,6 +215,7 @@ impl Trunk {
             span: None,
             landed: vec![],
             stress: None,
+            grow: Grow::Up,
         }
     }
 
@@ -279,7 +283,7 @@ impl Trunk {
             Some(&(a, b)) => rt.put(&net, METAL3, Rect::new(tx0, a.min(y0), tx1, b.max(y1))),
             None => {
                 let land = Rect::new(tx0, y0, tx1, y1);
-                let land = rt.stack_for(&net, land, (Metal::M3, Metal::M4), self.stress, Grow::Up);
+                let land = rt.stack_for(&net, land, (Metal::M3, Metal::M4), self.stress, self.grow);
                 self.landed.push((land.y0, land.y1));
                 self.reach(land.y0, land.y1);
             }

@@ -7,7 +7,7 @@ use super::draw::{cuts_bound, CONTACT_STRIP_W};
 use super::guard_ring::ring_shapes_bound;
 use super::mos_row::{
     channel, channel_height, flip_y, with_body_ring, Gate, RowSpec, COL_W, DUMMY_STRAP_GAP,
-    PAD_OFFSET, STRAP_GAP, STRAP_H,
+    MIN_L_GATE_RISER, PAD_OFFSET, STRAP_GAP, STRAP_H,
 };
 use super::{name_um, require, require_min, ParamError, Preset, Primitive};
 use crate::geom::Layout;
@@ -30,6 +30,10 @@ pub struct MosArray {
     /// DC current the device carries, µA (0: not given); sizes the tracks and is checked
     /// against the finger columns' electromigration limits.
     pub i_dc_ua: f64,
+    /// Every gate fed by its own Metal1 riser from the gate track (`RowSpec::gate_risers`),
+    /// for a gate that must follow a fast edge (an ESD cell's capacitors); l at least
+    /// `MIN_L_GATE_RISER`.
+    pub gate_risers: bool,
 }
 
 pub fn min_l(model: MosModel) -> (Nm, &'static str) {
@@ -60,7 +64,15 @@ impl MosArray {
             track_w: TRACK_W,
             rows,
             i_dc_ua: 0.0,
+            gate_risers: false,
         }
+    }
+
+    /// The array with a riser to every gate where its gate length leaves room for one
+    /// (`MIN_L_GATE_RISER`), unchanged otherwise.
+    pub fn with_gate_risers(mut self) -> MosArray {
+        self.gate_risers = self.l >= MIN_L_GATE_RISER;
+        self
     }
 
     pub fn preset(model: MosModel, p: Preset) -> MosArray {
@@ -74,6 +86,7 @@ impl MosArray {
                 track_w: TRACK_W,
                 rows: 1,
                 i_dc_ua: 0.0,
+                gate_risers: false,
             },
             // A 2 kV rail clamp: 2 rows of 180 fingers of 16 µm = 5760 µm (src/hand: 5.7 mm at
             // L = 0.45 µm).
@@ -86,6 +99,7 @@ impl MosArray {
                 track_w: 10_000,
                 rows: 2,
                 i_dc_ua: 0.0,
+                gate_risers: false,
             },
         }
     }
@@ -110,6 +124,7 @@ impl MosArray {
             "100 mA DC takes 50 µm of Metal2; no DC net of the flow comes near (ESD is a pulse)",
         )
         .or(Default::Real(0.0)),
+        Param::flag("gate_risers").or(Default::Flag(false)),
     ];
 
     pub fn from_json(model: MosModel, v: &Value) -> Result<MosArray, ParamError> {
@@ -123,6 +138,7 @@ impl MosArray {
             track_w: p.len("track_w"),
             rows: p.count("rows"),
             i_dc_ua: p.real("i_dc_ua"),
+            gate_risers: p.flag("gate_risers"),
         }))
     }
 
@@ -149,6 +165,7 @@ impl MosArray {
 
     fn row(&self) -> RowSpec {
         let mut row = RowSpec::start(self.model, self.wf, self.l, "G", None, self.track_w);
+        row.gate_risers = self.gate_risers;
         for k in 0..self.nf {
             row.push(&[(Gate::Top, if k % 2 == 0 { "D" } else { "S" }.into())]);
         }
@@ -215,7 +232,8 @@ pub fn build_shapes_bound(rows: &[RowSpec], n_nets: usize) -> u64 {
     let (mut w, mut h) = (0, channel_height(n_nets, rows[0].track_w));
     for r in rows {
         let f = r.fingers() as u64;
-        let risers = f + 3;
+        let risers = if r.gate_risers { 2 * f + 3 } else { f + 3 };
+        n += if r.gate_risers { f } else { 0 };
         n += f * (2 + cuts_bound(r.l, STRAP_H))
             + 2 * (2 + cuts_bound(STRAP_H, STRAP_H))
             + (f + 1) * (1 + cuts_bound(Cnt_a, r.wf))
@@ -342,13 +360,21 @@ impl Primitive for MosArray {
             name_um(self.wf),
             name_um(self.l),
             if self.dummies { "_d" } else { "" }
-        )
+        ) + if self.gate_risers { "_gr" } else { "" }
     }
 
     fn check(&self) -> Result<(), ParamError> {
         // Both rows of an array carry the same columns, so they are not interleaved.
         check_fingers(self.model, self.wf, self.l, self.rows, false)?;
         require_min(self.track_w, TRACK_W, "track_w", "V1.a + 2 V1.c1")?;
+        if self.gate_risers {
+            require_min(
+                self.l,
+                MIN_L_GATE_RISER,
+                "l",
+                "gate_risers: M1.e between a gate riser and its columns' risers",
+            )?;
+        }
         require(
             self.column_current_ua() <= self.column_capacity_ua(),
             "i_dc_ua",

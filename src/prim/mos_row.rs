@@ -41,7 +41,15 @@ pub struct RowSpec {
     /// Extra distance of the gate pads from the Activ ends (room for an interleaved row's
     /// columns), nm; 0 for a single row.
     pub pad_extra: Nm,
+    /// A contact and a Metal1 riser up to the gate's track over every top-strap finger, besides
+    /// the strap's pad: each gate fed through metal, not through the strap's poly (7 Ω/sq, kpex;
+    /// a 30 µm strap puts 700 Ω before its far gates). Needs `MIN_L_GATE_RISER`.
+    pub gate_risers: bool,
 }
+
+/// Shortest gate under which a gate riser fits between its two columns' risers (M1.e on both
+/// sides): their centres are half a pitch apart.
+pub const MIN_L_GATE_RISER: Nm = 2 * (COL_W + M1_e) - SD_W;
 
 /// Space between two gates: contact and Cnt.f on both sides.
 pub const SD_W: Nm = Cnt_a + 2 * Cnt_f;
@@ -92,6 +100,7 @@ impl RowSpec {
             bottom_gate: bottom_gate.map(str::to_string),
             track_w,
             pad_extra: 0,
+            gate_risers: false,
         }
     }
 
@@ -236,6 +245,24 @@ impl RowSpec {
                 bot_y0,
                 bot_y1,
             );
+        }
+        // (where the gate is too short for one, the strap's pad alone, as without them; the
+        // primitive's check refuses that)
+        if self.gate_risers && self.l >= MIN_L_GATE_RISER {
+            for &x0 in &top_x {
+                let xc = crate::geom::snap_down(x0 + self.l / 2);
+                let c = Rect::new(
+                    xc - Cnt_a / 2,
+                    top_y0 + Cnt_d,
+                    xc + Cnt_a / 2,
+                    top_y0 + Cnt_d + Cnt_a,
+                );
+                l.rect(CONT, c);
+                risers.push((
+                    self.top_gate.clone(),
+                    Rect::new(xc - COL_W / 2, top_y0, xc + COL_W / 2, channel_y),
+                ));
+            }
         }
         // Source/drain columns: contacts along the finger, Metal1 up to the channel.
         for (i, net) in self.columns.iter().enumerate() {
