@@ -246,13 +246,14 @@ def clamp_probe(dut):
 
 def _clamp_devices(dut):
     """The rail clamp's channel devices in `dut` (ngspice instance paths) and its width (µm): the
-    one XMC0 of the SPICE view, or, in an extracted netlist (one device a finger, the wrapper's
-    Xpex level), every HV NMOS finger between VDD and VSS (the rail clamp is the only one: the
-    trigger capacitor has VSS on both sides, the local clamp and the driver CORE or NGATE)."""
+    SPICE view's XMC0 (its finger pairs as m parallel instances, and XMC0_1 for an odd finger),
+    or, in an extracted netlist (one device a finger, the wrapper's Xpex level), every HV NMOS
+    finger between VDD and VSS (the rail clamp is the only one: the trigger capacitor has VSS on
+    both sides, the local clamp and the driver CORE or NGATE)."""
     text = Path(dut).read_text()
-    m = re.search(r"^XMC0 \S+ \S+ \S+ \S+ sg13_hv_nmos w=([0-9.]+)u l=([0-9.]+)u ng=(\d+)", text, re.M)
-    if m:
-        return ["n.xdut.xmc0.nsg13_hv_nmos"], float(m.group(1))
+    lines = re.findall(r"^(XMC0(?:_1)?) \S+ \S+ \S+ \S+ sg13_hv_nmos w=([0-9.]+)u l=[0-9.]+u ng=\d+ m=(\d+)", text, re.M)
+    if lines:
+        return [f"n.xdut.{n.lower()}.nsg13_hv_nmos" for n, _, _ in lines], sum(float(w) * int(m) for _, w, m in lines)
     devs, width = [], 0.0
     for name, d, s_, w in re.findall(r"^(X\S+) (\S+) \S+ (\S+) \S+ sg13_hv_nmos w=([0-9.eE+-]+)", text, re.M):
         if {d.split(".")[0], s_.split(".")[0]} == {"VDD", "VSS"}:

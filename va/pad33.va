@@ -37,108 +37,108 @@ module pad33(PAD, CORE, VDD, VSS);
   electrical ip, in_, isp, isn;
 
   // fitted:begin
-  // written by `make va-fit` (py/va_views.py fit); sha256 of the generated view: a15c44e4ea2115266fa4c0057b2e41bc859a4c61991efba809c43cd30887a7a3
+  // written by `make va-fit` (py/va_views.py fit); sha256 of the generated view: 94211d7a3295e3891b271d554491539795894092064aeb5677a82bdf3b34b570
   // corner: 0 tt, 1 ff, 2 ss (the kit's model sections: see the header)
   parameter integer corner = 0 from [0:2];
-  parameter real rser_tt = 2102.6 from (0:inf);
-  parameter real rser_ff = 1895.8 from (0:inf);
-  parameter real rser_ss = 2309.4 from (0:inf);
-  parameter real rser_tc1_tt = 0.00015135;
-  parameter real rser_tc1_ff = 0.00014933;
-  parameter real rser_tc1_ss = 0.00015304;
-  parameter real rser_tc2_tt = 3.9325e-07;
-  parameter real rser_tc2_ff = 3.9252e-07;
-  parameter real rser_tc2_ss = 3.9378e-07;
-  parameter real is_p_tt = 1.6438e-16 from (0:inf);
-  parameter real is_p_ff = 1.5799e-16 from (0:inf);
-  parameter real is_p_ss = 1.6968e-16 from (0:inf);
-  parameter real n_p_tt = 1.1024 from (0:inf);
-  parameter real n_p_ff = 1.101 from (0:inf);
-  parameter real n_p_ss = 1.1034 from (0:inf);
-  parameter real rs_p_tt = 4.8461 from (0:inf);
-  parameter real rs_p_ff = 4.8462 from (0:inf);
-  parameter real rs_p_ss = 4.8459 from (0:inf);
-  parameter real eg_p_tt = 1.1312;
-  parameter real eg_p_ff = 1.1367;
-  parameter real eg_p_ss = 1.1317;
-  parameter real is_n_tt = 3.1293e-14 from (0:inf);
-  parameter real is_n_ff = 1.9318e-13 from (0:inf);
-  parameter real is_n_ss = 4.7715e-14 from (0:inf);
-  parameter real n_n_tt = 1.3278 from (0:inf);
-  parameter real n_n_ff = 1.4246 from (0:inf);
-  parameter real n_n_ss = 1.3492 from (0:inf);
-  parameter real rs_n_tt = 3.3821 from (0:inf);
-  parameter real rs_n_ff = 3.3718 from (0:inf);
-  parameter real rs_n_ss = 3.3797 from (0:inf);
-  parameter real eg_n_tt = 1.173;
-  parameter real eg_n_ff = 1.1249;
-  parameter real eg_n_ss = 1.1447;
-  parameter real is_sp_tt = 9.1067e-10 from (0:inf);
-  parameter real is_sp_ff = 2.5864e-09 from (0:inf);
-  parameter real is_sp_ss = 3.3305e-10 from (0:inf);
-  parameter real n_sp_tt = 1.6715 from (0:inf);
-  parameter real n_sp_ff = 1.6901 from (0:inf);
-  parameter real n_sp_ss = 1.6582 from (0:inf);
-  parameter real rs_sp_tt = 97.38 from (0:inf);
-  parameter real rs_sp_ff = 95.524 from (0:inf);
-  parameter real rs_sp_ss = 97.549 from (0:inf);
-  parameter real eg_sp_tt = 0.65047;
-  parameter real eg_sp_ff = 0.60799;
-  parameter real eg_sp_ss = 0.69163;
-  parameter real is_sn_tt = 5.0509e-11 from (0:inf);
-  parameter real is_sn_ff = 1.8638e-10 from (0:inf);
-  parameter real is_sn_ss = 1.4427e-11 from (0:inf);
-  parameter real n_sn_tt = 1.4668 from (0:inf);
-  parameter real n_sn_ff = 1.4589 from (0:inf);
-  parameter real n_sn_ss = 1.4765 from (0:inf);
-  parameter real rs_sn_tt = 125.06 from (0:inf);
-  parameter real rs_sn_ff = 129.81 from (0:inf);
-  parameter real rs_sn_ss = 116 from (0:inf);
-  parameter real eg_sn_tt = 0.65816;
-  parameter real eg_sn_ff = 0.60132;
-  parameter real eg_sn_ss = 0.70866;
-  parameter real c0_tt = 2.2505e-25 from [0:inf);
-  parameter real c0_ff = 4.2988e-23 from [0:inf);
-  parameter real c0_ss = 8.914e-14 from [0:inf);
-  parameter real cj_p_tt = 8.3692e-14 from [0:inf);
-  parameter real cj_p_ff = 8.2468e-14 from [0:inf);
-  parameter real cj_p_ss = 3.7441e-14 from [0:inf);
-  parameter real cj_n_tt = 8.3758e-14 from [0:inf);
-  parameter real cj_n_ff = 8.4209e-14 from [0:inf);
-  parameter real cj_n_ss = 3.6583e-14 from [0:inf);
-  parameter real vj_tt = 0.66637 from (0:inf);
-  parameter real vj_ff = 0.67783 from (0:inf);
-  parameter real vj_ss = 1.0647 from (0:inf);
-  parameter real mj_tt = 0.26115 from (0:0.99);
-  parameter real mj_ff = 0.26317 from (0:0.99);
+  parameter real rser_tt = 4170.2 from (0:inf);
+  parameter real rser_ff = 3756.7 from (0:inf);
+  parameter real rser_ss = 4583.7 from (0:inf);
+  parameter real rser_tc1_tt = 0.00016061;
+  parameter real rser_tc1_ff = 0.00015955;
+  parameter real rser_tc1_ss = 0.00016144;
+  parameter real rser_tc2_tt = 3.9665e-07;
+  parameter real rser_tc2_ff = 3.9651e-07;
+  parameter real rser_tc2_ss = 3.97e-07;
+  parameter real is_p_tt = 1.1123e-16 from (0:inf);
+  parameter real is_p_ff = 1.7187e-16 from (0:inf);
+  parameter real is_p_ss = 1.172e-16 from (0:inf);
+  parameter real n_p_tt = 1.0891 from (0:inf);
+  parameter real n_p_ff = 1.1039 from (0:inf);
+  parameter real n_p_ss = 1.0909 from (0:inf);
+  parameter real rs_p_tt = 4.8474 from (0:inf);
+  parameter real rs_p_ff = 4.8459 from (0:inf);
+  parameter real rs_p_ss = 4.8472 from (0:inf);
+  parameter real eg_p_tt = 1.1388;
+  parameter real eg_p_ff = 1.1315;
+  parameter real eg_p_ss = 1.1384;
+  parameter real is_n_tt = 6.0496e-14 from (0:inf);
+  parameter real is_n_ff = 4.8372e-14 from (0:inf);
+  parameter real is_n_ss = 7.0275e-14 from (0:inf);
+  parameter real n_n_tt = 1.3615 from (0:inf);
+  parameter real n_n_ff = 1.3499 from (0:inf);
+  parameter real n_n_ss = 1.3694 from (0:inf);
+  parameter real rs_n_tt = 3.3783 from (0:inf);
+  parameter real rs_n_ff = 3.3796 from (0:inf);
+  parameter real rs_n_ss = 3.3775 from (0:inf);
+  parameter real eg_n_tt = 1.1402;
+  parameter real eg_n_ff = 1.1664;
+  parameter real eg_n_ss = 1.1157;
+  parameter real is_sp_tt = 1.7638e-10 from (0:inf);
+  parameter real is_sp_ff = 6.5967e-10 from (0:inf);
+  parameter real is_sp_ss = 4.8948e-11 from (0:inf);
+  parameter real n_sp_tt = 1.3554 from (0:inf);
+  parameter real n_sp_ff = 1.3764 from (0:inf);
+  parameter real n_sp_ss = 1.3392 from (0:inf);
+  parameter real rs_sp_tt = 119.59 from (0:inf);
+  parameter real rs_sp_ff = 111.79 from (0:inf);
+  parameter real rs_sp_ss = 126.53 from (0:inf);
+  parameter real eg_sp_tt = 0.61672;
+  parameter real eg_sp_ff = 0.57421;
+  parameter real eg_sp_ss = 0.65484;
+  parameter real is_sn_tt = 1.7059e-11 from (0:inf);
+  parameter real is_sn_ff = 6.4638e-11 from (0:inf);
+  parameter real is_sn_ss = 5.2273e-12 from (0:inf);
+  parameter real n_sn_tt = 1.3686 from (0:inf);
+  parameter real n_sn_ff = 1.3533 from (0:inf);
+  parameter real n_sn_ss = 1.3935 from (0:inf);
+  parameter real rs_sn_tt = 209.55 from (0:inf);
+  parameter real rs_sn_ff = 217.48 from (0:inf);
+  parameter real rs_sn_ss = 190.77 from (0:inf);
+  parameter real eg_sn_tt = 0.64658;
+  parameter real eg_sn_ff = 0.59049;
+  parameter real eg_sn_ss = 0.70101;
+  parameter real c0_tt = 1.0193e-13 from [0:inf);
+  parameter real c0_ff = 1.0159e-13 from [0:inf);
+  parameter real c0_ss = 1.0225e-13 from [0:inf);
+  parameter real cj_p_tt = 4.119e-14 from [0:inf);
+  parameter real cj_p_ff = 4.021e-14 from [0:inf);
+  parameter real cj_p_ss = 4.2214e-14 from [0:inf);
+  parameter real cj_n_tt = 3.3745e-14 from [0:inf);
+  parameter real cj_n_ff = 3.3987e-14 from [0:inf);
+  parameter real cj_n_ss = 3.3569e-14 from [0:inf);
+  parameter real vj_tt = 1.0332 from (0:inf);
+  parameter real vj_ff = 1.0384 from (0:inf);
+  parameter real vj_ss = 1.0301 from (0:inf);
+  parameter real mj_tt = 0.9 from (0:0.99);
+  parameter real mj_ff = 0.9 from (0:0.99);
   parameter real mj_ss = 0.9 from (0:0.99);
-  parameter real cj_tc_tt = 0.00024885;
-  parameter real cj_tc_ff = 0.00024674;
-  parameter real cj_tc_ss = 0.00091913;
-  parameter real ileak_p_tt = 2.3216e-09 from [0:inf);
-  parameter real ileak_p_ff = 7.5054e-09 from [0:inf);
-  parameter real ileak_p_ss = 7.685e-10 from [0:inf);
-  parameter real gleak_p_tt = 5.5695e-10 from [0:inf);
-  parameter real gleak_p_ff = 1.565e-09 from [0:inf);
-  parameter real gleak_p_ss = 2.4237e-10 from [0:inf);
-  parameter real ileak_n_tt = 5.3714e-10 from [0:inf);
-  parameter real ileak_n_ff = 1.9959e-09 from [0:inf);
-  parameter real ileak_n_ss = 8.6369e-11 from [0:inf);
-  parameter real gleak_n_tt = 2.4483e-10 from [0:inf);
-  parameter real gleak_n_ff = 1.077e-09 from [0:inf);
-  parameter real gleak_n_ss = 7.5984e-11 from [0:inf);
-  parameter real ea_ileak_p_tt = 0.65389;
-  parameter real ea_ileak_p_ff = 0.64902;
-  parameter real ea_ileak_p_ss = 0.70871;
-  parameter real ea_gleak_p_tt = 0.46072;
-  parameter real ea_gleak_p_ff = 0.4177;
-  parameter real ea_gleak_p_ss = 0.4893;
-  parameter real ea_ileak_n_tt = 0.38976;
-  parameter real ea_ileak_n_ff = 0.40353;
-  parameter real ea_ileak_n_ss = 0.52791;
+  parameter real cj_tc_tt = 0.00095389;
+  parameter real cj_tc_ff = 0.00094645;
+  parameter real cj_tc_ss = 0.00096107;
+  parameter real ileak_p_tt = 3.3887e-09 from [0:inf);
+  parameter real ileak_p_ff = 1.0862e-08 from [0:inf);
+  parameter real ileak_p_ss = 1.133e-09 from [0:inf);
+  parameter real gleak_p_tt = 8.611e-10 from [0:inf);
+  parameter real gleak_p_ff = 2.4603e-09 from [0:inf);
+  parameter real gleak_p_ss = 3.6803e-10 from [0:inf);
+  parameter real ileak_n_tt = 6.3942e-10 from [0:inf);
+  parameter real ileak_n_ff = 2.3561e-09 from [0:inf);
+  parameter real ileak_n_ss = 8.8806e-11 from [0:inf);
+  parameter real gleak_n_tt = 1.1846e-10 from [0:inf);
+  parameter real gleak_n_ff = 5.6628e-10 from [0:inf);
+  parameter real gleak_n_ss = 5.1188e-11 from [0:inf);
+  parameter real ea_ileak_p_tt = 0.66237;
+  parameter real ea_ileak_p_ff = 0.65791;
+  parameter real ea_ileak_p_ss = 0.71702;
+  parameter real ea_gleak_p_tt = 0.50035;
+  parameter real ea_gleak_p_ff = 0.44773;
+  parameter real ea_gleak_p_ss = 0.52501;
+  parameter real ea_ileak_n_tt = 0.41838;
+  parameter real ea_ileak_n_ff = 0.44656;
+  parameter real ea_ileak_n_ss = 0.48899;
   parameter real ea_gleak_n_tt = 0.6;
   parameter real ea_gleak_n_ff = 0.6;
-  parameter real ea_gleak_n_ss = 0.37964;
+  parameter real ea_gleak_n_ss = 0.34499;
   real rser, rser_tc1, rser_tc2, is_p, n_p, rs_p, eg_p, is_n, n_n, rs_n, eg_n, is_sp, n_sp, rs_sp, eg_sp, is_sn, n_sn, rs_sn, eg_sn, c0, cj_p, cj_n, vj, mj, cj_tc, ileak_p, gleak_p, ileak_n, gleak_n, ea_ileak_p, ea_gleak_p, ea_ileak_n, ea_gleak_n;
   // fitted:end
   parameter real fc = 0.5 from (0:0.95);

@@ -11,7 +11,13 @@
 * Tolerances for nA: the extracted view has thousands of nodes, each converged to abstol; at
 * ngspice's default (1 pA a node, reltol 1e-3) their sum put 1.6 nA of false current into the pad
 * at 3.3 V (ss 125 C), which the KCL check below caught.
-.option klu abstol=1e-15 reltol=1e-6 vntol=1e-9
+* vntol 1e-12 V: an ON device's channel (the trigger and coupling capacitors', the drivers',
+* 0.1-1 S) turns a node voltage error of vntol into a current error of vntol x g; at 1e-9 V the
+* second generation's cell (issue 14) ended runs with 0.65-2.8 % of KCL residual (0.1-3 nA at
+* 125 C, pA at -40 C), which the check refused, and its extraction fell from gmin and source
+* stepping to a transient op of minutes; at 1e-12 V every run tried met KCL within 3e-4 and the
+* extraction converged in 34 s, the same figures (2.462 nA, 264.7 fF at ss/bcs 125 C).
+.option klu abstol=1e-15 reltol=1e-6 vntol=1e-12
 .temp @TEMP@
 
 Vdd vdd 0 @VDD@

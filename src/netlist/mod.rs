@@ -83,7 +83,14 @@ pub enum Device {
         nx: u32,
         m: u32,
     },
-    /// MOS of total width `w` (all fingers), gate length `l`, `ng` fingers.
+    /// MOS of total width `w` (all fingers), gate length `l`, `ng` fingers. With `pairs`, the
+    /// SPICE view writes the fingers as parallel instances of two (`ng=2 m=ng/2`, and one of a
+    /// single finger when `ng` is odd): the kit's card adds its gate electrode resistance (rgo
+    /// 35 Ω plus rshg's share, about 108 Ω for a 2 x 16 µm instance) once per instance, not
+    /// divided by `ng`, so one instance of 212 fingers puts ~50 Ω in front of the whole gate,
+    /// where the drawn array (every finger pair its own gate contact, as the extraction writes
+    /// it) has ~1 Ω. ESD devices set it (their gate charges within the pulse's edge); the CDL
+    /// keeps one device of total width, as LVS merges the fingers.
     Mos {
         name: String,
         d: String,
@@ -94,6 +101,7 @@ pub enum Device {
         w: Nm,
         l: Nm,
         ng: u32,
+        pairs: bool,
     },
 }
 
@@ -121,7 +129,17 @@ impl Device {
             w,
             l,
             ng,
+            pairs: false,
         }
+    }
+
+    /// The device with its fingers written as parallel pairs in the SPICE view (`Device::Mos`
+    /// `pairs`); other devices unchanged.
+    pub fn in_finger_pairs(mut self) -> Device {
+        if let Device::Mos { pairs, .. } = &mut self {
+            *pairs = true;
+        }
+        self
     }
 
     fn cdl(&self) -> String {
@@ -173,6 +191,7 @@ impl Device {
                 w,
                 l,
                 ng,
+                ..
             } => {
                 format!(
                     "M{name} {d} {g} {s} {b} {} W={}u L={}u ng={ng} m=1",
@@ -250,13 +269,30 @@ impl Device {
                 w,
                 l,
                 ng,
+                pairs,
             } => {
-                format!(
-                    "XM{name} {d} {g} {s} {b} {} w={}u l={}u ng={ng} m=1",
-                    model.name(),
-                    fmt_um(*w),
-                    fmt_um(*l)
-                )
+                let line = |suffix: &str, w: Nm, ng: u32, m: u32| {
+                    format!(
+                        "XM{name}{suffix} {d} {g} {s} {b} {} w={}u l={}u ng={ng} m={m}",
+                        model.name(),
+                        fmt_um(w),
+                        fmt_um(*l)
+                    )
+                };
+                if !*pairs || *ng <= 2 {
+                    return line("", *w, *ng, 1);
+                }
+                assert_eq!(
+                    *w % *ng as Nm,
+                    0,
+                    "XM{name}: width not a whole number of fingers"
+                );
+                let wf = *w / *ng as Nm;
+                let mut s = line("", 2 * wf, 2, *ng / 2);
+                if *ng % 2 == 1 {
+                    s += &format!("\n{}", line("_1", wf, 1, 1));
+                }
+                s
             }
         }
     }
@@ -425,5 +461,46 @@ mod tests {
     fn spice_calls_the_kit_subcircuit() {
         let sp = one_diode().spice();
         assert!(sp.contains("XD0 A K dantenna w=0.36u l=2u m=2"), "{sp}");
+    }
+
+    #[test]
+    fn mos_in_finger_pairs_keeps_the_cdl_and_splits_the_spice_view() {
+        let mut s = Subckt::new("m", &["D", "G", "S"]);
+        let mos = |ng: u32| {
+            Device::mos(
+                "0",
+                "D",
+                "G",
+                "S",
+                "S",
+                MosModel::HvNmos,
+                ng as Nm * 16_000,
+                450,
+                ng,
+            )
+        };
+        s.devices.push(mos(212).in_finger_pairs());
+        assert!(s
+            .cdl()
+            .contains("M0 D G S S sg13_hv_nmos W=3392u L=0.45u ng=212 m=1"));
+        let sp = s.spice();
+        assert!(
+            sp.contains("XM0 D G S S sg13_hv_nmos w=32u l=0.45u ng=2 m=106\n"),
+            "{sp}"
+        );
+        s.devices[0] = mos(15).in_finger_pairs();
+        let sp = s.spice();
+        assert!(
+            sp.contains("XM0 D G S S sg13_hv_nmos w=32u l=0.45u ng=2 m=7\n"),
+            "{sp}"
+        );
+        assert!(
+            sp.contains("XM0_1 D G S S sg13_hv_nmos w=16u l=0.45u ng=1 m=1\n"),
+            "{sp}"
+        );
+        s.devices[0] = mos(15);
+        assert!(s
+            .spice()
+            .contains("XM0 D G S S sg13_hv_nmos w=240u l=0.45u ng=15 m=1\n"));
     }
 }

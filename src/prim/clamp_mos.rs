@@ -532,16 +532,20 @@ impl Primitive for ClampMos {
         let mut out = with_body_ring(&l, MosModel::HvNmos, "S", self.rail_w());
         // The gate leaves in Metal2 from the right spine's bottom end, across the ring (no rail
         // lies over the spines' x range below the lowest gate bus).
+        // It takes the spine through a Via1 column up the spine's lower end, as far as the
+        // lowest drain rail allows (Mn.b/Mn.e): the gate feed charges the clamp's whole gate
+        // within the pulse's edge, and one 9 Ω cut (ITF Via1) would be a third of its resistance.
         let sp = spines[1];
         let out_y = out.bbox().unwrap().y0;
-        let stub = Rect::new(sp.x0, out_y, sp.x1, sp.y0 + SPINE_W);
+        let last_col = self.col_x(self.nf) + self.col_w() / 2;
+        let x0 = sp.x0.max(snap_up(last_col + mn_space(self.col_w())));
+        let d_rail = rails.iter().find(|r| r.0 == "D").expect("a drain rail");
+        let top = (d_rail.1 - mn_space(self.rail_w())).min(sp.y1);
+        let top = snap_down(top).max(sp.y0 + SPINE_W);
+        let stub = Rect::new(x0, out_y, sp.x1, top);
         out.rect(METAL2, stub);
-        out.rects(VIA1, vias1(Rect::new(sp.x0, sp.y0, sp.x1, sp.y0 + SPINE_W)));
-        out.pin(
-            "G",
-            Metal::M2,
-            Rect::new(sp.x0, out_y, sp.x1, out_y + SPINE_W),
-        );
+        out.rects(VIA1, vias1(Rect::new(x0, sp.y0, sp.x1, top)));
+        out.pin("G", Metal::M2, Rect::new(x0, out_y, sp.x1, out_y + SPINE_W));
         // Metal1 from the ring's left side to each source rail's Metal1 patch.
         let ring_x = out.shapes_on(ACTIV).map(|r| r.x0).min().unwrap();
         for m1 in straps {
@@ -552,17 +556,21 @@ impl Primitive for ClampMos {
 
     fn schematic(&self) -> Subckt {
         let mut s = Subckt::new(&self.cell_name(), &["D", "G", "S"]);
-        s.devices.push(Device::mos(
-            "0",
-            "D",
-            "G",
-            "S",
-            "S",
-            MosModel::HvNmos,
-            self.width_nm(),
-            self.l,
-            self.nf * self.rows,
-        ));
+        s.devices.push(
+            Device::mos(
+                "0",
+                "D",
+                "G",
+                "S",
+                "S",
+                MosModel::HvNmos,
+                self.width_nm(),
+                self.l,
+                self.nf * self.rows,
+            )
+            // its gate charges within the ESD pulse's edge: the card's gate resistance per pair
+            .in_finger_pairs(),
+        );
         s
     }
 }

@@ -2,22 +2,43 @@
 //! devices in columns with a trunk channel each, the cell bars and the PAD plate.
 
 use super::{PadCell, PartSpec};
-use crate::blocks::place::{column_down, first_fit_columns, Anchor, Cells, Placed};
+use crate::blocks::place::{column_down, first_fit_after, Anchor, Cells, Placed};
 use crate::blocks::route::{cuts_for, Grow, Router, Side, Trunk, Wire, STRAP_W, TRUNK_PITCH};
 use crate::geom::{Layout, Orient, Pin, Rect};
 use crate::prim::draw::vias_up;
 use crate::prim::Primitive;
-use crate::tech::pulse::Stress;
+use crate::tech::pulse::{Stress, KIT_2KV_I, KIT_2KV_VIA1};
 use crate::tech::*;
 
 /// Space between columns and between stacked devices: two rings' clearances with room for a
 /// Metal3 strap between them.
 pub(super) const GAP: Nm = 1_500;
+/// Width of a column's trunk channel.
+pub(super) const CHANNEL_W: Nm = TRUNK_NETS.len() as Nm * TRUNK_PITCH;
 
-/// The nets of a trunk channel, left to right.
-const TRUNK_NETS: [&str; 6] = ["NGATE", "PAD", "TRIG", "CORE", "VDD", "VSS"];
+/// The nets of a trunk channel, left to right. NGATE last: its stacks are sized for the clamp
+/// gate's feed (`gate_feed`) and grow along its trunk, where no other net's strap crosses.
+const TRUNK_NETS: [&str; 7] = ["LGATE", "PAD", "TRIG", "CORE", "VDD", "VSS", "NGATE"];
 /// Nets a Metal5 bus joins across channels (the rails join through the bars).
-pub(super) const BUS_NETS: [&str; 4] = ["NGATE", "PAD", "TRIG", "CORE"];
+/// NGATE has none: every part on it stands in the first column (`small_columns`).
+pub(super) const BUS_NETS: [&str; 4] = ["LGATE", "PAD", "TRIG", "CORE"];
+
+/// The rail clamp's gate feed (NGATE from the driver to the clamp's gate stub) is sized for its
+/// resistance, not for a current: the driver charges the clamp's ~7 pF gate within the TLP
+/// pulse's 1 ns edge, and a feed of single 9 Ω cuts (ITF Via1..Via4) across three columns
+/// measured 137 Ω on the extraction (about 1 ns of RC: the clamp's gate 1.6 V behind its driver
+/// at the TLP peak). Every via level of the feed gets `GATE_FEED_CUTS` cuts (9 Ω / 6 = 1.5 Ω a
+/// level: the clamp's stub sits 1.5 µm from the first column, as far as its land may grow),
+/// written as the stress that asks that many Via1 cuts at the kit's rated load (`Stress::cuts`:
+/// kit diodevdd_2kv, 72 Via1 for 1.33 A), so that the routing's own sizing
+/// (`Router::stack_for`) draws them. Measured with it: 33 Ω.
+const GATE_FEED_CUTS: u32 = 6;
+/// Height of the feed's Metal5 strap from the clamp's gate stub to the first channel.
+const GATE_FEED_W: Nm = 2_000;
+fn gate_feed() -> Stress {
+    let per_cut = KIT_2KV_I / KIT_2KV_VIA1 as f64;
+    Stress::hbm_current(per_cut * GATE_FEED_CUTS as f64)
+}
 
 /// The pins of a part that the block connects: of several pins of one block net that overlap
 /// (a diode's tie bar over its ring), only the one on the highest metal, so that no two via
@@ -72,6 +93,23 @@ impl PadCell {
             .collect()
     }
 
+    /// Height the small devices' columns have: between the bars, above the bus zone.
+    pub(super) fn column_height(&self) -> Nm {
+        self.inner_height() - GAP - BUS_NETS.len() as Nm * TRUNK_PITCH
+    }
+
+    /// The small devices in columns: those on the rail clamp's gate (driver, coupling
+    /// capacitor) in the first column, beside the clamp's gate, so that its feed is a short
+    /// strap and one trunk; the rest first-fit (`first_fit_after`).
+    pub(super) fn small_columns(&self) -> Vec<Vec<PartSpec>> {
+        let height = |p: &PartSpec| p.1.layout().bbox().unwrap().height();
+        let (gate, rest): (Vec<PartSpec>, Vec<PartSpec>) = self
+            .small_parts()
+            .into_iter()
+            .partition(|(_, _, conn)| conn.iter().any(|(_, net)| *net == "NGATE"));
+        first_fit_after(gate, rest, height, self.column_height(), GAP)
+    }
+
     /// The tallest small device (each must fit between the bars, above the bus zone).
     pub(super) fn tallest_small(&self) -> Nm {
         self.small_parts()
@@ -112,11 +150,13 @@ impl PadCell {
         // a device or another column's strap); the signal nets' trunks of different channels are
         // joined by Metal5 buses in a zone above the bottom bar.
         let bus_y0 = bot_bar.y1 + GAP;
-        let avail = (top_bar.y0 - GAP) - (bus_y0 + BUS_NETS.len() as Nm * TRUNK_PITCH + GAP);
-        let height = |p: &PartSpec| p.1.layout().bbox().unwrap().height();
+        debug_assert_eq!(
+            (top_bar.y0 - GAP) - (bus_y0 + BUS_NETS.len() as Nm * TRUNK_PITCH + GAP),
+            self.column_height()
+        );
         let mut x = c_part.bbox().x1 + GAP;
         let mut channels: Vec<Vec<Trunk>> = vec![];
-        for column in first_fit_columns(self.small_parts(), height, avail, GAP) {
+        for column in self.small_columns() {
             let placed: Vec<Placed> = column
                 .iter()
                 .map(|(_, prim, _)| Placed::new(&mut cells, prim.as_ref(), Orient::R0))
@@ -131,6 +171,10 @@ impl PadCell {
             // The PAD trunk carries the secondary stage's pulse (PAD to CORE through the series
             // resistor): its stacks are sized for it, so none is a single via.
             trunks[idx("PAD")].stress = Some(pad_trunk);
+            // The rail clamp's gate feed: its stacks sized for resistance (`gate_feed`).
+            trunks[idx("NGATE")].stress = Some(gate_feed());
+            // its parts stand at the column's top, next to the top bar: lands grow down
+            trunks[idx("NGATE")].grow = Grow::Down;
             for (part, (_, _, conn)) in placed.iter().zip(&column) {
                 part.draw(&mut rt.l);
                 for pin in one_pin_per_place(part.pins(), conn) {
@@ -150,20 +194,25 @@ impl PadCell {
         let g = c_part.pin("G", Metal::M2)?.rect;
         let first = &mut channels[0];
         let (gx0, gx1) = first[idx("NGATE")].x();
-        let g_land = Rect::new(g.x0, g.y1 - STRAP_W, g.x1, g.y1);
-        rt.stack("NGATE", g_land, Metal::M2, Metal::M5);
-        rt.put(
+        rt.stack_for(
             "NGATE",
-            METAL5,
-            Rect::new(g_land.x0, g_land.y0, gx1, g_land.y1),
+            Rect::new(g.x0, g.y1 - STRAP_W, g.x1, g.y1),
+            (Metal::M2, Metal::M5),
+            Some(gate_feed()),
+            Grow::Right,
         );
-        rt.stack(
+        // Metal5 across the first column, GATE_FEED_W tall (down from the stub, away from the
+        // top bar; from the stub's outer edge, since the clamp's meshed rail ends beside it).
+        let strap = Rect::new(g.x1, g.y1 - GATE_FEED_W, gx1, g.y1);
+        rt.put("NGATE", METAL5, strap);
+        let t_land = rt.stack_for(
             "NGATE",
-            Rect::new(gx0, g_land.y0, gx1, g_land.y1),
-            Metal::M4,
-            Metal::M5,
+            Rect::new(gx0, strap.y0, gx1, strap.y1),
+            (Metal::M4, Metal::M5),
+            Some(gate_feed()),
+            Grow::Down,
         );
-        first[idx("NGATE")].reach(g_land.y0, g_land.y1);
+        first[idx("NGATE")].reach(t_land.y0, t_land.y1);
         // Cell bars: Metal4 + Metal5 over the clamp's bars, across the whole cell; they carry
         // the clamp's pulse.
         let cell_top = Rect::new(0, top_bar.y0, x_end, top_bar.y1);

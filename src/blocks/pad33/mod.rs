@@ -37,7 +37,7 @@ use super::route::TRUNK_PITCH;
 use super::sizes::{ClampSize, DiodeSize, MosSize, ResSize};
 use crate::geom::Layout;
 use crate::hand::reference::rppd_resistance;
-use crate::netlist::{MosModel, Subckt};
+use crate::netlist::{Device, MosModel, Subckt};
 use crate::prim::{
     require, require_min, ClampMos, DiodePolarity, FingerDiode, MosArray, ParamError, Primitive,
     RppdString,
@@ -77,16 +77,28 @@ pub struct PadCell {
     pub local: Option<MosSize>,
     /// Local clamp at CORE to VDD (HV PMOS, gate on TRIG, low while the trigger fires), or none.
     pub local_p: Option<MosSize>,
+    /// The NMOS local clamp's own inverter (HV PMOS, HV NMOS) from TRIG to its gate LGATE, or
+    /// none (the local clamp then shares NGATE with the rail clamp). Its own gate node turns the
+    /// local clamp on when TRIG falls, not when the rail clamp's 7 pF gate has been charged, and
+    /// keeps NGATE's coupling (`ngate_c`) off CORE's clamp: TLP PS 3.55 -> 2.94 V (schematic,
+    /// ss/bcs 125 °C, 1 ns edges).
+    pub local_inv: Option<(MosSize, MosSize)>,
+    /// Coupling capacitor VDD -> NGATE (HV PMOS, gate on NGATE, source, drain and NWell on VDD;
+    /// inverted while NGATE is low), or none: on a fast rail edge it lifts the rail clamp's gate
+    /// before the driver has charged it (TLP PS with 1 ns edges: 3.57 -> 2.94 V, schematic).
+    pub ngate_c: Option<MosSize>,
 }
 
 /// Highest HBM rating the generator draws. Above 6 kV no size of the pad fits: the pulse
 /// needs more primary fingers and clamp vias than the shape budget (`MAX_SHAPES`) allows
 /// (measured over primary fingers 4..16, primary w 2..4 µm, clamp nf 106..200, rows 2..3,
-/// wf 16..24 µm: 6.5 to 8 kV all refused, 6 kV drawn at primary_fingers 6 and clamp_nf 130).
+/// wf 16..24 µm: 6.5 to 8 kV all refused, 6 kV drawn at primary_fingers 6 and clamp_nf 130;
+/// the clamp's strap mesh takes 126,000 more of the budget there: 6 kV draws without it).
 pub const HBM_V_MAX: i64 = 6000;
 pub(crate) const HBM_V_REASON: &str =
     "the largest HBM rating the generator can draw within the shape \
-    budget (6 kV, e.g. with primary_fingers 6 and clamp_nf 130; 2 kV sizes by default)";
+    budget (6 kV, e.g. with primary_fingers 6 and clamp_nf 130, no clamp_mesh; 2 kV sizes by \
+    default)";
 
 /// The user's key prefix of each part (`parts`): a part's refusal names the user's key.
 fn part_keys(part: &str) -> &'static str {
@@ -100,6 +112,8 @@ fn part_keys(part: &str) -> &'static str {
         "IN" => "drv_n",
         "RT" => "trig_r",
         "CT" => "trig_c",
+        "LIP" | "LIN" => "local_inv",
+        "CC" => "ngate_c",
         _ => "clamp",
     }
 }
@@ -127,7 +141,7 @@ impl PadCell {
             series: ResSize {
                 segments: 1,
                 w: 2_000,
-                l: 16_000,
+                l: 32_000,
             },
             secondary: DiodeSize {
                 fingers: 1,
@@ -148,12 +162,20 @@ impl PadCell {
                 wf: crate::hand::pad::SIGNED_OFF_CLAMP.1,
                 l: crate::hand::pad::SIGNED_OFF_CLAMP.2,
                 rows: crate::hand::pad::SIGNED_OFF_CLAMP.3,
+                // Not meshed: with the mesh (IR drop along the rails at 1.48 A 0.167 V instead of
+                // 1.047 V, olguard hand: clamp_feed) the extraction's DC operating point at the
+                // leakage bench's nA tolerances did not converge in 400 s (docs/pad33.md).
                 strap_mesh: false,
             },
-            local: Some(MosSize::folded(8, 5_000, 450)),
-            // 16 fingers: the extracted ND/PS gate stress falls from 3.04 to 2.83 V at no area
-            // (the device fits the column the 8-finger one left); docs/pad33.md, make pad33-sweep.
-            local_p: Some(MosSize::folded(16, 5_000, 400)),
+            local: Some(MosSize::folded(6, 5_000, 450)),
+            // 24 fingers: in ND CORE is held towards the grounded VDD while the rail clamp's gate
+            // is not yet up (docs/pad33.md, make pad33-sweep).
+            local_p: Some(MosSize::folded(24, 5_000, 400)),
+            local_inv: Some((MosSize::row(4, 5_000, 400), MosSize::row(1, 5_000, 450))),
+            // 840 µm² of gate (about 3.6 pF inverted), folded in two rows so that each gate
+            // strap is short, every gate on its own riser: TLP PS extracted 3.29 V against 3.60 V
+            // at 4 x 15/8 µm and 3.39 V at 12 x 10/7 µm (its 44 µm straps).
+            ngate_c: Some(MosSize::folded(8, 15_000, 7_000)),
         }
     }
 
@@ -237,8 +259,11 @@ impl PadCell {
     pub fn trigger_r(&self) -> RppdString {
         self.trig_r.string("VSS")
     }
+    /// The trigger capacitor holds TRIG down through the pulse's edge: every gate fed by metal
+    /// (its long gates' poly strap alone put ~700 Ω before it on the extraction, and TRIG rose
+    /// to 2 V within the 1 ns edge).
     pub fn trigger_c(&self) -> MosArray {
-        self.trig_c.array(MosModel::HvNmos)
+        self.trig_c.array(MosModel::HvNmos).with_gate_risers()
     }
     pub fn driver_p(&self) -> MosArray {
         self.drv_p.array(MosModel::HvPmos)
@@ -251,6 +276,22 @@ impl PadCell {
     }
     pub fn local_clamp_p(&self) -> Option<MosArray> {
         self.local_p.map(|s| s.array(MosModel::HvPmos))
+    }
+    pub fn local_inverter(&self) -> Option<(MosArray, MosArray)> {
+        self.local_inv
+            .map(|(p, n)| (p.array(MosModel::HvPmos), n.array(MosModel::HvNmos)))
+    }
+    pub fn ngate_cap(&self) -> Option<MosArray> {
+        self.ngate_c
+            .map(|s| s.array(MosModel::HvPmos).with_gate_risers())
+    }
+    /// The NMOS local clamp's gate net: its own inverter's output, or the rail clamp's gate.
+    fn local_gate(&self) -> &'static str {
+        if self.local_inv.is_some() {
+            "LGATE"
+        } else {
+            "NGATE"
+        }
     }
     pub fn rail_clamp(&self) -> ClampMos {
         ClampMos {
@@ -302,7 +343,31 @@ impl PadCell {
             v.push((
                 "L",
                 Box::new(lc),
-                vec![("D", "CORE"), ("G", "NGATE"), ("S", "VSS"), ("B", "VSS")],
+                vec![
+                    ("D", "CORE"),
+                    ("G", self.local_gate()),
+                    ("S", "VSS"),
+                    ("B", "VSS"),
+                ],
+            ));
+        }
+        if let Some((ip, in_)) = self.local_inverter() {
+            v.push((
+                "LIP",
+                Box::new(ip),
+                vec![("D", "LGATE"), ("G", "TRIG"), ("S", "VDD"), ("B", "VDD")],
+            ));
+            v.push((
+                "LIN",
+                Box::new(in_),
+                vec![("D", "LGATE"), ("G", "TRIG"), ("S", "VSS"), ("B", "VSS")],
+            ));
+        }
+        if let Some(cc) = self.ngate_cap() {
+            v.push((
+                "CC",
+                Box::new(cc),
+                vec![("D", "VDD"), ("G", "NGATE"), ("S", "VDD"), ("B", "VDD")],
             ));
         }
         if let Some(lc) = self.local_clamp_p() {
@@ -416,6 +481,9 @@ impl Primitive for PadCell {
         for (prefix, prim, conn) in self.parts() {
             s.absorb(&prim.schematic(), prefix, &conn);
         }
+        // Every MOS of the cell acts within the ESD pulse's edge (clamp, driver, local clamps):
+        // the SPICE view gives each finger pair its own gate resistance, as drawn.
+        s.devices = s.devices.into_iter().map(Device::in_finger_pairs).collect();
         s
     }
 }

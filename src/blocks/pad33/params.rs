@@ -1,7 +1,7 @@
 //! pad33's parameter keys: the nested sizes as flat keys, each bounded like the primitive
 //! parameter it sets, and the bound of the elements the cell draws.
 
-use super::floorplan::GAP;
+use super::floorplan::{CHANNEL_W, GAP};
 use super::{Flavour, PadCell};
 use crate::blocks::part;
 use crate::blocks::route::{STRAP_W, TRUNK_PITCH};
@@ -58,6 +58,17 @@ impl PadCell {
         part("local_p_nf", MosArray::PARAMS, "nf"),
         part("local_p_wf", MosArray::PARAMS, "wf"),
         part("local_p_l", MosArray::PARAMS, "l"),
+        Param::flag("local_inv").or(ParamDefault::Derived),
+        part("local_inv_p_nf", MosArray::PARAMS, "nf"),
+        part("local_inv_p_wf", MosArray::PARAMS, "wf"),
+        part("local_inv_p_l", MosArray::PARAMS, "l"),
+        part("local_inv_n_nf", MosArray::PARAMS, "nf"),
+        part("local_inv_n_wf", MosArray::PARAMS, "wf"),
+        part("local_inv_n_l", MosArray::PARAMS, "l"),
+        Param::flag("ngate_c").or(ParamDefault::Derived),
+        part("ngate_c_nf", MosArray::PARAMS, "nf"),
+        part("ngate_c_wf", MosArray::PARAMS, "wf"),
+        part("ngate_c_l", MosArray::PARAMS, "l"),
     ];
 
     /// The PMOS local clamp's size when the default cell has none.
@@ -65,6 +76,13 @@ impl PadCell {
 
     /// The local clamp's size when the default cell has none (its keys still need defaults).
     const LOCAL_IF_NONE: MosSize = MosSize::folded(2, 5_000, 450);
+
+    /// The local clamp's inverter when the default cell has none.
+    const LOCAL_INV_IF_NONE: (MosSize, MosSize) =
+        (MosSize::row(2, 5_000, 400), MosSize::row(1, 5_000, 450));
+
+    /// The NGATE coupling capacitor when the default cell has none.
+    const NGATE_C_IF_NONE: MosSize = MosSize::row(2, 10_000, 5_000);
 
     /// This cell's value of every key of `PARAMS`, in its order.
     fn flat(&self) -> Vec<(&'static str, ParamDefault)> {
@@ -129,6 +147,19 @@ impl PadCell {
         v.push(("local_p", ParamDefault::Flag(self.local_p.is_some())));
         let local_p = self.local_p.unwrap_or(PadCell::LOCAL_P_IF_NONE);
         v.extend(mos(["local_p_nf", "local_p_wf", "local_p_l"], local_p));
+        v.push(("local_inv", ParamDefault::Flag(self.local_inv.is_some())));
+        let (inv_p, inv_n) = self.local_inv.unwrap_or(PadCell::LOCAL_INV_IF_NONE);
+        v.extend(mos(
+            ["local_inv_p_nf", "local_inv_p_wf", "local_inv_p_l"],
+            inv_p,
+        ));
+        v.extend(mos(
+            ["local_inv_n_nf", "local_inv_n_wf", "local_inv_n_l"],
+            inv_n,
+        ));
+        v.push(("ngate_c", ParamDefault::Flag(self.ngate_c.is_some())));
+        let cc = self.ngate_c.unwrap_or(PadCell::NGATE_C_IF_NONE);
+        v.extend(mos(["ngate_c_nf", "ngate_c_wf", "ngate_c_l"], cc));
         v
     }
 
@@ -180,6 +211,10 @@ impl PadCell {
             },
             local: p.flag("local").then(|| mos("local")),
             local_p: p.flag("local_p").then(|| mos("local_p")),
+            local_inv: p
+                .flag("local_inv")
+                .then(|| (mos("local_inv_p"), mos("local_inv_n"))),
+            ngate_c: p.flag("ngate_c").then(|| mos("ngate_c")),
         })
     }
 
@@ -215,13 +250,16 @@ impl PadCell {
             .max()
             .unwrap_or(0);
         let h_a = of(&["P", "N"]).into_iter().map(|r| r.height()).sum::<Nm>() + self.spacing;
-        // The cell: column A, the clamp (turned), the small devices however they are stacked
-        // (each at its longer side, side by side), gaps and the trunk channel.
+        // The cell: column A, the clamp (turned), the small devices' columns as the floorplan
+        // packs them (`small_columns`), each with its gaps and trunk channel.
         let clamp = of(&["C"]).into_iter().map(long).max().unwrap_or(0);
-        let small: Nm = boxes
+        let small: Nm = self
+            .small_columns()
             .iter()
-            .filter(|(k, _)| !["P", "N", "C"].contains(k))
-            .map(|b| long(b.1) + GAP)
+            .map(|c| {
+                let w = c.iter().map(|(_, p, _)| p.layout().bbox().unwrap().width());
+                w.max().unwrap_or(0) + 3 * GAP + CHANNEL_W
+            })
             .sum();
         let w_cell = w_a + clamp + small + 4 * GAP + 8 * TRUNK_PITCH;
         let bar = self.rail_clamp().bar_w();
@@ -253,6 +291,8 @@ mod tests {
         c.primary.fingers += 1;
         c.clamp.rows += 1;
         c.local = None;
+        c.ngate_c = None;
+        c.local_inv = Some((MosSize::row(3, 4_000, 500), MosSize::row(2, 4_000, 500)));
         let mut obj = serde_json::Map::new();
         for (k, v) in c.flat() {
             let j = match v {

@@ -10,7 +10,7 @@ It proves itself on two blocks that sit side by side on a mixed-signal chip (doc
 
 | block | what | pins (subckt order) | area |
 |---|---|---|---|
-| `pad33` | 3.3 V analog input-pad protection: dual finger diodes in guard rings, rppd series resistor, secondary diodes, local clamps, RC-triggered HV NMOS rail clamp (docs/pad33.md) | `PAD CORE VDD VSS` (PAD: the bond-pad node, the pad itself not included; CORE: to the protected gate) | 14,067 µm² |
+| `pad33` | 3.3 V analog input-pad protection: dual finger diodes in guard rings, rppd series resistor, secondary diodes, local clamps, RC-triggered HV NMOS rail clamp (docs/pad33.md) | `PAD CORE VDD VSS` (PAD: the bond-pad node, the pad itself not included; CORE: to the protected gate) | 18,925 µm² |
 | `ref8` | ΔVBE/R + VBE/R current reference (npn13G2 1:8 in a 3x3 common centroid, interleaved rppd) with a cascoded PMOS mirror to eight branches that source 10 µA each, 0 V to VDD - 0.7 V (sim/ref8/DEVICES.md) | `VDD VSS IOUT1 .. IOUT8` | 18,181 µm² |
 
 Sign-off is a worst-case search (py/worstcase.py, py/signoff.py). `make main` runs every bench of
@@ -135,7 +135,7 @@ Primitives (release 1):
 | rppd | `RppdString` (series rppd segments, dummies, taps) | segments, w, l, gap, dummies, taps, bulk |
 | rppdarr | `RppdArray` (interleaved rppd resistors of one unit segment, mirrored order, dummies, one bulk ring) | units, w, l, gap, dummies, bulk |
 | npn | `NpnArray` (npn13G2 1:N row, Q1 at the centroid) | n, dummies, sub |
-| nmos, pmos | `MosArray` (HV finger array, 1 or 2 rows, tracks sized from the DC current) | nf, wf, l, dummies, track_w, rows, i_dc_ua |
+| nmos, pmos | `MosArray` (HV finger array, 1 or 2 rows, tracks sized from the DC current) | nf, wf, l, dummies, track_w, rows, i_dc_ua, gate_risers (every gate on its own Metal1 riser, l >= 0.58 µm) |
 | nmirror, pmirror | `Mirror` (reference + outputs, centroid-symmetric, optional cascode, 1 or 2 rows) | ratios, wf, l, cascode, rows |
 | npair, ppair | `CcPair` (ABBA, or AB/BA on two rows) | reps, wf, l, rows |
 | nclamp | `ClampMos` (HV NMOS ESD rail clamp sized for the HBM pulse) | nf (even), wf, l, rows, i_pulse_ma, strap_mesh (rails to Metal5 under TopMetal1 straps; pad33 key `clamp_mesh`) |
@@ -143,8 +143,8 @@ Primitives (release 1):
 Blocks (src/blocks, `olguard list --blocks`) go through the same entry: `--preset default` is
 the signed-off cell, `--params` takes flat keys over its parts' sizes, each optional with the
 default cell's value (`olguard params pad33`: hbm_v, primary_fingers .. primary_tap_w, spacing,
-series_*, secondary_*, trig_r_*, trig_c_*, drv_p_*, drv_n_*, clamp_nf/wf/l/rows, local,
-local_nf/wf/l).
+series_*, secondary_*, trig_r_*, trig_c_*, drv_p_*, drv_n_*, clamp_nf/wf/l/rows/mesh, local,
+local_nf/wf/l, local_p, local_p_*, local_inv, local_inv_p_*/local_inv_n_*, ngate_c, ngate_c_*).
 
 `ref8` (src/blocks/ref8/) is the current reference with eight sourced branches,
 `.subckt ref8 VDD VSS IOUT1 .. IOUT8`, drawn from the device table sim/ref8/DEVICES.md (npn 3x3,

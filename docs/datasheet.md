@@ -19,10 +19,12 @@ py/signoff.py, the peer table by py/datasheet.py, the plots by py/plots.py.
 | VDD | inout | POWER | Metal5 | 3.3 V rail (3.0-3.6 V), bar along the top edge |
 | VSS | inout | GROUND | Metal5 | ground rail, bar along the bottom edge |
 
-129.6 x 108.5 µm, 14,067 µm². Primary p+ and n+ finger diodes (2 x 2/15 µm each) in their tie
-rings with outer rings, 2.1 kΩ rppd series resistor, secondary diodes at CORE, NMOS and PMOS
-local clamps at CORE, RC-triggered 3392 µm HV NMOS rail clamp; every metal, via and contact on
-the ESD path sized for the 2 kV HBM pulse (1.33 A). Design, modelling, benches, the area
+174.4 x 108.5 µm, 18,925 µm². Primary p+ and n+ finger diodes (2 x 2/15 µm each) in their tie
+rings with outer rings, 4.2 kΩ rppd series resistor, secondary diodes at CORE, an NMOS local clamp
+on its own inverter and a PMOS local clamp at CORE, RC-triggered 3392 µm HV NMOS rail clamp with
+a 3.6 pF HV PMOS coupling capacitor VDD -> its gate; every
+metal, via and contact on the ESD path sized for the 2 kV HBM pulse (1.33 A), the clamp's gate
+feed for resistance. Design, modelling, benches, the area
 trade-off and the planted faults: docs/pad33.md.
 
 Conditions: HBM 2 kV (JS-001 network: 100 pF, 1.5 kΩ, 7.5 µH, 1 pF, 10 pF; charged for 1.48 A
@@ -45,29 +47,29 @@ Written by py/pad33_presets.py: each preset generated, full-deck DRC and LVS, an
 <!-- presets:end -->
 
 <!-- pad33:begin -->
-Written by `make main` (py/pad33.py write_docs) from the full search; cell area 14,067 um2.
+Written by `make main` (py/pad33.py write_docs) from the full search; cell area 18,925 um2.
 
 HBM tester calibration (the bench's own network into a short, tt 27 C): 2000 V gives 1.221 A; the sign-off charges it to **2424 V**, 1.480 A into a short (the top of the JS-001 2 kV window, 1.48 A). TLP: 1.48 A for 100 ns, 1 ns and 10 ns edges.
 
 | row | limit | view | worst | where | margin |
 |---|---|---|---|---|---|
-| pad_leakage | < 50 nA | schematic | 13.14 nA | pad 0 / 3.3 V, ff/bcs 125 C VDD 3.6 V, lvs cards | +36.9 (+74 %) |
-| pad_leakage | < 50 nA | extracted | 13.13 nA | pad 0 / 3.3 V, ff/bcs 125 C VDD 3.6 V, forward cards EXTRACTED | +36.9 (+74 %) |
-| pad_capacitance | < 300 fF | schematic | 144.1 fF | pad 0 / 1.65 V, cell alone, ss/typ 125 C VDD 3.6 V, lvs cards | +156 (+52 %) |
-| pad_capacitance | < 300 fF | extracted | 256.6 fF | pad 0 / 1.65 V, cell alone, ss/bcs 125 C VDD 3.6 V, forward cards EXTRACTED | +43.4 (+14 %) |
-| hbm_gate_peak | < 3.3 V | schematic | 3.031 V | ND ss/bcs 125 C, tester 2424 V: 1.480 A into a short, 1.472 A into the pad | +0.269 (+8 %) |
-| hbm_gate_peak | < 3.3 V | extracted | 3.149 V | PS ss/bcs 125 C EXTRACTED, tester 2424 V: 1.480 A into a short, 1.473 A into the pad | +0.151 (+5 %) |
-| overshoot_clamp_current | < 1 uA | schematic | 0.5135 uA | ff/wcs 125 C VDD 3.6 V, width 1e-08 s | +0.486 (+49 %) |
-| overshoot_clamp_current | < 1 uA | extracted | 0.5731 uA | ff/wcs 125 C VDD 3.6 V, width 1e-08 s EXTRACTED | +0.427 (+43 %) |
+| pad_leakage | < 50 nA | schematic | 19.7 nA | pad 0 / 3.3 V, ff/bcs 125 C VDD 3.6 V, lvs cards | +30.3 (+61 %) |
+| pad_leakage | < 50 nA | extracted | 19.69 nA | pad 0 / 3.3 V, ff/bcs 125 C VDD 3.6 V, forward cards EXTRACTED | +30.3 (+61 %) |
+| pad_capacitance | < 300 fF | schematic | 155.3 fF | pad 0 / 1.65 V, cell alone, ss/bcs 125 C VDD 3.6 V, lvs cards | +145 (+48 %) |
+| pad_capacitance | < 300 fF | extracted | 264.7 fF | pad 0 / 1.65 V, cell alone, ss/bcs 125 C VDD 3.6 V, forward cards EXTRACTED | +35.3 (+12 %) |
+| hbm_gate_peak | < 3.3 V | schematic | 2.484 V | ND ss/bcs -40 C, tester 2424 V: 1.480 A into a short, 1.472 A into the pad | +0.816 (+25 %) |
+| hbm_gate_peak | < 3.3 V | extracted | 2.721 V | PS sf/bcs 125 C EXTRACTED, tester 2424 V: 1.480 A into a short, 1.473 A into the pad | +0.579 (+18 %) |
+| overshoot_clamp_current | < 1 uA | schematic | 0.6287 uA | ff/wcs 125 C VDD 3.6 V, width 1e-08 s | +0.371 (+37 %) |
+| overshoot_clamp_current | < 1 uA | extracted | 0.6313 uA | ff/bcs 125 C VDD 3.6 V, width 1e-08 s EXTRACTED | +0.369 (+37 %) |
 | pnpn_holding_voltage | > 3.3 V | layout | 13.53 V | spacing 0.24 um, nominal, 125 C | +10.2 (+310 %) |
-| tlp_gate_peak | < 3.3 V | schematic | 3.886 V | PS ss/bcs 125 C, 1.48 A for 100 ns, 1 ns edges | -0.586 (-18 %) |
-| tlp_gate_peak | < 3.3 V | extracted | 4.395 V | PS ss/bcs 125 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | -1.1 (-33 %) |
-| esd_pad_peak | < 11.28 V | schematic | 13.46 V | ND ss/wcs 125 C, tester 2424 V: 1.480 A into a short, 1.472 A into the pad | -2.18 (-19 %) |
-| esd_pad_peak | < 11.28 V | extracted | 13.55 V | PS ss/wcs 125 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | -2.27 (-20 %) |
-| esd_diode_density | < 22.96 mA/um | schematic | 22.21 mA/um | n+ diode, ND fs/wcs 27 C, 1.48 A for 100 ns, 1 ns edges | +0.754 (+3 %) |
-| esd_diode_density | < 22.96 mA/um | extracted | 22.44 mA/um | n+ diode, ND fs/wcs 27 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | +0.521 (+2 %) |
-| esd_clamp_density | < 1.762 mA/um | schematic | 0.4431 mA/um | ND fs/wcs 27 C, 1.48 A for 100 ns, 1 ns edges | +1.32 (+75 %) |
-| esd_clamp_density | < 1.762 mA/um | extracted | 0.4473 mA/um | ND fs/wcs -40 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | +1.31 (+75 %) |
+| tlp_gate_peak | < 3.3 V | schematic | 2.998 V | PS sf/bcs 125 C, 1.48 A for 100 ns, 1 ns edges | +0.302 (+9 %) |
+| tlp_gate_peak | < 3.3 V | extracted | 3.466 V | PS sf/bcs 125 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | -0.166 (-5 %) |
+| esd_pad_peak | < 11.28 V | schematic | 14.64 V | PS sf/typ 125 C, tester 2424 V: 1.480 A into a short, 1.471 A into the pad | -3.36 (-30 %) |
+| esd_pad_peak | < 11.28 V | extracted | 13.33 V | PS ss/wcs 125 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | -2.05 (-18 %) |
+| esd_diode_density | < 22.96 mA/um | schematic | 22.17 mA/um | n+ diode, ND ss/wcs 27 C, 1.48 A for 100 ns, 1 ns edges | +0.787 (+3 %) |
+| esd_diode_density | < 22.96 mA/um | extracted | 22.19 mA/um | n+ diode, ND tt/wcs 27 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | +0.771 (+3 %) |
+| esd_clamp_density | < 1.762 mA/um | schematic | 0.4409 mA/um | ND fs/wcs 27 C, 1.48 A for 100 ns, 1 ns edges | +1.32 (+75 %) |
+| esd_clamp_density | < 1.762 mA/um | extracted | 0.4411 mA/um | ND fs/wcs -40 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | +1.32 (+75 %) |
 <!-- pad33:end -->
 
 ![HBM in the four modes](img/pad33_hbm.png)

@@ -1,7 +1,8 @@
 # pad33: 3.3 V analog input-pad protection
 
 `olguard gen pad33 --preset default --out DIR` writes the signed-off cell (GDS, CDL, SPICE, LEF):
-`.subckt pad33 PAD CORE VDD VSS`, 129.6 x 108.5 µm, **14,067 µm²** (outer boundary).
+`.subckt pad33 PAD CORE VDD VSS`, 174.4 x 108.5 µm, **18,925 µm²** (outer boundary; 14,067 µm²
+before issue 14's second-generation circuit, see "Second generation" below).
 
 - PAD: the bond-pad node. The bond pad itself is **not** part of the cell; it lands on the PAD pin,
   a Metal5 plate over the primary diodes.
@@ -15,17 +16,30 @@
 | primary p+ diode PAD -> VDD | `FingerDiode` in its n+ NWell tie ring, outer p+ ring | 2 fingers of 2 x 15 µm, 2 µm ties |
 | primary n+ diode VSS -> PAD | `FingerDiode` in its p+ tie ring, outer n+ ring | 2 fingers of 2 x 15 µm, 2 µm ties |
 | diode-to-diode spacing | `spacing` (latch-up sweep variable) | 1 µm |
-| series resistor PAD -> CORE | `RppdString` | 1 segment 2 x 16 µm (2.10 kΩ) |
+| series resistor PAD -> CORE | `RppdString` | 1 segment 2 x 32 µm (4.2 kΩ) |
 | secondary diodes at CORE | two `FingerDiode` | 1 finger 1 x 4 µm each |
-| local clamp CORE -> VSS | HV NMOS, gate NGATE (the rail clamp's gate) | 8 x 5/0.45 µm |
-| local clamp CORE -> VDD | HV PMOS, gate TRIG (low while the trigger fires) | 16 x 5/0.40 µm |
-| RC trigger | rppd 21 x 0.5/38 µm VDD -> TRIG; HV NMOS gate capacitor TRIG -> VSS 6 x 12/10 µm | τ ≈ 1.4 µs |
+| local clamp CORE -> VSS | HV NMOS, gate LGATE (its own inverter) | 6 x 5/0.45 µm |
+| its inverter TRIG -> LGATE (`local_inv`) | HV PMOS 4 x 5/0.40, HV NMOS 1 x 5/0.45 µm | |
+| local clamp CORE -> VDD | HV PMOS, gate TRIG (low while the trigger fires) | 24 x 5/0.40 µm |
+| RC trigger | rppd 21 x 0.5/38 µm VDD -> TRIG; HV NMOS gate capacitor TRIG -> VSS 6 x 12/10 µm, every gate on its own Metal1 riser | τ ≈ 1.4 µs |
 | driver TRIG -> NGATE | HV PMOS 15 x 10/0.40, HV NMOS 2 x 5/0.45 µm | |
+| coupling capacitor VDD -> NGATE (`ngate_c`) | HV PMOS, gate NGATE, S/D/NWell VDD, 2 rows x 4 of 15/7 µm, every gate on its own riser | 840 µm² of gate (~3.6 pF inverted) |
 | rail clamp VDD -> VSS | `ClampMos`, 2 rows x 106 fingers of 16/0.45 µm | 3392 µm |
 
 Every metal, via and contact on the ESD path is sized in code for the 2 kV HBM peak at V/R (1.33 A; the top of the JS-001 window, 1.48 A, which the benches now apply, is the second generation's sizing: it needs three primary fingers of 10 µm instead of two of 15 µm, 14,553 µm² in this floorplan) from
 the kit's ITF current figures taken adiabatically for the 150 ns pulse (`tech::pulse`,
 `tech::itf`); the clamp's gates are fed by Metal1 buses over every poly strap, not from a strap end.
+The clamp's rail mesh (`clamp_mesh`: Metal4/Metal5 along every rail, TopMetal1 straps, PAD over
+it on TopMetal2; IR drop along the rails at 1.48 A 0.167 V instead of 1.047 V, `olguard hand`
+clamp_feed) is not the default: on the second generation's extraction the leakage bench's DC
+operating point (abstol 1e-15, reltol 1e-6) did not converge within 400 s with it, whatever the
+stepping aids, while without it it does in 30 s (vntol 1e-12 V, sim/pad33/leak_cap.sp); its
+measured gain was 0.02-0.16 V of gate stress (below). The clamp's gate feed (NGATE) is sized for resistance: the driver
+and the coupling capacitor stand in the first column beside the clamp's gate stub, on one trunk
+and a 2 µm Metal5 strap, every via level of the feed with 6 cuts (9 Ω a cut, ITF; `gate_feed` in
+src/blocks/pad33/floorplan.rs) and the clamp's stub joined to its spine by a Via1 column: 33 Ω
+from the driver's drains to the clamp's gates on the extraction (DC, every gate grounded),
+against 137 Ω with single cuts and the driver three columns away.
 
 ## Modelling: what the figures rest on
 
@@ -52,15 +66,22 @@ the kit's ITF current figures taken adiabatically for the 150 ns pulse (`tech::p
   resistors (verify/rnet.py, star-mesh elimination of the nodes that touch only resistors;
   tests/test_rnet.py checks the voltages against a direct solve), without which an HBM transient
   of the extraction did not finish in 10 min. Wells and substrate carry no resistance in kpex.
-- **The clamp's gate resistance in the SPICE view** (found after the last full search; not yet
-  in the figures): the SPICE view writes the rail clamp as one instance of 212 fingers, and the
-  kit's HV NMOS card (sg13g2_moshv_parm.lib: rgo 35 Ω, rshg 20) adds its gate resistance once per
-  instance, not divided by the fingers: about 36 Ω in front of the clamp's 7 pF of gate. NGATE, and the local NMOS it gates, then see the gate
-  charge late, which flatters the schematic figures during a fast edge: written as 106 instances of
-  2 fingers, TLP (1 ns edges, ss/bcs 125 °C) reads 4.555 V PS / 4.225 V ND instead of 3.886 /
-  3.437 V. The extraction has one device a finger (its gate resistance divided as drawn) and is
-  the figure the rows are held to; the SPICE writer is to write large arrays as parallel instances
-  (issue 14).
+- **Gate resistance in the SPICE view** (issue 14): the kit's HV MOS card
+  (sg13g2_moshv_parm.lib: rgo 35 Ω, rshg 20) adds its gate electrode resistance once per
+  instance, not divided by `ng`: one instance of the clamp's 212 fingers had about 50 Ω in front
+  of its 7 pF of gate (AC, 1 GHz: 49.8 Ω; as 106 instances of 2 fingers 1.02 Ω; one finger an
+  instance 0.61 Ω). The SPICE view now writes every MOS of pad33 and the rail clamp's
+  (`Device::Mos` `pairs`) as parallel pairs of fingers, `ng=2 m=ng/2` (one `ng=1` line more
+  when `ng` is odd), as drawn: each finger pair has its own contacts on its gate strap. The CDL
+  keeps one device of total width (LVS merges the fingers). On the old cell this took the
+  schematic TLP figure from 3.886 to 4.542 V (PS ss/bcs 125 °C); the extraction (one device a
+  finger) was already honest.
+- **Poly gate straps.** kpex extracts GatPoly at 7 Ω/sq; a `MosArray` gate strap fed from one end
+  puts 0.7-2 kΩ before its far gates when the row is 30-90 µm long. For the trigger capacitor
+  (TRIG rose to 2 V within the 1 ns edge, the driver's drive cut by a third) and the coupling
+  capacitor (12 x 10/7 µm in one 88 µm strap: 3.39 V TLP extracted, against 3.29 V folded with
+  risers), every gate gets its own contact and Metal1 riser to the gate track
+  (`MosArray::gate_risers`, gates of at least `MIN_L_GATE_RISER` = 0.58 µm).
 
 ## Figures of the last full search (written by the flow)
 
@@ -84,29 +105,29 @@ docs/datasheet.md.
 - **Latch-up** from the geometry read back from the GDS (sim/pad33/LATCHUP.md).
 
 <!-- flow:begin -->
-Written by `make main` (py/pad33.py write_docs) from the full search; cell area 14,067 um2.
+Written by `make main` (py/pad33.py write_docs) from the full search; cell area 18,925 um2.
 
 HBM tester calibration (the bench's own network into a short, tt 27 C): 2000 V gives 1.221 A; the sign-off charges it to **2424 V**, 1.480 A into a short (the top of the JS-001 2 kV window, 1.48 A). TLP: 1.48 A for 100 ns, 1 ns and 10 ns edges.
 
 | row | limit | view | worst | where | margin |
 |---|---|---|---|---|---|
-| pad_leakage | < 50 nA | schematic | 13.14 nA | pad 0 / 3.3 V, ff/bcs 125 C VDD 3.6 V, lvs cards | +36.9 (+74 %) |
-| pad_leakage | < 50 nA | extracted | 13.13 nA | pad 0 / 3.3 V, ff/bcs 125 C VDD 3.6 V, forward cards EXTRACTED | +36.9 (+74 %) |
-| pad_capacitance | < 300 fF | schematic | 144.1 fF | pad 0 / 1.65 V, cell alone, ss/typ 125 C VDD 3.6 V, lvs cards | +156 (+52 %) |
-| pad_capacitance | < 300 fF | extracted | 256.6 fF | pad 0 / 1.65 V, cell alone, ss/bcs 125 C VDD 3.6 V, forward cards EXTRACTED | +43.4 (+14 %) |
-| hbm_gate_peak | < 3.3 V | schematic | 3.031 V | ND ss/bcs 125 C, tester 2424 V: 1.480 A into a short, 1.472 A into the pad | +0.269 (+8 %) |
-| hbm_gate_peak | < 3.3 V | extracted | 3.149 V | PS ss/bcs 125 C EXTRACTED, tester 2424 V: 1.480 A into a short, 1.473 A into the pad | +0.151 (+5 %) |
-| overshoot_clamp_current | < 1 uA | schematic | 0.5135 uA | ff/wcs 125 C VDD 3.6 V, width 1e-08 s | +0.486 (+49 %) |
-| overshoot_clamp_current | < 1 uA | extracted | 0.5731 uA | ff/wcs 125 C VDD 3.6 V, width 1e-08 s EXTRACTED | +0.427 (+43 %) |
+| pad_leakage | < 50 nA | schematic | 19.7 nA | pad 0 / 3.3 V, ff/bcs 125 C VDD 3.6 V, lvs cards | +30.3 (+61 %) |
+| pad_leakage | < 50 nA | extracted | 19.69 nA | pad 0 / 3.3 V, ff/bcs 125 C VDD 3.6 V, forward cards EXTRACTED | +30.3 (+61 %) |
+| pad_capacitance | < 300 fF | schematic | 155.3 fF | pad 0 / 1.65 V, cell alone, ss/bcs 125 C VDD 3.6 V, lvs cards | +145 (+48 %) |
+| pad_capacitance | < 300 fF | extracted | 264.7 fF | pad 0 / 1.65 V, cell alone, ss/bcs 125 C VDD 3.6 V, forward cards EXTRACTED | +35.3 (+12 %) |
+| hbm_gate_peak | < 3.3 V | schematic | 2.484 V | ND ss/bcs -40 C, tester 2424 V: 1.480 A into a short, 1.472 A into the pad | +0.816 (+25 %) |
+| hbm_gate_peak | < 3.3 V | extracted | 2.721 V | PS sf/bcs 125 C EXTRACTED, tester 2424 V: 1.480 A into a short, 1.473 A into the pad | +0.579 (+18 %) |
+| overshoot_clamp_current | < 1 uA | schematic | 0.6287 uA | ff/wcs 125 C VDD 3.6 V, width 1e-08 s | +0.371 (+37 %) |
+| overshoot_clamp_current | < 1 uA | extracted | 0.6313 uA | ff/bcs 125 C VDD 3.6 V, width 1e-08 s EXTRACTED | +0.369 (+37 %) |
 | pnpn_holding_voltage | > 3.3 V | layout | 13.53 V | spacing 0.24 um, nominal, 125 C | +10.2 (+310 %) |
-| tlp_gate_peak | < 3.3 V | schematic | 3.886 V | PS ss/bcs 125 C, 1.48 A for 100 ns, 1 ns edges | -0.586 (-18 %) |
-| tlp_gate_peak | < 3.3 V | extracted | 4.395 V | PS ss/bcs 125 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | -1.1 (-33 %) |
-| esd_pad_peak | < 11.28 V | schematic | 13.46 V | ND ss/wcs 125 C, tester 2424 V: 1.480 A into a short, 1.472 A into the pad | -2.18 (-19 %) |
-| esd_pad_peak | < 11.28 V | extracted | 13.55 V | PS ss/wcs 125 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | -2.27 (-20 %) |
-| esd_diode_density | < 22.96 mA/um | schematic | 22.21 mA/um | n+ diode, ND fs/wcs 27 C, 1.48 A for 100 ns, 1 ns edges | +0.754 (+3 %) |
-| esd_diode_density | < 22.96 mA/um | extracted | 22.44 mA/um | n+ diode, ND fs/wcs 27 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | +0.521 (+2 %) |
-| esd_clamp_density | < 1.762 mA/um | schematic | 0.4431 mA/um | ND fs/wcs 27 C, 1.48 A for 100 ns, 1 ns edges | +1.32 (+75 %) |
-| esd_clamp_density | < 1.762 mA/um | extracted | 0.4473 mA/um | ND fs/wcs -40 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | +1.31 (+75 %) |
+| tlp_gate_peak | < 3.3 V | schematic | 2.998 V | PS sf/bcs 125 C, 1.48 A for 100 ns, 1 ns edges | +0.302 (+9 %) |
+| tlp_gate_peak | < 3.3 V | extracted | 3.466 V | PS sf/bcs 125 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | -0.166 (-5 %) |
+| esd_pad_peak | < 11.28 V | schematic | 14.64 V | PS sf/typ 125 C, tester 2424 V: 1.480 A into a short, 1.471 A into the pad | -3.36 (-30 %) |
+| esd_pad_peak | < 11.28 V | extracted | 13.33 V | PS ss/wcs 125 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | -2.05 (-18 %) |
+| esd_diode_density | < 22.96 mA/um | schematic | 22.17 mA/um | n+ diode, ND ss/wcs 27 C, 1.48 A for 100 ns, 1 ns edges | +0.787 (+3 %) |
+| esd_diode_density | < 22.96 mA/um | extracted | 22.19 mA/um | n+ diode, ND tt/wcs 27 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | +0.771 (+3 %) |
+| esd_clamp_density | < 1.762 mA/um | schematic | 0.4409 mA/um | ND fs/wcs 27 C, 1.48 A for 100 ns, 1 ns edges | +1.32 (+75 %) |
+| esd_clamp_density | < 1.762 mA/um | extracted | 0.4411 mA/um | ND fs/wcs -40 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | +1.32 (+75 %) |
 
 Latch-up:
 
@@ -243,6 +264,54 @@ What the points say (issue 14):
   HBM row at 1.48 A (3.72 V). Under 9,000 µm² needs the second-generation floorplan: the clamp
   beside the diodes, fed from both ends on TopMetal rails, the trigger and driver in one dense
   row, no per-column trunk channels.
+
+### Second generation (issue 14): the points measured on the way to the default
+
+Measured 2026-12-16 with the honest SPICE view (finger pairs) on probes of the recorded worst
+region, not the full search (the default's full-search figures are in the flow section above; the
+probes of the points before it were taken with the clamp mesh on, which the default dropped at the
+end for the leakage bench's extraction, see Circuit):
+schematic TLP at PS/ND x ss/bcs, sf/bcs 125 °C and NS/PD ss/bcs 125 °C (1 ns edges), HBM (1.48 A)
+in the four modes at ss/bcs 125 °C; extracted (R + CC) TLP PS ss/bcs and sf/bcs, ND ss/bcs and
+sf/bcs where given, HBM PS/ND ss/bcs 125 °C. "feed" is the NGATE feed's DC resistance from the
+driver's drains to the clamp's gates on the extraction.
+
+| point | area µm² | TLP sch (V) | HBM sch (V) | TLP ext PS / ND (V) | HBM ext (V) | feed (Ω) |
+|---|---|---|---|---|---|---|
+| the old cell, SPICE view in finger pairs | 14,067 | 4.542 PS ss | 3.261 PS | 4.395 / - (last full search) | 3.149 | 137 |
+| + 4 pF ideal VDD -> NGATE (SPICE edit) | - | 3.401 ND ss | 3.000 ND | - | - | - |
+| + local NMOS on its own inverter, local PMOS 24, local NMOS 6, series R x2, no capacitor (SPICE edit) | - | 3.574 PS ss | 2.485 PS | - | - | - |
+| the same with 2 pF / 1 pF ideal VDD -> NGATE | - | 2.923 / 3.061 | 2.435 | - | - | - |
+| the same, driver PMOS x3 instead of a capacitor | 19,257 | 3.168 ND ss | 2.629 ND | 3.733 / - | 2.789 | 22 |
+| coupling PMOS 12 x 10/7 µm, one 88 µm poly strap, feed as before | 18,508 | 2.999 PS sf | 2.258 PS | 3.836 / - | 2.606 | 137 |
+| coupling PMOS 4 x 15/8 µm, feed sized (6 cuts a level), driver beside the clamp | 17,086 | 2.925 PS sf | 2.258 PS | 4.058 / - | 2.657 | 46 |
+| the same, gate risers on both capacitors, Via1 column on the clamp's stub, 2 µm Metal5 feed | 17,086 | 2.925 PS sf | 2.258 PS | 3.595 / - | 2.571 | 33 |
+| coupling PMOS 12 x 10/7 µm with gate risers | 20,527 | 2.999 PS sf | 2.258 PS | 3.388 / - | 2.512 | 38 |
+| the default's circuit with `clamp_mesh` (coupling PMOS 2 x 4 x 15/7 µm, gate risers) | 18,925 | 2.998 PS sf | 2.258 PS | 3.291 / 3.010 | 2.466 | 33 |
+| **default (no mesh), full search: worst of every corner** | **18,925** | **2.998 PS sf/bcs 125 °C** | **2.484 ND ss/bcs -40 °C** | **3.466 PS sf/bcs 125 °C** | **2.721 PS sf/bcs 125 °C** | - |
+| the same, coupling PMOS 10 fingers | 19,726 | 3.021 PS sf | 2.258 PS | 3.241 / - | 2.450 | - |
+| the same as the default, local NMOS 8 | 18,925 | 2.928 ND ss | 2.601 ND | 2.982 / 3.281 | 2.552 | - |
+| the same as the default, local NMOS 4, local PMOS 32 | 18,925 | 3.749 PS ss | 2.957 PS | 4.027 / - | 3.133 | - |
+| rail clamp 140 / 106 (70 / 53 pairs; SPICE edit) | - | 3.573 / 4.068 | 3.257 / 3.898 | - | - | - |
+
+What they say:
+
+- With the gate resistance counted, the 1 ns TLP edge is the row; an early push on the clamp's
+  gate (a coupling capacitor VDD -> NGATE) and a local NMOS with its own inverter (so that the
+  capacitor's push does not clamp CORE to VSS while VDD flies) take the schematic figure from
+  4.54 to about 3.0 V.
+- On the extraction three resistances hid the gain: the NGATE feed (137 Ω: single 9 Ω cuts and
+  a bus across three columns), and the poly gate straps of both capacitors (kpex: 7 Ω/sq; the
+  trigger capacitor's TRIG rose to 2 V within the edge). Sized feed, driver beside the clamp and
+  gate risers: 3.29 V PS / 3.01 V ND at ss/sf bcs 125 °C with the clamp mesh, 3.47 V without it
+  (the full search's worst: the row stays open, spec/open.csv).
+- The rail clamp cannot shrink: at 1.48 A and 125 °C the 3392 µm clamp works at the gate its
+  trigger gives it (about the rail), and 2,240 / 1,700 µm of it take the gate stress to
+  3.6 / 4.1 V on the schematic.
+- The area went up (14,067 -> 18,925 µm²): the coupling capacitor, the local inverter and a
+  column of its own for the clamp's gate parts, in the same column-and-channel floorplan. What
+  would take it down is in the closing note of issue 14 (a MIM coupling capacitor over the
+  parts, the dense floorplan).
 
 ## Planted faults (tests/test_pad33.py), each caught by the check named
 

@@ -151,7 +151,7 @@ current decays over microseconds, so a fixed observation window gave false latch
 ## Figures (written by the flow)
 
 <!-- flow:begin -->
-Written by `make main` (py/pad33.py write_docs) from the full search; cell area 14,067 um2.
+Written by `make main` (py/pad33.py write_docs) from the full search; cell area 18,925 um2.
 
 Measured on the drawn cell (verify/latchup_geom.py on `olguard gen pad33 --preset default`), computed by `olguard hand --latchup-geom` (src/hand/measured.rs), simulated by sim/pad33/latchup.sp:
 
