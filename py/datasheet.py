@@ -63,8 +63,8 @@ def peers():
                  "sg13g2_DCPDiode", kit["sg13g2_DCPDiode"], "GDS"))
     sec = {"fingers": 1, "w": 1.0, "l": 4.0}
     sec_area = our_part("ndiode", sec, "snd") + our_part("pdiode", sec, "spd") + our_part(
-        "rppd", {"segments": 1, "w": 2.0, "l": 16.0}, "srs")
-    rows.append(("secondary: series R and two diodes", "rppd 2/16 um + ndiode + pdiode 1/4 um", sec_area,
+        "rppd", {"segments": 1, "w": 2.0, "l": 32.0}, "srs")
+    rows.append(("secondary: series R and two diodes", "rppd 2/32 um + ndiode + pdiode 1/4 um", sec_area,
                  "sg13g2_SecondaryProtection", kit["sg13g2_SecondaryProtection"], "GDS"))
     clamp = our_part("nclamp", {"nf": 106, "wf": 16.0, "l": 0.45, "rows": 2, "i_pulse_ma": 1334}, "cl")
     kc = [kit["sg13g2_RCClampInverter"], kit["sg13g2_Clamp_N43N43D4R"]]

@@ -164,13 +164,13 @@ smallest clamp today's floorplan holds: in one row, 9,745 µm², it was too weak
 stress at 0.74 A on the schematic; 4 kV: four rows), every metal and cut sized by `hbm_v`. Each is checked and simulated as below (py/pad33_presets.py).
 
 <!-- presets:begin -->
-Written by py/pad33_presets.py: each preset generated, full-deck DRC and LVS, and its benches at the default's recorded worst sets (spec/worst.csv), schematic / extracted (R + CC); the tester calibrated into a short to the top of the JS-001 window scaled with the rating, the square pulse at that current.
+Written by py/pad33_presets.py: each preset generated, full-deck DRC and LVS, and its benches at the default's recorded worst sets (spec/worst.csv), schematic / extracted (R + CC); the tester calibrated into a short to the top of the JS-001 window scaled with the rating, the square pulse at that current. hbm4k's extracted leakage and capacitance: not reached (the leakage bench's operating point on its 522-device extraction fell to a transient op past the 600 s limit; its row assembled from the finished runs, 2026-12-17).
 
 | preset | HBM | area um2 | DRC / LVS | tester | hbm_gate_peak (< 3.3 V) sch / ext | tlp_gate_peak (< 3.3 V) sch / ext | esd_pad_peak (< 11.28 V) sch / ext | esd_diode_density (< 22.96 mA/um) sch / ext | esd_clamp_density (< 1.762 mA/um) sch / ext | pad_leakage (< 50 nA) sch / ext | pad_capacitance (< 300 fF) sch / ext |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| `--preset hbm1k` | 1 kV | 11,276 | clean / PASS | 1212 V, 0.74 A into a short | 2.5 / 2.97 | 3.22 / 4.02 **over** | 11 / 13.2 **over** | 22.1 / 22.6 | 0.292 / 0.299 | 13.1 / 13.1 | 96.8 / 177 |
-| `--preset default` | 2 kV | 14,067 | clean / PASS | 2424 V, 1.48 A into a short | 2.98 / 3.15 | 3.89 / 4.4 **over** | 12.1 / 13.6 **over** | 22.2 / 22.4 | 0.443 / 0.447 | 13.1 / 13.1 | 142 / 257 |
-| `--preset hbm4k` | 4 kV | 21,878 | clean / PASS | 4847 V, 2.96 A into a short | 2.96 / 3.49 **over** | 4.31 / 4.75 **over** | 12.6 / 13.8 **over** | 22.1 / 21.9 | 0.44 / 0.438 | 13.1 / 13.1 | 233 / 392 **over** |
+| `--preset hbm1k` | 1 kV | 14,779 | clean / PASS | 1212 V, 0.74 A into a short | 2.13 / 2.28 | 2.3 / 2.88 | 11.2 / 13 **over** | 22.1 / 22.2 | 0.292 / 0.291 | 19.7 / 19.7 | 108 / 193 |
+| `--preset default` | 2 kV | 18,925 | clean / PASS | 2424 V, 1.48 A into a short | 2.44 / 2.72 | 3 / 3.47 **over** | 12.3 / 13.3 **over** | 22.2 / 22.2 | 0.441 / 0.441 | 19.7 / 19.7 | 153 / 265 |
+| `--preset hbm4k` | 4 kV | 27,365 | clean / PASS | 4847 V, 2.96 A into a short | 2.45 / 2.74 | 3.57 / 3.93 **over** | 12.6 / 13.7 **over** | 22 / 21.9 | 0.439 / 0.437 | 19.7 / not reached | 244 / not reached |
 <!-- presets:end -->
 
 ## Least area: the design space (make pad33-sweep)
