@@ -19,10 +19,12 @@ py/signoff.py, the peer table by py/datasheet.py, the plots by py/plots.py.
 | VDD | inout | POWER | Metal5 | 3.3 V rail (3.0-3.6 V), bar along the top edge |
 | VSS | inout | GROUND | Metal5 | ground rail, bar along the bottom edge |
 
-129.6 x 108.5 µm, 14,067 µm². Primary p+ and n+ finger diodes (2 x 2/15 µm each) in their tie
-rings with outer rings, 2.1 kΩ rppd series resistor, secondary diodes at CORE, NMOS and PMOS
-local clamps at CORE, RC-triggered 3392 µm HV NMOS rail clamp; every metal, via and contact on
-the ESD path sized for the 2 kV HBM pulse (1.33 A). Design, modelling, benches, the area
+174.4 x 108.5 µm, 18,925 µm². Primary p+ and n+ finger diodes (2 x 2/15 µm each) in their tie
+rings with outer rings, 4.2 kΩ rppd series resistor, secondary diodes at CORE, an NMOS local clamp
+on its own inverter and a PMOS local clamp at CORE, RC-triggered 3392 µm HV NMOS rail clamp with
+a 3.6 pF HV PMOS coupling capacitor VDD -> its gate; every
+metal, via and contact on the ESD path sized for the 2 kV HBM pulse (1.33 A), the clamp's gate
+feed for resistance. Design, modelling, benches, the area
 trade-off and the planted faults: docs/pad33.md.
 
 Conditions: HBM 2 kV (JS-001 network: 100 pF, 1.5 kΩ, 7.5 µH, 1 pF, 10 pF; charged for 1.48 A
@@ -35,39 +37,39 @@ every figure that depends on the card.
 Area against HBM rating (`olguard gen pad33 --preset hbm1k|default|hbm4k`):
 
 <!-- presets:begin -->
-Written by py/pad33_presets.py: each preset generated, full-deck DRC and LVS, and its benches at the default's recorded worst sets (spec/worst.csv), schematic / extracted (R + CC); the tester calibrated into a short to the top of the JS-001 window scaled with the rating, the square pulse at that current.
+Written by py/pad33_presets.py: each preset generated, full-deck DRC and LVS, and its benches at the default's recorded worst sets (spec/worst.csv), schematic / extracted (R + CC); the tester calibrated into a short to the top of the JS-001 window scaled with the rating, the square pulse at that current. hbm4k's extracted leakage and capacitance: not reached (the leakage bench's operating point on its 522-device extraction fell to a transient op past the 600 s limit; its row assembled from the finished runs, 2026-12-17).
 
 | preset | HBM | area um2 | DRC / LVS | tester | hbm_gate_peak (< 3.3 V) sch / ext | tlp_gate_peak (< 3.3 V) sch / ext | esd_pad_peak (< 11.28 V) sch / ext | esd_diode_density (< 22.96 mA/um) sch / ext | esd_clamp_density (< 1.762 mA/um) sch / ext | pad_leakage (< 50 nA) sch / ext | pad_capacitance (< 300 fF) sch / ext |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| `--preset hbm1k` | 1 kV | 11,276 | clean / PASS | 1212 V, 0.74 A into a short | 2.5 / 2.97 | 3.22 / 4.02 **over** | 11 / 13.2 **over** | 22.1 / 22.6 | 0.292 / 0.299 | 13.1 / 13.1 | 96.8 / 177 |
-| `--preset default` | 2 kV | 14,067 | clean / PASS | 2424 V, 1.48 A into a short | 2.98 / 3.15 | 3.89 / 4.4 **over** | 12.1 / 13.6 **over** | 22.2 / 22.4 | 0.443 / 0.447 | 13.1 / 13.1 | 142 / 257 |
-| `--preset hbm4k` | 4 kV | 21,878 | clean / PASS | 4847 V, 2.96 A into a short | 2.96 / 3.49 **over** | 4.31 / 4.75 **over** | 12.6 / 13.8 **over** | 22.1 / 21.9 | 0.44 / 0.438 | 13.1 / 13.1 | 233 / 392 **over** |
+| `--preset hbm1k` | 1 kV | 14,779 | clean / PASS | 1212 V, 0.74 A into a short | 2.13 / 2.28 | 2.3 / 2.88 | 11.2 / 13 **over** | 22.1 / 22.2 | 0.292 / 0.291 | 19.7 / 19.7 | 108 / 193 |
+| `--preset default` | 2 kV | 18,925 | clean / PASS | 2424 V, 1.48 A into a short | 2.44 / 2.72 | 3 / 3.47 **over** | 12.3 / 13.3 **over** | 22.2 / 22.2 | 0.441 / 0.441 | 19.7 / 19.7 | 153 / 265 |
+| `--preset hbm4k` | 4 kV | 27,365 | clean / PASS | 4847 V, 2.96 A into a short | 2.45 / 2.74 | 3.57 / 3.93 **over** | 12.6 / 13.7 **over** | 22 / 21.9 | 0.439 / 0.437 | 19.7 / not reached | 244 / not reached |
 <!-- presets:end -->
 
 <!-- pad33:begin -->
-Written by `make main` (py/pad33.py write_docs) from the full search; cell area 14,067 um2.
+Written by `make main` (py/pad33.py write_docs) from the full search; cell area 18,925 um2.
 
 HBM tester calibration (the bench's own network into a short, tt 27 C): 2000 V gives 1.221 A; the sign-off charges it to **2424 V**, 1.480 A into a short (the top of the JS-001 2 kV window, 1.48 A). TLP: 1.48 A for 100 ns, 1 ns and 10 ns edges.
 
 | row | limit | view | worst | where | margin |
 |---|---|---|---|---|---|
-| pad_leakage | < 50 nA | schematic | 13.14 nA | pad 0 / 3.3 V, ff/bcs 125 C VDD 3.6 V, lvs cards | +36.9 (+74 %) |
-| pad_leakage | < 50 nA | extracted | 13.13 nA | pad 0 / 3.3 V, ff/bcs 125 C VDD 3.6 V, forward cards EXTRACTED | +36.9 (+74 %) |
-| pad_capacitance | < 300 fF | schematic | 144.1 fF | pad 0 / 1.65 V, cell alone, ss/typ 125 C VDD 3.6 V, lvs cards | +156 (+52 %) |
-| pad_capacitance | < 300 fF | extracted | 256.6 fF | pad 0 / 1.65 V, cell alone, ss/bcs 125 C VDD 3.6 V, forward cards EXTRACTED | +43.4 (+14 %) |
-| hbm_gate_peak | < 3.3 V | schematic | 3.031 V | ND ss/bcs 125 C, tester 2424 V: 1.480 A into a short, 1.472 A into the pad | +0.269 (+8 %) |
-| hbm_gate_peak | < 3.3 V | extracted | 3.149 V | PS ss/bcs 125 C EXTRACTED, tester 2424 V: 1.480 A into a short, 1.473 A into the pad | +0.151 (+5 %) |
-| overshoot_clamp_current | < 1 uA | schematic | 0.5135 uA | ff/wcs 125 C VDD 3.6 V, width 1e-08 s | +0.486 (+49 %) |
-| overshoot_clamp_current | < 1 uA | extracted | 0.5731 uA | ff/wcs 125 C VDD 3.6 V, width 1e-08 s EXTRACTED | +0.427 (+43 %) |
+| pad_leakage | < 50 nA | schematic | 19.7 nA | pad 0 / 3.3 V, ff/bcs 125 C VDD 3.6 V, lvs cards | +30.3 (+61 %) |
+| pad_leakage | < 50 nA | extracted | 19.69 nA | pad 0 / 3.3 V, ff/bcs 125 C VDD 3.6 V, forward cards EXTRACTED | +30.3 (+61 %) |
+| pad_capacitance | < 300 fF | schematic | 155.3 fF | pad 0 / 1.65 V, cell alone, ss/bcs 125 C VDD 3.6 V, lvs cards | +145 (+48 %) |
+| pad_capacitance | < 300 fF | extracted | 264.7 fF | pad 0 / 1.65 V, cell alone, ss/bcs 125 C VDD 3.6 V, forward cards EXTRACTED | +35.3 (+12 %) |
+| hbm_gate_peak | < 3.3 V | schematic | 2.484 V | ND ss/bcs -40 C, tester 2424 V: 1.480 A into a short, 1.472 A into the pad | +0.816 (+25 %) |
+| hbm_gate_peak | < 3.3 V | extracted | 2.721 V | PS sf/bcs 125 C EXTRACTED, tester 2424 V: 1.480 A into a short, 1.473 A into the pad | +0.579 (+18 %) |
+| overshoot_clamp_current | < 1 uA | schematic | 0.6287 uA | ff/wcs 125 C VDD 3.6 V, width 1e-08 s | +0.371 (+37 %) |
+| overshoot_clamp_current | < 1 uA | extracted | 0.6313 uA | ff/bcs 125 C VDD 3.6 V, width 1e-08 s EXTRACTED | +0.369 (+37 %) |
 | pnpn_holding_voltage | > 3.3 V | layout | 13.53 V | spacing 0.24 um, nominal, 125 C | +10.2 (+310 %) |
-| tlp_gate_peak | < 3.3 V | schematic | 3.886 V | PS ss/bcs 125 C, 1.48 A for 100 ns, 1 ns edges | -0.586 (-18 %) |
-| tlp_gate_peak | < 3.3 V | extracted | 4.395 V | PS ss/bcs 125 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | -1.1 (-33 %) |
-| esd_pad_peak | < 11.28 V | schematic | 13.46 V | ND ss/wcs 125 C, tester 2424 V: 1.480 A into a short, 1.472 A into the pad | -2.18 (-19 %) |
-| esd_pad_peak | < 11.28 V | extracted | 13.55 V | PS ss/wcs 125 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | -2.27 (-20 %) |
-| esd_diode_density | < 22.96 mA/um | schematic | 22.21 mA/um | n+ diode, ND fs/wcs 27 C, 1.48 A for 100 ns, 1 ns edges | +0.754 (+3 %) |
-| esd_diode_density | < 22.96 mA/um | extracted | 22.44 mA/um | n+ diode, ND fs/wcs 27 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | +0.521 (+2 %) |
-| esd_clamp_density | < 1.762 mA/um | schematic | 0.4431 mA/um | ND fs/wcs 27 C, 1.48 A for 100 ns, 1 ns edges | +1.32 (+75 %) |
-| esd_clamp_density | < 1.762 mA/um | extracted | 0.4473 mA/um | ND fs/wcs -40 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | +1.31 (+75 %) |
+| tlp_gate_peak | < 3.3 V | schematic | 2.998 V | PS sf/bcs 125 C, 1.48 A for 100 ns, 1 ns edges | +0.302 (+9 %) |
+| tlp_gate_peak | < 3.3 V | extracted | 3.466 V | PS sf/bcs 125 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | -0.166 (-5 %) |
+| esd_pad_peak | < 11.28 V | schematic | 14.64 V | PS sf/typ 125 C, tester 2424 V: 1.480 A into a short, 1.471 A into the pad | -3.36 (-30 %) |
+| esd_pad_peak | < 11.28 V | extracted | 13.33 V | PS ss/wcs 125 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | -2.05 (-18 %) |
+| esd_diode_density | < 22.96 mA/um | schematic | 22.17 mA/um | n+ diode, ND ss/wcs 27 C, 1.48 A for 100 ns, 1 ns edges | +0.787 (+3 %) |
+| esd_diode_density | < 22.96 mA/um | extracted | 22.19 mA/um | n+ diode, ND tt/wcs 27 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | +0.771 (+3 %) |
+| esd_clamp_density | < 1.762 mA/um | schematic | 0.4409 mA/um | ND fs/wcs 27 C, 1.48 A for 100 ns, 1 ns edges | +1.32 (+75 %) |
+| esd_clamp_density | < 1.762 mA/um | extracted | 0.4411 mA/um | ND fs/wcs -40 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | +1.32 (+75 %) |
 <!-- pad33:end -->
 
 ![HBM in the four modes](img/pad33_hbm.png)
@@ -168,10 +170,10 @@ Measured by `make signoff` (short form: each row at the worst set spec/worst.csv
 <!-- peers:begin -->
 | job | olguard | area µm² | kit cell | kit size µm | kit area µm² | read from |
 |---|---|---|---|---|---|---|
-| whole input-pad protection | pad33 (diodes, series R, secondary, local and RC rail clamps; no bond pad) | 14,067 | sg13g2_IOPadAnalog (diodes, off-state pad clamps, secondary; no rail clamp) | 80 x 180 | 14,400 | kit LEF |
+| whole input-pad protection | pad33 (diodes, series R, secondary, local and RC rail clamps; no bond pad) | 18,925 | sg13g2_IOPadAnalog (diodes, off-state pad clamps, secondary; no rail clamp) | 80 x 180 | 14,400 | kit LEF |
 | primary n+ diode VSS -> PAD | ndiode 2 x 2/15 um, rings | 583 | sg13g2_DCNDiode | 37.62 x 14.82 | 558 | kit GDS |
 | primary p+ diode PAD -> VDD | pdiode 2 x 2/15 um, rings | 554 | sg13g2_DCPDiode | 36.74 x 13.94 | 512 | kit GDS |
-| secondary: series R and two diodes | rppd 2/16 um + ndiode + pdiode 1/4 um | 95 | sg13g2_SecondaryProtection | 7.86 x 9.28 | 73 | kit GDS |
+| secondary: series R and two diodes | rppd 2/32 um + ndiode + pdiode 1/4 um | 154 | sg13g2_SecondaryProtection | 7.86 x 9.28 | 73 | kit GDS |
 | RC rail clamp's NMOS | nclamp 2 x 106 x 16/0.45 um (3392 um) | 4,784 | sg13g2_Clamp_N43N43D4R (IOPadVdd's rail clamp NMOS, 172 x 4.4/0.6 um = 757 um) | 81.24 x 25.66 | 2,085 | kit GDS |
 <!-- peers:end -->
 
