@@ -137,26 +137,26 @@ Measured by `make signoff` (short form: each row at the worst set spec/worst.csv
 | quiescent_current | ref8 | under 60 µA | < 60 uA | 24.38 uA | EXTRACTED RC, ff/wcs/bcs -40 C 3.6 V | +35.62 uA | extracted | 5 | 4 | PASS |
 | startup_time | ref8 | under 10 µs | < 10 us | 3.258 us | worst of 20 runs seed 8 (run 11; median 3.21 us), ramp 1 us, gear, ss/wcs/bcs 125 C 3 V (20 runs seed 8) | +6.742 us | schematic | 8 | 4 | PASS |
 | startup_time | ref8 | under 10 µs | < 10 us | 3.448 us | EXTRACTED RC, ramp 1 us, gear, step 5 ns, loads 120 kOhm, ss/wcs/bcs 125 C 3 V | +6.552 us | extracted | 4 | 4 | PASS |
-| pad_leakage | pad33 | under 50 nA | < 50 nA | 13.14 nA | pad 0 / 3.3 V, ff/bcs 125 C VDD 3.6 V, lvs cards | +36.86 nA | schematic | 8 | 4 | PASS |
-| pad_leakage | pad33 | under 50 nA | < 50 nA | 13.13 nA | pad 0 / 3.3 V, ff/bcs 125 C VDD 3.6 V, forward cards EXTRACTED | +36.87 nA | extracted | 7 | 3 | PASS |
-| pad_capacitance | pad33 | under 300 fF | < 300 fF | 144.1 fF | pad 0 / 1.65 V, cell alone, ss/typ 125 C VDD 3.6 V, lvs cards | +155.9 fF | schematic | 8 | 4 | PASS |
-| pad_capacitance | pad33 | under 300 fF | < 300 fF | 256.6 fF | pad 0 / 1.65 V, cell alone, ss/bcs 125 C VDD 3.6 V, forward cards EXTRACTED | +43.38 fF | extracted | 7 | 4 | PASS |
+| pad_leakage | pad33 | under 50 nA | < 50 nA | 19.7 nA | pad 0 / 3.3 V, ff/bcs 125 C VDD 3.6 V, lvs cards | +30.3 nA | schematic | 8 | 4 | PASS |
+| pad_leakage | pad33 | under 50 nA | < 50 nA | 19.69 nA | pad 0 / 3.3 V, ff/bcs 125 C VDD 3.6 V, forward cards EXTRACTED | +30.31 nA | extracted | 7 | 3 | PASS |
+| pad_capacitance | pad33 | under 300 fF | < 300 fF | 155.3 fF | pad 0 / 1.65 V, cell alone, ss/bcs 125 C VDD 3.6 V, lvs cards | +144.7 fF | schematic | 8 | 4 | PASS |
+| pad_capacitance | pad33 | under 300 fF | < 300 fF | 264.7 fF | pad 0 / 1.65 V, cell alone, ss/bcs 125 C VDD 3.6 V, forward cards EXTRACTED | +35.25 fF | extracted | 7 | 4 | PASS |
 | reference_area | ref8 | under 0.02 mm² | < 0.02 mm2 | 0.0159 mm2 | olguard gen ref8 --preset default | +0.004096 mm2 | layout | 1 | 1 | PASS |
-| hbm_gate_peak | pad33 | under the kit's oxide limit | < 3.3 V | 3.031 V | ND ss/bcs 125 C, tester 2424 V: 1.480 A into a short, 1.472 A into the pad | +0.2688 V | schematic | 5 | 4 | PASS |
-| hbm_gate_peak | pad33 | under the kit's oxide limit | < 3.3 V | 3.149 V | PS ss/bcs 125 C EXTRACTED, tester 2424 V: 1.480 A into a short, 1.473 A into the pad | +0.1508 V | extracted | 4 | 4 | PASS |
-| overshoot_clamp_current | pad33 | clamp must not turn on | < 1 uA | 0.5135 uA | ff/wcs 125 C VDD 3.6 V, width 1e-08 s | +0.4865 uA | schematic | 4 | 4 | PASS |
-| overshoot_clamp_current | pad33 | clamp must not turn on | < 1 uA | 0.5731 uA | ff/wcs 125 C VDD 3.6 V, width 1e-08 s EXTRACTED | +0.4269 uA | extracted | 4 | 4 | PASS |
+| hbm_gate_peak | pad33 | under the kit's oxide limit | < 3.3 V | 2.484 V | ND ss/bcs -40 C, tester 2424 V: 1.480 A into a short, 1.472 A into the pad | +0.8163 V | schematic | 6 | 4 | PASS |
+| hbm_gate_peak | pad33 | under the kit's oxide limit | < 3.3 V | 2.721 V | PS sf/bcs 125 C EXTRACTED, tester 2424 V: 1.480 A into a short, 1.473 A into the pad | +0.5787 V | extracted | 4 | 4 | PASS |
+| overshoot_clamp_current | pad33 | clamp must not turn on | < 1 uA | 0.6287 uA | ff/wcs 125 C VDD 3.6 V, width 1e-08 s | +0.3713 uA | schematic | 4 | 4 | PASS |
+| overshoot_clamp_current | pad33 | clamp must not turn on | < 1 uA | 0.6313 uA | ff/bcs 125 C VDD 3.6 V, width 1e-08 s EXTRACTED | +0.3687 uA | extracted | 4 | 4 | PASS |
 | pnpn_holding_voltage | pad33 | above the pad supply | > 3.3 V | 13.53 V | spacing 0.24 um, nominal, 125 C | +10.23 V | layout | 4 | 4 | PASS |
 | npn_vce | ref8 | below breakdown near 1.6 V | < 1.6 V | 0.7933 V | during start-up, ff/wcs/wcs -40 C 3.6 V | +0.8067 V | schematic | 14 | 4 | PASS |
 | npn_vce | ref8 | below breakdown near 1.6 V | < 1.6 V | 0.7641 V | EXTRACTED RC, DC ff/wcs/bcs -40 C 3.6 V | +0.8359 V | extracted | 14 | 4 | PASS |
-| tlp_gate_peak | pad33 | project row | < 3.3 V | 3.886 V | PS ss/bcs 125 C, 1.48 A for 100 ns, 1 ns edges | -0.5864 V | schematic | 8 | 3 | OPEN |
-| tlp_gate_peak | pad33 | project row | < 3.3 V | 4.395 V | PS ss/bcs 125 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | -1.095 V | extracted | 10 | 4 | OPEN |
-| esd_pad_peak | pad33 | project row | < 11.28 V | 13.46 V | ND ss/wcs 125 C, tester 2424 V: 1.480 A into a short, 1.472 A into the pad | -2.182 V | schematic | 13 | 4 | OPEN |
-| esd_pad_peak | pad33 | project row | < 11.28 V | 13.55 V | PS ss/wcs 125 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | -2.271 V | extracted | 14 | 4 | OPEN |
-| esd_diode_density | pad33 | project row | < 22.96 mA/um | 22.21 mA/um | n+ diode, ND fs/wcs 27 C, 1.48 A for 100 ns, 1 ns edges | +0.7541 mA/um | schematic | 9 | 4 | PASS |
-| esd_diode_density | pad33 | project row | < 22.96 mA/um | 22.44 mA/um | n+ diode, ND fs/wcs 27 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | +0.5214 mA/um | extracted | 14 | 4 | PASS |
-| esd_clamp_density | pad33 | project row | < 1.762 mA/um | 0.4431 mA/um | ND fs/bcs 27 C, 1.48 A for 100 ns, 1 ns edges | +1.319 mA/um | schematic | 9 | 4 | PASS |
-| esd_clamp_density | pad33 | project row | < 1.762 mA/um | 0.4473 mA/um | ND fs/wcs -40 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | +1.315 mA/um | extracted | 14 | 4 | PASS |
+| tlp_gate_peak | pad33 | project row | < 3.3 V | 2.998 V | PS sf/bcs 125 C, 1.48 A for 100 ns, 1 ns edges | +0.3018 V | schematic | 11 | 4 | PASS |
+| tlp_gate_peak | pad33 | project row | < 3.3 V | 3.466 V | PS sf/bcs 125 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | -0.1663 V | extracted | 13 | 4 | OPEN |
+| esd_pad_peak | pad33 | project row | < 11.28 V | 14.64 V | PS sf/typ 125 C, tester 2424 V: 1.480 A into a short, 1.471 A into the pad | -3.359 V | schematic | 17 | 2 | OPEN |
+| esd_pad_peak | pad33 | project row | < 11.28 V | 13.33 V | PS ss/wcs 125 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | -2.055 V | extracted | 17 | 4 | OPEN |
+| esd_diode_density | pad33 | project row | < 22.96 mA/um | 22.17 mA/um | n+ diode, ND ss/wcs 27 C, 1.48 A for 100 ns, 1 ns edges | +0.7865 mA/um | schematic | 13 | 4 | PASS |
+| esd_diode_density | pad33 | project row | < 22.96 mA/um | 22.19 mA/um | n+ diode, ND tt/wcs 27 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | +0.7714 mA/um | extracted | 17 | 4 | PASS |
+| esd_clamp_density | pad33 | project row | < 1.762 mA/um | 0.4409 mA/um | ND fs/wcs 27 C, 1.48 A for 100 ns, 1 ns edges | +1.321 mA/um | schematic | 13 | 4 | PASS |
+| esd_clamp_density | pad33 | project row | < 1.762 mA/um | 0.4411 mA/um | ND fs/wcs -40 C EXTRACTED, 1.48 A for 100 ns, 1 ns edges | +1.321 mA/um | extracted | 17 | 4 | PASS |
 | brownout_recovery | ref8 | project row | < 10 us | 10.36 us | dip to 1 V for 20 us, loads 120 kOhm, trap, sf/wcs/bcs 125 C 3 V | -0.3587 us | schematic | 4 | 4 | OPEN |
 | brownout_recovery | ref8 | project row | < 10 us | 9.202 us | EXTRACTED RC, dip to 1 V for 20 us, loads 120 kOhm, trap, sf/wcs/bcs 125 C 3 V | +0.7977 us | extracted | 2 | 2 | PASS |
 | neighbour_disturbance | ref8 | project row | < 2 % | 9.963 % | IOUT1 stepped 1.2 V -> VDD in 10 ns, trap, ff/wcs/bcs 125 C 3.6 V | -7.963 % | schematic | 4 | 4 | OPEN |
