@@ -61,8 +61,9 @@ full DRC deck and LVS (the test suite runs one set per primitive).
 `PDK_ROOT=/opt/pdk` and `PYTHON_EXE=/opt/eda/bin/python3` (the kit's Python with `klayout`, which
 runs the DRC/LVS drivers) unless they are set.
 
-Wall time of `bash .ci/run` from a fresh clone: 23 min 50 s on 8 shared cores (257 tests, pytest
-21 min 43 s); pinned to 2 cores, 34 min 59 s (pytest 31 min 20 s, 255 tests: every primitive preset through the full DRC deck and LVS, both blocks' sign-off,
+Wall time of `bash .ci/run` from a fresh clone: 26 min 45 s on 8 shared cores (268 tests, pytest
+25 min 24 s, with a 2-core `make main` running beside it); pinned to 2 cores, 34 min 59 s (an
+earlier tree: pytest 31 min 20 s, 255 tests: every primitive preset through the full DRC deck and LVS, both blocks' sign-off,
 the short form of every bench on the schematic and extracted views, pad33's TLP and planted
 faults, the sign-off table, the views; measured on a shared, loaded machine). `make main`
 (every corner) took 14 min 29 s on 6 cores before the issue-13 benches. Pinned to 2 cores, cold
